@@ -1,0 +1,267 @@
+#!/usr/bin/env python3
+# ================================================================
+# loop_bench.py  transistor loop bench and its measurements
+# ================================================================
+"""Closes the towrel loop in ngspice and prints the loop figures.
+
+Run by the sign-off tool as a command bench: it reads $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, works in $SIGNOFF_DIR and prints "name = value" lines.
+"""
+
+import argparse
+import os
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import measure  # noqa: E402
+from model.measure import MeasurementError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+F_REF = 50e6
+T_REF = 1 / F_REF
+
+
+# ---------------------------------------------------------------- operating points
+
+@dataclass(frozen=True)
+class Setting:
+    coarse: int          # coarse units switched in (BT0 upward)
+    quarter: int         # quarter units switched in (BF0 upward)
+    vctrl: float         # preset of VCTRL and the filter, V
+    icode: int = 4
+    swallow: int = 9     # N = 19.5
+
+
+# Band codes stand in for the band search, from the ring bench at each
+# corner; VCTRL starts at the value that the behavioural fit puts lock at.
+SETTINGS = {
+    "tt":   Setting(coarse=8, quarter=0, vctrl=1.05),
+    "slow": Setting(coarse=8, quarter=0, vctrl=1.05),
+    "fast": Setting(coarse=8, quarter=0, vctrl=1.05),
+}
+
+# Behavioural stand-ins, by what they replace: the PFD and pump, the
+# regulated oscillator with ckgen, and the divider (only with the oscillator).
+STAND_INS = ("pfdcp", "osc", "divider")
+
+
+@dataclass(frozen=True)
+class Timing:
+    enable: float = 200e-9        # PFD enabled and preset released
+    early: float = 2e-9           # REF ahead of FB at the first compared edge
+    stop: float = 4.0e-6
+    step: float = 20e-12          # 50 steps of a 975 MHz cycle
+    window: int = 20              # reference cycles measured at the end
+
+
+# ---------------------------------------------------------------- deck
+
+def code_lines(setting):
+    """Static code levels, each bit tied to one of two driven levels."""
+    lines = []
+    for unit in range(15):
+        lines.append(f"Rbt{unit} bt{unit} {'chi' if unit < setting.coarse else 'clo'} 1")
+    for unit in range(3):
+        lines.append(f"Rbf{unit} bf{unit} {'chi' if unit < setting.quarter else 'clo'} 1")
+    for bit in range(4):
+        lines.append(f"Rs{bit} s{bit} {'chi' if setting.swallow >> bit & 1 else 'clo'} 1")
+    for bit in range(3):
+        lines.append(f"Ric{bit} icode{bit} {'chi' if setting.icode >> bit & 1 else 'clo'} 1")
+    return lines
+
+
+def core_lines(setting, stand_ins):
+    """The loop itself: the macro's top level, or its blocks with stand-ins."""
+    bt = " ".join(f"bt{unit}" for unit in range(15))
+    bf = "bf0 bf1 bf2"
+    if not stand_ins:
+        return [f"XTOP ref en pfden preset {bt} {bf}",
+                "+ s0 s1 s2 s3 icode0 icode1 icode2 fb ck ckb vdd 0 towrel",
+                f".ic v(xtop.vctrl)={setting.vctrl} v(xtop.xlf.vz)={setting.vctrl}"]
+
+    lines = []
+    if "pfdcp" in stand_ins:
+        lines += ["XPC   ref fb pfden vctrl vdd 0 bpfdcp",
+                  "VVP   vpreset 0 {0.585*vdd}"]
+    else:
+        lines += ["XBIAS en ibcp ibldo vpreset vwh vwl vdd 0 bias",
+                  "XPFD  ref fb pfden up upb dn dnb vdd 0 pfd",
+                  "XCP   up upb dn dnb ibcp icode0 icode1 icode2 vctrl vdd 0 cp"]
+    lines.append("XLF   vctrl vpreset preset vdd 0 lf")
+    if "osc" in stand_ins:
+        divided = "fb" if "divider" in stand_ins else "fb_model"
+        lines.append(f"XVCO  vctrl ck ckb {divided} vdd 0 bvco v0={setting.vctrl}")
+    else:
+        lines += ["XLDO  vctrl en ibldo vreg vdd 0 ldo",
+                  f"XRING vreg {bt} {bf} ckp ckn vdd 0 ring",
+                  "XCKG  ckp ckn ck ckb vdd 0 ckgen"]
+    if "divider" not in stand_ins:
+        lines += ["XBDDR ck ckb mc pck vdd 0 bddr",
+                  "XSWAL pck tc s0 s1 s2 s3 mc vdd 0 swallow",
+                  "XPROG pck tc vdd 0 program",
+                  "XRET  ck ckb pck tc fb vdd 0 retime"]
+    lines.append(f".ic v(vctrl)={setting.vctrl} v(xlf.vz)={setting.vctrl}")
+    return lines
+
+
+def deck(header, netlist, setting, timing, first_ref, stand_ins, waveforms):
+    codes = "\n".join(code_lines(setting))
+    core = "\n".join(core_lines(setting, stand_ins))
+    ref_delay = first_ref % T_REF
+    vctrl = "xtop.vctrl" if not stand_ins else "vctrl"
+
+    includes = [f".include {header}", f".include {netlist}",
+                f".include {ROOT / 'benches' / 'stimulus.spice'}"]
+    if stand_ins:
+        includes += [f".include {ROOT / 'circuits' / 'behavioural' / 'pfdcp.spice'}",
+                     f".include {ROOT / 'circuits' / 'behavioural' / 'vco.spice'}"]
+    else:
+        includes.append(f".include {ROOT / 'circuits' / 'towrel.spice'}")
+
+    return f"""towrel loop, N = 19.5, from preset
+{chr(10).join(includes)}
+
+* supplies, the macro's apart from the stimulus drivers
+VDD  vdd  0 {{vdd}}
+VDRV vdrv 0 {{vdd}}
+
+* reference and enables through kit inverters
+VREFIN refin 0 pulse(0 {{vdd}} {ref_delay} 30p 30p {T_REF/2} {T_REF})
+XDREF  refin ref vdrv 0 drive
+VENIN  enin 0 {{vdd}}
+XDEN   enin en vdrv 0 drive
+VPFIN  pfin 0 pwl(0 0 {timing.enable} 0 {timing.enable + 50e-12} {{vdd}})
+XDPF   pfin pfden vdrv 0 drive
+VPRIN  prin 0 pwl(0 {{vdd}} {timing.enable} {{vdd}} {timing.enable + 50e-12} 0)
+XDPR   prin preset vdrv 0 drive
+
+* static codes
+* The two levels come from one driver each, because no code moves in the run.
+VCHI   chiin 0 {{vdd}}
+XDCHI  chiin chi vdrv 0 drive
+VCLO   cloin 0 0
+XDCLO  cloin clo vdrv 0 drive
+{codes}
+
+{core}
+
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ref) v(fb) i(VDD) v(vdd) v({vctrl})
+tran {timing.step} {timing.stop} 0 {timing.step}
+let vctrl = v({vctrl})
+wrdata {waveforms} v(ref) v(fb) i(VDD) v(vdd) vctrl
+quit
+.endc
+.end
+"""
+
+
+def run_ngspice(deck_text, folder, name):
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path = folder / f"{name}.spice"
+    deck_path.write_text(deck_text)
+    log_path = folder / f"{name}.log"
+    def children_cpu():
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
+
+    started = children_cpu()
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    used = children_cpu() - started
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice exited {result.returncode}; see {log_path}")
+    text = log_path.read_text(errors="replace")
+    for marker in ("Error", "error:", "Timestep too small", "doAnalyses"):
+        if marker in text:
+            raise RuntimeError(f"ngspice reported '{marker}'; see {log_path}")
+    return used
+
+
+# ---------------------------------------------------------------- measurement
+
+def loop_figures(waveforms, vdd, window):
+    data = measure.read_wrdata(waveforms, ["time", "v(ref)", "v(fb)", "i(vdd)", "v(vdd)"])
+    time_axis = data["time"]
+    ref = measure.edges(time_axis, data["v(ref)"], vdd / 2, "rise")
+    fb = measure.edges(time_axis, data["v(fb)"], vdd / 2, "rise")
+    last = measure.last_edges(ref[ref < time_axis[-1] - T_REF / 2], window)
+    errors = measure.phase_errors(last, fb)
+    power = measure.mean_power(time_axis, -data["i(vdd)"], data["v(vdd)"], last[0], last[-1])
+    return {
+        "lock_error_ps": abs(measure.worst(errors)) * 1e12,
+        "phase_offset_ps": float(np.mean(errors)) * 1e12,
+        "power_mw": power * 1e3,
+    }, (time_axis, ref, fb)
+
+
+def first_fb_after(waveforms, vdd, after):
+    data = measure.read_wrdata(waveforms, ["time", "v(fb)"])
+    fb = measure.edges(data["time"], data["v(fb)"], vdd / 2, "rise")
+    later = fb[fb > after]
+    if len(later) == 0:
+        raise MeasurementError("no FB edge after the enable in the preset run")
+    return float(later[0])
+
+
+# ---------------------------------------------------------------- main
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--stand-in", default="",
+                        help="comma-separated blocks replaced by behavioural models: " + ", ".join(STAND_INS))
+    parser.add_argument("--stop", type=float, help="simulated time, s")
+    args = parser.parse_args()
+
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
+                                 "SIGNOFF_VDD") if name not in os.environ]
+    if missing:
+        sys.exit(f"loop_bench: {', '.join(missing)} not set; run it through signoff")
+    corner = os.environ["SIGNOFF_CORNER"]
+    if corner not in SETTINGS:
+        sys.exit(f"loop_bench: no operating point for corner {corner}")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    setting = SETTINGS[corner]
+    timing = Timing(stop=args.stop) if args.stop else Timing()
+    stand_ins = tuple(name for name in args.stand_in.split(",") if name)
+    unknown = set(stand_ins) - set(STAND_INS)
+    if unknown or ("divider" in stand_ins and "osc" not in stand_ins):
+        sys.exit(f"loop_bench: stand-ins {args.stand_in!r} are not a known combination")
+
+    try:
+        # preset run: where the first FB edge after the enable falls
+        probe = Timing(enable=timing.enable, stop=timing.enable + 3 * T_REF, step=timing.step)
+        cpu_probe = run_ngspice(
+            deck(header, netlist, setting, probe, T_REF / 4, stand_ins, "preset.wrdata"),
+            folder, "preset")
+        first_fb = first_fb_after(folder / "preset.wrdata", vdd, timing.enable + T_REF / 2)
+
+        # locking run: REF ahead of that edge
+        first_ref = first_fb - timing.early
+        cpu_lock = run_ngspice(
+            deck(header, netlist, setting, timing, first_ref, stand_ins, "lock.wrdata"),
+            folder, "lock")
+        figures, _ = loop_figures(folder / "lock.wrdata", vdd, timing.window)
+    except (RuntimeError, MeasurementError) as error:
+        sys.exit(f"loop_bench: {error}")
+
+    figures["cpu_min"] = (cpu_probe + cpu_lock) / 60
+    for name, value in figures.items():
+        print(measure.format_figure(name, value))
+
+
+if __name__ == "__main__":
+    main()
