@@ -9,9 +9,6 @@ $SIGNOFF_NETLIST, works in $SIGNOFF_DIR and prints "name = value" lines.
 """
 
 import argparse
-import os
-import resource
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -21,8 +18,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import measure  # noqa: E402
 from model.measure import MeasurementError  # noqa: E402
+from model.spice import ROOT, run_ngspice, signoff_corner  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 F_REF = 50e6
 T_REF = 1 / F_REF
 
@@ -34,16 +31,17 @@ class Setting:
     coarse: int          # coarse units switched in (BT0 upward)
     quarter: int         # quarter units switched in (BF0 upward)
     vctrl: float         # preset of VCTRL and the filter, V
-    icode: int = 4
+    kvco: float          # Hz/V at that point, for the behavioural oscillator
+    icode: int           # pump current, set against KVCO
     swallow: int = 9     # N = 19.5
 
 
-# Band codes stand in for the band search, from the ring bench at each
-# corner; VCTRL starts at the value that the behavioural fit puts lock at.
+# Band codes stand in for the band search: the ring bench's code for 975 MHz
+# at each corner, with VCTRL preset near the lock value that it gives.
 SETTINGS = {
-    "tt":   Setting(coarse=8, quarter=0, vctrl=1.05),
-    "slow": Setting(coarse=8, quarter=0, vctrl=1.05),
-    "fast": Setting(coarse=8, quarter=0, vctrl=1.05),
+    "tt":   Setting(coarse=9, quarter=2, vctrl=1.05, kvco=2.14e9, icode=1),
+    "slow": Setting(coarse=8, quarter=0, vctrl=1.05, kvco=1.57e9, icode=2),
+    "fast": Setting(coarse=8, quarter=0, vctrl=1.05, kvco=2.91e9, icode=0),
 }
 
 # Behavioural stand-ins, by what they replace: the PFD and pump, the
@@ -76,6 +74,11 @@ def code_lines(setting):
     return lines
 
 
+# The kick starts the ring in its antiphase mode rather than at the
+# metastable point where every node sits at half of VREG.
+KICK = "v({prefix}ckp)=0 v({prefix}ckn)=0.7"
+
+
 def core_lines(setting, stand_ins):
     """The loop itself: the macro's top level, or its blocks with stand-ins."""
     bt = " ".join(f"bt{unit}" for unit in range(15))
@@ -83,7 +86,8 @@ def core_lines(setting, stand_ins):
     if not stand_ins:
         return [f"XTOP ref en pfden preset {bt} {bf}",
                 "+ s0 s1 s2 s3 icode0 icode1 icode2 fb ck ckb vdd 0 towrel",
-                f".ic v(xtop.vctrl)={setting.vctrl} v(xtop.xlf.vz)={setting.vctrl}"]
+                f".ic v(xtop.vctrl)={setting.vctrl} v(xtop.xlf.vz)={setting.vctrl}",
+                f".ic {KICK.format(prefix='xtop.')}"]
 
     lines = []
     if "pfdcp" in stand_ins:
@@ -96,9 +100,10 @@ def core_lines(setting, stand_ins):
     lines.append("XLF   vctrl vpreset preset vdd 0 lf")
     if "osc" in stand_ins:
         divided = "fb" if "divider" in stand_ins else "fb_model"
-        lines.append(f"XVCO  vctrl ck ckb {divided} vdd 0 bvco v0={setting.vctrl}")
+        lines.append(f"XVCO  vctrl ck ckb {divided} vdd 0 bvco v0={setting.vctrl} kvco={setting.kvco}")
     else:
-        lines += ["XLDO  vctrl en ibldo vreg vdd 0 ldo",
+        lines += [f".ic {KICK.format(prefix='')}",
+                  "XLDO  vctrl en ibldo vreg vdd 0 ldo",
                   f"XRING vreg {bt} {bf} ckp ckn vdd 0 ring",
                   "XCKG  ckp ckn ck ckb vdd 0 ckgen"]
     if "divider" not in stand_ins:
@@ -166,29 +171,6 @@ quit
 """
 
 
-def run_ngspice(deck_text, folder, name):
-    folder.mkdir(parents=True, exist_ok=True)
-    deck_path = folder / f"{name}.spice"
-    deck_path.write_text(deck_text)
-    log_path = folder / f"{name}.log"
-    def children_cpu():
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        return usage.ru_utime + usage.ru_stime
-
-    started = children_cpu()
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    used = children_cpu() - started
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited {result.returncode}; see {log_path}")
-    text = log_path.read_text(errors="replace")
-    for marker in ("Error", "error:", "Timestep too small", "doAnalyses"):
-        if marker in text:
-            raise RuntimeError(f"ngspice reported '{marker}'; see {log_path}")
-    return used
-
-
 # ---------------------------------------------------------------- measurement
 
 def loop_figures(waveforms, vdd, window):
@@ -224,17 +206,11 @@ def main():
     parser.add_argument("--stop", type=float, help="simulated time, s")
     args = parser.parse_args()
 
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
-                                 "SIGNOFF_VDD") if name not in os.environ]
-    if missing:
-        sys.exit(f"loop_bench: {', '.join(missing)} not set; run it through signoff")
-    corner = os.environ["SIGNOFF_CORNER"]
-    if corner not in SETTINGS:
-        sys.exit(f"loop_bench: no operating point for corner {corner}")
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    setting = SETTINGS[corner]
+    corner = signoff_corner("loop_bench")
+    if corner.name not in SETTINGS:
+        sys.exit(f"loop_bench: no operating point for corner {corner.name}")
+    vdd, folder, header, netlist = corner.vdd, corner.folder, corner.header, corner.netlist
+    setting = SETTINGS[corner.name]
     timing = Timing(stop=args.stop) if args.stop else Timing()
     stand_ins = tuple(name for name in args.stand_in.split(",") if name)
     unknown = set(stand_ins) - set(STAND_INS)
@@ -244,14 +220,14 @@ def main():
     try:
         # preset run: where the first FB edge after the enable falls
         probe = Timing(enable=timing.enable, stop=timing.enable + 3 * T_REF, step=timing.step)
-        cpu_probe = run_ngspice(
+        cpu_probe, _ = run_ngspice(
             deck(header, netlist, setting, probe, T_REF / 4, stand_ins, "preset.wrdata"),
             folder, "preset")
         first_fb = first_fb_after(folder / "preset.wrdata", vdd, timing.enable + T_REF / 2)
 
         # locking run: REF ahead of that edge
         first_ref = first_fb - timing.early
-        cpu_lock = run_ngspice(
+        cpu_lock, _ = run_ngspice(
             deck(header, netlist, setting, timing, first_ref, stand_ins, "lock.wrdata"),
             folder, "lock")
         figures, _ = loop_figures(folder / "lock.wrdata", vdd, timing.window)

@@ -1,0 +1,75 @@
+* ================================================================
+* retime.spice  TC retimed at PCK, then on both ring edges
+* ================================================================
+
+* ---------------------------------------------------------------- PCK flop
+* TSPC positive-edge flop, output QB is the inverted data.
+.subckt retime_tspc D CLK QB VDD VSS
+* precharged p stage
+XP1 A1  D   VDD VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ TC input, light load on program
+XP2 X   CLK A1  VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XN3 X   D   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* evaluate stage
+XP4 Y   CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XN5 Y   X   B2  VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fast fall of Y keeps the QB dip small
+XN6 B2  CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* output stage
+XP7 QB  Y   VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XN8 QB  Y   B3  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN9 B3  CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Cw_x  X  VSS 1f
+Cw_y  Y  VSS 1f
+Cw_qb QB VSS 1f
+.ends retime_tspc
+
+* ---------------------------------------------------------------- ring-edge latch
+* Static latch, transparent while EN is high (ENB low), output Y is the
+* inverted data. Clock gates are split so each latch loads EN and ENB alike.
+.subckt retime_latch D EN ENB Y VDD VSS
+* input gate
+XNI D   EN  X   VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58 ps=1.58
+XPI D   ENB X   VDD sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58 ps=1.58
+* storage inverter
+XPS Y   X   VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ drives the mux and the output inverter
+XNS Y   X   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58 ps=1.58
+* clocked feedback
+XPF Z   Y   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds X only
+XNF Z   Y   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNG Z   ENB X   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPG Z   EN  X   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Cw_x X VSS 1f
+Cw_y Y VSS 1f
+Cw_z Z VSS 1f
+.ends retime_latch
+
+* ---------------------------------------------------------------- retimer
+.subckt retime CK CKB PCK TC FB VDD VSS
+
+* PCK stage
+Xflop TC PCK Q1B VDD VSS retime_tspc
+XPQ Q1  Q1B VDD VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ drives both latch inputs
+XNQ Q1  Q1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* double-edge stage
+* Latch A closes on the CK rise, latch B on the CKB rise, and the mux
+* shows whichever latch is closed, so FB moves only on a ring edge.
+Xlatcha Q1 CKB CK  YA VDD VSS retime_latch
+Xlatchb Q1 CK  CKB YB VDD VSS retime_latch
+XNMA YA CK  M   VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPMA YA CKB M   VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XNMB YB CKB M   VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPMB YB CK  M   VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+
+* output
+XPO FB  M   VDD VDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ PFD input and route
+XNO FB  M   VSS VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+
+* wire loads
+Cw_ck  CK  VSS 3f
+Cw_ckb CKB VSS 3f
+Cw_pck PCK VSS 2f
+Cw_tc  TC  VSS 2f
+Cw_q1  Q1  VSS 2f
+Cw_m   M   VSS 1f
+Cw_fb  FB  VSS 3f
+.ends retime

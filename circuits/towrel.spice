@@ -1,0 +1,41 @@
+* ================================================================
+* towrel.spice  top level of the towrel PLL macro
+* ================================================================
+
+.subckt towrel REF EN PFDEN PRESET
++ BT0 BT1 BT2 BT3 BT4 BT5 BT6 BT7 BT8 BT9 BT10 BT11 BT12 BT13 BT14
++ BF0 BF1 BF2
++ S0 S1 S2 S3 ICODE0 ICODE1 ICODE2 FB CK CKB VDD VSS
+
+* bias and references
+XBIAS EN IBCP IBLDO VPRESET VWH VWL VDD VSS bias
+
+* phase detector, pump and filter
+XPFD  REF FB PFDEN UP UPB DN DNB VDD VSS pfd
+XCP   UP UPB DN DNB IBCP ICODE0 ICODE1 ICODE2 VCTRL VDD VSS cp
+XLF   VCTRL VPRESET PRESET VDD VSS lf
+
+* regulated ring and clock generator
+XLDO  VCTRL EN IBLDO VREG VDD VSS ldo
+XRING VREG
++ BT0 BT1 BT2 BT3 BT4 BT5 BT6 BT7 BT8 BT9 BT10 BT11 BT12 BT13 BT14
++ BF0 BF1 BF2 CKP CKN VDD VSS ring
+XCKG  CKP CKN CK CKB VDD VSS ckgen
+
+* feedback divider
+XBDDR CK CKB MC PCK VDD VSS bddr
+XSWAL PCK TC S0 S1 S2 S3 MC VDD VSS swallow
+XPROG PCK TC VDD VSS program
+XRET  CK CKB PCK TC FB VDD VSS retime
+
+* routes between blocks
+Cw_ck    CK    VSS 10f
+Cw_ckb   CKB   VSS 10f
+Cw_pck   PCK   VSS 5f
+Cw_fb    FB    VSS 10f
+Cw_vctrl VCTRL VSS 20f
+Cw_vreg  VREG  VSS 20f
+Cw_ckp   CKP   VSS 3f
+Cw_ckn   CKN   VSS 3f
+
+.ends towrel
