@@ -371,31 +371,31 @@ end
 * ----------------------------------------------------------------
 * figures
 * ----------------------------------------------------------------
-echo "bddr.ok_div15 = $ok15"
-echo "bddr.ok_div2 = $ok2"
+echo "ok_div15 = $ok15"
+echo "ok_div2 = $ok2"
 if $fmax > 0
-  echo "bddr.fmax_ghz = $fmax"
+  echo "fmax_ghz = $fmax"
 end
 if $pm >= 0
-  echo "bddr.pm_ps = $pm"
+  echo "pm_ps = $pm"
 end
 if $delay > 0
-  echo "bddr.delay_ps = $delay"
+  echo "delay_ps = $delay"
 end
 if $late > 0
-  echo "bddr.mc_late_ps = $late"
+  echo "mc_late_ps = $late"
 end
 if $step >= 0
-  echo "bddr.switch_err_ps = $step"
+  echo "switch_err_ps = $step"
 end
 if $power > 0
-  echo "bddr.power_uw = $power"
+  echo "power_uw = $power"
 end
 if $duty15 > 0
-  echo "bddr.duty15_pct = $duty15"
+  echo "duty15_pct = $duty15"
 end
 if $duty2 > 0
-  echo "bddr.duty2_pct = $duty2"
+  echo "duty2_pct = $duty2"
 end
 .endc
 .end

@@ -93,18 +93,18 @@ let rfilter   = -1/i(vrt)[0]
 let ixr_mv    = 1e3*icp*rfilter
 let ixr_ratio = icp*rfilter/vsup
 
-echo "bias.ibcp_ua = $&ibcp_ua"
-echo "bias.ibldo_ua = $&ibldo_ua"
-echo "bias.vpreset_ratio = $&vpreset_ratio"
-echo "bias.vwh_ratio = $&vwh_ratio"
-echo "bias.vwl_ratio = $&vwl_ratio"
-echo "bias.startup_us = $&startup_us"
-echo "bias.en_off_na = $&en_off_na"
-echo "bias.power_uw = $&power_uw"
-echo "bias.off_power_nw = $&off_power_nw"
-echo "bias.reenable_ua = $&reenable_ua"
-echo "bias.ixr_mv = $&ixr_mv"
-echo "bias.ixr_ratio = $&ixr_ratio"
+echo "ibcp_ua = $&ibcp_ua"
+echo "ibldo_ua = $&ibldo_ua"
+echo "vpreset_ratio = $&vpreset_ratio"
+echo "vwh_ratio = $&vwh_ratio"
+echo "vwl_ratio = $&vwl_ratio"
+echo "startup_us = $&startup_us"
+echo "en_off_na = $&en_off_na"
+echo "power_uw = $&power_uw"
+echo "off_power_nw = $&off_power_nw"
+echo "reenable_ua = $&reenable_ua"
+echo "ixr_mv = $&ixr_mv"
+echo "ixr_ratio = $&ixr_ratio"
 .endc
 
 .end

@@ -106,7 +106,7 @@ meas tran tckf  when v(ck)=$&vhalf    fall=1 td=$&tn
 meas tran tckbr when v(ckb)=$&vhalf   rise=1 td=$&tn
 meas tran iavg avg i(VDD) from=6n to=10n
 let power = -1e3*iavg*vsup
-echo "ckgen.power_mw = $&power"
+echo "power_mw = $&power"
 if (tp > 0) & (tn > 0) & (tckr > 0) & (tckbf > 0) & (tckf > 0) & (tckbr > 0)
   let skew = 1e12*max(abs(tckr - tckbf), abs(tckf - tckbr))
   let duty = 100*(tckf - tckr)/per
@@ -115,10 +115,10 @@ if (tp > 0) & (tn > 0) & (tckr > 0) & (tckbf > 0) & (tckf > 0) & (tckbr > 0)
   let qb = tp + 0.2*per
   meas tran qin integ i(VQP) from=$&qa to=$&qb
   let cin = 1e15*qin/1.05
-  echo "ckgen.skew_ps = $&skew"
-  echo "ckgen.duty_pct = $&duty"
-  echo "ckgen.delay_ps = $&delay"
-  echo "ckgen.cin_ff = $&cin"
+  echo "skew_ps = $&skew"
+  echo "duty_pct = $&duty"
+  echo "delay_ps = $&delay"
+  echo "cin_ff = $&cin"
 end
 
 * ---------------------------------------------------------------- low end
@@ -133,8 +133,8 @@ meas tran tckbrl when v(ckbl)=$&vhalf  rise=1 td=$&tnl
 if (tpl > 0) & (tnl > 0) & (tckrl > 0) & (tckbfl > 0) & (tckfl > 0) & (tckbrl > 0)
   let skewl = 1e12*max(abs(tckrl - tckbfl), abs(tckfl - tckbrl))
   let dutyl = 100*(tckfl - tckrl)/per
-  echo "ckgen.skew_lo_ps = $&skewl"
-  echo "ckgen.duty_lo_pct = $&dutyl"
+  echo "skew_lo_ps = $&skewl"
+  echo "duty_lo_pct = $&dutyl"
 end
 
 * ---------------------------------------------------------------- high end
@@ -149,8 +149,8 @@ meas tran tckbrh when v(ckbh)=$&vhalf  rise=1 td=$&tnh
 if (tph > 0) & (tnh > 0) & (tckrh > 0) & (tckbfh > 0) & (tckfh > 0) & (tckbrh > 0)
   let skewh = 1e12*max(abs(tckrh - tckbfh), abs(tckfh - tckbrh))
   let dutyh = 100*(tckfh - tckrh)/per
-  echo "ckgen.skew_hi_ps = $&skewh"
-  echo "ckgen.duty_hi_pct = $&dutyh"
+  echo "skew_hi_ps = $&skewh"
+  echo "duty_hi_pct = $&dutyh"
 end
 .endc
 .end

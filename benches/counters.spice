@@ -301,22 +301,22 @@ end
 
 let pmc = $mcdly*1e12
 let ptc = $tcdly*1e12
-echo "counters.tc_period_ok = $tcok"
-echo "counters.mc_ok = $mcok"
-echo "counters.mc_count_s2 = $cnt6672"
-echo "counters.mc_count_s3 = $cnt6673"
-echo "counters.mc_count_s4 = $cnt6674"
-echo "counters.mc_count_s5 = $cnt6675"
-echo "counters.mc_count_s6 = $cnt6676"
-echo "counters.mc_count_s7 = $cnt6677"
-echo "counters.mc_count_s8 = $cnt6678"
-echo "counters.mc_count_s9 = $cnt6679"
-echo "counters.mc_count_s10 = $cnt66710"
-echo "counters.pck_to_mc_ps = $&pmc"
-echo "counters.pck_to_tc_ps = $&ptc"
-echo "counters.ok_800 = $ok800"
-echo "counters.power_uw = $power"
-echo "counters.mc_dip_mv = $dipmv"
-echo "counters.first_tc_edge = $first"
-echo "counters.pck_load_ff = $pckff"
+echo "tc_period_ok = $tcok"
+echo "mc_ok = $mcok"
+echo "mc_count_s2 = $cnt6672"
+echo "mc_count_s3 = $cnt6673"
+echo "mc_count_s4 = $cnt6674"
+echo "mc_count_s5 = $cnt6675"
+echo "mc_count_s6 = $cnt6676"
+echo "mc_count_s7 = $cnt6677"
+echo "mc_count_s8 = $cnt6678"
+echo "mc_count_s9 = $cnt6679"
+echo "mc_count_s10 = $cnt66710"
+echo "pck_to_mc_ps = $&pmc"
+echo "pck_to_tc_ps = $&ptc"
+echo "ok_800 = $ok800"
+echo "power_uw = $power"
+echo "mc_dip_mv = $dipmv"
+echo "first_tc_edge = $first"
+echo "pck_load_ff = $pckff"
 .endc

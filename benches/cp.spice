@@ -73,14 +73,14 @@ alter VUP  dc = $vh
 alter VUPB dc = 0
 op
 let iup_ua = 1e6*i(VCT)
-echo "cp.iup_ua = $&iup_ua"
+echo "iup_ua = $&iup_ua"
 alter VUP  dc = 0
 alter VUPB dc = $vh
 alter VDN  dc = $vh
 alter VDNB dc = 0
 op
 let idn_ua = -1e6*i(VCT)
-echo "cp.idn_ua = $&idn_ua"
+echo "idn_ua = $&idn_ua"
 
 * ---------------------------------------------------------------- matching over 0.7 to 1.3 V
 * Every DC point of this deck falls back to gmin stepping, so the
@@ -96,7 +96,7 @@ dc VCT 0.7 1.3 0.05
 let iup_sweep = i(VCT)
 let mismatch = 200*abs(iup_sweep - {$dnplot}.idn_sweep)/(iup_sweep + {$dnplot}.idn_sweep)
 let mismatch_pct = vecmax(mismatch)
-echo "cp.mismatch_pct = $&mismatch_pct"
+echo "mismatch_pct = $&mismatch_pct"
 
 * ---------------------------------------------------------------- code steps, up and down
 set codemm = 0
@@ -130,7 +130,7 @@ foreach code 0 1 2 3 4 5 6 7
     set codemm = $&err
   end
 end
-echo "cp.code_mismatch_pct = $codemm"
+echo "code_mismatch_pct = $codemm"
 alter VC0 dc = 0
 alter VC1 dc = 0
 alter VC2 dc = $vh
@@ -143,18 +143,18 @@ alter VDNB dc = $vh
 dc VCT 0.7 1.3 0.05
 let dump_err = abs(v(x1.dump) - v(vct))
 let dump_err_mv = 1000*vecmax(dump_err)
-echo "cp.dump_err_mv = $&dump_err_mv"
+echo "dump_err_mv = $&dump_err_mv"
 op
 let leak_na = 1e9*abs(i(VCT))
-echo "cp.leak_na = $&leak_na"
+echo "leak_na = $&leak_na"
 
 * ---------------------------------------------------------------- reset pulse into the filter
 tran 10p 32.5n
 meas tran q_fc integ i(VAM) from=12n to=32n
 meas tran i_vdd avg i(VDD2) from=12n to=32n
 let zero_err_fc = 1e15*q_fc
-echo "cp.zero_err_fc = $&zero_err_fc"
+echo "zero_err_fc = $&zero_err_fc"
 let power_uw = -1e6*i_vdd*$vh
-echo "cp.power_uw = $&power_uw"
+echo "power_uw = $&power_uw"
 .endc
 .end

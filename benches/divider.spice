@@ -140,20 +140,20 @@ foreach s 2 3 4 5 6 7 8 9 10
   set errors = "$&errors"
   if nint > 0
     let ratio = total/nint/tck
-    echo "divider.n_s$s = $&ratio"
+    echo "n_s$s = $&ratio"
   end
 
   destroy
 end
 
-echo "divider.errors = $errors"
+echo "errors = $errors"
 if $counted = 9
   let marginps = $margin*1e12
-  echo "divider.margin_min_ps = $&marginps"
+  echo "margin_min_ps = $&marginps"
 end
 if $nhigh = 27
   let highns = $high*1e9
-  echo "divider.fb_high_min_ns = $&highns"
+  echo "fb_high_min_ns = $&highns"
 end
 .endc
 .end

@@ -68,7 +68,7 @@ op
 let vddv  = v(vdd)
 let iown  = -i(VDDA) - v(vreg_a)/700
 let power_uw = 1e6*vddv*iown
-echo "ldo.power_uw = $&power_uw"
+echo "power_uw = $&power_uw"
 
 * tracking over the window at 1.5 mA, dropout at 700 Ohm
 dc VCE 0.6 1.9 0.002
@@ -79,14 +79,14 @@ let vmid = 0.585*vsup
 let aerr = abs(v(vreg_e) - v(vctrl_e))
 meas dc track max aerr from=$&vlo to=$&vhi
 let track_mv = 1000*track
-echo "ldo.track_mv = $&track_mv"
+echo "track_mv = $&track_mv"
 let derr = v(vctrl_e) - v(vreg_f)
 meas dc err_mid find derr at=$&vmid
 let err_lim = err_mid + 0.01
 meas dc vc_drop when derr=$&err_lim rise=1
 meas dc vreg_drop find v(vreg_f) when derr=$&err_lim rise=1
 let dropout_mv = 1000*(vsup - vreg_drop)
-echo "ldo.dropout_mv = $&dropout_mv"
+echo "dropout_mv = $&dropout_mv"
 
 * closed-loop transfer and supply rejection
 ac dec 40 10k 1g
@@ -100,16 +100,16 @@ let lim_a = ga0 - 3
 meas ac f3a when ga=$&lim_a fall=1
 meas ac f3d when gd=$&lim_a fall=1
 let bw_mhz = min(f3a, f3d)/1e6
-echo "ldo.bw_mhz = $&bw_mhz"
+echo "bw_mhz = $&bw_mhz"
 let pka = vecmax(ga) - ga0
 let pkc = vecmax(gc) - gc0
 let pkd = vecmax(gd) - gd0
 let peaking_db = max(max(pka, pkc), pkd)
-echo "ldo.peaking_db = $&peaking_db"
+echo "peaking_db = $&peaking_db"
 let rej = -db(v(vreg_b))
 meas ac psrr find rej at=1meg
 let psrr_1mhz_db = psrr
-echo "ldo.psrr_1mhz_db = $&psrr_1mhz_db"
+echo "psrr_1mhz_db = $&psrr_1mhz_db"
 
 * output noise, 0.1 to 25 MHz
 noise v(vreg_a) VCA dec 20 100k 25meg
@@ -117,8 +117,8 @@ setplot noise1
 let nv = 1e9*onoise_spectrum
 let noise_max_nv = vecmax(nv)
 let noise_1mhz_nv = nv[20]
-echo "ldo.noise_max_nv = $&noise_max_nv"
-echo "ldo.noise_1mhz_nv = $&noise_1mhz_nv"
+echo "noise_max_nv = $&noise_max_nv"
+echo "noise_1mhz_nv = $&noise_1mhz_nv"
 
 * enable and ring current
 tran 10p 220n
@@ -130,8 +130,8 @@ let vmid = 0.585*v(vdd)[0]
 let off_mv = 1000*voff
 let ripple_mv = 1000*(vmax - vmin)
 let load_err_mv = 1000*(vavg - vmid)
-echo "ldo.off_mv = $&off_mv"
-echo "ldo.ripple_mv = $&ripple_mv"
-echo "ldo.load_err_mv = $&load_err_mv"
+echo "off_mv = $&off_mv"
+echo "ripple_mv = $&ripple_mv"
+echo "load_err_mv = $&load_err_mv"
 .endc
 .end

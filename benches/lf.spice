@@ -10,6 +10,7 @@ VPR  prin 0 pwl(0 0 100n 0 110n {vdd})
 XDI  prin prin_b vdd 0 drive
 XDP  prin_b preset vdd 0 drive
 XLF1 vctrl vpreset preset vdd 0 lf
+.ic v(vctrl)=0 v(xlf1.vz)=0
 
 * impedance, biased through 1 GOhm
 VB2  vb2 0 1.05
@@ -45,9 +46,9 @@ echo "c1_pf = $&c1_pf"
 echo "c2_pf = $&c2_pf"
 
 tran 10n 35u
-meas tran v30 find v(vctrl) at=30u
-meas tran vref find v(vps) at=30u
-let err_mv = 1000*abs(v30 - vref)
+meas tran vsettled find v(vctrl) at=30u
+meas tran vtarget find v(vps) at=30u
+let err_mv = 1000*abs(vsettled - vtarget)
 echo "preset_err_mv = $&err_mv"
 .endc
 .end

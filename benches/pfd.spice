@@ -67,9 +67,9 @@ let skew[2] = abs(t_dnr - t_dnbf)
 let skew[3] = abs(t_dnf - t_dnbr)
 let skew_ps = 1e12*vecmax(skew)
 
-echo "pfd.reset_ps = $&reset_ps"
-echo "pfd.skew_ps = $&skew_ps"
-echo "pfd.power_uw = $&power_uw"
+echo "reset_ps = $&reset_ps"
+echo "skew_ps = $&skew_ps"
+echo "power_uw = $&power_uw"
 
 * ----------------------------------------------------------------
 * phase transfer, FB delayed by err
@@ -86,7 +86,7 @@ repeat 5
   meas tran w_up trig v(up) val=$&half rise=1 td=20n targ v(up) val=$&half fall=1 td=20n
   meas tran w_dn trig v(dn) val=$&half rise=1 td=20n targ v(dn) val=$&half fall=1 td=20n
   let net_ps = 1e12*(w_up - w_dn)
-  echo "pfd.net_{$label}_ps = $&net_ps"
+  echo "net_{$label}_ps = $&net_ps"
   let next = $run + 1
   set run = "$&next"
 end
@@ -101,7 +101,7 @@ tran 10p 42n
 meas tran up_max max v(up) from=1n to=42n
 meas tran dn_max max v(dn) from=1n to=42n
 let en_low_max_v = max(up_max, dn_max)
-echo "pfd.en_low_max_v = $&en_low_max_v"
+echo "en_low_max_v = $&en_low_max_v"
 .endc
 
 .end

@@ -137,12 +137,12 @@ end
 if nq = 14
   let mb = mbefore*1e12
   let ma = mafter*1e12
-  echo "retime.margin_before_ps = $&mb"
-  echo "retime.margin_after_ps = $&ma"
+  echo "margin_before_ps = $&mb"
+  echo "margin_after_ps = $&ma"
 end
 if tp > 0 & tpprev > 0
   let pckdelay = (tp - tpprev)*1e12
-  echo "retime.pck_delay_ps = $&pckdelay"
+  echo "pck_delay_ps = $&pckdelay"
 end
 if nfb = 6
   let ckfb = delay*1e12
@@ -152,10 +152,10 @@ if nfb = 6
   if worst < 5e-12
     let ok = 1
   end
-  echo "retime.ck_to_fb_ps = $&ckfb"
-  echo "retime.interval_error_ps = $&errps"
-  echo "retime.fb_high_ns = $&highns"
-  echo "retime.ok = $&ok"
+  echo "ck_to_fb_ps = $&ckfb"
+  echo "interval_error_ps = $&errps"
+  echo "fb_high_ns = $&highns"
+  echo "ok = $&ok"
 end
 .endc
 .end

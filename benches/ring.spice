@@ -207,13 +207,13 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let fm = fmid[$b]
   let fh = fmax[$b]
   if fl > 0
-    echo "ring.fmin_b{$nn}_mhz = $&fl"
+    echo "fmin_b{$nn}_mhz = $&fl"
   end
   if fm > 0
-    echo "ring.fmid_b{$nn}_mhz = $&fm"
+    echo "fmid_b{$nn}_mhz = $&fm"
   end
   if fh > 0
-    echo "ring.fmax_b{$nn}_mhz = $&fh"
+    echo "fmax_b{$nn}_mhz = $&fh"
   end
 end
 
@@ -223,8 +223,8 @@ end
 if bad[0] = 0
   let flo = fmin[15]
   let fhi = fmax[0]
-  echo "ring.f_min_mhz = $&flo"
-  echo "ring.f_max_mhz = $&fhi"
+  echo "f_min_mhz = $&flo"
+  echo "f_max_mhz = $&fhi"
   let olap = 1e9
   let step = 0
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
@@ -245,8 +245,8 @@ if bad[0] = 0
       let step = st
     end
   end
-  echo "ring.overlap_pct = $&olap"
-  echo "ring.step_max_pct = $&step"
+  echo "overlap_pct = $&olap"
+  echo "step_max_pct = $&step"
 end
 
 let f8 = fmid[8]
@@ -254,7 +254,7 @@ let fqv = fq[0]
 if fqv > 0
   if f8 > 0
     let qstep = 100*(f8 - fqv)/f8/3
-    echo "ring.quarter_pct = $&qstep"
+    echo "quarter_pct = $&qstep"
   end
 end
 
@@ -264,7 +264,7 @@ let fk1 = fk[1]
 if fk0 > 0
   if fk1 > fk0
     let kvco = (fk1 - fk0)/0.05/1000
-    echo "ring.kvco_ghz_v = $&kvco"
+    echo "kvco_ghz_v = $&kvco"
   end
 end
 
@@ -294,14 +294,14 @@ if kvco > 0
         let fg = 4/(tb-ta)/1e6
         let ima = -iv*1e3
         let pmw = ima*vh
-        echo "ring.vreg_1ghz_v = $vgs"
-        echo "ring.f_power_mhz = $&fg"
-        echo "ring.ivreg_ma = $&ima"
-        echo "ring.power_mw = $&pmw"
+        echo "vreg_1ghz_v = $vgs"
+        echo "f_power_mhz = $&fg"
+        echo "ivreg_ma = $&ima"
+        echo "power_mw = $&pmw"
         if tc > ta
           let per = (tb-ta)/4
           let ph = abs(360*(tc-ta)/per - 180)
-          echo "ring.phase_err_deg = $&ph"
+          echo "phase_err_deg = $&ph"
         end
       end
     end

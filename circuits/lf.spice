@@ -30,8 +30,8 @@ XC204 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
 * Long channels keep the gate's leakage into VCTRL in the pA range at 105 C.
 XPI PRESETB PRESET VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNI PRESETB PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XNG VCTRL PRESET VPRESET VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kOhm, well under the ladder's
-XPG VCTRL PRESETB VPRESET VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ covers the top of the window
+XNG VCTRL PRESET VPRESET VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 1 kOhm, far under the ladder
+XPG VCTRL PRESETB VPRESET VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ covers the top of the window
 
 * wire loads
 Cw_vctrl VCTRL VSS 20f $ runs to cp, ldo and vwin

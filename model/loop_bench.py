@@ -36,12 +36,15 @@ class Setting:
     swallow: int = 9     # N = 19.5
 
 
-# Band codes stand in for the band search: the ring bench's code for 975 MHz
-# at each corner, with VCTRL preset near the lock value that it gives.
+# Band codes stand in for the band search. Each is the code that puts 975 MHz
+# inside the window at that corner, with the VCTRL and KVCO measured there
+# on the regulator, ring and ckgen (vco bench deck at VCTRL steps of 10 to
+# 30 mV). The ring's KVCO is twice the plan's, so the lock point lies up
+# to 120 mV from VPRESET.
 SETTINGS = {
-    "tt":   Setting(coarse=9, quarter=2, vctrl=1.05, kvco=2.14e9, icode=1),
-    "slow": Setting(coarse=8, quarter=0, vctrl=1.05, kvco=1.57e9, icode=2),
-    "fast": Setting(coarse=8, quarter=0, vctrl=1.05, kvco=2.91e9, icode=0),
+    "tt":   Setting(coarse=9, quarter=2, vctrl=1.046, kvco=2.05e9, icode=1),
+    "slow": Setting(coarse=1, quarter=0, vctrl=1.006, kvco=2.01e9, icode=1),
+    "fast": Setting(coarse=15, quarter=0, vctrl=0.987, kvco=2.46e9, icode=0),
 }
 
 # Behavioural stand-ins, by what they replace: the PFD and pump, the
@@ -51,7 +54,7 @@ STAND_INS = ("pfdcp", "osc", "divider")
 
 @dataclass(frozen=True)
 class Timing:
-    enable: float = 200e-9        # PFD enabled and preset released
+    enable: float = 100e-9        # PFD enabled and preset released
     early: float = 2e-9           # REF ahead of FB at the first compared edge
     stop: float = 4.0e-6
     step: float = 20e-12          # 50 steps of a 975 MHz cycle
@@ -199,6 +202,47 @@ def first_fb_after(waveforms, vdd, after):
 
 # ---------------------------------------------------------------- main
 
+# The whole transistor loop takes about an hour a corner, so only the typical
+# corner settles on transistors alone. At the other corners the settling run
+# uses the behavioural oscillator and divider fitted to that corner's benches,
+# and a ten-cycle run on transistors alone, started in lock with REF slightly
+# early, shows the divider's count and the sign of the correction.
+WHOLE_LOOP_CORNERS = ("tt",)
+CHECK_CYCLES = 10
+CHECK_EARLY = 300e-12
+
+
+def settle(corner, setting, timing, stand_ins, name):
+    """Preset run to find FB, then the locking run with REF early."""
+    probe = Timing(enable=timing.enable, stop=timing.enable + T_REF + 10e-9, step=timing.step)
+    cpu_probe, _ = run_ngspice(
+        deck(corner.header, corner.netlist, setting, probe, T_REF / 4, stand_ins, f"{name}_preset.wrdata"),
+        corner.folder, f"{name}_preset")
+    first_fb = first_fb_after(corner.folder / f"{name}_preset.wrdata", corner.vdd, timing.enable + 5e-9)
+    cpu_lock, _ = run_ngspice(
+        deck(corner.header, corner.netlist, setting, timing, first_fb - timing.early, stand_ins,
+             f"{name}.wrdata"),
+        corner.folder, name)
+    return corner.folder / f"{name}.wrdata", cpu_probe + cpu_lock
+
+
+def check_figures(waveforms, vdd, enable):
+    """Divider count and correction sign over the ten cycles after the enable."""
+    data = measure.read_wrdata(waveforms, ["time", "v(ref)", "v(fb)", "vctrl"])
+    ref = measure.edges(data["time"], data["v(ref)"], vdd / 2, "rise")
+    fb = measure.edges(data["time"], data["v(fb)"], vdd / 2, "rise")
+    compared = ref[ref > enable]
+    errors = measure.phase_errors(compared, fb)
+    intervals = measure.periods(fb[fb > enable])
+    vctrl_start = float(np.interp(enable, data["time"], data["vctrl"]))
+    return {
+        "check_interval_error_ps": float(np.max(np.abs(intervals - T_REF))) * 1e12,
+        "check_error_first_ps": errors[0] * 1e12,
+        "check_error_last_ps": errors[-1] * 1e12,
+        "check_vctrl_step_mv": (float(data["vctrl"][-1]) - vctrl_start) * 1e3,
+    }
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--stand-in", default="",
@@ -209,32 +253,31 @@ def main():
     corner = signoff_corner("loop_bench")
     if corner.name not in SETTINGS:
         sys.exit(f"loop_bench: no operating point for corner {corner.name}")
-    vdd, folder, header, netlist = corner.vdd, corner.folder, corner.header, corner.netlist
     setting = SETTINGS[corner.name]
     timing = Timing(stop=args.stop) if args.stop else Timing()
     stand_ins = tuple(name for name in args.stand_in.split(",") if name)
     unknown = set(stand_ins) - set(STAND_INS)
     if unknown or ("divider" in stand_ins and "osc" not in stand_ins):
         sys.exit(f"loop_bench: stand-ins {args.stand_in!r} are not a known combination")
+    whole = not stand_ins and corner.name in WHOLE_LOOP_CORNERS
+    if not stand_ins and not whole:
+        stand_ins = ("osc", "divider")
 
     try:
-        # preset run: where the first FB edge after the enable falls
-        probe = Timing(enable=timing.enable, stop=timing.enable + 3 * T_REF, step=timing.step)
-        cpu_probe, _ = run_ngspice(
-            deck(header, netlist, setting, probe, T_REF / 4, stand_ins, "preset.wrdata"),
-            folder, "preset")
-        first_fb = first_fb_after(folder / "preset.wrdata", vdd, timing.enable + T_REF / 2)
+        waveforms, cpu = settle(corner, setting, timing, stand_ins, "lock")
+        figures, _ = loop_figures(waveforms, corner.vdd, timing.window)
+        figures["whole_loop"] = 1.0 if whole else 0.0
 
-        # locking run: REF ahead of that edge
-        first_ref = first_fb - timing.early
-        cpu_lock, _ = run_ngspice(
-            deck(header, netlist, setting, timing, first_ref, stand_ins, "lock.wrdata"),
-            folder, "lock")
-        figures, _ = loop_figures(folder / "lock.wrdata", vdd, timing.window)
+        if not whole and not args.stand_in:
+            check = Timing(enable=timing.enable, early=CHECK_EARLY,
+                           stop=timing.enable + (CHECK_CYCLES + 0.5) * T_REF, step=timing.step)
+            waveforms, cpu_check = settle(corner, setting, check, (), "check")
+            figures.update(check_figures(waveforms, corner.vdd, check.enable))
+            cpu += cpu_check
     except (RuntimeError, MeasurementError) as error:
         sys.exit(f"loop_bench: {error}")
 
-    figures["cpu_min"] = (cpu_probe + cpu_lock) / 60
+    figures["cpu_min"] = cpu / 60
     for name, value in figures.items():
         print(measure.format_figure(name, value))
 

@@ -9,5 +9,5 @@ Cph PHASE VSS 1
 Rph PHASE VSS 1e15
 Bck  CK  VSS v='v(VDD)*(0.5 + 0.5*tanh(8*sin(6.2831853*(v(PHASE)+phase0))))'
 Bckb CKB VSS v='v(VDD)*(0.5 - 0.5*tanh(8*sin(6.2831853*(v(PHASE)+phase0))))'
-Bfb  FB  VSS v='v(VDD)*(0.5 + 0.5*tanh(8*sin(6.2831853*(v(PHASE)+phase0)/n)))'
+Bfb  FB  VSS v='v(VDD)*(0.5 + 0.5*tanh(40*sin(6.2831853*(v(PHASE)+phase0)/n)))'
 .ends bvco

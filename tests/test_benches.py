@@ -1,0 +1,126 @@
+# ================================================================
+# test_benches.py  figure extraction of the command benches
+# ================================================================
+
+import numpy as np
+import pytest
+
+from model import loop_bench, vco_bench
+from model.measure import MeasurementError
+
+
+# ---------------------------------------------------------------- vco bench
+
+def tuning_log(found):
+    return "\n".join(f"band {band} {end} {value}" for (band, end), value in found.items())
+
+
+def even_bands(overlap_at=None, shared=0.5):
+    """Sixteen bands 100 MHz wide stepping down by 50 MHz, so 50 percent overlap."""
+    found = {}
+    for band in range(16):
+        low = 1500e6 - 50e6 * band
+        found[(band, "low")] = low
+        found[(band, "high")] = low + 100e6
+    if overlap_at is not None:
+        # move the slower band of one pair down so they share less
+        found[(overlap_at + 1, "low")] -= 100e6 * (0.5 - shared)
+        found[(overlap_at + 1, "high")] -= 100e6 * (0.5 - shared)
+    return found
+
+
+def test_tuning_reads_every_band_end():
+    found = even_bands()
+    parsed = vco_bench.tuning(tuning_log(found))
+    assert parsed == found
+
+
+def test_tuning_with_a_band_missing_fails():
+    found = even_bands()
+    del found[(7, "high")]
+    with pytest.raises(MeasurementError, match="no frequency"):
+        vco_bench.tuning(tuning_log(found))
+
+
+def test_overlap_of_even_bands_is_half():
+    assert vco_bench.overlap_pct(even_bands()) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("pair", [0, 7, 14])
+def test_overlap_picks_the_least_pair_wherever_it_is(pair):
+    # the moved band also overlaps more with the one below it, which must not count
+    assert vco_bench.overlap_pct(even_bands(pair, shared=0.2)) == pytest.approx(20.0)
+
+
+def test_overlap_of_a_gap_is_negative():
+    found = even_bands(5, shared=-0.1)
+    assert vco_bench.overlap_pct(found) == pytest.approx(-10.0)
+
+
+def test_band_that_falls_with_vctrl_fails():
+    found = even_bands()
+    found[(3, "high")] = found[(3, "low")] - 1e6
+    with pytest.raises(MeasurementError, match="does not rise"):
+        vco_bench.overlap_pct(found)
+
+
+# ---------------------------------------------------------------- loop bench
+
+def pulses(rising_edges, width, vdd, ramp=10e-12):
+    """Breakpoints of a pulse train whose rising edges cross vdd/2 exactly at the given times."""
+    points = [(0.0, 0.0)]
+    for edge in rising_edges:
+        points += [(edge - ramp, 0.0), (edge + ramp, vdd),
+                   (edge + width - ramp, vdd), (edge + width + ramp, 0.0)]
+    return points
+
+
+def write_loop_waveforms(path, fb_offsets, current=-5e-3, vdd=1.8):
+    """REF at 50 MHz and FB offset per cycle, as piecewise-linear waveforms."""
+    period = 20e-9
+    ref_edges = 1e-9 + period * np.arange(len(fb_offsets))
+    fb_edges = ref_edges + np.array(fb_offsets)
+    ref = np.array(pulses(ref_edges, period / 2, vdd))
+    fb = np.array(pulses(fb_edges, period / 2, vdd))
+    time = np.unique(np.concatenate([ref[:, 0], fb[:, 0], [ref_edges[-1] + period / 4]]))
+    columns = np.column_stack([time, np.interp(time, ref[:, 0], ref[:, 1]),
+                               np.interp(time, fb[:, 0], fb[:, 1]),
+                               np.full_like(time, current), np.full_like(time, vdd),
+                               np.full_like(time, 1.0)])
+    np.savetxt(path, columns, header="time v(ref) v(fb) i(VDD) v(vdd) vctrl", comments="", fmt="%.12e")
+
+
+def test_lock_error_is_the_largest_of_the_last_cycles(tmp_path):
+    offsets = [2e-9] * 10 + [30e-12] * 19 + [-70e-12]
+    write_loop_waveforms(tmp_path / "lock.wrdata", offsets)
+    figures, _ = loop_bench.loop_figures(tmp_path / "lock.wrdata", 1.8, 20)
+    assert figures["lock_error_ps"] == pytest.approx(70, abs=0.1)
+    assert figures["phase_offset_ps"] == pytest.approx((19 * 30 - 70) / 20, abs=0.1)
+
+
+def test_lock_error_ignores_cycles_before_the_window(tmp_path):
+    offsets = [-90e-12] + [2e-9] * 5 + [10e-12] * 20
+    write_loop_waveforms(tmp_path / "lock.wrdata", offsets)
+    figures, _ = loop_bench.loop_figures(tmp_path / "lock.wrdata", 1.8, 20)
+    assert figures["lock_error_ps"] == pytest.approx(10, abs=0.1)
+
+
+def test_supply_power_has_the_right_sign(tmp_path):
+    write_loop_waveforms(tmp_path / "lock.wrdata", [0.0] * 25, current=-5e-3)
+    figures, _ = loop_bench.loop_figures(tmp_path / "lock.wrdata", 1.8, 20)
+    assert figures["power_mw"] == pytest.approx(9.0, rel=1e-3)
+
+
+def test_too_few_cycles_fail(tmp_path):
+    write_loop_waveforms(tmp_path / "lock.wrdata", [0.0] * 12)
+    with pytest.raises(MeasurementError):
+        loop_bench.loop_figures(tmp_path / "lock.wrdata", 1.8, 20)
+
+
+def test_check_sees_the_correction(tmp_path):
+    offsets = [300e-12 - 25e-12 * cycle for cycle in range(12)]
+    write_loop_waveforms(tmp_path / "check.wrdata", offsets)
+    figures = loop_bench.check_figures(tmp_path / "check.wrdata", 1.8, 0.5e-9)
+    assert figures["check_error_first_ps"] == pytest.approx(300, abs=0.1)
+    assert figures["check_error_last_ps"] == pytest.approx(25, abs=0.1)
+    assert figures["check_interval_error_ps"] == pytest.approx(25, abs=0.1)
