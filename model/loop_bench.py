@@ -10,7 +10,7 @@ $SIGNOFF_NETLIST, works in $SIGNOFF_DIR and prints "name = value" lines.
 
 import argparse
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +22,7 @@ from model.spice import ROOT, run_ngspice, signoff_corner  # noqa: E402
 
 F_REF = 50e6
 T_REF = 1 / F_REF
+N_RATIO = 19.5
 
 
 # ---------------------------------------------------------------- operating points
@@ -54,9 +55,9 @@ STAND_INS = ("pfdcp", "osc", "divider")
 
 @dataclass(frozen=True)
 class Timing:
-    enable: float = 100e-9        # PFD enabled and preset released
+    enable: float = 100e-9        # PFD enabled
     early: float = 2e-9           # REF ahead of FB at the first compared edge
-    stop: float = 4.0e-6
+    stop: float = 3.2e-6
     step: float = 20e-12          # 50 steps of a 975 MHz cycle
     window: int = 20              # reference cycles measured at the end
 
@@ -146,7 +147,9 @@ VENIN  enin 0 {{vdd}}
 XDEN   enin en vdrv 0 drive
 VPFIN  pfin 0 pwl(0 0 {timing.enable} 0 {timing.enable + 50e-12} {{vdd}})
 XDPF   pfin pfden vdrv 0 drive
-VPRIN  prin 0 pwl(0 {{vdd}} {timing.enable} {{vdd}} {timing.enable + 50e-12} 0)
+* VCTRL and the filter start from an initial condition at the preset value,
+* so the preset gate stays open and cannot pull them toward VPRESET.
+VPRIN  prin 0 0
 XDPR   prin preset vdrv 0 drive
 
 * static codes
@@ -159,7 +162,7 @@ XDCLO  cloin clo vdrv 0 drive
 
 {core}
 
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale
@@ -191,15 +194,6 @@ def loop_figures(waveforms, vdd, window):
     }, (time_axis, ref, fb)
 
 
-def first_fb_after(waveforms, vdd, after):
-    data = measure.read_wrdata(waveforms, ["time", "v(fb)"])
-    fb = measure.edges(data["time"], data["v(fb)"], vdd / 2, "rise")
-    later = fb[fb > after]
-    if len(later) == 0:
-        raise MeasurementError("no FB edge after the enable in the preset run")
-    return float(later[0])
-
-
 # ---------------------------------------------------------------- main
 
 # The whole transistor loop takes about an hour a corner, so only the typical
@@ -212,13 +206,27 @@ CHECK_CYCLES = 10
 CHECK_EARLY = 300e-12
 
 
+def probe(corner, setting, timing, stand_ins, name):
+    """Preset run up to one reference period after the enable; FB's rising edges."""
+    short = Timing(enable=timing.enable, stop=timing.enable + T_REF + 10e-9, step=timing.step)
+    cpu, _ = run_ngspice(
+        deck(corner.header, corner.netlist, setting, short, T_REF / 4, stand_ins, f"{name}.wrdata"),
+        corner.folder, name)
+    data = measure.read_wrdata(corner.folder / f"{name}.wrdata", ["time", "v(fb)"])
+    return measure.edges(data["time"], data["v(fb)"], corner.vdd / 2, "rise"), cpu
+
+
+def first_after(edges, after):
+    later = edges[edges > after]
+    if len(later) == 0:
+        raise MeasurementError("no FB edge after the enable in the preset run")
+    return float(later[0])
+
+
 def settle(corner, setting, timing, stand_ins, name):
     """Preset run to find FB, then the locking run with REF early."""
-    probe = Timing(enable=timing.enable, stop=timing.enable + T_REF + 10e-9, step=timing.step)
-    cpu_probe, _ = run_ngspice(
-        deck(corner.header, corner.netlist, setting, probe, T_REF / 4, stand_ins, f"{name}_preset.wrdata"),
-        corner.folder, f"{name}_preset")
-    first_fb = first_fb_after(corner.folder / f"{name}_preset.wrdata", corner.vdd, timing.enable + 5e-9)
+    fb, cpu_probe = probe(corner, setting, timing, stand_ins, f"{name}_preset")
+    first_fb = first_after(fb, timing.enable + 5e-9)
     cpu_lock, _ = run_ngspice(
         deck(corner.header, corner.netlist, setting, timing, first_fb - timing.early, stand_ins,
              f"{name}.wrdata"),
@@ -226,12 +234,28 @@ def settle(corner, setting, timing, stand_ins, name):
     return corner.folder / f"{name}.wrdata", cpu_probe + cpu_lock
 
 
+def trimmed(corner, setting, timing):
+    """The setting with VCTRL moved to where FB runs at the reference rate.
+
+    The preset value comes from the vco bench, whose loads differ slightly
+    from the loop's, so a run started in lock first measures FB's period on
+    transistors and corrects VCTRL by the measured KVCO.
+    """
+    fb, cpu = probe(corner, setting, timing, (), "trim_preset")
+    intervals = measure.periods(fb[fb > 40e-9])
+    f_vco = F_REF * N_RATIO * T_REF / float(np.mean(intervals))
+    vctrl = setting.vctrl + (F_REF * N_RATIO - f_vco) / setting.kvco
+    return replace(setting, vctrl=round(vctrl, 5)), cpu
+
+
 def check_figures(waveforms, vdd, enable):
-    """Divider count and correction sign over the ten cycles after the enable."""
-    data = measure.read_wrdata(waveforms, ["time", "v(ref)", "v(fb)", "vctrl"])
+    """Divider count, correction sign and supply power over the ten cycles
+    after the enable, on transistors alone."""
+    data = measure.read_wrdata(waveforms, ["time", "v(ref)", "v(fb)", "i(vdd)", "v(vdd)", "vctrl"])
     ref = measure.edges(data["time"], data["v(ref)"], vdd / 2, "rise")
     fb = measure.edges(data["time"], data["v(fb)"], vdd / 2, "rise")
     compared = ref[ref > enable]
+    power = measure.mean_power(data["time"], -data["i(vdd)"], data["v(vdd)"], compared[0], compared[-1])
     errors = measure.phase_errors(compared, fb)
     intervals = measure.periods(fb[fb > enable])
     vctrl_start = float(np.interp(enable, data["time"], data["vctrl"]))
@@ -240,6 +264,7 @@ def check_figures(waveforms, vdd, enable):
         "check_error_first_ps": errors[0] * 1e12,
         "check_error_last_ps": errors[-1] * 1e12,
         "check_vctrl_step_mv": (float(data["vctrl"][-1]) - vctrl_start) * 1e3,
+        "power_mw": power * 1e3,
     }
 
 
@@ -271,9 +296,11 @@ def main():
         if not whole and not args.stand_in:
             check = Timing(enable=timing.enable, early=CHECK_EARLY,
                            stop=timing.enable + (CHECK_CYCLES + 0.5) * T_REF, step=timing.step)
-            waveforms, cpu_check = settle(corner, setting, check, (), "check")
+            in_lock, cpu_trim = trimmed(corner, setting, check)
+            waveforms, cpu_check = settle(corner, in_lock, check, (), "check")
             figures.update(check_figures(waveforms, corner.vdd, check.enable))
-            cpu += cpu_check
+            figures["check_vctrl_v"] = in_lock.vctrl
+            cpu += cpu_trim + cpu_check
     except (RuntimeError, MeasurementError) as error:
         sys.exit(f"loop_bench: {error}")
 

@@ -31,13 +31,15 @@ def deck(corner):
         for unit in range(15):
             runs.append(f"alter VBT{unit} dc={vdd if unit < band else 0}")
         for end, ratio in zip(("low", "high"), WINDOW):
-            # the lowest bands at the bottom of the window run near 300 MHz
-            stop = 60e-9 if end == "low" else 25e-9
+            # The slowest bands at the bottom of the window run near 100 MHz
+            # at the slow corner and -40 C, so that end is timed over fewer
+            # periods of a longer run.
+            stop, first, last = (80e-9, 3, 6) if end == "low" else (25e-9, 6, 12)
             runs += [f"alter VCTL dc={ratio * vdd:.4f}",
                      f"tran 20p {stop} 0 20p",
-                     f"meas tran start when v(ck)={vdd / 2} rise=6",
-                     f"meas tran stop when v(ck)={vdd / 2} rise=12",
-                     "let freq = 6/(stop - start)",
+                     f"meas tran start when v(ck)={vdd / 2} rise={first}",
+                     f"meas tran stop when v(ck)={vdd / 2} rise={last}",
+                     f"let freq = {last - first}/(stop - start)",
                      f'echo "band {band} {end} $&freq"',
                      "destroy all"]
 

@@ -124,3 +124,4 @@ def test_check_sees_the_correction(tmp_path):
     assert figures["check_error_first_ps"] == pytest.approx(300, abs=0.1)
     assert figures["check_error_last_ps"] == pytest.approx(25, abs=0.1)
     assert figures["check_interval_error_ps"] == pytest.approx(25, abs=0.1)
+    assert figures["power_mw"] == pytest.approx(9.0, rel=1e-3)
