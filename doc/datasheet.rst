@@ -30,7 +30,40 @@ preset band codes with VCTRL preset near its lock value and REF 2 ns ahead
 of FB, and runs with trap integration at 20 ps steps (50 a VCO cycle).
 The table gives the results of the loop bench (model/loop_bench.py).
 
-LOOP_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Run
+     - Largest REF to FB error, last 20 cycles (ps)
+     - Mean offset (ps)
+     - Supply power (mW)
+     - CPU (min)
+   * - tt
+     - whole transistor loop, 3.1 us after the enable
+     - 6.1
+     - 5.9
+     - 3.41
+     - 45.5
+   * - slow
+     - settling run with the behavioural oscillator and divider
+     - 5.7
+     - 3.3
+     - 2.71 (ten-cycle run)
+     - 14.7 for both runs
+   * - fast
+     - settling run with the behavioural oscillator and divider
+     - 1.2
+     - 1.2
+     - 3.69 (ten-cycle run)
+     - 15.2 for both runs
+
+At tt the error falls below 100 ps about 0.3 us after the enable, undershoots
+to -83 ps and settles to a static offset of about 6 ps (doc/lock_tt.png).
+In the ten-cycle runs on transistors alone, every FB interval lay within
+18 ps (slow) and 19 ps (fast) of 20 ns, so the divider counts 19.5, and the
+error fell from 257 to 147 ps (slow) and from 392 to 303 ps (fast) while
+VCTRL rose by 0.6 and 1.1 mV, which is the right sign for REF ahead of FB.
 
 The band codes stand in for the band search, which towrel_ctrl will make.
 They are the codes that put 975 MHz inside the control window at each
@@ -64,7 +97,7 @@ corner on the regulator, ring and ckgen.
      - 2.46
      - 0
 
-The whole transistor loop takes about an hour of CPU a corner on one
+The whole transistor loop takes about 45 minutes of CPU a corner on one
 thread, so only the typical corner settles on transistors alone in CI. At
 slow and fast the settling run replaces the oscillator and divider with the
 behavioural model of circuits/behavioural/vco.spice, fitted to the values
@@ -409,7 +442,36 @@ Power is budgeted at tt and 1000 MHz against the specification's 15 mW.
 The block figures are from the block benches at tt; the total is the
 loop bench's supply power in lock at 975 MHz.
 
-POWER_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Budget (mW)
+     - Bench figure at tt (mW)
+   * - ring and ldo
+     - 3.2
+     - 1.69 (ring at 1 GHz, VREG current times VDD) and 0.23 (ldo's own)
+   * - ckgen
+     - 1.5
+     - 0.76
+   * - bddr
+     - 0.5
+     - 0.34
+   * - swallow, program and retime
+     - 1.0
+     - 0.15 (counters at 667 MHz; retime not measured alone)
+   * - pfd, cp, lf, bias and vwin
+     - 0.5
+     - 0.26 (pfd 0.03, cp 0.18, bias 0.05; vwin not built)
+   * - obuf into 1 pF
+     - 5.0
+     - not built
+   * - towrel_ctrl
+     - 0.5
+     - not built
+   * - whole loop in lock at 975 MHz
+     - 15 (the specification's limit)
+     - 3.41 (loop bench, without obuf and towrel_ctrl)
 
 6. Known limitations
 ====================

@@ -85,16 +85,17 @@ with that part, and the part stands in signoff/pending until it is built.
      - moderate
      - Budget the row at 800 MHz and the highest KVCO; 46 dB at 1 MHz at the
        slow corner, with the pass device's gate drive referenced to VDD.
-     - The ldo bench prints the PSRR at 1 MHz at each corner; the ripple row
-       comes with the ripple bench (pending).
+     - The ldo bench prints the PSRR at 1 MHz at each corner (46.1 dB at
+       slow, met by 0.1 dB); the ripple row comes with the ripple bench
+       (pending).
    * - 9
      - An error amplifier on 10 uA puts about 14 nV/rtHz on VREG, and the
        pump, filter and regulator line overruns its 4.5 ps.
      - moderate
      - A line of its own for the regulator, at most 8 nV/rtHz from 0.1 to
        25 MHz, with the amplifier at 40 uA or more.
-     - The ldo bench prints the output noise density; the jitter by source
-       comes with the model (pending).
+     - The ldo bench prints the output noise density (17.9 to 21.8 nV/rtHz,
+       unmet); the jitter by source comes with the model (pending).
    * - 10
      - A clocked comparator sampling VCTRL directly kicks about 1 mV at
        50 MHz onto the filter, near -38 dBc of reference spur.
@@ -134,4 +135,6 @@ in the project's own words, with the run that shows each.
      - The whole divider runs at every S at its own output frequency, at
        both temperature ends, and fails on a wrong FB interval or less than
        100 ps of retimer margin.
-     - The divider bench (benches/divider.spice), at tt, slow and fast.
+     - The divider bench (benches/divider.spice) at tt, slow (105 C) and
+       fast (-40 C), judged by the project's rows divider_count and
+       retime_margin: no wrong interval, least margin 131 ps at slow.

@@ -24,7 +24,7 @@ def main():
     ref = measure.edges(data["time"], data["v(ref)"], vdd / 2, "rise")
     fb = measure.edges(data["time"], data["v(fb)"], vdd / 2, "rise")
 
-    enabled = ref[ref > 0.2e-6]
+    enabled = ref[ref > 0.1e-6]
     errors = []
     for edge in enabled:
         nearest = fb[np.argmin(np.abs(fb - edge))]
