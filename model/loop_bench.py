@@ -22,7 +22,6 @@ from model.spice import ROOT, run_ngspice, signoff_corner  # noqa: E402
 
 F_REF = 50e6
 T_REF = 1 / F_REF
-N_RATIO = 19.5
 
 
 # ---------------------------------------------------------------- operating points
@@ -35,6 +34,11 @@ class Setting:
     kvco: float          # Hz/V at that point, for the behavioural oscillator
     icode: int           # pump current, set against KVCO
     swallow: int = 9     # N = 19.5
+
+    @property
+    def ratio(self):
+        """N = 1.5 P + 0.5 S with P = 10."""
+        return 15 + 0.5 * self.swallow
 
 
 # Band codes stand in for the band search. Each is the code that puts 975 MHz
@@ -191,12 +195,12 @@ def loop_figures(waveforms, vdd, window):
         "lock_error_ps": abs(measure.worst(errors)) * 1e12,
         "phase_offset_ps": float(np.mean(errors)) * 1e12,
         "power_mw": power * 1e3,
-    }, (time_axis, ref, fb)
+    }
 
 
 # ---------------------------------------------------------------- main
 
-# The whole transistor loop takes about an hour a corner, so only the typical
+# The whole transistor loop takes about 45 minutes of CPU a corner, so only the typical
 # corner settles on transistors alone. At the other corners the settling run
 # uses the behavioural oscillator and divider fitted to that corner's benches,
 # and a ten-cycle run on transistors alone, started in lock with REF slightly
@@ -243,8 +247,8 @@ def trimmed(corner, setting, timing):
     """
     fb, cpu = probe(corner, setting, timing, (), "trim_preset")
     intervals = measure.periods(fb[fb > 40e-9])
-    f_vco = F_REF * N_RATIO * T_REF / float(np.mean(intervals))
-    vctrl = setting.vctrl + (F_REF * N_RATIO - f_vco) / setting.kvco
+    f_vco = setting.ratio / float(np.mean(intervals))
+    vctrl = setting.vctrl + (F_REF * setting.ratio - f_vco) / setting.kvco
     return replace(setting, vctrl=round(vctrl, 5)), cpu
 
 
@@ -290,7 +294,7 @@ def main():
 
     try:
         waveforms, cpu = settle(corner, setting, timing, stand_ins, "lock")
-        figures, _ = loop_figures(waveforms, corner.vdd, timing.window)
+        figures = loop_figures(waveforms, corner.vdd, timing.window)
         figures["whole_loop"] = 1.0 if whole else 0.0
 
         if not whole and not args.stand_in:

@@ -93,7 +93,7 @@ def write_loop_waveforms(path, fb_offsets, current=-5e-3, vdd=1.8):
 def test_lock_error_is_the_largest_of_the_last_cycles(tmp_path):
     offsets = [2e-9] * 10 + [30e-12] * 19 + [-70e-12]
     write_loop_waveforms(tmp_path / "lock.wrdata", offsets)
-    figures, _ = loop_bench.loop_figures(tmp_path / "lock.wrdata", 1.8, 20)
+    figures = loop_bench.loop_figures(tmp_path / "lock.wrdata", 1.8, 20)
     assert figures["lock_error_ps"] == pytest.approx(70, abs=0.1)
     assert figures["phase_offset_ps"] == pytest.approx((19 * 30 - 70) / 20, abs=0.1)
 
@@ -101,13 +101,13 @@ def test_lock_error_is_the_largest_of_the_last_cycles(tmp_path):
 def test_lock_error_ignores_cycles_before_the_window(tmp_path):
     offsets = [-90e-12] + [2e-9] * 5 + [10e-12] * 20
     write_loop_waveforms(tmp_path / "lock.wrdata", offsets)
-    figures, _ = loop_bench.loop_figures(tmp_path / "lock.wrdata", 1.8, 20)
+    figures = loop_bench.loop_figures(tmp_path / "lock.wrdata", 1.8, 20)
     assert figures["lock_error_ps"] == pytest.approx(10, abs=0.1)
 
 
 def test_supply_power_has_the_right_sign(tmp_path):
     write_loop_waveforms(tmp_path / "lock.wrdata", [0.0] * 25, current=-5e-3)
-    figures, _ = loop_bench.loop_figures(tmp_path / "lock.wrdata", 1.8, 20)
+    figures = loop_bench.loop_figures(tmp_path / "lock.wrdata", 1.8, 20)
     assert figures["power_mw"] == pytest.approx(9.0, rel=1e-3)
 
 
