@@ -124,17 +124,18 @@ the specification asks for, which is not built yet.
      - Over the spread of loop gain, R and C
    * - 2.05 (tt)
      - 1 (20.6 uA)
-     - 1.9
-     - 58
-     - 1.3 to 2.6 MHz, 54 deg or more
+     - 1.87
+     - 58.2
+     - 1.25 to 2.54 MHz, 53.6 deg or more
    * - 1.2 (plan)
      - 4 (33 uA)
      - 1.73
      - 58.4
      - 1.16 to 2.36 MHz, 52.9 deg or more
 
-The spread holds Icp R constant, because the pump current is a fraction of
-VDD across a res_high_po resistor.
+The spread takes the loop gain from 0.7 to 1.3 of nominal, R from 0.8 to
+1.2 and both capacitors from 0.85 to 1.15, and holds Icp R constant, because
+the pump current is a fraction of VDD across a res_high_po resistor.
 
 4. Blocks
 =========

@@ -51,7 +51,7 @@ of 20 ns) and corrected with the right sign (the error fell from 257 to
 The model rows (bandwidth, phase margin, temperature ramp, hops, jitter),
 the spur, prescaler, ripple and buffer benches, the logic and its flow,
 and the layout are not built yet and stand in signoff/pending. The linear
-loop equations of model/pll.py give 1.9 MHz and 58 degrees at tt with the
+loop equations of model/pll.py give 1.87 MHz and 58 degrees at tt with the
 measured KVCO (model, section 3 of doc/datasheet.rst).
 
 Block figures against the plan's budgets are in doc/datasheet.rst, the
