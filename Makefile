@@ -2,36 +2,62 @@
 # Makefile  benches, tests and plots of towrel
 # ================================================================
 
-CONFIG  := signoff/towrel.toml
-SIGNOFF ?= signoff
-PYTHON  ?= python3
-CORNER  ?= tt
+CONFIG    := signoff/towrel.toml
+CROSSINGS := signoff/crossings.toml
+SIGNOFF   ?= signoff
+CORNER    ?= tt
+VENV      := .venv
 
-.PHONY: loop loop-stand-in bench test pytest signoff plots clean
+# benches run "python3 model/...", which must be the environment's
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: loop model bench test pytest signoff crossings plots clean
+
+# ---------------------------------------------------------------- environment
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ---------------------------------------------------------------- runs
 
 # main job: the transistor loop at the typical corner
-loop:
+loop: $(VENV)/ready
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
-# behavioural PFD, pump and oscillator around the transistor filter
-loop-stand-in:
-	$(SIGNOFF) sim $(CONFIG) loop_stand_in --corner tt
+# the phase-domain model at one corner, e.g. make model CORNER=slow
+model: $(VENV)/ready
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
-# one block bench at one corner, e.g. make bench BENCH=ring CORNER=slow
-bench:
+# one bench at one corner, e.g. make bench BENCH=ring CORNER=slow
+bench: $(VENV)/ready
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test: pytest signoff
 
-pytest:
-	$(PYTHON) -m pytest -q tests
+pytest: $(VENV)/ready
+	python3 -m pytest -q tests
 
-signoff:
+signoff: $(VENV)/ready
 	$(SIGNOFF) run $(CONFIG)
 
-# lock transient plot from the last main job
-plots:
-	$(PYTHON) model/plot_lock.py build/signoff/towrel.sim.loop/spec/loop/tt/lock.wrdata 1.8 doc/lock_tt.png
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSING_BENCHES := pfd cp lf ldo ring ckgen bddr counters retime bias
+CROSSING_CORNERS := cold_slow hot_fast
+crossings: $(VENV)/ready
+	mkdir -p build/crossings
+	for corner in $(CROSSING_CORNERS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner \
+	      > build/crossings/$$bench.$$corner.txt 2>&1 || echo "$$bench at $$corner failed"; \
+	  done; \
+	done
+	cat build/crossings/*.txt
+
+# plots of doc/ from the last signoff run's folders
+plots: $(VENV)/ready
+	python3 model/plots.py build/signoff doc
 
 clean:
 	rm -rf build

@@ -1,316 +1,311 @@
 #!/usr/bin/env python3
 # ================================================================
-# loop_bench.py  transistor loop bench and its measurements
+# loop_bench.py  model and transistor loop command benches
 # ================================================================
-"""Closes the towrel loop in ngspice and prints the loop figures.
 
-Run by the sign-off tool as a command bench: it reads $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST, works in $SIGNOFF_DIR and prints "name = value" lines.
-"""
+import os
 
-import argparse
-import sys
-from dataclasses import dataclass, replace
-from pathlib import Path
+# one thread each, because signoff runs a bench per core
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
-import numpy as np
+import argparse  # noqa: E402
+import json  # noqa: E402
+import sys  # noqa: E402
+from dataclasses import replace  # noqa: E402
+from pathlib import Path  # noqa: E402
+
+import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import measure  # noqa: E402
+from model import blocks, measure, noise, pll, scenarios, transistor_loop  # noqa: E402
 from model.measure import MeasurementError  # noqa: E402
-from model.spice import ROOT, run_ngspice, signoff_corner  # noqa: E402
+from model.plant import T_REF, Controls, Plant, PlantParameters, tables_from_tuning  # noqa: E402
+from model.spice import ROOT, signoff_corner  # noqa: E402
 
-F_REF = 50e6
-T_REF = 1 / F_REF
+RATIOS = tuple(16 + 0.5 * step for step in range(9))
+LOOP_SWALLOW = 9                 # N = 19.5, both moduli every reference cycle
+STEP = 1e-9                      # REF ahead of FB at the first compared edge
+VOLTAGE_GRID = 2.5e-3
+DECK_OPTIONS = "method=trap klu"
 
 
-# ---------------------------------------------------------------- operating points
+# ---------------------------------------------------------------- characterisation
 
-@dataclass(frozen=True)
-class Setting:
-    coarse: int          # coarse units switched in (BT0 upward)
-    quarter: int         # quarter units switched in (BF0 upward)
-    vctrl: float         # preset of VCTRL and the filter, V
-    kvco: float          # Hz/V at that point, for the behavioural oscillator
-    icode: int           # pump current, set against KVCO
-    swallow: int = 9     # N = 19.5
+class Books:
+    """CPU seconds of every simulation, by what it measured."""
+
+    def __init__(self):
+        self.cpu = {}
+
+    def add(self, name, seconds):
+        self.cpu[name] = self.cpu.get(name, 0.0) + seconds
 
     @property
-    def ratio(self):
-        """N = 1.5 P + 0.5 S with P = 10."""
-        return 15 + 0.5 * self.swallow
+    def total(self):
+        return sum(self.cpu.values())
 
 
-# Band codes stand in for the band search. Each is the code that puts 975 MHz
-# inside the window at that corner, with the VCTRL and KVCO measured there
-# on the regulator, ring and ckgen (vco bench deck at VCTRL steps of 10 to
-# 30 mV). The ring's KVCO is twice the plan's, so the lock point lies up
-# to 120 mV from VPRESET.
-SETTINGS = {
-    "tt":   Setting(coarse=9, quarter=2, vctrl=1.046, kvco=2.05e9, icode=1),
-    "slow": Setting(coarse=1, quarter=0, vctrl=1.006, kvco=2.01e9, icode=1),
-    "fast": Setting(coarse=15, quarter=0, vctrl=0.987, kvco=2.46e9, icode=0),
-}
+def characterise(corner, temps, books, settling=True, modulation=True):
+    """Block runs at the corner, and the plant built from them."""
+    tuning, cpu = blocks.measure_tuning(corner, temps)
+    books.add("tuning", cpu)
+    vpreset = blocks.VPRESET_RATIO * corner.vdd
+    pump, cpu = blocks.measure_pump(corner, transistor_loop.ICODE_RESET, vpreset)
+    books.add("pump", cpu)
+    loop_filter, cpu = blocks.measure_filter(corner)
+    books.add("filter", cpu)
+    nearest = min(tuning.temps, key=lambda temp: abs(temp - corner.temp))
+    regulator, cpu = blocks.measure_regulator(corner, vpreset, tuning.ring_current[nearest])
+    books.add("regulator", cpu)
 
-# Behavioural stand-ins, by what they replace: the PFD and pump, the
-# regulated oscillator with ckgen, and the divider (only with the oscillator).
-STAND_INS = ("pfdcp", "osc", "divider")
+    band_tau, band_step, pm = 0.5e-9, None, 0.0
+    if settling:
+        settle, band_step, cpu = blocks.measure_settling(corner)
+        books.add("settling", cpu)
+        band_tau = max(settle / np.log(10), 1e-12)
+    if modulation:
+        pm, cpu = blocks.measure_modulation(corner)
+        books.add("modulation", cpu)
 
-
-@dataclass(frozen=True)
-class Timing:
-    enable: float = 100e-9        # PFD enabled
-    early: float = 2e-9           # REF ahead of FB at the first compared edge
-    stop: float = 3.2e-6
-    step: float = 20e-12          # 50 steps of a 975 MHz cycle
-    window: int = 20              # reference cycles measured at the end
-
-
-# ---------------------------------------------------------------- deck
-
-def code_lines(setting):
-    """Static code levels, each bit tied to one of two driven levels."""
-    lines = []
-    for unit in range(15):
-        lines.append(f"Rbt{unit} bt{unit} {'chi' if unit < setting.coarse else 'clo'} 1")
-    for unit in range(3):
-        lines.append(f"Rbf{unit} bf{unit} {'chi' if unit < setting.quarter else 'clo'} 1")
-    for bit in range(4):
-        lines.append(f"Rs{bit} s{bit} {'chi' if setting.swallow >> bit & 1 else 'clo'} 1")
-    for bit in range(3):
-        lines.append(f"Ric{bit} icode{bit} {'chi' if setting.icode >> bit & 1 else 'clo'} 1")
-    return lines
-
-
-# The kick starts the ring in its antiphase mode rather than at the
-# metastable point where every node sits at half of VREG.
-KICK = "v({prefix}ckp)=0 v({prefix}ckn)=0.7"
-
-
-def core_lines(setting, stand_ins):
-    """The loop itself: the macro's top level, or its blocks with stand-ins."""
-    bt = " ".join(f"bt{unit}" for unit in range(15))
-    bf = "bf0 bf1 bf2"
-    if not stand_ins:
-        return [f"XTOP ref en pfden preset {bt} {bf}",
-                "+ s0 s1 s2 s3 icode0 icode1 icode2 fb ck ckb vdd 0 towrel",
-                f".ic v(xtop.vctrl)={setting.vctrl} v(xtop.xlf.vz)={setting.vctrl}",
-                f".ic {KICK.format(prefix='xtop.')}"]
-
-    lines = []
-    if "pfdcp" in stand_ins:
-        lines += ["XPC   ref fb pfden vctrl vdd 0 bpfdcp",
-                  "VVP   vpreset 0 {0.585*vdd}"]
-    else:
-        lines += ["XBIAS en ibcp ibldo vpreset vwh vwl vdd 0 bias",
-                  "XPFD  ref fb pfden up upb dn dnb vdd 0 pfd",
-                  "XCP   up upb dn dnb ibcp icode0 icode1 icode2 vctrl vdd 0 cp"]
-    lines.append("XLF   vctrl vpreset preset vdd 0 lf")
-    if "osc" in stand_ins:
-        divided = "fb" if "divider" in stand_ins else "fb_model"
-        lines.append(f"XVCO  vctrl ck ckb {divided} vdd 0 bvco v0={setting.vctrl} kvco={setting.kvco}")
-    else:
-        lines += [f".ic {KICK.format(prefix='')}",
-                  "XLDO  vctrl en ibldo vreg vdd 0 ldo",
-                  f"XRING vreg {bt} {bf} ckp ckn vdd 0 ring",
-                  "XCKG  ckp ckn ck ckb vdd 0 ckgen"]
-    if "divider" not in stand_ins:
-        lines += ["XBDDR ck ckb mc pck vdd 0 bddr",
-                  "XSWAL pck tc s0 s1 s2 s3 mc vdd 0 swallow",
-                  "XPROG pck tc vdd 0 program",
-                  "XRET  ck ckb pck tc fb vdd 0 retime"]
-    lines.append(f".ic v(vctrl)={setting.vctrl} v(xlf.vz)={setting.vctrl}")
-    return lines
-
-
-def deck(header, netlist, setting, timing, first_ref, stand_ins, waveforms):
-    codes = "\n".join(code_lines(setting))
-    core = "\n".join(core_lines(setting, stand_ins))
-    ref_delay = first_ref % T_REF
-    vctrl = "xtop.vctrl" if not stand_ins else "vctrl"
-
-    includes = [f".include {header}", f".include {netlist}",
-                f".include {ROOT / 'benches' / 'stimulus.spice'}"]
-    if stand_ins:
-        includes += [f".include {ROOT / 'circuits' / 'behavioural' / 'pfdcp.spice'}",
-                     f".include {ROOT / 'circuits' / 'behavioural' / 'vco.spice'}"]
-    else:
-        includes.append(f".include {ROOT / 'circuits' / 'towrel.spice'}")
-
-    return f"""towrel loop, N = 19.5, from preset
-{chr(10).join(includes)}
-
-* supplies, the macro's apart from the stimulus drivers
-VDD  vdd  0 {{vdd}}
-VDRV vdrv 0 {{vdd}}
-
-* reference and enables through kit inverters
-VREFIN refin 0 pulse(0 {{vdd}} {ref_delay} 30p 30p {T_REF/2} {T_REF})
-XDREF  refin ref vdrv 0 drive
-VENIN  enin 0 {{vdd}}
-XDEN   enin en vdrv 0 drive
-VPFIN  pfin 0 pwl(0 0 {timing.enable} 0 {timing.enable + 50e-12} {{vdd}})
-XDPF   pfin pfden vdrv 0 drive
-* VCTRL and the filter start from an initial condition at the preset value,
-* so the preset gate stays open and cannot pull them toward VPRESET.
-VPRIN  prin 0 0
-XDPR   prin preset vdrv 0 drive
-
-* static codes
-* The two levels come from one driver each, because no code moves in the run.
-VCHI   chiin 0 {{vdd}}
-XDCHI  chiin chi vdrv 0 drive
-VCLO   cloin 0 0
-XDCLO  cloin clo vdrv 0 drive
-{codes}
-
-{core}
-
-.options method=trap klu
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(ref) v(fb) i(VDD) v(vdd) v({vctrl})
-tran {timing.step} {timing.stop} 0 {timing.step}
-let vctrl = v({vctrl})
-wrdata {waveforms} v(ref) v(fb) i(VDD) v(vdd) vctrl
-quit
-.endc
-.end
-"""
-
-
-# ---------------------------------------------------------------- measurement
-
-def loop_figures(waveforms, vdd, window):
-    data = measure.read_wrdata(waveforms, ["time", "v(ref)", "v(fb)", "i(vdd)", "v(vdd)"])
-    time_axis = data["time"]
-    ref = measure.edges(time_axis, data["v(ref)"], vdd / 2, "rise")
-    fb = measure.edges(time_axis, data["v(fb)"], vdd / 2, "rise")
-    last = measure.last_edges(ref[ref < time_axis[-1] - T_REF / 2], window)
-    errors = measure.phase_errors(last, fb)
-    power = measure.mean_power(time_axis, -data["i(vdd)"], data["v(vdd)"], last[0], last[-1])
-    return {
-        "lock_error_ps": abs(measure.worst(errors)) * 1e12,
-        "phase_offset_ps": float(np.mean(errors)) * 1e12,
-        "power_mw": power * 1e3,
+    voltages = np.arange(0.0, corner.vdd + VOLTAGE_GRID / 2, VOLTAGE_GRID)
+    params = PlantParameters(
+        vdd=corner.vdd, temps=[float(temp) for temp in tuning.temps], voltages=voltages.tolist(),
+        log_frequency=tables_from_tuning(tuning, voltages, tuning.temps),
+        pump_up=pump.up, pump_down=pump.down, pump_offset_charge=pump.offset_charge, pump_reset=pump.reset,
+        r=loop_filter.r, c1=loop_filter.c1, c2=loop_filter.c2,
+        preset_resistance=loop_filter.preset_resistance, vpreset=loop_filter.vpreset,
+        vwh=loop_filter.vwh, vwl=loop_filter.vwl, regulator_pole=regulator.pole,
+        band_tau=band_tau, modulation=pm,
+        notes={"corner": corner.name, "vdd": corner.vdd, "icode": pump.icode,
+               "ring_current_a": {str(temp): value for temp, value in tuning.ring_current.items()}})
+    measured = {
+        "icp_up_ua": pump.up * 1e6, "icp_down_ua": pump.down * 1e6, "pump_mismatch_pct": pump.mismatch_pct,
+        "pump_reset_ps": pump.reset * 1e12, "pump_offset_fc": pump.offset_charge * 1e15,
+        "r_kohm": loop_filter.r / 1e3, "c1_pf": loop_filter.c1 * 1e12, "c2_pf": loop_filter.c2 * 1e12,
+        "preset_kohm": loop_filter.preset_resistance / 1e3, "vpreset_v": loop_filter.vpreset,
+        "regulator_pole_mhz": regulator.pole / 1e6, "band_settle_ps": band_tau * np.log(10) * 1e12,
+        "modulation_ps": pm * 1e12,
     }
+    if band_step is not None:
+        measured["band_step_pct"] = band_step * 100
+    return params, measured
+
+
+def linear_loop(params, kvco, ratio):
+    return pll.Loop(icp=0.5 * (params.pump_up + params.pump_down), r=params.r, c1=params.c1, c2=params.c2,
+                    kvco=kvco, n=ratio, f_reg=params.regulator_pole, delay=T_REF / 2)
+
+
+def temperature_tag(temp):
+    return f"m{abs(temp):g}" if temp < 0 else f"p{temp:g}"
+
+
+# ---------------------------------------------------------------- model bench
+
+def model_figures(corner, params):
+    figures = {}
+    oscillator = Plant(params, RATIOS[0], params.temps[0], params.vpreset, 0).oscillator
+
+    # band search at both temperature ends
+    for temp in params.temps:
+        for ratio in (16.0, 20.0):
+            result = scenarios.searched(params, ratio, temp)
+            tag = f"n{ratio:g}_{temperature_tag(temp)}"
+            figures[f"band_{tag}"] = result.code
+            figures[f"offset_{tag}_mv"] = result.offset * 1e3
+            figures[f"end_of_bank_{tag}"] = float(result.end_of_bank)
+            figures[f"cal_fail_{tag}"] = float(result.cal_fail)
+
+    # bandwidth and phase margin at the searched bands, corner temperature
+    bandwidths, margins = [], []
+    for ratio in RATIOS:
+        result = scenarios.searched(params, ratio, corner.temp)
+        kvco = (oscillator.evaluate(result.code, result.vctrl, corner.temp)[1])
+        loop = linear_loop(params, kvco, ratio)
+        bandwidths.append(pll.bandwidth(loop))
+        margins.append(pll.phase_margin(loop))
+    figures["bw_min_mhz"] = min(bandwidths) / 1e6
+    figures["bw_max_mhz"] = max(bandwidths) / 1e6
+    figures["pm_min_deg"] = min(margins)
+
+    # temperature ramps both ways at both ends of N
+    low, high = min(params.temps), max(params.temps)
+    results = [scenarios.ramp(params, ratio, start, end)
+               for ratio in (16.0, 20.0) for start, end in ((low, high), (high, low))]
+    figures["ramp_margin_mv"] = min(result.margin for result in results) * 1e3
+    figures["ramp_hops"] = sum(result.hops for result in results)
+    figures["ramp_slips"] = sum(result.slips for result in results)
+    figures["ramp_vctrl_min_v"] = min(result.vctrl_range[0] for result in results)
+    figures["ramp_vctrl_max_v"] = max(result.vctrl_range[1] for result in results)
+
+    # one-band hops either way
+    slips, peaks = 0, []
+    for ratio in (16.0, 20.0):
+        for direction in (-1, 1):
+            count, peak = scenarios.hop(params, ratio, corner.temp, direction)
+            slips += count
+            peaks.append(peak)
+    figures["hop_slips"] = slips
+    figures["hop_peak_error_ns"] = max(peaks) * 1e9
+
+    # start-up and relock
+    _, sequencer, _ = scenarios.cold_start(params, 19.5, corner.temp)
+    figures["cold_start_us"] = sequencer.status.lock_time * 1e6
+    figures["relock_write_us"] = scenarios.relock_after_write(params, 16.0, 20.0, corner.temp) * 1e6
+    figures["relock_ref_loss_us"] = scenarios.relock_after_ref_loss(params, 19.5, corner.temp) * 1e6
+    return figures
+
+
+# ---------------------------------------------------------------- jitter
+
+JITTER_BAND = (10e3, 25e6)
+JITTER_GRID = np.logspace(np.log10(JITTER_BAND[0]), np.log10(JITTER_BAND[1]), 121)
+JITTER_RATIOS = (16.0, 20.0)
+
+
+def jitter_by_source(corner, params, ratio):
+    """Output phase noise of each source through its loop transfer, at the
+    searched code and lock point of N; every spectrum is an estimate from
+    .noise and the ring's impulse sensitivity."""
+    search = scenarios.searched(params, ratio, corner.temp)
+    oscillator = Plant(params, ratio, corner.temp, params.vpreset, search.code).oscillator
+    kvco = oscillator.evaluate(search.code, search.vctrl, corner.temp)[1]
+    loop = linear_loop(params, kvco, ratio)
+    folder = corner.folder / f"noise_n{ratio:g}"
+    grid = JITTER_GRID
+
+    ring = noise.ring_noise(corner, search.vctrl, noise.code_of(search.code), grid, folder)
+    regulator = noise.regulator_noise(corner, search.vctrl, search.vctrl / ring.supply_current, grid, folder)
+    pump, fraction = noise.pump_noise(corner, search.vctrl, grid, folder)
+    # The pump's noise reaches the filter only while it conducts. Taking
+    # the fraction once, as for noise fast against the reference, overstates
+    # its slow part by one over the fraction, which is kept as a margin.
+    spectra = {
+        "ring": ring.s_phi * pll.vco_noise_transfer(loop, grid),
+        "regulator": regulator * pll.vreg_noise_transfer(loop, grid),
+        "resistor": noise.resistor_noise(params.r, corner.temp, grid) * pll.vctrl_noise_transfer(loop, grid),
+        "pump": fraction * pump * pll.pump_noise_transfer(loop, grid),
+    }
+    carrier = ratio / T_REF
+    jitter = {name: noise.integrated_jitter(grid, spectrum, carrier, *JITTER_BAND) for name, spectrum in spectra.items()}
+    table = np.column_stack([grid, ring.s_phi] + list(spectra.values()))
+    np.savetxt(folder / "phase_noise.txt", table,
+               header="offset_hz ring_free_running " + " ".join(spectra) + "   (rad^2/Hz, single-sided)")
+    return jitter
+
+
+def jitter_figures(corner, params):
+    figures, worst = {}, None
+    for ratio in JITTER_RATIOS:
+        lines = jitter_by_source(corner, params, ratio)
+        total = float(np.sqrt(sum(value ** 2 for value in lines.values())))
+        for name, value in lines.items():
+            figures[f"jitter_n{ratio:g}_{name}_ps"] = value * 1e12
+        figures[f"jitter_n{ratio:g}_ps"] = total * 1e12
+        worst = total if worst is None else max(worst, total)
+    figures["jitter_ps"] = worst * 1e12
+    return figures
+
+
+def area_figures(corner):
+    text = Path(corner.netlist).read_text() + (ROOT / "circuits" / "towrel.spice").read_text()
+    areas = blocks.estimated_area(text)
+    return {"area_estimate_um2": sum(areas.values()), "area_mim_um2": areas["cap"],
+            "area_mos_um2": areas["mos"], "area_res_um2": areas["res"]}
+
+
+def model_bench(corner):
+    books = Books()
+    temps = sorted(set(blocks.TEMPERATURE_ENDS))
+    params, measured = characterise(corner, temps, books)
+    (corner.folder / "plant.json").write_text(json.dumps(params.to_dict()))
+    figures = {**measured, **model_figures(corner, params), **area_figures(corner)}
+    if corner.name == "tt":
+        figures.update(jitter_figures(corner, params))
+    figures["cpu_min"] = books.total / 60
+    return figures
+
+
+# ---------------------------------------------------------------- loop bench
+
+def model_response(params, code, ratio, temp, vctrl, first_error, cycles):
+    """The model's REF to FB errors from the transistor run's starting point."""
+    frequency = ratio / T_REF
+    plant = Plant(params, ratio, temp, vctrl, code, theta=-first_error * frequency)
+    controls = Controls(code=code, pfd_enable=True, preset=False)
+    for _ in range(cycles):
+        plant.cycle(controls)
+    return measure.phase_errors(np.asarray(plant.ref_log), np.asarray(plant.fb_log))
+
+
+def initial_voltage(params, code, temp, frequency):
+    """VCTRL at which the model's oscillator runs at the given frequency."""
+    oscillator = Plant(params, 19.5, temp, params.vpreset, code).oscillator
+    return scenarios.lock_voltage(params, oscillator, code, frequency * T_REF, temp)
+
+
+def loop_bench(corner):
+    books = Books()
+    params, measured = characterise(corner, (corner.temp,), books, modulation=False)
+    ratio = 15 + 0.5 * LOOP_SWALLOW
+    search = scenarios.searched(params, ratio, corner.temp)
+    figures = {"search_code": search.code, "search_vctrl_v": search.vctrl,
+               "search_offset_mv": search.offset * 1e3, **measured}
+
+    setting = transistor_loop.Setting(code=search.code, vctrl=search.vctrl, swallow=LOOP_SWALLOW)
+    timing = transistor_loop.Timing()
+    oscillator = Plant(params, ratio, corner.temp, params.vpreset, search.code).oscillator
+    kvco = oscillator.evaluate(search.code, search.vctrl, corner.temp)[1]
+
+    # probe: FB's timing and frequency at the model's lock voltage
+    probe = replace(timing, stop=timing.enable + T_REF + 10e-9)
+    run = transistor_loop.run(corner, setting, probe, T_REF / 4, "probe", DECK_OPTIONS)
+    books.add("probe", run.cpu)
+    _, _, fb = transistor_loop.edge_trains(run.waveforms, corner.vdd)
+    first_fb = transistor_loop.first_after(fb, timing.enable + 5e-9)
+    measured_frequency = transistor_loop.free_running(fb, 30e-9, timing.enable, ratio)
+    trimmed = replace(setting, vctrl=round(setting.vctrl + (ratio / T_REF - measured_frequency) / kvco, 6))
+    figures["probe_frequency_error_pct"] = 100 * (measured_frequency * T_REF / ratio - 1)
+    figures["loop_vctrl_v"] = trimmed.vctrl
+
+    # the whole loop, REF ahead of FB by the step
+    run = transistor_loop.run(corner, trimmed, timing, first_fb - STEP, "lock", DECK_OPTIONS)
+    books.add("loop", run.cpu)
+    loop, compared, errors = transistor_loop.loop_figures(run.waveforms, corner.vdd, timing.window,
+                                                          timing.enable)
+    figures.update(loop)
+
+    # the model from the same start: its frequency before the enable and the first error
+    _, _, fb = transistor_loop.edge_trains(run.waveforms, corner.vdd)
+    start_frequency = transistor_loop.free_running(fb, 30e-9, timing.enable, ratio)
+    start_vctrl = initial_voltage(params, search.code, corner.temp, start_frequency)
+    predicted = model_response(params, search.code, ratio, corner.temp, start_vctrl, errors[0], len(errors))
+    step = abs(errors[0])
+    figures["step_ps"] = step * 1e12
+    figures["model_error_pct"] = 100 * float(np.max(np.abs(predicted - errors))) / step
+    figures["start_frequency_error_pct"] = 100 * (start_frequency * T_REF / ratio - 1)
+    np.savetxt(corner.folder / "step_response.txt", np.column_stack([compared, errors, predicted]),
+               header="ref_edge_s transistor_error_s model_error_s")
+
+    figures["cpu_min"] = books.total / 60
+    figures["loop_cpu_min"] = books.cpu["loop"] / 60
+    return figures
 
 
 # ---------------------------------------------------------------- main
 
-# The whole transistor loop takes about 45 minutes of CPU a corner, so only the typical
-# corner settles on transistors alone. At the other corners the settling run
-# uses the behavioural oscillator and divider fitted to that corner's benches,
-# and a ten-cycle run on transistors alone, started in lock with REF slightly
-# early, shows the divider's count and the sign of the correction.
-WHOLE_LOOP_CORNERS = ("tt",)
-CHECK_CYCLES = 10
-CHECK_EARLY = 300e-12
-
-
-def probe(corner, setting, timing, stand_ins, name):
-    """Preset run up to one reference period after the enable; FB's rising edges."""
-    short = Timing(enable=timing.enable, stop=timing.enable + T_REF + 10e-9, step=timing.step)
-    cpu, _ = run_ngspice(
-        deck(corner.header, corner.netlist, setting, short, T_REF / 4, stand_ins, f"{name}.wrdata"),
-        corner.folder, name)
-    data = measure.read_wrdata(corner.folder / f"{name}.wrdata", ["time", "v(fb)"])
-    return measure.edges(data["time"], data["v(fb)"], corner.vdd / 2, "rise"), cpu
-
-
-def first_after(edges, after):
-    later = edges[edges > after]
-    if len(later) == 0:
-        raise MeasurementError("no FB edge after the enable in the preset run")
-    return float(later[0])
-
-
-def settle(corner, setting, timing, stand_ins, name):
-    """Preset run to find FB, then the locking run with REF early."""
-    fb, cpu_probe = probe(corner, setting, timing, stand_ins, f"{name}_preset")
-    first_fb = first_after(fb, timing.enable + 5e-9)
-    cpu_lock, _ = run_ngspice(
-        deck(corner.header, corner.netlist, setting, timing, first_fb - timing.early, stand_ins,
-             f"{name}.wrdata"),
-        corner.folder, name)
-    return corner.folder / f"{name}.wrdata", cpu_probe + cpu_lock
-
-
-def trimmed(corner, setting, timing):
-    """The setting with VCTRL moved to where FB runs at the reference rate.
-
-    The preset value comes from the vco bench, whose loads differ slightly
-    from the loop's, so a run started in lock first measures FB's period on
-    transistors and corrects VCTRL by the measured KVCO.
-    """
-    fb, cpu = probe(corner, setting, timing, (), "trim_preset")
-    intervals = measure.periods(fb[fb > 40e-9])
-    f_vco = setting.ratio / float(np.mean(intervals))
-    vctrl = setting.vctrl + (F_REF * setting.ratio - f_vco) / setting.kvco
-    return replace(setting, vctrl=round(vctrl, 5)), cpu
-
-
-def check_figures(waveforms, vdd, enable):
-    """Divider count, correction sign and supply power over the ten cycles
-    after the enable, on transistors alone."""
-    data = measure.read_wrdata(waveforms, ["time", "v(ref)", "v(fb)", "i(vdd)", "v(vdd)", "vctrl"])
-    ref = measure.edges(data["time"], data["v(ref)"], vdd / 2, "rise")
-    fb = measure.edges(data["time"], data["v(fb)"], vdd / 2, "rise")
-    compared = ref[ref > enable]
-    power = measure.mean_power(data["time"], -data["i(vdd)"], data["v(vdd)"], compared[0], compared[-1])
-    errors = measure.phase_errors(compared, fb)
-    intervals = measure.periods(fb[fb > enable])
-    vctrl_start = float(np.interp(enable, data["time"], data["vctrl"]))
-    return {
-        "check_interval_error_ps": float(np.max(np.abs(intervals - T_REF))) * 1e12,
-        "check_error_first_ps": errors[0] * 1e12,
-        "check_error_last_ps": errors[-1] * 1e12,
-        "check_vctrl_step_mv": (float(data["vctrl"][-1]) - vctrl_start) * 1e3,
-        "power_mw": power * 1e3,
-    }
-
-
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--stand-in", default="",
-                        help="comma-separated blocks replaced by behavioural models: " + ", ".join(STAND_INS))
-    parser.add_argument("--stop", type=float, help="simulated time, s")
+    parser = argparse.ArgumentParser(description="model and transistor loop benches")
+    parser.add_argument("mode", choices=("model", "loop"))
     args = parser.parse_args()
-
-    corner = signoff_corner("loop_bench")
-    if corner.name not in SETTINGS:
-        sys.exit(f"loop_bench: no operating point for corner {corner.name}")
-    setting = SETTINGS[corner.name]
-    timing = Timing(stop=args.stop) if args.stop else Timing()
-    stand_ins = tuple(name for name in args.stand_in.split(",") if name)
-    unknown = set(stand_ins) - set(STAND_INS)
-    if unknown or ("divider" in stand_ins and "osc" not in stand_ins):
-        sys.exit(f"loop_bench: stand-ins {args.stand_in!r} are not a known combination")
-    whole = not stand_ins and corner.name in WHOLE_LOOP_CORNERS
-    if not stand_ins and not whole:
-        stand_ins = ("osc", "divider")
-
+    corner = signoff_corner(f"loop_bench {args.mode}")
     try:
-        waveforms, cpu = settle(corner, setting, timing, stand_ins, "lock")
-        figures = loop_figures(waveforms, corner.vdd, timing.window)
-        figures["whole_loop"] = 1.0 if whole else 0.0
-
-        if not whole and not args.stand_in:
-            check = Timing(enable=timing.enable, early=CHECK_EARLY,
-                           stop=timing.enable + (CHECK_CYCLES + 0.5) * T_REF, step=timing.step)
-            in_lock, cpu_trim = trimmed(corner, setting, check)
-            waveforms, cpu_check = settle(corner, in_lock, check, (), "check")
-            figures.update(check_figures(waveforms, corner.vdd, check.enable))
-            figures["check_vctrl_v"] = in_lock.vctrl
-            cpu += cpu_trim + cpu_check
-    except (RuntimeError, MeasurementError) as error:
-        sys.exit(f"loop_bench: {error}")
-
-    figures["cpu_min"] = cpu / 60
+        figures = model_bench(corner) if args.mode == "model" else loop_bench(corner)
+    except (RuntimeError, MeasurementError, ValueError) as error:
+        sys.exit(f"loop_bench {args.mode}: {error}")
     for name, value in figures.items():
-        print(measure.format_figure(name, value))
+        print(measure.format_figure(name, float(value)))
 
 
 if __name__ == "__main__":

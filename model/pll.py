@@ -77,6 +77,39 @@ def phase_margin(loop, frequency=FREQUENCY):
     return float(180 + np.interp(fc, frequency, phase))
 
 
+# ---------------------------------------------------------------- noise transfers
+
+def vco_noise_transfer(loop, frequency):
+    """|1 - H|^2, the share of the free-running VCO's phase noise left at the output."""
+    return np.abs(1 / (1 + open_loop(loop, frequency))) ** 2
+
+
+def vctrl_noise_transfer(loop, frequency):
+    """Output phase in rad per volt of noise in series with the filter resistor.
+
+    The resistor's noise reaches VCTRL through C2 against R + 1/sC1, then
+    the VCO integrates it, and the loop's error transfer shapes the result.
+    """
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    divider = loop.c1 / (loop.c1 + loop.c2) / (1 + s * loop.r * loop.c1 * loop.c2 / (loop.c1 + loop.c2))
+    regulator = 1 / (1 + s / (2 * np.pi * loop.f_reg))
+    vco = 2 * np.pi * loop.kvco / s
+    return np.abs(divider * regulator * vco / (1 + open_loop(loop, frequency))) ** 2
+
+
+def vreg_noise_transfer(loop, frequency):
+    """Output phase in rad per volt of noise on VREG, which the ring sees at KVCO."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return np.abs(2 * np.pi * loop.kvco / s / (1 + open_loop(loop, frequency))) ** 2
+
+
+def pump_noise_transfer(loop, frequency):
+    """Output phase in rad per ampere of noise current into VCTRL."""
+    gain = open_loop(loop, frequency)
+    # the pump's own current is Icp / 2 pi per radian at the PFD
+    return np.abs(loop.n * 2 * np.pi / loop.icp * gain / (1 + gain)) ** 2
+
+
 def icp_for_code(code, unit=33e-6 / 8):
     """Pump current of ICODE, four fixed units plus the binary code."""
     if not 0 <= code <= 7:

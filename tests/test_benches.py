@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from model import loop_bench, vco_bench
+from model import transistor_loop, vco_bench
 from model.measure import MeasurementError
 
 
@@ -93,35 +93,44 @@ def write_loop_waveforms(path, fb_offsets, current=-5e-3, vdd=1.8):
 def test_lock_error_is_the_largest_of_the_last_cycles(tmp_path):
     offsets = [2e-9] * 10 + [30e-12] * 19 + [-70e-12]
     write_loop_waveforms(tmp_path / "lock.wrdata", offsets)
-    figures = loop_bench.loop_figures(tmp_path / "lock.wrdata", 1.8, 20)
+    figures, _, errors = transistor_loop.loop_figures(tmp_path / "lock.wrdata", 1.8, 20, 0.5e-9)
     assert figures["lock_error_ps"] == pytest.approx(70, abs=0.1)
     assert figures["phase_offset_ps"] == pytest.approx((19 * 30 - 70) / 20, abs=0.1)
+    assert errors[0] == pytest.approx(2e-9, abs=1e-13)
 
 
 def test_lock_error_ignores_cycles_before_the_window(tmp_path):
     offsets = [-90e-12] + [2e-9] * 5 + [10e-12] * 20
     write_loop_waveforms(tmp_path / "lock.wrdata", offsets)
-    figures = loop_bench.loop_figures(tmp_path / "lock.wrdata", 1.8, 20)
+    figures, _, _ = transistor_loop.loop_figures(tmp_path / "lock.wrdata", 1.8, 20, 0.5e-9)
     assert figures["lock_error_ps"] == pytest.approx(10, abs=0.1)
+
+
+def test_edges_before_the_enable_are_not_compared(tmp_path):
+    offsets = [3e-9, -4e-9] + [5e-12] * 22
+    write_loop_waveforms(tmp_path / "lock.wrdata", offsets)
+    _, compared, errors = transistor_loop.loop_figures(tmp_path / "lock.wrdata", 1.8, 20, 40e-9)
+    assert compared[0] == pytest.approx(41e-9, abs=1e-13)
+    assert errors[0] == pytest.approx(5e-12, abs=1e-13)
 
 
 def test_supply_power_has_the_right_sign(tmp_path):
     write_loop_waveforms(tmp_path / "lock.wrdata", [0.0] * 25, current=-5e-3)
-    figures = loop_bench.loop_figures(tmp_path / "lock.wrdata", 1.8, 20)
+    figures, _, _ = transistor_loop.loop_figures(tmp_path / "lock.wrdata", 1.8, 20, 0.5e-9)
     assert figures["power_mw"] == pytest.approx(9.0, rel=1e-3)
 
 
 def test_too_few_cycles_fail(tmp_path):
     write_loop_waveforms(tmp_path / "lock.wrdata", [0.0] * 12)
     with pytest.raises(MeasurementError):
-        loop_bench.loop_figures(tmp_path / "lock.wrdata", 1.8, 20)
+        transistor_loop.loop_figures(tmp_path / "lock.wrdata", 1.8, 20, 0.5e-9)
 
 
-def test_check_sees_the_correction(tmp_path):
-    offsets = [300e-12 - 25e-12 * cycle for cycle in range(12)]
-    write_loop_waveforms(tmp_path / "check.wrdata", offsets)
-    figures = loop_bench.check_figures(tmp_path / "check.wrdata", 1.8, 0.5e-9)
-    assert figures["check_error_first_ps"] == pytest.approx(300, abs=0.1)
-    assert figures["check_error_last_ps"] == pytest.approx(25, abs=0.1)
-    assert figures["check_interval_error_ps"] == pytest.approx(25, abs=0.1)
-    assert figures["power_mw"] == pytest.approx(9.0, rel=1e-3)
+def test_free_running_frequency_from_fb():
+    fb = 5e-9 + 20.1e-9 * np.arange(8)
+    assert transistor_loop.free_running(fb, 1e-9, 120e-9, 19.5) == pytest.approx(19.5 / 20.1e-9)
+
+
+def test_free_running_needs_two_intervals():
+    with pytest.raises(MeasurementError):
+        transistor_loop.free_running(np.array([5e-9, 25e-9]), 1e-9, 120e-9, 19.5)

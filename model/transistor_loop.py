@@ -1,0 +1,178 @@
+# ================================================================
+# transistor_loop.py  whole-loop ngspice deck and its measurements
+# ================================================================
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from model import measure
+from model.measure import MeasurementError
+from model.spice import ROOT, run_ngspice
+
+F_REF = 50e6
+T_REF = 1 / F_REF
+ICODE_RESET = 1
+
+
+# ---------------------------------------------------------------- operating point
+
+@dataclass(frozen=True)
+class Setting:
+    code: int            # 4 coarse units + quarter units
+    vctrl: float         # initial VCTRL and filter voltage, V
+    swallow: int = 9     # N = 19.5
+    icode: int = ICODE_RESET
+
+    @property
+    def coarse(self):
+        return self.code // 4
+
+    @property
+    def quarter(self):
+        return self.code % 4
+
+    @property
+    def ratio(self):
+        """N = 1.5 P + 0.5 S with P = 10."""
+        return 15 + 0.5 * self.swallow
+
+
+@dataclass(frozen=True)
+class Timing:
+    enable: float = 100e-9        # PFD enabled
+    stop: float = 1.6e-6
+    step: float = 20e-12          # 50 steps of a 975 MHz cycle
+    window: int = 20              # reference cycles measured at the end
+
+
+# ---------------------------------------------------------------- deck
+
+def code_lines(setting):
+    """Static code levels, each bit tied to one of two driven levels."""
+    lines = []
+    for unit in range(15):
+        lines.append(f"Rbt{unit} bt{unit} {'chi' if unit < setting.coarse else 'clo'} 1")
+    for unit in range(3):
+        lines.append(f"Rbf{unit} bf{unit} {'chi' if unit < setting.quarter else 'clo'} 1")
+    for bit in range(4):
+        lines.append(f"Rs{bit} s{bit} {'chi' if setting.swallow >> bit & 1 else 'clo'} 1")
+    for bit in range(3):
+        lines.append(f"Ric{bit} icode{bit} {'chi' if setting.icode >> bit & 1 else 'clo'} 1")
+    return lines
+
+
+# The kick starts the ring in its antiphase mode rather than at the
+# metastable point where every node sits at half of VREG.
+KICK = ".ic v(xtop.ckp)=0 v(xtop.ckn)=0.7"
+
+
+def deck(header, netlist, setting, timing, first_ref, waveforms, options):
+    codes = "\n".join(code_lines(setting))
+    bt = " ".join(f"bt{unit}" for unit in range(15))
+    ref_delay = first_ref % T_REF
+    return f"""towrel loop, N = {setting.ratio:g}, from preset
+.include {header}
+.include {netlist}
+.include {ROOT / 'benches' / 'stimulus.spice'}
+.include {ROOT / 'circuits' / 'towrel.spice'}
+
+* supplies, the macro's apart from the stimulus drivers
+VDD  vdd  0 {{vdd}}
+VDRV vdrv 0 {{vdd}}
+
+* reference and enables through kit inverters
+VREFIN refin 0 pulse(0 {{vdd}} {ref_delay} 30p 30p {T_REF / 2} {T_REF})
+XDREF  refin ref vdrv 0 drive
+VENIN  enin 0 {{vdd}}
+XDEN   enin en vdrv 0 drive
+VPFIN  pfin 0 pwl(0 0 {timing.enable} 0 {timing.enable + 50e-12} {{vdd}})
+XDPF   pfin pfden vdrv 0 drive
+* VCTRL and the filter start from an initial condition at the preset value,
+* so the preset gate stays open and cannot pull them toward VPRESET.
+VPRIN  prin 0 0
+XDPR   prin preset vdrv 0 drive
+
+* static codes
+* The two levels come from one driver each, because no code moves in the run.
+VCHI   chiin 0 {{vdd}}
+XDCHI  chiin chi vdrv 0 drive
+VCLO   cloin 0 0
+XDCLO  cloin clo vdrv 0 drive
+{codes}
+
+XTOP ref en pfden preset {bt} bf0 bf1 bf2
++ s0 s1 s2 s3 icode0 icode1 icode2 fb ck ckb vdd 0 towrel
+.ic v(xtop.vctrl)={setting.vctrl:.6f} v(xtop.xlf.vz)={setting.vctrl:.6f}
+{KICK}
+
+.options {options}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ref) v(fb) i(VDD) v(vdd) v(xtop.vctrl)
+tran {timing.step} {timing.stop} 0 {timing.step}
+let vctrl = v(xtop.vctrl)
+wrdata {waveforms} v(ref) v(fb) i(VDD) v(vdd) vctrl
+quit
+.endc
+.end
+"""
+
+
+# ---------------------------------------------------------------- runs
+
+@dataclass
+class Run:
+    waveforms: object
+    cpu: float
+
+
+def run(corner, setting, timing, first_ref, name, options):
+    path = corner.folder / f"{name}.wrdata"
+    cpu, _ = run_ngspice(deck(corner.header, corner.netlist, setting, timing, first_ref, path.name, options),
+                         corner.folder, name)
+    return Run(waveforms=path, cpu=cpu)
+
+
+def edge_trains(waveforms, vdd):
+    """REF and FB rising edges, VCTRL and the supply power samples of a loop run."""
+    data = measure.read_wrdata(waveforms, ["time", "v(ref)", "v(fb)", "i(vdd)", "v(vdd)", "vctrl"])
+    ref = measure.edges(data["time"], data["v(ref)"], vdd / 2, "rise")
+    fb = measure.edges(data["time"], data["v(fb)"], vdd / 2, "rise")
+    return data, ref, fb
+
+
+def free_running(fb, start, stop, ratio):
+    """VCO frequency from the FB edges between start and stop, before the PFD acts."""
+    inside = fb[(fb > start) & (fb < stop)]
+    intervals = measure.periods(inside)
+    if len(intervals) < 2:
+        raise MeasurementError(f"{len(intervals)} FB intervals between {start:.3g} and {stop:.3g} s")
+    return ratio / float(np.mean(intervals))
+
+
+def first_after(edges, after):
+    later = edges[edges > after]
+    if len(later) == 0:
+        raise MeasurementError(f"no edge after {after:.4g} s")
+    return float(later[0])
+
+
+# ---------------------------------------------------------------- figures
+
+def loop_figures(waveforms, vdd, window, enable):
+    """Lock error and power over the last window cycles, and the error of
+    every REF edge after the enable."""
+    data, ref, fb = edge_trains(waveforms, vdd)
+    compared = ref[(ref > enable) & (ref < data["time"][-1] - T_REF / 2)]
+    errors = measure.phase_errors(compared, fb)
+    last = measure.last_edges(compared, window)
+    power = measure.mean_power(data["time"], -data["i(vdd)"], data["v(vdd)"], last[0], last[-1])
+    tail = errors[-window:]
+    return {
+        "lock_error_ps": abs(measure.worst(tail)) * 1e12,
+        "phase_offset_ps": float(np.mean(tail)) * 1e12,
+        "power_mw": power * 1e3,
+    }, compared, errors
