@@ -1,120 +1,121 @@
-ckgen: skew, duty cycle, delay and power over the VREG range
+ckgen: skew, duty and power at the preset, and toggling at both window ends
 * ================================================================
 * ckgen.spice  clock generator testbench
 * ================================================================
-.include stimulus.spice
 
-* ring phase driver for the bottom of the VREG range
-* The kit's standard devices barely conduct at 0.72 V, so the driver in
-* stimulus.spice does not toggle there. This copy has the same sizes on
-* low-threshold devices and stands in for the ring's own output stage.
-.subckt ckgen_drive_lvt IN OUT VDD VSS
-XP1 MID IN  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN1 MID IN  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP2 OUT MID VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN2 OUT MID VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends ckgen_drive_lvt
+* ring stand-in
+* Each phase comes through two inverters with the ring stage's devices on the
+* same VREG, so swing, edges and mismatch follow VREG and the corner as the
+* ring's do.
+.subckt ckgen_ring_stage IN OUT VREG VSS
+XP OUT IN VREG VREG sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XN OUT IN VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3  ad=2.9 as=2.9 pd=20.58 ps=20.58
+.ends ckgen_ring_stage
 
-* ================================================================
-* nominal, VREG 1.05 V at 1 GHz
-* ================================================================
-VDD   vdd   0 {vdd}
-VREG  vreg  0 1.05
-VINP  inp   0 pulse(0    1.05 0.2n 40p 40p 460p  1000p)
-VINN  inn   0 pulse(1.05 0    0.2n 40p 40p 460p  1000p)
-XDP   inp   ckp_w vreg 0 drive
-XDN   inn   ckn_w vreg 0 drive
-Cw_p  ckp_w 0 3f
-Cw_n  ckn_w 0 3f
-VQP   ckp_w ckp   0
-XCK   ckp   ckn_w ck ckb vdd 0 ckgen
-Cw_ck  ck   0 35f
-Cw_ckb ckb  0 35f
+* The load of a ring node gives the ring's edges at 1 GHz (about 110 to
+* 190 ps from 20 to 80 percent).
+.subckt ckgen_phase IN OUT VREG VSS cload=90f
+X1      IN  MID VREG VSS ckgen_ring_stage
+X2      MID OUT VREG VSS ckgen_ring_stage
+Cload_m MID VSS {cload}
+Cload_o OUT VSS {cload}
+.ends ckgen_phase
 
 * ================================================================
-* low end, VREG 0.72 V at 0.6 GHz
+* preset, VREG 0.585 VDD at 1 GHz
 * ================================================================
-VDDL  vddl  0 {vdd}
-VREGL vregl 0 0.72
-VINPL inpl  0 pulse(0    0.72 0.2n 40p 40p 793p  1666p)
-VINNL innl  0 pulse(0.72 0    0.2n 40p 40p 793p  1666p)
-XDPL  inpl  ckpl vregl 0 ckgen_drive_lvt
-XDNL  innl  cknl vregl 0 ckgen_drive_lvt
-Cw_pl ckpl  0 3f
-Cw_nl cknl  0 3f
-XCKL  ckpl  cknl ckl ckbl vddl 0 ckgen
-Cw_ckl  ckl  0 35f
-Cw_ckbl ckbl 0 35f
+VDDP   vddp  0 {vdd}
+VREGP  vregp 0 {0.585*vdd}
+VINPP  inpp  0 pulse(0             {0.585*vdd} 0.2n 40p 40p 460p 1000p)
+VINNP  innp  0 pulse({0.585*vdd}   0           0.2n 40p 40p 460p 1000p)
+XPPP   inpp  ckpp_s vregp 0 ckgen_phase
+XPNP   innp  cknp   vregp 0 ckgen_phase
+VQP    ckpp_s ckpp  0
+XCKP   ckpp  cknp ckp ckbp vddp 0 ckgen
+Cl_ckp  ckp  0 35f
+Cl_ckbp ckbp 0 35f
 
 * ================================================================
-* high end, VREG 1.39 V at 1.6 GHz
+* low end, VREG 0.40 VDD at 100 MHz
 * ================================================================
-VDDH  vddh  0 {vdd}
-VREGH vregh 0 1.39
-VINPH inph  0 pulse(0    1.39 0.2n 40p 40p 272.5p 625p)
-VINNH innh  0 pulse(1.39 0    0.2n 40p 40p 272.5p 625p)
-XDPH  inph  ckph vregh 0 drive
-XDNH  innh  cknh vregh 0 drive
-Cw_ph ckph  0 3f
-Cw_nh cknh  0 3f
-XCKH  ckph  cknh ckh ckbh vddh 0 ckgen
-Cw_ckh  ckh  0 35f
-Cw_ckbh ckbh 0 35f
+VDDL   vddl  0 {vdd}
+VREGL  vregl 0 {0.40*vdd}
+VINPL  inpl  0 pulse(0             {0.40*vdd}  0.2n 40p 40p 4960p 10000p)
+VINNL  innl  0 pulse({0.40*vdd}    0           0.2n 40p 40p 4960p 10000p)
+XPPL   inpl  ckpl vregl 0 ckgen_phase
+XPNL   innl  cknl vregl 0 ckgen_phase
+XCKL   ckpl  cknl ckl ckbl vddl 0 ckgen
+Cl_ckl  ckl  0 35f
+Cl_ckbl ckbl 0 35f
+
+* ================================================================
+* high end, VREG 0.77 VDD at 3.5 GHz
+* ================================================================
+* The stand-in runs lighter here, so that it swings fully at 3.5 GHz at
+* every corner. The ring itself gets there only at the fast corner.
+VDDH   vddh  0 {vdd}
+VREGH  vregh 0 {0.77*vdd}
+VINPH  inph  0 pulse(0             {0.77*vdd}  0.2n 20p 20p 122.857p 285.714p)
+VINNH  innh  0 pulse({0.77*vdd}    0           0.2n 20p 20p 122.857p 285.714p)
+XPPH   inph  ckph vregh 0 ckgen_phase cload=20f
+XPNH   innh  cknh vregh 0 ckgen_phase cload=20f
+XCKH   ckph  cknh ckh ckbh vddh 0 ckgen
+Cl_ckh  ckh  0 35f
+Cl_ckbh ckbh 0 35f
 
 * minbreak keeps the coincident edges of the two input sources from
 * collapsing the time step
 .options method=trap minbreak=1e-15
-.tran 1p 12n
+.tran 5p 32n 0 5p
 
 .control
 set num_threads=1
 run
 
-meas tran vsup find v(vdd) at=1n
+meas tran vsup  find v(vddp)  at=1n
+meas tran vpre  find v(vregp) at=1n
+meas tran vlow  find v(vregl) at=1n
+meas tran vhigh find v(vregh) at=1n
 let vhalf = vsup/2
+let n = length(time)
 
-* A failed measure keeps its old value, so every edge time starts at -1 and a
-* figure is printed only when all of its edges were found.
-let tp = -1
-let tn = -1
-let tckr = -1
-let tckbf = -1
-let tckf = -1
-let tckbr = -1
-let tpl = -1
-let tnl = -1
-let tckrl = -1
-let tckbfl = -1
-let tckfl = -1
-let tckbrl = -1
-let tph = -1
-let tnh = -1
-let tckrh = -1
-let tckbfh = -1
-let tckfh = -1
-let tckbrh = -1
-
-* ---------------------------------------------------------------- nominal
-* Edge pairs start at a CKP rise and a CKN rise after the start-up.
+* ---------------------------------------------------------------- preset
+* Edges are counted on sampled waveforms before any edge is measured, and a
+* figure is printed only when every edge that it needs is there.
 let per = 1e-9
-let vin = 1.05/2
-meas tran tp    when v(ckp)=$&vin     rise=1 td=6n
-meas tran tn    when v(ckn_w)=$&vin   rise=1 td=$&tp
-meas tran tckr  when v(ck)=$&vhalf    rise=1 td=$&tp
-meas tran tckbf when v(ckb)=$&vhalf   fall=1 td=$&tp
-meas tran tckf  when v(ck)=$&vhalf    fall=1 td=$&tn
-meas tran tckbr when v(ckb)=$&vhalf   rise=1 td=$&tn
-meas tran iavg avg i(VDD) from=6n to=10n
+let vin = vpre/2
+let settled = (time ge 6n) and (time le 12n)
+let win = settled[1,n-1]
+let d = v(ckpp) gt vin
+let e = d[1,n-1] - d[0,n-2]
+let s = (e gt 0.5)*win
+let inputs = mean(s)*length(s)
+let d = v(ckp) gt vhalf
+let e = d[1,n-1] - d[0,n-2]
+let s = (e gt 0.5)*win
+let outputs = mean(s)*length(s)
+let d = v(ckbp) gt vhalf
+let e = d[1,n-1] - d[0,n-2]
+let s = (e lt -0.5)*win
+let outputs_b = mean(s)*length(s)
+meas tran iavg avg i(VDDP) from=8n to=28n
 let power = -1e3*iavg*vsup
 echo "power_mw = $&power"
-if (tp > 0) & (tn > 0) & (tckr > 0) & (tckbf > 0) & (tckf > 0) & (tckbr > 0)
+if (inputs gt 4.5) & (outputs gt 4.5) & (outputs_b gt 4.5)
+  meas tran tp    when v(ckpp)=$&vin   rise=1 td=6n
+  meas tran tckr  when v(ckp)=$&vhalf  rise=1 td=$&tp
+  let tbr = tckr - per/2
+  meas tran tckbf when v(ckbp)=$&vhalf fall=1 td=$&tbr
+  meas tran tckf  when v(ckp)=$&vhalf  fall=1 td=$&tckr
+  let tbf = tckf - per/2
+  meas tran tckbr when v(ckbp)=$&vhalf rise=1 td=$&tbf
   let skew = 1e12*max(abs(tckr - tckbf), abs(tckf - tckbr))
   let duty = 100*(tckf - tckr)/per
   let delay = 1e12*(tckr - tp)
   let qa = tp - 0.3*per
   let qb = tp + 0.2*per
   meas tran qin integ i(VQP) from=$&qa to=$&qb
-  let cin = 1e15*qin/1.05
+  let cin = 1e15*qin/vpre
   echo "skew_ps = $&skew"
   echo "duty_pct = $&duty"
   echo "delay_ps = $&delay"
@@ -122,35 +123,94 @@ if (tp > 0) & (tn > 0) & (tckr > 0) & (tckbf > 0) & (tckf > 0) & (tckbr > 0)
 end
 
 * ---------------------------------------------------------------- low end
-let per = 1.666e-9
-let vin = 0.72/2
-meas tran tpl    when v(ckpl)=$&vin    rise=1 td=6n
-meas tran tnl    when v(cknl)=$&vin    rise=1 td=$&tpl
-meas tran tckrl  when v(ckl)=$&vhalf   rise=1 td=$&tpl
-meas tran tckbfl when v(ckbl)=$&vhalf  fall=1 td=$&tpl
-meas tran tckfl  when v(ckl)=$&vhalf   fall=1 td=$&tnl
-meas tran tckbrl when v(ckbl)=$&vhalf  rise=1 td=$&tnl
-if (tpl > 0) & (tnl > 0) & (tckrl > 0) & (tckbfl > 0) & (tckfl > 0) & (tckbrl > 0)
-  let skewl = 1e12*max(abs(tckrl - tckbfl), abs(tckfl - tckbrl))
-  let dutyl = 100*(tckfl - tckrl)/per
-  echo "skew_lo_ps = $&skewl"
-  echo "duty_lo_pct = $&dutyl"
+* A window of two periods, starting a quarter period before the first CK
+* rise past 2 ns, must hold two rises and two falls on each output.
+let per = 10e-9
+let cycles = 2
+let toggles = 0
+let late = (time ge 2n)
+let win = late[1,n-1]
+let d = v(ckl) gt vhalf
+let e = d[1,n-1] - d[0,n-2]
+let s = (e gt 0.5)*win
+let first = mean(s)*length(s)
+if first gt 0.5
+  meas tran tfirst when v(ckl)=$&vhalf rise=1 td=2n
+  let ta = tfirst - per/4
+  let tb = ta + cycles*per
+  let span = (time ge ta) and (time le tb)
+  let win = span[1,n-1]
+  let count = 0
+  let d = v(ckl) gt vhalf
+  let e = d[1,n-1] - d[0,n-2]
+  let s = (e gt 0.5)*win
+  let count = count + abs(mean(s)*length(s) - cycles)
+  let s = (e lt -0.5)*win
+  let count = count + abs(mean(s)*length(s) - cycles)
+  let d = v(ckbl) gt vhalf
+  let e = d[1,n-1] - d[0,n-2]
+  let s = (e gt 0.5)*win
+  let count = count + abs(mean(s)*length(s) - cycles)
+  let s = (e lt -0.5)*win
+  let count = count + abs(mean(s)*length(s) - cycles)
+  if count lt 0.5
+    let toggles = 1
+  end
+end
+echo "toggles_low = $&toggles"
+if toggles gt 0.5
+  meas tran tlr  when v(ckl)=$&vhalf  rise=1 td=$&ta
+  meas tran tlf  when v(ckl)=$&vhalf  fall=1 td=$&tlr
+  let tbr = tlr - per/2
+  meas tran tlbf when v(ckbl)=$&vhalf fall=1 td=$&tbr
+  let duty_low = 100*(tlf - tlr)/per
+  let skew_low = 1e12*abs(tlr - tlbf)
+  echo "duty_low_pct = $&duty_low"
+  echo "skew_low_ps = $&skew_low"
 end
 
 * ---------------------------------------------------------------- high end
-let per = 0.625e-9
-let vin = 1.39/2
-meas tran tph    when v(ckph)=$&vin    rise=1 td=6n
-meas tran tnh    when v(cknh)=$&vin    rise=1 td=$&tph
-meas tran tckrh  when v(ckh)=$&vhalf   rise=1 td=$&tph
-meas tran tckbfh when v(ckbh)=$&vhalf  fall=1 td=$&tph
-meas tran tckfh  when v(ckh)=$&vhalf   fall=1 td=$&tnh
-meas tran tckbrh when v(ckbh)=$&vhalf  rise=1 td=$&tnh
-if (tph > 0) & (tnh > 0) & (tckrh > 0) & (tckbfh > 0) & (tckfh > 0) & (tckbrh > 0)
-  let skewh = 1e12*max(abs(tckrh - tckbfh), abs(tckfh - tckbrh))
-  let dutyh = 100*(tckfh - tckrh)/per
-  echo "skew_hi_ps = $&skewh"
-  echo "duty_hi_pct = $&dutyh"
+* The same count over 40 periods starts past 6 ns, after the start-up.
+let per = 285.714e-12
+let cycles = 40
+let toggles = 0
+let later = (time ge 6n)
+let d = v(ckh) gt vhalf
+let e = d[1,n-1] - d[0,n-2]
+let win = later[1,n-1]
+let s = (e gt 0.5)*win
+let first = mean(s)*length(s)
+if first gt 0.5
+  meas tran tfirsth when v(ckh)=$&vhalf rise=1 td=6n
+  let ta = tfirsth - per/4
+  let tb = ta + cycles*per
+  let span = (time ge ta) and (time le tb)
+  let win = span[1,n-1]
+  let count = 0
+  let s = (e gt 0.5)*win
+  let count = count + abs(mean(s)*length(s) - cycles)
+  let s = (e lt -0.5)*win
+  let count = count + abs(mean(s)*length(s) - cycles)
+  let d = v(ckbh) gt vhalf
+  let e = d[1,n-1] - d[0,n-2]
+  let s = (e gt 0.5)*win
+  let count = count + abs(mean(s)*length(s) - cycles)
+  let s = (e lt -0.5)*win
+  let count = count + abs(mean(s)*length(s) - cycles)
+  if count lt 0.5
+    let toggles = 1
+  end
+end
+echo "toggles_high = $&toggles"
+if toggles gt 0.5
+  meas tran thr  when v(ckh)=$&vhalf  rise=1 td=$&ta
+  meas tran thf  when v(ckh)=$&vhalf  fall=1 td=$&thr
+  let tbr = thr - per/2
+  meas tran thbf when v(ckbh)=$&vhalf fall=1 td=$&tbr
+  let duty_high = 100*(thf - thr)/per
+  let skew_high = 1e12*abs(thr - thbf)
+  echo "duty_high_pct = $&duty_high"
+  echo "skew_high_ps = $&skew_high"
 end
 .endc
 .end

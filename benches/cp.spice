@@ -82,21 +82,45 @@ op
 let idn_ua = -1e6*i(VCT)
 echo "idn_ua = $&idn_ua"
 
-* ---------------------------------------------------------------- matching over 0.7 to 1.3 V
-* Every DC point of this deck falls back to gmin stepping, so the
-* sweeps are kept at 50 mV steps to hold the run short.
-dc VCT 0.7 1.3 0.05
-let idn_sweep = -i(VCT)
-set dnplot = $curplot
-alter VDN  dc = 0
-alter VDNB dc = $vh
-alter VUP  dc = $vh
-alter VUPB dc = 0
-dc VCT 0.7 1.3 0.05
-let iup_sweep = i(VCT)
-let mismatch = 200*abs(iup_sweep - {$dnplot}.idn_sweep)/(iup_sweep + {$dnplot}.idn_sweep)
-let mismatch_pct = vecmax(mismatch)
-echo "mismatch_pct = $&mismatch_pct"
+* ---------------------------------------------------------------- matching over the window, codes 4 and 1
+* The window runs from VWL to VWH, 0.40 to 0.77 of VDD. Every DC point
+* of this deck falls back to gmin stepping, so each sweep has 13 points.
+let level = 0.40*$vh
+set vwl = $&level
+let level = 0.77*$vh
+set vwh = $&level
+let level = ($vwh - $vwl)/12
+set vstep = $&level
+set worst = 0
+foreach code 4 1
+  let level = $vh*($code % 2)
+  set v0 = $&level
+  let level = $vh*floor($code/4)
+  set v2 = $&level
+  alter VC0 dc = $v0
+  alter VC1 dc = 0
+  alter VC2 dc = $v2
+  alter VUP  dc = 0
+  alter VUPB dc = $vh
+  alter VDN  dc = $vh
+  alter VDNB dc = 0
+  dc VCT $vwl $vwh $vstep
+  let idn_sweep = -i(VCT)
+  set dnplot = $curplot
+  alter VDN  dc = 0
+  alter VDNB dc = $vh
+  alter VUP  dc = $vh
+  alter VUPB dc = 0
+  dc VCT $vwl $vwh $vstep
+  let iup_sweep = i(VCT)
+  let mismatch = 200*abs(iup_sweep - {$dnplot}.idn_sweep)/(iup_sweep + {$dnplot}.idn_sweep)
+  let mismatch_code = vecmax(mismatch)
+  echo "mismatch_code{$code}_pct = $&mismatch_code"
+  if mismatch_code gt $worst
+    set worst = $&mismatch_code
+  end
+end
+echo "mismatch_pct = $worst"
 
 * ---------------------------------------------------------------- code steps, up and down
 set codemm = 0
@@ -126,7 +150,7 @@ foreach code 0 1 2 3 4 5 6 7
   op
   let idn = -1e6*i(VCT)
   let err = 200*abs($iup - idn)/($iup + idn)
-  if err > $codemm
+  if err gt $codemm
     set codemm = $&err
   end
 end

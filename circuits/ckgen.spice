@@ -4,43 +4,76 @@
 
 .subckt ckgen CKP CKN CK CKB VDD VSS
 
-* level shifter
-* The followers give each node an early pull-up from the opposite phase, so the
-* slow edge of the shifter starts with the fast one.
-XNP PB  CKP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ beats the pull-up at VREG 0.72 V
-XNN NB  CKN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
-XPP PB  NB  VDD VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ weak, keeps contention short
-XPN NB  PB  VDD VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
-XFP VDD CKN PB  VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ lifts PB toward VREG - VT
-XFN VDD CKP NB  VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+* ----------------------------------------------------------------
+* comparators
+* ----------------------------------------------------------------
+* The low phase turns its comparator input fully on whatever VREG is, so the
+* comparators switch at the crossing of CKP and CKN down to 0.68 V of swing,
+* where NMOS inputs at VREG sit below threshold.
+
+* tail reference
+XPR  BIAS BIAS VDD  VDD  sky130_fd_pr__pfet_01v8     w=2   l=0.5  ad=0.58  as=0.58  pd=4.58 ps=4.58  $ diode, about 25 uA
+XRR  BIAS VSS  VSS       sky130_fd_pr__res_high_po   w=0.35 l=17                                      $ 18 kOhm
+
+* PB, low while CKP is high
+XTP  SP   BIAS VDD  VDD  sky130_fd_pr__pfet_01v8     w=12  l=0.5  ad=3.48  as=3.48  pd=24.58 ps=24.58 $ six times the diode, sets the 3.5 GHz edge
+XIP1 PB   CKP  SP   SP   sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ low threshold keeps the tail out of triode at 1.71 V
+XIP2 DP   CKN  SP   SP   sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMP1 DP   DP   VSS  VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.3  ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMP2 PB   DP   VSS  VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.3  ad=0.58  as=0.58  pd=4.58 ps=4.58
+
+* NB, low while CKN is high
+XTN  SN   BIAS VDD  VDD  sky130_fd_pr__pfet_01v8     w=12  l=0.5  ad=3.48  as=3.48  pd=24.58 ps=24.58
+XIN1 NB   CKN  SN   SN   sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XIN2 DN   CKP  SN   SN   sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMN1 DN   DN   VSS  VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.3  ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMN2 NB   DN   VSS  VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.3  ad=0.58  as=0.58  pd=4.58 ps=4.58
+
+* mirror release
+* A mirror diode that loses its current discharges slowly, so its output
+* would rise late. The diode of the other comparator, which has just taken
+* the current, pulls it down.
+XXP  DP   DN   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.5 l=0.3  ad=0.145 as=0.145 pd=1.58 ps=1.58  $ sets the rise of PB against the fall of NB
+XXN  DN   DP   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.5 l=0.3  ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ----------------------------------------------------------------
+* interpolation
+* ----------------------------------------------------------------
+* Each merged phase takes one edge from its own comparator and the other
+* through an inverter from the opposite one, so a rise and a fall of the
+* comparators meet in every edge.
 
 * delayed copies
-XDP PB  PD  VDD VSS ckgen_inv wn=0.42 wp=0.84
-XDN NB  ND  VDD VSS ckgen_inv wn=0.42 wp=0.84
+XDP  PB  PD  VDD VSS ckgen_inv wn=0.42 wp=1.26
+XDN  NB  ND  VDD VSS ckgen_inv wn=0.42 wp=1.26
 
-* interpolation
-* Each merged phase takes its fast edge from one shifter node and its slow edge
-* from the other, so the rise and fall of the shifter average out.
-XIP1 PB P1  VDD VSS ckgen_inv wn=0.75 wp=1.5  $ direct path, weighted for the extra stage
-XIP2 ND P1  VDD VSS ckgen_inv wn=0.42 wp=0.84
-XIN1 NB N1  VDD VSS ckgen_inv wn=0.75 wp=1.5
-XIN2 PD N1  VDD VSS ckgen_inv wn=0.42 wp=0.84
+* merged phases
+XJP1 PB  P1  VDD VSS ckgen_inv wn=0.75 wp=2.25  $ direct path, weighted for the extra stage
+XJP2 ND  P1  VDD VSS ckgen_inv wn=0.42 wp=1.26
+XJN1 NB  N1  VDD VSS ckgen_inv wn=0.75 wp=2.25
+XJN2 PD  N1  VDD VSS ckgen_inv wn=0.42 wp=1.26
 
 * first alignment latch
-XLP1 P1 N1  VDD VSS ckgen_inv wn=0.6  wp=1.2
-XLN1 N1 P1  VDD VSS ckgen_inv wn=0.6  wp=1.2
+XLP1 P1  N1  VDD VSS ckgen_inv wn=0.42 wp=1.26  $ weak, so half-swing comparator outputs still flip it at 3.5 GHz
+XLN1 N1  P1  VDD VSS ckgen_inv wn=0.42 wp=1.26
 
-* predriver
-XBP P1  P2  VDD VSS ckgen_inv wn=0.9  wp=1.8  $ same fanout and ratio as the driver
-XBN N1  N2  VDD VSS ckgen_inv wn=0.9  wp=1.8
+* ----------------------------------------------------------------
+* drivers
+* ----------------------------------------------------------------
+* The predriver and driver are sized together, so that their rise and fall
+* offsets cancel at both temperature ends.
+XBP  P1  P2  VDD VSS ckgen_inv wn=2.4  wp=7.2   $ wide for matching, predriver mismatch dominates the skew
+XBN  N1  N2  VDD VSS ckgen_inv wn=2.4  wp=7.2
 
 * second alignment latch
-XLP2 P2 N2  VDD VSS ckgen_inv wn=0.6  wp=1.2
-XLN2 N2 P2  VDD VSS ckgen_inv wn=0.6  wp=1.2
+* A latch slows the rise it resists with its NMOS and the fall it resists
+* with its PMOS. Five to one makes the two about equal.
+XLP2 P2  N2  VDD VSS ckgen_inv wn=1.2  wp=6
+XLN2 N2  P2  VDD VSS ckgen_inv wn=1.2  wp=6
 
 * output drivers
-XOP P2  CK  VDD VSS ckgen_inv wn=3    wp=6    $ 35 fF at fanout 3.5
-XON N2  CKB VDD VSS ckgen_inv wn=3    wp=6
+XOP  P2  CK  VDD VSS ckgen_inv wn=5    wp=15    $ 35 fF, three to one for equal rise and fall
+XON  N2  CKB VDD VSS ckgen_inv wn=5    wp=15
 
 * wire loads
 Cw_ckp CKP VSS 1f
@@ -57,7 +90,7 @@ Cw_n2  N2  VSS 1f
 .ends ckgen
 
 * static inverter
-.subckt ckgen_inv IN OUT VDD VSS wn=0.42 wp=0.84
+.subckt ckgen_inv IN OUT VDD VSS wn=0.42 wp=1.26
 XP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends ckgen_inv

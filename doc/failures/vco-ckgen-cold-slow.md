@@ -7,8 +7,15 @@ about 137 MHz with CKP swinging from 0 to 0.70 V, while CK stayed at 0 V.
 ckgen's cross-coupled shifter has low-threshold NMOS inputs of 4 um against
 its PMOS pull-ups, and with 0.69 V of gate drive at ss and -40 C they cannot
 flip it. The same corner at 105 C measured 394 MHz in band 0 at VWL, and tt
-and fast measured both ends at both temperatures. Not fixed yet: ckgen needs
-inputs that switch with 0.68 V of swing at the cold slow corner (wider or
-stacked input devices, or a shifter whose pull-ups are cut off by the
-opposite phase), and the rows vco_low, vco_high and band_overlap stay in
-signoff/pending until the bench measures every band end at every corner.
+and fast measured both ends at both temperatures.
+
+At 0.684 V of gate drive a low-threshold NMOS of the kit carries only about
+1 uA per micron at ss and -40 C, so no ratio of NMOS inputs against pull-ups
+on VDD switches reliably there. ckgen now compares CKP with CKN in PMOS pairs
+fed from a tail current. The low phase turns its input fully on whatever VREG
+is, and the other input, at VREG, is cut off by the tail's source voltage.
+The ckgen bench now counts every edge of CK and CKB at 100 MHz with VREG at
+0.40 VDD at every corner and both temperature ends. The vco bench at the slow
+corner and -40 C measured every band at VWL, from 134.9 MHz in band 0 down to
+65.0 MHz in band 15, with 2024.6 MHz at the top and an overlap of 99.5
+percent.
