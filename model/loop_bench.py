@@ -21,7 +21,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import blocks, measure, noise, pll, scenarios, transistor_loop  # noqa: E402
 from model.measure import MeasurementError  # noqa: E402
 from model.plant import T_REF, Controls, Plant, PlantParameters, tables_from_tuning  # noqa: E402
-from model.spice import ROOT, signoff_corner  # noqa: E402
+from model.spice import ROOT, children_cpu, signoff_corner  # noqa: E402
 
 RATIOS = tuple(16 + 0.5 * step for step in range(9))
 LOOP_SWALLOW = 9                 # N = 19.5, both moduli every reference cycle
@@ -41,9 +41,10 @@ class Books:
     def add(self, name, seconds):
         self.cpu[name] = self.cpu.get(name, 0.0) + seconds
 
-    @property
-    def total(self):
-        return sum(self.cpu.values())
+    def figures(self):
+        own = {f"cpu_{name}_min": seconds / 60 for name, seconds in self.cpu.items()}
+        own["cpu_min"] = sum(self.cpu.values()) / 60
+        return own
 
 
 def characterise(corner, temps, books, settling=True, modulation=True):
@@ -222,8 +223,10 @@ def model_bench(corner):
     (corner.folder / "plant.json").write_text(json.dumps(params.to_dict()))
     figures = {**measured, **model_figures(corner, params), **area_figures(corner)}
     if corner.name == "tt":
+        started = children_cpu()
         figures.update(jitter_figures(corner, params))
-    figures["cpu_min"] = books.total / 60
+        books.add("noise", children_cpu() - started)
+    figures.update(books.figures())
     return figures
 
 
@@ -288,8 +291,7 @@ def loop_bench(corner):
     np.savetxt(corner.folder / "step_response.txt", np.column_stack([compared, errors, predicted]),
                header="ref_edge_s transistor_error_s model_error_s")
 
-    figures["cpu_min"] = books.total / 60
-    figures["loop_cpu_min"] = books.cpu["loop"] / 60
+    figures.update(books.figures())
     return figures
 
 

@@ -1,0 +1,522 @@
+prescaler: bddr clocked by ckgen with its real loads, speed, period modulation and MC timing
+* ================================================================
+* prescaler.spice  prescaler speed, period modulation and MC timing
+* ================================================================
+.include stimulus.spice
+
+* ring phase driver
+* Two ring inverters on VREG give CKP and CKN the ring's source impedance.
+* The 110 fF node load stands for the ring node's own, and sets the 20 to
+* 80 percent edges to 134 ps rising and 103 ps falling at 1 GHz, VPRESET
+* and tt (the ring's phases: 135 and 111 ps).
+.subckt ring_phase IN OUT VREG VSS
+XP1 MID IN  VREG VREG sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8  as=5.8  pd=40.58 ps=40.58
+XN1 MID IN  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3  ad=2.9  as=2.9  pd=20.58 ps=20.58
+XP2 OUT MID VREG VREG sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8  as=5.8  pd=40.58 ps=40.58
+XN2 OUT MID VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3  ad=2.9  as=2.9  pd=20.58 ps=20.58
+Cnode OUT VSS 110f
+.ends ring_phase
+
+* MC input of bddr as a load
+.subckt bddr_mc_load MC VSS
+XN1 VSS MC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ MC device of register A
+XN2 VSS MC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ MC device of register B
+Cw_mc MC VSS 3f
+.ends bddr_mc_load
+
+* ----------------------------------------------------------------
+* settings
+* ----------------------------------------------------------------
+.param per     = 1n
+.param swing   = 0.585
+.param edge    = {0.15*per}
+.param mcstart = 0       mcend = 0
+.param tmc     = 1u      mcwidth = 1u      mcper = 2u
+.csparam vddc  = {vdd}
+.csparam mismatch = {MC_MM_SWITCH}
+
+* ----------------------------------------------------------------
+* supplies
+* ----------------------------------------------------------------
+VDD  vdd  0 {vdd}
+VDRV vdrv 0 {vdd}
+VREG vreg 0 {swing*vdd}
+
+* ----------------------------------------------------------------
+* ring phases
+* ----------------------------------------------------------------
+VINP inp 0 pulse(0           {swing*vdd} {per/2} {edge} {edge} {per/2-edge} {per})
+VINN inn 0 pulse({swing*vdd} 0           {per/2} {edge} {edge} {per/2-edge} {per})
+XPHP inp ckp vreg 0 ring_phase
+XPHN inn ckn vreg 0 ring_phase
+
+* ----------------------------------------------------------------
+* modulus control and swallow count, S = 5
+* ----------------------------------------------------------------
+VMC  mcin 0 pulse({mcstart} {mcend} {tmc} 10p 10p {mcwidth} {mcper})
+XDMC mcin mc vdrv 0 drive
+
+VS0  s0in 0 {vdd}
+VS1  s1in 0 0
+VS2  s2in 0 {vdd}
+VS3  s3in 0 0
+XDS0 s0in s0 vdrv 0 drive
+XDS1 s1in s1 vdrv 0 drive
+XDS2 s2in s2 vdrv 0 drive
+XDS3 s3in s3 vdrv 0 drive
+
+* ----------------------------------------------------------------
+* clock generator, prescaler and loads
+* ----------------------------------------------------------------
+XCKG  ckp ckn ck ckb vdd 0 ckgen
+XBDDR ck ckb mc pck vdd 0 bddr
+
+* The swallow counter's MC drives a copy of bddr's MC input, so that
+* bddr's own MC can come from the driver whose change time is searched.
+XSWAL pck tc s0 s1 s2 s3 mcs vdd 0 swallow
+XPROG pck tc vdd 0 program
+XRET  ck ckb pck tc fb vdd 0 retime
+XMCL  mcs 0 bddr_mc_load
+
+* routes as in the top level, obuf inputs and the PFD on FB
+Cw_ckp    ckp 0 3f
+Cw_ckn    ckn 0 3f
+Cw_ck     ck  0 10f
+Cw_ckb    ckb 0 10f
+Cw_pck    pck 0 5f
+Cw_fb     fb  0 10f
+Cobuf_ck  ck  0 25f
+Cobuf_ckb ckb 0 25f
+Cpfd_fb   fb  0 5f
+
+* minbreak keeps the coincident edges of the two phase sources from
+* collapsing the time step
+.options method=trap minbreak=1e-15
+
+.control
+set num_threads=1
+let vh = 0.5*vddc
+
+* Mismatch runs serve the period-modulation row alone, so they skip the
+* speed sweep and the MC search.
+set nominal = 1
+if mismatch > 0.5
+  set nominal = 0
+end
+
+* ================================================================
+* top speed at VWH
+* ================================================================
+* Each frequency is run at both moduli from a cold start, and the sweep
+* stops at the first failure, so fmax is the top of an unbroken passing
+* range. Six PCK periods are checked after four input periods. Each must
+* span its modulus in input periods to within a quarter period, and PCK
+* must pass 20 and 80 percent of VDD in each.
+compose freqs values 1.0 1.2 1.4 1.6 1.8 2.0 2.2 2.4 2.6 2.8 3.0
+set nfreq = 11
+set fi = 0
+set fmax = 0
+set sweep = $nominal
+alterparam swing = 0.77
+
+while $sweep > 0
+  let fghz = freqs[$fi]
+  let pv = 1e-9/fghz
+  set pnow = $&pv
+  set mode = 0
+  set bothok = 1
+
+  while $mode < 2
+    if $mode = 0
+      let ratio = 1.5
+      let mcv = 0
+    else
+      let ratio = 2
+      let mcv = vddc
+    end
+    set rnow = $&ratio
+    alterparam per = $pnow
+    alterparam mcstart = $&mcv
+    alterparam mcend = $&mcv
+    reset
+    let tset = 4*$pnow
+    let tmax = $pnow/50
+    let tstep = tmax/4
+    let tstop = tset + (7*$rnow + 0.5)*$pnow
+    tran $&tstep $&tstop 0 $&tmax uic
+
+    * PCK rising edges, counted from the samples first
+    * A sample-counted edge lies wholly after tset, so the measures below
+    * never ask for an edge that a failing divider did not make.
+    let high = v(pck) gt vh
+    let nlast = length(high) - 1
+    let nprev = nlast - 1
+    let up = high[1,$&nlast] - high[0,$&nprev]
+    let tup = time[1,$&nlast]
+    let nrise = floor(mean((up gt 0.5) and (tup gt tset + tmax))*nlast + 0.5)
+    let tr = vector(7)
+    let ok = 1
+    if nrise < 7
+      let ok = 0
+    else
+      let k = 0
+      while k < 7
+        let kk = k + 1
+        let tx = -1
+        meas tran tx when v(pck)=$&vh rise=$&kk td=$&tset
+        if tx < 0
+          let ok = 0
+        else
+          let tr[k] = tx
+        end
+        let k = k + 1
+      end
+    end
+
+    * periods and swing
+    if ok > 0
+      let k = 0
+      while k < 6
+        if abs(tr[k+1] - tr[k] - $rnow*$pnow) > 0.25*$pnow
+          let ok = 0
+        end
+        let ta = tr[k]
+        let tb = tr[k+1]
+        let vtop = -1
+        let vbottom = 2*vddc
+        meas tran vtop max v(pck) from=$&ta to=$&tb
+        meas tran vbottom min v(pck) from=$&ta to=$&tb
+        if vtop < 0.8*vddc or vbottom > 0.2*vddc
+          let ok = 0
+        end
+        let k = k + 1
+      end
+    end
+    if ok < 1
+      set bothok = 0
+    end
+    echo "speed $&fghz GHz modulus $rnow pass $&ok"
+
+    let next = $mode + 1
+    set mode = $&next
+    destroy all
+  end
+
+  if $bothok > 0
+    set fmax = $&fghz
+    let next = $fi + 1
+    set fi = $&next
+    if $fi >= $nfreq
+      set sweep = 0
+    end
+  else
+    set sweep = 0
+  end
+end
+
+* ================================================================
+* period modulation at VPRESET, 1 GHz, divide-by-1.5
+* ================================================================
+* Twenty PCK periods, two whole cycles of the program counter, after five
+* input periods. The modulation is the difference of the mean odd and
+* even periods. The skews are those of CKB's and CKN's rising edges from
+* half a period after CK's and CKP's. The swallow counter runs on the
+* same PCK, so its MC delay is taken here too.
+alterparam swing = 0.585
+alterparam per = 1e-9
+alterparam mcstart = 0
+alterparam mcend = 0
+reset
+let p = 1e-9
+let tset = 5*p
+tran 2.5p 37n 0 10p uic
+
+set pm = -1
+set skew = -1
+set ringskew = -1
+set pckmc = -1
+set tstart = -1
+
+let high = v(pck) gt vh
+let nlast = length(high) - 1
+let nprev = nlast - 1
+let up = high[1,$&nlast] - high[0,$&nprev]
+let tup = time[1,$&nlast]
+let nrise = floor(mean((up gt 0.5) and (tup gt tset + 10e-12))*nlast + 0.5)
+let tr = vector(21)
+let ok = 1
+if nrise < 21
+  let ok = 0
+else
+  let k = 0
+  while k < 21
+    let kk = k + 1
+    let tx = -1
+    meas tran tx when v(pck)=$&vh rise=$&kk td=$&tset
+    if tx < 0
+      let ok = 0
+    else
+      let tr[k] = tx
+    end
+    let k = k + 1
+  end
+end
+
+* odd against even periods
+if ok > 0
+  let podd = 0
+  let peven = 0
+  let k = 0
+  while k < 20
+    if k - 2*floor(k/2) > 0.5
+      let podd = podd + tr[k+1] - tr[k]
+    else
+      let peven = peven + tr[k+1] - tr[k]
+    end
+    let k = k + 1
+  end
+  let pmv = 1e12*abs(podd - peven)/10
+  set pm = $&pmv
+end
+
+* CK to CKB and CKP to CKN skew over eight cycles
+* The edges are counted from the samples first, as above.
+let vr = 0.585*vddc/2
+let cup = v(ck) gt vh
+let cstep = cup[1,$&nlast] - cup[0,$&nprev]
+let nck = floor(mean((cstep gt 0.5) and (tup gt tset + 10e-12))*nlast + 0.5)
+let rup = v(ckp) gt vr
+let rstep = rup[1,$&nlast] - rup[0,$&nprev]
+let nckp = floor(mean((rstep gt 0.5) and (tup gt tset + 10e-12))*nlast + 0.5)
+if nck > 9 and nckp > 9
+  let sck = 0
+  let sring = 0
+  let nsk = 0
+  let k = 0
+  while k < 8
+    let kk = k + 1
+    let t1 = -1
+    let t2 = -1
+    let t3 = -1
+    let t4 = -1
+    meas tran t1 when v(ck)=$&vh rise=$&kk td=$&tset
+    meas tran t3 when v(ckp)=$&vr rise=$&kk td=$&tset
+    if t1 > 0 and t3 > 0
+      meas tran t2 when v(ckb)=$&vh rise=1 td=$&t1
+      meas tran t4 when v(ckn)=$&vr rise=1 td=$&t3
+    end
+    if t1 > 0 and t2 > 0 and t3 > 0 and t4 > 0
+      let sck = sck + t2 - t1 - p/2
+      let sring = sring + t4 - t3 - p/2
+      let nsk = nsk + 1
+    end
+    let k = k + 1
+  end
+  if nsk = 8
+    let skv = 1e12*abs(sck)/8
+    let rskv = 1e12*abs(sring)/8
+    set skew = $&skv
+    set ringskew = $&rskv
+  end
+end
+
+* swallow counter, PCK to MC
+* Both a rise and a fall of MC must lie between the checked PCK edges.
+if ok > 0
+  let ta = tr[0]
+  let tb = tr[20]
+  let mhigh = v(mcs) gt vh
+  let mstep = mhigh[1,$&nlast] - mhigh[0,$&nprev]
+  let mrise = floor(mean((mstep gt 0.5) and (tup gt ta + 10e-12) and (tup lt tb))*nlast + 0.5)
+  let mfall = floor(mean((mstep lt -0.5) and (tup gt ta + 10e-12) and (tup lt tb))*nlast + 0.5)
+  if mrise > 0.5 and mfall > 0.5
+    let dmax = 0
+    let nmc = 0
+    let j = 0
+    while j < mrise + mfall
+      let tm = -1
+      if j < mrise
+        let jj = j + 1
+        meas tran tm when v(mcs)=$&vh rise=$&jj td=$&ta
+      else
+        let jj = j - mrise + 1
+        meas tran tm when v(mcs)=$&vh fall=$&jj td=$&ta
+      end
+      if tm > 0
+        let tlast = -1
+        let k = 0
+        while k < 21
+          if tr[k] < tm
+            let tlast = tr[k]
+          end
+          let k = k + 1
+        end
+        if tlast > 0
+          let nmc = nmc + 1
+          if tm - tlast > dmax
+            let dmax = tm - tlast
+          end
+        end
+      end
+      let j = j + 1
+    end
+    if nmc = mrise + mfall
+      let dps = 1e12*dmax
+      set pckmc = $&dps
+    end
+  end
+end
+
+* PCK edge for the MC timing runs
+if ok > 0
+  let tk = tr[0]
+  set tstart = $&tk
+end
+destroy all
+
+* ================================================================
+* latest MC change after PCK's rising edge, 1 GHz
+* ================================================================
+* MC starts low, rises a time d after the PCK edge found above and falls
+* d after the second edge from there, so the expected periods are 2, 2,
+* 1.5 and 1.5 input periods. Each is judged within a tenth of an input
+* period, and the largest passing d is found by bisection to 19 ps.
+compose ratios values 2 2 1.5 1.5
+set lo = 100e-12
+set hi = 1300e-12
+set late = -1
+set iter = 0
+set search = 0
+if $tstart > 0
+  set search = $nominal
+end
+
+while $search > 0
+  if $iter = 0
+    set dnow = $lo
+  else
+    let dmid = 0.5*($lo + $hi)
+    set dnow = $&dmid
+  end
+  let p = 1e-9
+  let t0 = $tstart + $dnow - 5e-12
+  let wmc = 4*p - 10e-12
+  let pmc = 7*p
+  alterparam mcstart = 0
+  alterparam mcend = $&vddc
+  alterparam tmc = $&t0
+  alterparam mcwidth = $&wmc
+  alterparam mcper = $&pmc
+  reset
+  let tstop = $tstart + 7.6*p
+  tran 2.5p $&tstop 0 10p uic
+
+  let tbeg = $tstart - 0.2*p
+  let high = v(pck) gt vh
+  let nlast = length(high) - 1
+  let nprev = nlast - 1
+  let up = high[1,$&nlast] - high[0,$&nprev]
+  let tup = time[1,$&nlast]
+  let nrise = floor(mean((up gt 0.5) and (tup gt tbeg + 10e-12))*nlast + 0.5)
+  let tr = vector(5)
+  let ok = 1
+  if nrise < 5
+    let ok = 0
+  else
+    let k = 0
+    while k < 5
+      let kk = k + 1
+      let tx = -1
+      meas tran tx when v(pck)=$&vh rise=$&kk td=$&tbeg
+      if tx < 0
+        let ok = 0
+      else
+        let tr[k] = tx
+      end
+      let k = k + 1
+    end
+  end
+  if ok > 0
+    let k = 0
+    while k < 4
+      if abs(tr[k+1] - tr[k] - ratios[k]*p) > 0.1*p
+        let ok = 0
+      end
+      let k = k + 1
+    end
+  end
+
+  * MC at the block pin against the PCK edge it follows
+  if ok > 0
+    let mhigh = v(mc) gt vh
+    let mstep = mhigh[1,$&nlast] - mhigh[0,$&nprev]
+    let mrise = floor(mean((mstep gt 0.5) and (tup gt tbeg + 10e-12))*nlast + 0.5)
+    let mfall = floor(mean((mstep lt -0.5) and (tup gt tbeg + 10e-12))*nlast + 0.5)
+    if mrise > 0.5 and mfall > 0.5
+      let tmr = -1
+      let tmf = -1
+      meas tran tmr when v(mc)=$&vh rise=1 td=$&tbeg
+      meas tran tmf when v(mc)=$&vh fall=1 td=$&tbeg
+      let lmin = tmr - tr[0]
+      if tmf - tr[2] < lmin
+        let lmin = tmf - tr[2]
+      end
+      let lateps = 1e12*lmin
+      set late = $&lateps
+    else
+      let ok = 0
+    end
+  end
+  echo "mc change $dnow s pass $&ok"
+
+  if $iter = 0
+    if ok < 1
+      set search = 0
+    end
+  else
+    if ok > 0
+      set lo = $dnow
+    else
+      set hi = $dnow
+    end
+  end
+  let next = $iter + 1
+  set iter = $&next
+  if $iter > 6
+    set search = 0
+  end
+  destroy all
+end
+
+* ================================================================
+* figures
+* ================================================================
+if $nominal > 0
+  if $fmax > 0
+    echo "fmax_ghz = $fmax"
+  else
+    echo "no passing input frequency"
+  end
+  if $fi >= $nfreq
+    echo "the sweep passed at its top frequency"
+  end
+end
+if $pm >= 0
+  echo "pm_ps = $pm"
+end
+if $skew >= 0
+  echo "ck_rise_skew_ps = $skew"
+  echo "ckp_rise_skew_ps = $ringskew"
+end
+if $pckmc > 0
+  echo "pck_to_mc_ps = $pckmc"
+end
+if $late > 0
+  echo "mc_late_ps = $late"
+end
+if $pckmc > 0 and $late > 0
+  let ratio = $pckmc/$late
+  echo "mc_ratio = $&ratio"
+end
+.endc
+.end
