@@ -27,7 +27,10 @@ RATIOS = tuple(16 + 0.5 * step for step in range(9))
 LOOP_SWALLOW = 9                 # N = 19.5, both moduli every reference cycle
 STEP = 1e-9                      # REF ahead of FB at the first compared edge
 VOLTAGE_GRID = 2.5e-3
-DECK_OPTIONS = "method=trap klu"
+# A 1 pS shunt on every node lets the operating point converge under KLU
+# at every corner; without it ngspice falls back to a transient operating
+# point that drops the initial conditions.
+DECK_OPTIONS = "method=trap klu gshunt=1e-12"
 
 
 # ---------------------------------------------------------------- characterisation
@@ -272,8 +275,10 @@ def loop_bench(corner):
     figures["probe_frequency_error_pct"] = 100 * (measured_frequency * T_REF / ratio - 1)
     figures["loop_vctrl_v"] = trimmed.vctrl
 
-    # the whole loop, REF ahead of FB by the step
-    run = transistor_loop.run(corner, trimmed, timing, first_fb - STEP, "lock", DECK_OPTIONS)
+    # the whole loop, REF ahead of FB by the step; FB's edges move with the
+    # trim in proportion to their time, as the divider starts near zero
+    expected_fb = first_fb * measured_frequency * T_REF / ratio
+    run = transistor_loop.run(corner, trimmed, timing, expected_fb - STEP, "lock", DECK_OPTIONS)
     books.add("loop", run.cpu)
     loop, compared, errors = transistor_loop.loop_figures(run.waveforms, corner.vdd, timing.window,
                                                           timing.enable)

@@ -166,7 +166,8 @@ def loop_figures(waveforms, vdd, window, enable):
     """Lock error and power over the last window cycles, and the error of
     every REF edge after the enable."""
     data, ref, fb = edge_trains(waveforms, vdd)
-    compared = ref[(ref > enable) & (ref < data["time"][-1] - T_REF / 2)]
+    # the enable's driver needs a few hundred picoseconds to open the PFD
+    compared = ref[(ref > enable + 1e-9) & (ref < data["time"][-1] - T_REF / 2)]
     errors = measure.phase_errors(compared, fb)
     last = measure.last_edges(compared, window)
     power = measure.mean_power(data["time"], -data["i(vdd)"], data["v(vdd)"], last[0], last[-1])

@@ -2,11 +2,14 @@
 # test_benches.py  figure extraction of the command benches
 # ================================================================
 
+import re
+
 import numpy as np
 import pytest
 
 from model import transistor_loop, vco_bench
 from model.measure import MeasurementError
+from model.spice import Corner
 
 
 # ---------------------------------------------------------------- vco bench
@@ -64,6 +67,40 @@ def test_band_that_falls_with_vctrl_fails():
         vco_bench.overlap_pct(found)
 
 
+def test_deck_times_every_band_end_once(tmp_path):
+    corner = Corner(name="tt", vdd=1.8, temp=27, header="header.spice", netlist="cells.spice",
+                    folder=tmp_path)
+    echoes = re.findall(r'echo "band (\d+) (low|high) ', vco_bench.deck(corner))
+    assert sorted(echoes) == sorted((str(band), end) for band in range(16) for end in ("low", "high"))
+
+
+PAUSED = """ Reference value :  4.82886e-091 : condition met: stop  when time > 4.99664e-09
+doAnalyses: Too many iterations without convergence
+
+tran simulation interrupted
+first               =  3.336791e-09
+2 : condition met: stop  when time > 6.24655e-09
+doAnalyses: pause requested
+
+simulation interrupted
+band 0 high 2.41E+09
+"""
+
+
+def test_pause_notices_are_not_errors():
+    assert vco_bench.log_error(PAUSED) is None
+
+
+def test_convergence_failure_outside_a_pause_is_an_error():
+    log = PAUSED + "first = 1e-09\ndoAnalyses: Too many iterations without convergence\n"
+    assert vco_bench.log_error(log) == "doAnalyses"
+
+
+def test_failed_measure_is_an_error():
+    log = PAUSED + "Error: measure  last  when(WHEN) : out of interval\n"
+    assert vco_bench.log_error(log) == "Error"
+
+
 # ---------------------------------------------------------------- loop bench
 
 def pulses(rising_edges, width, vdd, ramp=10e-12):
@@ -109,7 +146,7 @@ def test_lock_error_ignores_cycles_before_the_window(tmp_path):
 def test_edges_before_the_enable_are_not_compared(tmp_path):
     offsets = [3e-9, -4e-9] + [5e-12] * 22
     write_loop_waveforms(tmp_path / "lock.wrdata", offsets)
-    _, compared, errors = transistor_loop.loop_figures(tmp_path / "lock.wrdata", 1.8, 20, 40e-9)
+    _, compared, errors = transistor_loop.loop_figures(tmp_path / "lock.wrdata", 1.8, 20, 39e-9)
     assert compared[0] == pytest.approx(41e-9, abs=1e-13)
     assert errors[0] == pytest.approx(5e-12, abs=1e-13)
 
