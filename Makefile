@@ -11,7 +11,7 @@ VENV      := .venv
 # benches run "python3 model/...", which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: loop model bench test pytest signoff crossings plots clean
+.PHONY: loop model bench test pytest signoff crossings plots cases clean
 
 # ---------------------------------------------------------------- environment
 
@@ -58,6 +58,10 @@ crossings: $(VENV)/ready
 # plots of doc/ from the last signoff run's folders
 plots: $(VENV)/ready
 	python3 model/plots.py build/signoff doc
+
+# the model's plant at each corner as test inputs, from the last model runs
+cases: $(VENV)/ready
+	python3 model/cases.py build/signoff tests/cases
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-ckgen: skew, duty and power at the preset, and toggling at both window ends
+ckgen: rising-edge skew, duty and power at the preset, and toggling at both window ends
 * ================================================================
 * ckgen.spice  clock generator testbench
 * ================================================================
@@ -14,7 +14,12 @@ XN OUT IN VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3  ad=2.9 as=2.9 pd=20.
 
 * The load of a ring node gives the ring's edges at 1 GHz (about 110 to
 * 190 ps from 20 to 80 percent).
+* The stand-in's devices carry no mismatch. Its two chains are not tied
+* together as the ring's are, and their own mismatch alone moved the
+* spacing of the crossings by up to 9.5 ps over ten samples at the slow
+* corner, which belongs to the ring and not to this block.
 .subckt ckgen_phase IN OUT VREG VSS cload=90f
+.param MC_MM_SWITCH=0
 X1      IN  MID VREG VSS ckgen_ring_stage
 X2      MID OUT VREG VSS ckgen_ring_stage
 Cload_m MID VSS {cload}
@@ -81,10 +86,14 @@ let n = length(time)
 
 * ---------------------------------------------------------------- preset
 * Edges are counted on sampled waveforms before any edge is measured, and a
-* figure is printed only when every edge that it needs is there.
+* figure is printed only when every edge that it needs is there. The skew
+* is the mean deviation of CKB's rise from half a period after CK's over
+* eight cycles, since the prescaler and the output buffer take both clocks
+* on their rising edges.
 let per = 1e-9
+let cycles = 8
 let vin = vpre/2
-let settled = (time ge 6n) and (time le 12n)
+let settled = (time ge 6n) and (time le 6n + (cycles + 1.5)*per)
 let win = settled[1,n-1]
 let d = v(ckpp) gt vin
 let e = d[1,n-1] - d[0,n-2]
@@ -96,12 +105,12 @@ let s = (e gt 0.5)*win
 let outputs = mean(s)*length(s)
 let d = v(ckbp) gt vhalf
 let e = d[1,n-1] - d[0,n-2]
-let s = (e lt -0.5)*win
+let s = (e gt 0.5)*win
 let outputs_b = mean(s)*length(s)
 meas tran iavg avg i(VDDP) from=8n to=28n
 let power = -1e3*iavg*vsup
 echo "power_mw = $&power"
-if (inputs gt 4.5) & (outputs gt 4.5) & (outputs_b gt 4.5)
+if (inputs gt cycles - 0.5) & (outputs gt cycles - 0.5) & (outputs_b gt cycles - 0.5)
   meas tran tp    when v(ckpp)=$&vin   rise=1 td=6n
   meas tran tckr  when v(ckp)=$&vhalf  rise=1 td=$&tp
   let tbr = tckr - per/2
@@ -109,14 +118,36 @@ if (inputs gt 4.5) & (outputs gt 4.5) & (outputs_b gt 4.5)
   meas tran tckf  when v(ckp)=$&vhalf  fall=1 td=$&tckr
   let tbf = tckf - per/2
   meas tran tckbr when v(ckbp)=$&vhalf rise=1 td=$&tbf
-  let skew = 1e12*max(abs(tckr - tckbf), abs(tckf - tckbr))
+
+  * rising-edge spacing over eight cycles
+  let spacing = 0
+  let found = 0
+  let k = 1
+  while k le cycles
+    let ta = -1
+    let tb = -1
+    meas tran ta when v(ckp)=$&vhalf rise=$&k td=$&tp
+    if ta gt 0
+      meas tran tb when v(ckbp)=$&vhalf rise=1 td=$&ta
+    end
+    if (ta gt 0) & (tb gt ta)
+      let spacing = spacing + tb - ta - per/2
+      let found = found + 1
+    end
+    let k = k + 1
+  end
+  let skew = 1e12*abs(spacing)/cycles
+  let cross = 1e12*max(abs(tckr - tckbf), abs(tckf - tckbr))
   let duty = 100*(tckf - tckr)/per
   let delay = 1e12*(tckr - tp)
   let qa = tp - 0.3*per
   let qb = tp + 0.2*per
   meas tran qin integ i(VQP) from=$&qa to=$&qb
   let cin = 1e15*qin/vpre
-  echo "skew_ps = $&skew"
+  if found gt cycles - 0.5
+    echo "skew_ps = $&skew"
+  end
+  echo "cross_skew_ps = $&cross"
   echo "duty_pct = $&duty"
   echo "delay_ps = $&delay"
   echo "cin_ff = $&cin"

@@ -9,7 +9,12 @@ prescaler: bddr clocked by ckgen with its real loads, speed, period modulation a
 * The 110 fF node load stands for the ring node's own, and sets the 20 to
 * 80 percent edges to 134 ps rising and 103 ps falling at 1 GHz, VPRESET
 * and tt (the ring's phases: 135 and 111 ps).
+* The driver's devices carry no mismatch, because its two chains are not
+* tied together as the ring's are and their own mismatch moved the CKP to
+* CKN crossings by up to 5 ps, which belongs to the ring, not to bddr or
+* ckgen.
 .subckt ring_phase IN OUT VREG VSS
+.param MC_MM_SWITCH=0
 XP1 MID IN  VREG VREG sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8  as=5.8  pd=40.58 ps=40.58
 XN1 MID IN  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3  ad=2.9  as=2.9  pd=20.58 ps=20.58
 XP2 OUT MID VREG VREG sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8  as=5.8  pd=40.58 ps=40.58

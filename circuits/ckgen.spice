@@ -10,31 +10,27 @@
 * The low phase turns its comparator input fully on whatever VREG is, so the
 * comparators switch at the crossing of CKP and CKN down to 0.68 V of swing,
 * where NMOS inputs at VREG sit below threshold.
+* Mismatch in these devices sets most of the spacing of CK's and CKB's
+* rising edges, so the inputs are standard-threshold devices, which match
+* nearly twice as well as low-threshold ones of the same gate area.
 
 * tail reference
-XPR  BIAS BIAS VDD  VDD  sky130_fd_pr__pfet_01v8     w=2   l=0.5  ad=0.58  as=0.58  pd=4.58 ps=4.58  $ diode, about 25 uA
-XRR  BIAS VSS  VSS       sky130_fd_pr__res_high_po   w=0.35 l=17                                      $ 18 kOhm
+XPR  BIAS BIAS VDD  VDD  sky130_fd_pr__pfet_01v8     w=2   l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode, about 25 uA
+XRR  BIAS VSS  VSS       sky130_fd_pr__res_high_po   w=0.35 l=17                                       $ 18 kOhm
 
 * PB, low while CKP is high
-XTP  SP   BIAS VDD  VDD  sky130_fd_pr__pfet_01v8     w=12  l=0.5  ad=3.48  as=3.48  pd=24.58 ps=24.58 $ six times the diode, sets the 3.5 GHz edge
-XIP1 PB   CKP  SP   SP   sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ low threshold keeps the tail out of triode at 1.71 V
-XIP2 DP   CKN  SP   SP   sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMP1 DP   DP   VSS  VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.3  ad=0.58  as=0.58  pd=4.58 ps=4.58
-XMP2 PB   DP   VSS  VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.3  ad=0.58  as=0.58  pd=4.58 ps=4.58
+XTP  SP   BIAS VDD  VDD  sky130_fd_pr__pfet_01v8     w=16  l=0.5  ad=4.64  as=4.64  pd=32.58 ps=32.58 $ eight times the diode, fast PB edges keep mismatch from turning into time
+XIP1 PB   CKP  SP   SP   sky130_fd_pr__pfet_01v8     w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58  ps=7.58  $ area sets the input load near 8 fF, minimum length leaves the tail headroom at 1.71 V
+XIP2 DP   CKN  SP   SP   sky130_fd_pr__pfet_01v8     w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58  ps=7.58
+XMP1 DP   DP   VSS  VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.6  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ long for matching
+XMP2 PB   DP   VSS  VSS  sky130_fd_pr__nfet_01v8     w=3   l=0.6  ad=0.87  as=0.87  pd=6.58  ps=6.58  $ 1.5 times the diode, sharpens the fall of PB
 
 * NB, low while CKN is high
-XTN  SN   BIAS VDD  VDD  sky130_fd_pr__pfet_01v8     w=12  l=0.5  ad=3.48  as=3.48  pd=24.58 ps=24.58
-XIN1 NB   CKN  SN   SN   sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XIN2 DN   CKP  SN   SN   sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMN1 DN   DN   VSS  VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.3  ad=0.58  as=0.58  pd=4.58 ps=4.58
-XMN2 NB   DN   VSS  VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.3  ad=0.58  as=0.58  pd=4.58 ps=4.58
-
-* mirror release
-* A mirror diode that loses its current discharges slowly, so its output
-* would rise late. The diode of the other comparator, which has just taken
-* the current, pulls it down.
-XXP  DP   DN   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.5 l=0.3  ad=0.145 as=0.145 pd=1.58 ps=1.58  $ sets the rise of PB against the fall of NB
-XXN  DN   DP   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.5 l=0.3  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTN  SN   BIAS VDD  VDD  sky130_fd_pr__pfet_01v8     w=16  l=0.5  ad=4.64  as=4.64  pd=32.58 ps=32.58
+XIN1 NB   CKN  SN   SN   sky130_fd_pr__pfet_01v8     w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58  ps=7.58
+XIN2 DN   CKP  SN   SN   sky130_fd_pr__pfet_01v8     w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58  ps=7.58
+XMN1 DN   DN   VSS  VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.6  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMN2 NB   DN   VSS  VSS  sky130_fd_pr__nfet_01v8     w=3   l=0.6  ad=0.87  as=0.87  pd=6.58  ps=6.58
 
 * ----------------------------------------------------------------
 * interpolation
@@ -44,26 +40,26 @@ XXN  DN   DP   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.5 l=0.3  ad=0.145 as=0.
 * comparators meet in every edge.
 
 * delayed copies
-XDP  PB  PD  VDD VSS ckgen_inv wn=0.42 wp=1.26
-XDN  NB  ND  VDD VSS ckgen_inv wn=0.42 wp=1.26
+XDP  PB  PD  VDD VSS ckgen_inv wn=0.84 wp=1.68  $ wide NMOS, its threshold mismatch on the slow PB edge moves CK
+XDN  NB  ND  VDD VSS ckgen_inv wn=0.84 wp=1.68
 
 * merged phases
-XJP1 PB  P1  VDD VSS ckgen_inv wn=0.75 wp=2.25  $ direct path, weighted for the extra stage
-XJP2 ND  P1  VDD VSS ckgen_inv wn=0.42 wp=1.26
-XJN1 NB  N1  VDD VSS ckgen_inv wn=0.75 wp=2.25
-XJN2 PD  N1  VDD VSS ckgen_inv wn=0.42 wp=1.26
+XJP1 PB  P1  VDD VSS ckgen_inv wn=1.2  wp=2.4   $ direct path, weighted for the extra stage
+XJP2 ND  P1  VDD VSS ckgen_inv wn=0.84 wp=1.68
+XJN1 NB  N1  VDD VSS ckgen_inv wn=1.2  wp=2.4
+XJN2 PD  N1  VDD VSS ckgen_inv wn=0.84 wp=1.68
 
 * first alignment latch
-XLP1 P1  N1  VDD VSS ckgen_inv wn=0.42 wp=1.26  $ weak, so half-swing comparator outputs still flip it at 3.5 GHz
-XLN1 N1  P1  VDD VSS ckgen_inv wn=0.42 wp=1.26
+XLP1 P1  N1  VDD VSS ckgen_inv wn=0.84 wp=1.68  $ weak, so half-swing comparator outputs still flip it at 3.5 GHz
+XLN1 N1  P1  VDD VSS ckgen_inv wn=0.84 wp=1.68
 
 * ----------------------------------------------------------------
 * drivers
 * ----------------------------------------------------------------
 * The predriver and driver are sized together, so that their rise and fall
 * offsets cancel at both temperature ends.
-XBP  P1  P2  VDD VSS ckgen_inv wn=2.4  wp=7.2   $ wide for matching, predriver mismatch dominates the skew
-XBN  N1  N2  VDD VSS ckgen_inv wn=2.4  wp=7.2
+XBP  P1  P2  VDD VSS ckgen_inv wn=2.4  wp=6     $ wide for matching, 2.5 to 1 puts CK's rise on CKB's fall
+XBN  N1  N2  VDD VSS ckgen_inv wn=2.4  wp=6
 
 * second alignment latch
 * A latch slows the rise it resists with its NMOS and the fall it resists
@@ -90,7 +86,9 @@ Cw_n2  N2  VSS 1f
 .ends ckgen
 
 * static inverter
+* The NMOS is a low-threshold device, whose mismatch at short length is
+* about two thirds of the standard device's (15 against 24 mV at 0.84 um).
 .subckt ckgen_inv IN OUT VDD VSS wn=0.42 wp=1.26
-XP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XP OUT IN VDD VDD sky130_fd_pr__pfet_01v8     w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends ckgen_inv
