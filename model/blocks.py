@@ -203,11 +203,11 @@ class Tuning:
         return np.arange(4 * COARSE_UNITS + QUARTER_UNITS + 1)
 
 
-def tuning_points(vdd):
+def tuning_points(shape_ratios=SHAPE_RATIOS):
     """(coarse, quarter, VCTRL ratio) of every tuning point, in run order."""
     points = [(band, 0, VPRESET_RATIO) for band in range(BANDS)]
     points += [(band, QUARTER_UNITS, VPRESET_RATIO) for band in QUARTER_BANDS]
-    points += [(band, 0, ratio) for band in SHAPE_BANDS for ratio in SHAPE_RATIOS if ratio != VPRESET_RATIO]
+    points += [(band, 0, ratio) for band in SHAPE_BANDS for ratio in shape_ratios if ratio != VPRESET_RATIO]
     return points
 
 
@@ -248,7 +248,7 @@ quit
 def run_tuning(corner, temps, points=None, tag="tune"):
     """Measure the tuning points at each temperature; returns raw frequencies
     {temp: {(coarse, quarter, ratio): Hz}} and the ring current at VPRESET."""
-    points = points or tuning_points(corner.vdd)
+    points = points or tuning_points()
     found, currents, cpu = {}, {}, 0.0
     for temp in temps:
         name = f"{tag}_{temp:g}"
@@ -268,10 +268,10 @@ def run_tuning(corner, temps, points=None, tag="tune"):
     return found, currents, cpu
 
 
-def build_tuning(vdd, found, currents):
+def build_tuning(vdd, found, currents, shape_ratios=SHAPE_RATIOS):
     temps = tuple(sorted(found))
     coarse, share, shape = {}, {}, {}
-    shape_v = np.array(SHAPE_RATIOS) * vdd
+    shape_v = np.array(shape_ratios) * vdd
     for temp in temps:
         points = found[temp]
         coarse[temp] = [points[(band, 0, VPRESET_RATIO)] for band in range(BANDS)]
@@ -284,7 +284,7 @@ def build_tuning(vdd, found, currents):
             share[temp][band] = quarter / QUARTER_UNITS / step
         shape[temp] = {}
         for band in SHAPE_BANDS:
-            values = np.log([points[(band, 0, ratio)] / coarse[temp][band] for ratio in SHAPE_RATIOS])
+            values = np.log([points[(band, 0, ratio)] / coarse[temp][band] for ratio in shape_ratios])
             if np.any(np.diff(values) <= 0):
                 raise MeasurementError(f"band {band} at {temp:g} C does not rise with VCTRL")
             shape[temp][band] = values
@@ -293,9 +293,9 @@ def build_tuning(vdd, found, currents):
                   shape=shape, ring_current=current)
 
 
-def measure_tuning(corner, temps):
-    found, currents, cpu = run_tuning(corner, temps)
-    return build_tuning(corner.vdd, found, currents), cpu
+def measure_tuning(corner, temps, shape_ratios=SHAPE_RATIOS):
+    found, currents, cpu = run_tuning(corner, temps, tuning_points(shape_ratios))
+    return build_tuning(corner.vdd, found, currents, shape_ratios), cpu
 
 
 def local_gain(corner, code, vctrl, delta=0.015, tag="kvco"):

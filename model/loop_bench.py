@@ -26,6 +26,9 @@ from model.spice import ROOT, children_cpu, signoff_corner  # noqa: E402
 RATIOS = tuple(16 + 0.5 * step for step in range(9))
 LOOP_SWALLOW = 9                 # N = 19.5, both moduli every reference cycle
 STEP = 1e-9                      # REF ahead of FB at the first compared edge
+# the loop starts within a few mV of VPRESET, so its tuning needs the
+# curve's shape near the preset only
+LOOP_SHAPE_RATIOS = (0.54, 0.585, 0.63)
 VOLTAGE_GRID = 2.5e-3
 # A 1 pS shunt on every node lets the operating point converge under KLU
 # at every corner; without it ngspice falls back to a transient operating
@@ -50,9 +53,9 @@ class Books:
         return own
 
 
-def characterise(corner, temps, books, settling=True, modulation=True):
+def characterise(corner, temps, books, settling=True, modulation=True, shape_ratios=blocks.SHAPE_RATIOS):
     """Block runs at the corner, and the plant built from them."""
-    tuning, cpu = blocks.measure_tuning(corner, temps)
+    tuning, cpu = blocks.measure_tuning(corner, temps, shape_ratios)
     books.add("tuning", cpu)
     vpreset = blocks.VPRESET_RATIO * corner.vdd
     pump, cpu = blocks.measure_pump(corner, transistor_loop.ICODE_RESET, vpreset)
@@ -253,7 +256,8 @@ def initial_voltage(params, code, temp, frequency):
 
 def loop_bench(corner):
     books = Books()
-    params, measured = characterise(corner, (corner.temp,), books, modulation=False)
+    params, measured = characterise(corner, (corner.temp,), books, modulation=False,
+                                    shape_ratios=LOOP_SHAPE_RATIOS)
     ratio = 15 + 0.5 * LOOP_SWALLOW
     search = scenarios.searched(params, ratio, corner.temp)
     figures = {"search_code": search.code, "search_vctrl_v": search.vctrl,

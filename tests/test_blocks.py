@@ -105,7 +105,7 @@ def test_gain_is_the_curve_slope():
 def test_bands_that_do_not_fall_fail():
     vdd = 1.8
     found, currents = {}, {}
-    for point in blocks.tuning_points(vdd):
+    for point in blocks.tuning_points():
         band, quarter, ratio = point
         found[point] = 1e9 * (1 + 0.01 * band) * (1 + 2 * (ratio - 0.585) * vdd)
         currents[point] = 1e-3
@@ -116,7 +116,7 @@ def test_bands_that_do_not_fall_fail():
 def test_measured_points_build_the_tables():
     vdd = 1.8
     found, currents = {}, {}
-    for point in blocks.tuning_points(vdd):
+    for point in blocks.tuning_points():
         band, quarter, ratio = point
         found[point] = 1.4e9 * np.exp(-0.05 * (band + 0.25 * quarter)) * (1 + 2.1 * (ratio - 0.585) * vdd)
         currents[point] = 1.5e-3
