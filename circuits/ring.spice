@@ -5,11 +5,11 @@
 * ----------------------------------------------------------------
 * ring inverter
 * ----------------------------------------------------------------
-* Low-Vt devices keep the ring running down to 0.72 V of VREG.
+* Low-Vt devices keep the ring running down to 0.68 V of VREG.
 * The n-well sits on VREG, so the PMOS has no body effect.
 .subckt ring_stage IN OUT VREG VSS
-XP OUT IN VREG VREG sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ minimum L of the lvt PMOS, twice the NMOS width for equal edges
-XN OUT IN VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3  ad=2.9 as=2.9 pd=20.58 ps=20.58  $ twice minimum L for flicker, width sets ring current near 1 mA
+XP OUT IN VREG VREG sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ minimum L of the lvt PMOS, a longer one costs a third of the speed
+XN OUT IN VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ over twice minimum L for flicker, the length also sets band 0 below 1 GHz at slow
 .ends ring_stage
 
 * ----------------------------------------------------------------
@@ -17,37 +17,30 @@ XN OUT IN VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3  ad=2.9 as=2.9 pd=20.
 * ----------------------------------------------------------------
 .subckt ring_keeper IN OUT VREG VSS
 XP OUT IN VREG VREG sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a tenth of the ring inverter
-XN OUT IN VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ strong enough for antiphase, weak enough to cost little speed
+XN OUT IN VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ strong enough for antiphase, weak enough to cost little speed
 .ends ring_keeper
 
 * ----------------------------------------------------------------
-* coarse band unit
+* band unit
 * ----------------------------------------------------------------
 * EN high joins the two capacitors across the phase pair, and the
 * pull-downs hold the joined plates at VSS. EN low parks both plates
 * at VREG, so the open switch never sees a negative source swing.
-.subckt ring_coarse A B EN VREG VDD VSS
-XCA A X sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6  $ about 4 percent of band 0 frequency a unit
-XCB B Y sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-XS  X EN Y   VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ on-resistance corner far above 3 GHz
+* The pull-up PMOS is nearly off at low VREG, where the ring is slow,
+* and the resistor bounds its conductance where it is on, so an open
+* unit stays open at every corner. The PMOS alone loaded the ring at
+* fast and hot, and a resistor alone did so at low VREG.
+.subckt ring_unit A B EN VREG VDD VSS side=3.17 switch=1.5
+XCA A X sky130_fd_pr__cap_mim_m3_1 w={side} l={side}  $ sized per instance
+XCB B Y sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
+XS  X EN Y   VSS sky130_fd_pr__nfet_01v8 w={switch} l=0.15 ad={0.29*switch} as={0.29*switch} pd={2*switch+0.58} ps={2*switch+0.58}  $ closed-switch time constant about 10 ps
 XDA X EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ DC bias only
 XDB Y EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XUA X EN VREG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum size keeps the plate load small
-XUB Y EN VREG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-.ends ring_coarse
-
-* ----------------------------------------------------------------
-* quarter band unit
-* ----------------------------------------------------------------
-.subckt ring_quarter A B EN VREG VDD VSS
-XCA A X sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4  $ a quarter of a coarse step once the plate parasitics are counted
-XCB B Y sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XS  X EN Y   VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XDA X EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDB Y EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XUA X EN VREG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XUB Y EN VREG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-.ends ring_quarter
+XUA X EN UA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ body on VDD, nearly off at low VREG
+XUB Y EN UB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRA UA VREG VSS sky130_fd_pr__res_high_po w=0.35 l=50  $ 47 kOhm, keeps the open plate's corner far below the ring at fast and hot
+XRB UB VREG VSS sky130_fd_pr__res_high_po w=0.35 l=50
+.ends ring_unit
 
 * ----------------------------------------------------------------
 * ring
@@ -74,26 +67,32 @@ XK3P CKP CKN VREG VSS ring_keeper
 XK3N CKN CKP VREG VSS ring_keeper
 
 * coarse units, dealt round the three stages
-XT0  P1  N1  BT0  VREG VDD VSS ring_coarse
-XT1  P2  N2  BT1  VREG VDD VSS ring_coarse
-XT2  CKP CKN BT2  VREG VDD VSS ring_coarse
-XT3  P1  N1  BT3  VREG VDD VSS ring_coarse
-XT4  P2  N2  BT4  VREG VDD VSS ring_coarse
-XT5  CKP CKN BT5  VREG VDD VSS ring_coarse
-XT6  P1  N1  BT6  VREG VDD VSS ring_coarse
-XT7  P2  N2  BT7  VREG VDD VSS ring_coarse
-XT8  CKP CKN BT8  VREG VDD VSS ring_coarse
-XT9  P1  N1  BT9  VREG VDD VSS ring_coarse
-XT10 P2  N2  BT10 VREG VDD VSS ring_coarse
-XT11 CKP CKN BT11 VREG VDD VSS ring_coarse
-XT12 P1  N1  BT12 VREG VDD VSS ring_coarse
-XT13 P2  N2  BT13 VREG VDD VSS ring_coarse
-XT14 CKP CKN BT14 VREG VDD VSS ring_coarse
+* The capacitor area grows by 4 percent of the first unit a step. Equal
+* units put the largest steps at band 0, where the slow corner locks
+* 1000 MHz, while the fast corner needs the whole range at the top.
+XT0  P1  N1  BT0  VREG VDD VSS ring_unit side=3.17
+XT1  P2  N2  BT1  VREG VDD VSS ring_unit side=3.23
+XT2  CKP CKN BT2  VREG VDD VSS ring_unit side=3.29
+XT3  P1  N1  BT3  VREG VDD VSS ring_unit side=3.36
+XT4  P2  N2  BT4  VREG VDD VSS ring_unit side=3.41
+XT5  CKP CKN BT5  VREG VDD VSS ring_unit side=3.47
+XT6  P1  N1  BT6  VREG VDD VSS ring_unit side=3.53
+XT7  P2  N2  BT7  VREG VDD VSS ring_unit side=3.59
+XT8  CKP CKN BT8  VREG VDD VSS ring_unit side=3.64
+XT9  P1  N1  BT9  VREG VDD VSS ring_unit side=3.70
+XT10 P2  N2  BT10 VREG VDD VSS ring_unit side=3.75
+XT11 CKP CKN BT11 VREG VDD VSS ring_unit side=3.80
+XT12 P1  N1  BT12 VREG VDD VSS ring_unit side=3.86
+XT13 P2  N2  BT13 VREG VDD VSS ring_unit side=3.91
+XT14 CKP CKN BT14 VREG VDD VSS ring_unit side=3.96
 
 * quarter units
-XF0 P1  N1  BF0 VREG VDD VSS ring_quarter
-XF1 P2  N2  BF1 VREG VDD VSS ring_quarter
-XF2 CKP CKN BF2 VREG VDD VSS ring_quarter
+* Each is about a quarter of the first coarse step, which keeps the
+* carry at the top of the bank small. Three stay below the smallest
+* coarse unit, so the code order is monotonic.
+XF0  P1  N1  BF0  VREG VDD VSS ring_unit side=1.62 switch=0.5
+XF1  P2  N2  BF1  VREG VDD VSS ring_unit side=1.62 switch=0.5
+XF2  CKP CKN BF2  VREG VDD VSS ring_unit side=1.62 switch=0.5
 
 * wire loads
 Cw_p1  P1  VSS 3f

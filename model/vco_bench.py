@@ -6,15 +6,134 @@
 through the regulator, the ring and ckgen, at the corner that signoff sets."""
 
 import re
+import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import measure  # noqa: E402
-from model.spice import ROOT, run_ngspice, signoff_corner  # noqa: E402
+from model.spice import ROOT, children_cpu, signoff_corner  # noqa: E402
 
 BANDS = 16
-WINDOW = (0.40, 0.77)      # VWL and VWH over VDD
+WINDOW = (("high", 0.77), ("low", 0.40))    # VWH and VWL over VDD
+STEPS = 50          # time steps a cycle of the fastest band
+PROBE_STEPS = 10    # time steps a cycle in the probe, which times no figure
+SETTLED = 2e-4      # change of band 0's period over two windows once settled
+ROUNDS = 40         # windows allowed for the start-up
+NEXT_BAND = 1.12    # a band is at most this much slower than the one before
+TIMED = (3, 6)      # rising edges after a code change that bound the timed periods
+PERIODS = TIMED[1] - TIMED[0]
+PACE = 0.02         # largest difference of CK's rate from the ring's
+BAND0_HIGH = (0.2e-9, 1e-9)     # band 0 period at VWH, from nothing
+BAND0_LOW = (3.0, 25.0)         # band 0 period at VWL, in periods at VWH
+
+# CK's edges are a few tens of picoseconds long and fall between time
+# steps at VWL, so the period is timed where CKP crosses CKN, and CK must
+# keep pace with it over the same periods.
+RING = "v(ckp)=v(ckn)"
+
+
+def report(band, end, vdd):
+    """Lines that check CK over the timed periods and echo the frequency."""
+    return ['set tf = "$&first"',
+            f"meas tran ckfirst when v(ck)={vdd / 2:.4f} td=$tf rise=1",
+            f"meas tran cklast when v(ck)={vdd / 2:.4f} td=$tf rise={PERIODS + 1}",
+            "let pace = (cklast - ckfirst)/(last - first)",
+            f"if abs(pace - 1) < {PACE}",
+            "  let freq = 1/period",
+            f'  echo "band {band} {end} $&freq"',
+            "end"]
+
+
+def timed_end(end, ratio, vdd, bounds):
+    """One window end: a coarse probe of band 0, then one transient for all bands.
+
+    The transient pauses after each band, the next unit is switched in, and it
+    resumes, so the regulator starts up once an end. Band 0 is timed in windows
+    of a few periods until a window agrees with the one two before it, every
+    later band between two rising edges a few periods after the code change.
+    """
+    lines = [f"alter VCTL dc={ratio * vdd:.4f}"]
+    lines += [f"alter VBT{unit} dc=0" for unit in range(15)]
+
+    # probe
+    lines += [f"let tstep = {bounds[0]}/{PROBE_STEPS}",
+              f"let tstop = 7*{bounds[1]}",
+              'set ts = "$&tstep"',
+              'set te = "$&tstop"',
+              "tran $ts $te 0 $ts",
+              f"meas tran first when {RING} rise=4",
+              f"meas tran last when {RING} rise=6",
+              "let guess[0] = (last - first)/2",
+              "destroy all"]
+
+    # band 0 until the start-up has died away
+    lines += [f"let tstep = 0.95*guess[0]/{STEPS}",
+              "let tnext = 12*guess[0]",
+              'set ts = "$&tstep"',
+              'set tn = "$&tnext"',
+              "stop when time > $tn",
+              "tran $ts 10u 0 $ts",
+              "let previous = 1",
+              "let earlier = 1",
+              "let settled = 0",
+              "let round = 0",
+              f"while round < {ROUNDS}",
+              "  let now = time[length(time) - 1]",
+              f"  let from = now - {PERIODS + 1.6}*guess[0]",
+              '  set tf = "$&from"',
+              f"  meas tran first when {RING} td=$tf rise=1",
+              f"  meas tran last when {RING} td=$tf rise={PERIODS + 1}",
+              f"  let period = (last - first)/{PERIODS}",
+              f"  if abs(period/earlier - 1) < {SETTLED}",
+              "    let settled = 1",
+              "    break",
+              "  end",
+              "  let earlier = previous",
+              "  let previous = period",
+              "  let round = round + 1",
+              f"  let tnext = now + {PERIODS}*guess[0]",
+              '  set tn = "$&tnext"',
+              "  delete all",
+              "  stop when time > $tn",
+              "  resume",
+              "end",
+              "let tnext = now + 2*guess[0]",
+              'set tn = "$&tnext"',
+              "delete all",
+              "stop when time > $tn",
+              "resume",
+              "if settled > 0"]
+    lines += ["  " + line for line in report(0, end, vdd)]
+    lines.append("end")
+    if end == "high":
+        lines.append("let fastest[0] = 1/period")
+
+    # later bands, one unit more each
+    for band in range(1, BANDS):
+        lines += [f"alter VBT{band - 1} dc={vdd}",
+                  "let code = time[length(time) - 1]",
+                  f"let tnext = code + {TIMED[1] + 0.5}*{NEXT_BAND}*period",
+                  'set tc = "$&code"',
+                  'set tn = "$&tnext"',
+                  "delete all",
+                  "stop when time > $tn",
+                  "resume",
+                  f"meas tran first when {RING} td=$tc rise={TIMED[0]}",
+                  f"meas tran last when {RING} td=$tc rise={TIMED[1]}",
+                  f"let period = (last - first)/{PERIODS}"]
+        lines += report(band, end, vdd)
+    lines += ["delete all", "destroy all"]
+    return lines
+
+
+def control(vdd):
+    """The control block, both window ends in one ngspice process."""
+    lines = ["let guess = 0*vector(2)", "let fastest = 0*vector(2)"]
+    lines += timed_end("high", WINDOW[0][1], vdd, BAND0_HIGH)
+    low = (f"{BAND0_LOW[0]}/fastest[0]", f"{BAND0_LOW[1]}/fastest[0]")
+    lines += timed_end("low", WINDOW[1][1], vdd, low)
+    return "\n".join(lines)
 
 
 def deck(corner):
@@ -25,23 +144,6 @@ def deck(corner):
     for unit in range(3):
         codes.append(f"VBF{unit} bf{unit}_in 0 0\nXDBF{unit} bf{unit}_in bf{unit} vdd 0 drive")
     bt = " ".join(f"bt{unit}" for unit in range(15))
-
-    runs = []
-    for band in range(BANDS):
-        for unit in range(15):
-            runs.append(f"alter VBT{unit} dc={vdd if unit < band else 0}")
-        for end, ratio in zip(("low", "high"), WINDOW):
-            # The slowest bands at the bottom of the window run near 100 MHz
-            # at the slow corner and -40 C, so that end is timed over fewer
-            # periods of a longer run.
-            stop, first, last = (80e-9, 3, 6) if end == "low" else (25e-9, 6, 12)
-            runs += [f"alter VCTL dc={ratio * vdd:.4f}",
-                     f"tran 20p {stop} 0 20p",
-                     f"meas tran start when v(ck)={vdd / 2} rise={first}",
-                     f"meas tran stop when v(ck)={vdd / 2} rise={last}",
-                     f"let freq = {last - first}/(stop - start)",
-                     f'echo "band {band} {end} $&freq"',
-                     "destroy all"]
 
     return f"""regulated ring tuning curves
 .include {corner.header}
@@ -76,11 +178,56 @@ Cload_ckb ckb  0 35f
 .options method=trap
 .control
 set num_threads=1
-{chr(10).join(runs)}
+{control(vdd)}
 quit
 .endc
 .end
 """
+
+
+def run_deck(deck_text, folder):
+    """Run the deck in batch mode and return its CPU seconds and log.
+
+    The pauses between bands are expected. Any other error line, or a
+    non-zero exit, raises RuntimeError.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "vco.spice").write_text(deck_text)
+    log_path = folder / "vco.log"
+    started = children_cpu()
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", "vco.spice"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    used = children_cpu() - started
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice exited {result.returncode}; see {log_path}")
+    text = log_path.read_text(errors="replace")
+    marker = log_error(text)
+    if marker:
+        raise RuntimeError(f"ngspice reported '{marker}'; see {log_path}")
+    return used, text
+
+
+def log_error(text):
+    """The first error marker in an ngspice log, or None.
+
+    The notices of a transient paused by a stop condition are not errors.
+    The first pause of a transient that followed gmin stepping is reported
+    with the stale message of that stepping, so any doAnalyses line right
+    after a stop condition is taken as the pause.
+    """
+    kept, paused = [], False
+    for line in text.splitlines():
+        if (paused and line.startswith("doAnalyses:")) or "simulation interrupted" in line:
+            continue
+        if line.strip():
+            paused = "condition met: stop" in line
+        kept.append(line)
+    kept = "\n".join(kept)
+    for marker in ("Error", "error:", "Timestep too small", "doAnalyses", "aborted"):
+        if marker in kept:
+            return marker
+    return None
 
 
 def tuning(log_text):
@@ -112,7 +259,7 @@ def overlap_pct(found):
 def main():
     corner = signoff_corner("vco_bench")
     try:
-        cpu, log_text = run_ngspice(deck(corner), corner.folder, "vco")
+        cpu, log_text = run_deck(deck(corner), corner.folder)
         found = tuning(log_text)
     except (RuntimeError, measure.MeasurementError) as error:
         sys.exit(f"vco_bench: {error}")
