@@ -125,16 +125,18 @@ def model_figures(corner, params):
             figures[f"cal_fail_{tag}"] = float(result.cal_fail)
 
     # bandwidth and phase margin at the searched bands, corner temperature
-    bandwidths, margins = [], []
-    for ratio in RATIOS:
-        result = scenarios.searched(params, ratio, corner.temp)
-        kvco = (oscillator.evaluate(result.code, result.vctrl, corner.temp)[1])
-        loop = linear_loop(params, kvco, ratio)
-        bandwidths.append(pll.bandwidth(loop))
-        margins.append(pll.phase_margin(loop))
-    figures["bw_min_mhz"] = min(bandwidths) / 1e6
-    figures["bw_max_mhz"] = max(bandwidths) / 1e6
-    figures["pm_min_deg"] = min(margins)
+    # for the rows and both temperature ends for the datasheet
+    for label, temp in (("", corner.temp), ("_m40", min(params.temps)), ("_p105", max(params.temps))):
+        bandwidths, margins = [], []
+        for ratio in RATIOS:
+            result = scenarios.searched(params, ratio, temp)
+            kvco = oscillator.evaluate(result.code, result.vctrl, temp)[1]
+            loop = linear_loop(params, kvco, ratio)
+            bandwidths.append(pll.bandwidth(loop))
+            margins.append(pll.phase_margin(loop))
+        figures[f"bw_min{label}_mhz"] = min(bandwidths) / 1e6
+        figures[f"bw_max{label}_mhz"] = max(bandwidths) / 1e6
+        figures[f"pm_min{label}_deg"] = min(margins)
 
     # temperature ramps both ways at both ends of N
     low, high = min(params.temps), max(params.temps)
