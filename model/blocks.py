@@ -27,7 +27,7 @@ TEMPERATURE_ENDS = (-40.0, 105.0)
 VWL_RATIO, VPRESET_RATIO, VWH_RATIO = 0.40, 0.585, 0.77
 
 # tuning points: the curve's shape is taken at the two end bands
-SHAPE_RATIOS = (0.40, 0.47, 0.54, 0.585, 0.63, 0.70, 0.77)
+SHAPE_RATIOS = (0.47, 0.54, 0.585, 0.63, 0.70, 0.77)
 SHAPE_BANDS = (0, COARSE_UNITS)
 QUARTER_BANDS = (0, COARSE_UNITS - 1)
 
@@ -114,17 +114,24 @@ def clock_frequency(path, vdd, settle, least=4):
     return (len(rising) - 1) / (rising[-1] - rising[0])
 
 
-def run_window(ratio):
-    """Simulated time and step for a tuning point, by where VCTRL sits.
+def run_window(frequency):
+    """Simulated time, step and settling time for a clock of about frequency.
 
-    The slowest band at the bottom of the window runs near 150 MHz, so
-    low points are timed over a longer run with a coarser step.
+    The estimate may be off by a few tens of percent, so the step keeps 50
+    a cycle at 1.5 times it and the run holds eight periods at 0.6 times it
+    after the start-up.
     """
-    if ratio >= 0.55:
-        return 16e-9, 20e-12
-    if ratio >= 0.46:
-        return 26e-9, 25e-12
-    return 48e-9, 40e-12
+    step = min(40e-12, 1 / (50 * 1.5 * frequency))
+    settle = 4e-9 + 2 / (0.6 * frequency)
+    return settle + 8 / (0.6 * frequency), step, settle
+
+
+def estimated_frequency(ends, band, ratio, vdd):
+    """A rough frequency of a band and VCTRL from the two end bands at
+    VPRESET, geometric between them and linear in VCTRL at 2.5 per volt."""
+    fast, slow = ends
+    at_preset = fast * (slow / fast) ** (band / COARSE_UNITS)
+    return at_preset * max(0.05, 1 + 2.5 * vdd * (ratio - VPRESET_RATIO))
 
 
 # ---------------------------------------------------------------- tuning
@@ -211,15 +218,14 @@ def tuning_points(shape_ratios=SHAPE_RATIOS):
     return points
 
 
-def tuning_deck(corner, temp, points, tag):
+def tuning_deck(corner, temp, points, windows, tag):
     vdd = corner.vdd
     runs = []
-    for index, (coarse, quarter, ratio) in enumerate(points):
-        stop, step = run_window(ratio)
+    for index, ((coarse, quarter, ratio), (stop, step, _)) in enumerate(zip(points, windows)):
         runs += code_alters(vdd, coarse, quarter)
         runs += [f"alter VCTL dc={ratio * vdd:.5f}",
-                 f"tran {step} {stop} 0 {step}",
-                 f"meas tran iring avg i(VIRING) from={stop / 2} to={stop}",
+                 f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+                 f"meas tran iring avg i(VIRING) from={stop / 2:.4g} to={stop:.4g}",
                  f'echo "ring_current {index} $&iring"',
                  f"wrdata {tag}_{index}.data v(ck)",
                  "destroy all"]
@@ -245,26 +251,43 @@ quit
 """
 
 
+def tuning_run(corner, temp, points, windows, name):
+    """Frequencies and ring currents of the points, in one ngspice run."""
+    used, log = run_ngspice(tuning_deck(corner, temp, points, windows, name), corner.folder, name)
+    frequencies = [clock_frequency(corner.folder / f"{name}_{index}.data", corner.vdd, settle)
+                   for index, (_, _, settle) in enumerate(windows)]
+    current = dict(re.findall(r"^ring_current (\d+) (\S+)$", log, re.MULTILINE))
+    if len(current) != len(points):
+        raise MeasurementError(f"{name}: ring current of {len(current)} of {len(points)} points")
+    # the regulator's current enters the ammeter's positive node
+    currents = [float(current[str(index)]) for index in range(len(points))]
+    if min(currents) <= 0:
+        raise MeasurementError(f"{name}: the ring draws no current at some point")
+    return frequencies, currents, used
+
+
+# The end bands come first with a safe step and a long run, because every
+# other point's step and run length is set from them.
+END_POINTS = ((0, 0, VPRESET_RATIO), (COARSE_UNITS, 0, VPRESET_RATIO))
+END_WINDOW = (40e-9, 10e-12, 8e-9)
+
+
 def run_tuning(corner, temps, points=None, tag="tune"):
     """Measure the tuning points at each temperature; returns raw frequencies
-    {temp: {(coarse, quarter, ratio): Hz}} and the ring current at VPRESET."""
+    {temp: {(coarse, quarter, ratio): Hz}} and ring currents alike."""
     points = points or tuning_points()
     found, currents, cpu = {}, {}, 0.0
     for temp in temps:
-        name = f"{tag}_{temp:g}"
-        used, log = run_ngspice(tuning_deck(corner, temp, points, name), corner.folder, name)
+        ends, end_currents, used = tuning_run(corner, temp, END_POINTS, [END_WINDOW] * 2, f"{tag}_{temp:g}_ends")
         cpu += used
-        settle = 4e-9
-        found[temp] = {}
-        for index, point in enumerate(points):
-            found[temp][point] = clock_frequency(corner.folder / f"{name}_{index}.data", corner.vdd, settle)
-        current = dict(re.findall(r"^ring_current (\d+) (\S+)$", log, re.MULTILINE))
-        if len(current) != len(points):
-            raise MeasurementError(f"{name}: ring current of {len(current)} of {len(points)} points")
-        # the regulator's current enters the ammeter's positive node
-        currents[temp] = {point: float(current[str(index)]) for index, point in enumerate(points)}
-        if min(currents[temp].values()) <= 0:
-            raise MeasurementError(f"{name}: the ring draws no current at some point")
+        rest = [point for point in points if point not in END_POINTS]
+        windows = [run_window(estimated_frequency(ends, band, ratio, corner.vdd)) for band, _, ratio in rest]
+        frequencies, rest_currents, used = tuning_run(corner, temp, rest, windows, f"{tag}_{temp:g}")
+        cpu += used
+        found[temp] = dict(zip(END_POINTS, ends)) | dict(zip(rest, frequencies))
+        currents[temp] = dict(zip(END_POINTS, end_currents)) | dict(zip(rest, rest_currents))
+        found[temp] = {point: found[temp][point] for point in points if point in found[temp]}
+        currents[temp] = {point: currents[temp][point] for point in points if point in currents[temp]}
     return found, currents, cpu
 
 

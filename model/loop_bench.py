@@ -30,10 +30,11 @@ STEP = 1e-9                      # REF ahead of FB at the first compared edge
 # curve's shape near the preset only
 LOOP_SHAPE_RATIOS = (0.54, 0.585, 0.63)
 VOLTAGE_GRID = 2.5e-3
-# A 1 pS shunt on every node lets the operating point converge under KLU
+# A 100 pS shunt on every node lets the operating point converge under KLU
 # at every corner; without it ngspice falls back to a transient operating
-# point that drops the initial conditions.
-DECK_OPTIONS = "method=trap klu gshunt=1e-12"
+# point that drops the initial conditions. It leaks 100 pA from VCTRL,
+# which moves the static phase offset by about 0.1 ps.
+DECK_OPTIONS = "method=trap klu gshunt=1e-10"
 
 
 # ---------------------------------------------------------------- characterisation
@@ -274,7 +275,8 @@ def loop_bench(corner):
     probe = replace(timing, stop=timing.enable + T_REF + 10e-9)
     run = transistor_loop.run(corner, setting, probe, T_REF / 4, "probe", DECK_OPTIONS)
     books.add("probe", run.cpu)
-    _, _, fb = transistor_loop.edge_trains(run.waveforms, corner.vdd)
+    data, _, fb = transistor_loop.edge_trains(run.waveforms, corner.vdd)
+    transistor_loop.check_start(data, setting.vctrl)
     first_fb = transistor_loop.first_after(fb, timing.enable + 5e-9)
     measured_frequency = transistor_loop.free_running(fb, 30e-9, timing.enable, ratio)
     trimmed = replace(setting, vctrl=round(setting.vctrl + (ratio / T_REF - measured_frequency) / kvco, 6))
@@ -291,7 +293,8 @@ def loop_bench(corner):
     figures.update(loop)
 
     # the model from the same start: its frequency before the enable and the first error
-    _, _, fb = transistor_loop.edge_trains(run.waveforms, corner.vdd)
+    data, _, fb = transistor_loop.edge_trains(run.waveforms, corner.vdd)
+    transistor_loop.check_start(data, trimmed.vctrl)
     start_frequency = transistor_loop.free_running(fb, 30e-9, timing.enable, ratio)
     start_vctrl = initial_voltage(params, search.code, corner.temp, start_frequency)
     predicted = model_response(params, search.code, ratio, corner.temp, start_vctrl, errors[0], len(errors))

@@ -144,6 +144,13 @@ def edge_trains(waveforms, vdd):
     return data, ref, fb
 
 
+def check_start(data, vctrl, tolerance=1e-3):
+    """VCTRL at the first time point must be its initial condition."""
+    if abs(float(data["vctrl"][0]) - vctrl) > tolerance:
+        raise MeasurementError(f"VCTRL starts at {float(data['vctrl'][0]):.4f} V, not at its initial "
+                               f"condition {vctrl:.4f} V: the operating point dropped it")
+
+
 def free_running(fb, start, stop, ratio):
     """VCO frequency from the FB edges between start and stop, before the PFD acts."""
     inside = fb[(fb > start) & (fb < stop)]

@@ -171,3 +171,10 @@ def test_free_running_frequency_from_fb():
 def test_free_running_needs_two_intervals():
     with pytest.raises(MeasurementError):
         transistor_loop.free_running(np.array([5e-9, 25e-9]), 1e-9, 120e-9, 19.5)
+
+
+def test_a_dropped_initial_condition_fails():
+    data = {"vctrl": np.array([0.2, 0.21])}
+    with pytest.raises(MeasurementError, match="dropped"):
+        transistor_loop.check_start(data, 1.03)
+    transistor_loop.check_start({"vctrl": np.array([1.0302])}, 1.03)
