@@ -379,7 +379,7 @@ class KickPlan(NamedTuple):
 
 
 def kick_plan(first_edge, period, charge=KICK_CHARGE, phases=KICK_PHASES):
-    """Kicks of one run, one every SLOT_CYCLES cycles.
+    """Kicks of one run, one every SLOT_CYCLES + 1 cycles.
 
     Each node of the positive ring is kicked at every phase, with the sign
     alternating so that the shifts do not pile up into a phase drift. Two
@@ -396,7 +396,9 @@ def kick_plan(first_edge, period, charge=KICK_CHARGE, phases=KICK_PHASES):
     for count, step in enumerate(range(0, phases, phases // 4)):
         entries.append(("ckn", (step + 0.5) / phases, (1 if count % 2 == 0 else -1) * charge))
 
-    times = [first_edge + (1 + SLOT_CYCLES * slot + phase) * period for slot, (_, phase, _) in enumerate(entries)]
+    # one spare cycle a slot, so that the drift of the kicks' own shifts
+    # never brings a kick before the edge that settles the last one
+    times = [first_edge + (1 + (SLOT_CYCLES + 1) * slot + phase) * period for slot, (_, phase, _) in enumerate(entries)]
     return KickPlan([node for node, _, _ in entries], np.array(times), np.array([q for _, _, q in entries]))
 
 

@@ -203,7 +203,7 @@ def test_resampling_wraps_round_the_cycle():
 def test_kick_plan_leaves_four_edges_between_kicks():
     plan = noise.kick_plan(0.0, PERIOD)
     cycles = np.floor(plan.times / PERIOD)
-    assert np.all(np.diff(cycles) >= noise.SLOT_CYCLES)
+    assert np.all(np.diff(cycles) >= noise.SLOT_CYCLES + 1)
     assert len(plan.times) == 3 * noise.KICK_PHASES + 2 + 4
     doubled = np.abs(plan.charges) > 1.5 * noise.KICK_CHARGE
     assert np.count_nonzero(doubled) == 2
