@@ -11,6 +11,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import argparse  # noqa: E402
 import json  # noqa: E402
+import resource  # noqa: E402
 import sys  # noqa: E402
 from dataclasses import replace  # noqa: E402
 from pathlib import Path  # noqa: E402
@@ -49,8 +50,11 @@ class Books:
         self.cpu[name] = self.cpu.get(name, 0.0) + seconds
 
     def figures(self):
+        """Each part's ngspice CPU, the model's own Python, and their sum."""
         own = {f"cpu_{name}_min": seconds / 60 for name, seconds in self.cpu.items()}
-        own["cpu_min"] = sum(self.cpu.values()) / 60
+        usage = resource.getrusage(resource.RUSAGE_SELF)
+        own["cpu_python_min"] = (usage.ru_utime + usage.ru_stime) / 60
+        own["cpu_min"] = sum(self.cpu.values()) / 60 + own["cpu_python_min"]
         return own
 
 
