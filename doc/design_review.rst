@@ -28,8 +28,10 @@ with that part, and the part stands in signoff/pending until it is built.
      - Design to the -3 dB definition with the regulator pole and the
        sampling delay in model/pll.py. Icp 33 uA, R 3.3 kOhm, C1 180 pF,
        C2 9 pF, ICODE set from band and N.
-     - Model rows bandwidth_low, bandwidth_high and phase_margin (model bench,
-       pending). model/pll.py gives the spread today (section 2).
+     - Model rows bandwidth_low, bandwidth_high and phase_margin at every
+       corner over N = 16 to 20 at the searched bands (model bench), and the
+       transistor loop's phase step against the model (row model_agreement,
+       loop bench).
    * - 2
      - With VPRESET at 0.58 VDD the window had 274 mV below the preset at
        1.71 V, and the search residue, drift and offset used it all, so WLO
@@ -37,8 +39,9 @@ with that part, and the part stands in signoff/pending until it is built.
      - serious
      - VWL, VPRESET and VWH at 0.40, 0.585 and 0.77 of VDD from a ladder in
        the bias block, quarter-band units, and a final count over 256 cycles.
-     - bias bench (ratios printed). Rows ramp_window, ramp_hops and ramp_slips
-       come with the model (pending).
+     - Rows ramp_window, ramp_hops and ramp_slips at every corner (model
+       bench, both ramps at N = 16 and 20), which take VWL and VWH from the
+       bias block in the same run.
    * - 3
      - The band search counted 64 cycles right after each code change, while
        the band and preset were still settling, and ended two or three bands
@@ -46,17 +49,17 @@ with that part, and the part stands in signoff/pending until it is built.
      - serious
      - Wait 30 us after the preset, hold each trial code 160 reference cycles
        before counting, and model the band's settling.
-     - The logic bench with a slowly settling band, and the model's band
-       search (both pending).
+     - The model's band search at every corner, whose plant settles each code
+       with the time the ring measures in the same run. The logic bench's case
+       with a slowly settling band comes with towrel_ctrl (pending).
    * - 4
      - A slow gate ramp on a band switch still moves the frequency within
        about 0.15 us, so a one-band hop at N = 16 slips a cycle.
      - serious
      - Hops are made as four quarter steps, one every 32 reference cycles,
        with three quarter-band units in the ring.
-     - Row hop_slips (model, pending) and the logic bench's hop cases
-       (pending). The quarter units exist in the ring and are measured by
-       its bench.
+     - Row hop_slips at every corner (model bench, N = 16 and 20, either
+       way). The logic bench's hop cases come with towrel_ctrl (pending).
    * - 5
      - When REF stops, VCTRL falls to ground and the logic freezes with
        locked high; drift tracking then hops on a stale lock.
@@ -85,17 +88,17 @@ with that part, and the part stands in signoff/pending until it is built.
      - moderate
      - Budget the row at 800 MHz and the highest KVCO; 46 dB at 1 MHz at the
        slow corner, with the pass device's gate drive referenced to VDD.
-     - The ldo bench prints the PSRR at 1 MHz at each corner (46.1 dB at
-       slow, met by 0.1 dB); the ripple row comes with the ripple bench
-       (pending).
+     - The project's row ldo_psrr at every corner (ldo bench) and the
+       specification's supply_ripple row (ripple bench).
    * - 9
      - An error amplifier on 10 uA puts about 14 nV/rtHz on VREG, and the
        pump, filter and regulator line overruns its 4.5 ps.
      - moderate
      - A line of its own for the regulator, at most 8 nV/rtHz from 0.1 to
        25 MHz, with the amplifier at 40 uA or more.
-     - The ldo bench prints the output noise density (17.9 to 21.8 nV/rtHz,
-       unmet); the jitter by source comes with the model (pending).
+     - The project's rows ldo_noise_1mhz and ldo_noise_100khz at every
+       corner (ldo bench), and the regulator's line of the jitter by source
+       at tt (model bench).
    * - 10
      - A clocked comparator sampling VCTRL directly kicks about 1 mV at
        50 MHz onto the filter, near -38 dBc of reference spur.
@@ -138,3 +141,84 @@ in the project's own words, with the run that shows each.
      - The divider bench (benches/divider.spice) at tt, slow (105 C) and
        fast (-40 C), judged by the project's rows divider_count and
        retime_margin: no wrong interval, least margin 131 ps at slow.
+
+3. Findings of the review of the first loop
+===========================================
+
+The first transistor loop was read against the plan and its benches were
+rerun in part. The table gives each finding with the repair and the run that
+shows it. The figures are schematic, from the runs named in
+doc/datasheet.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Repair
+     - Covered by
+   * - 11
+     - The loop bench held a table of band code, VCTRL preset, KVCO and
+       ICODE for each corner, with ICODE 0 at fast, which no part can know.
+     - serious
+     - The table is gone. ICODE is its reset value 1 at every corner. The loop
+       bench measures the blocks at its corner, runs the model's band search
+       on them and starts the transistor loop from the searched code and the
+       model's lock voltage, trimmed by one probe run of the same deck.
+     - The loop bench at tt, slow and fast prints the searched code and
+       voltage, and the model's rows judge the loop at the reset ICODE.
+   * - 12
+     - The regulator's 19.4 nV/rtHz at 100 kHz and 11.6 nV/rtHz at 1 MHz
+       took about 5.7 ps of the jitter at the measured KVCO.
+     - moderate
+     - A low-threshold input pair of 400/1 on a 250 uA tail, a mirror of ten
+       times the area, and a damping network on VREG for the load range.
+     - Rows ldo_noise_1mhz and ldo_noise_100khz at every corner (ldo bench),
+       and the regulator's line of the jitter at tt (model bench).
+   * - 13
+     - At the slow corner and -40 C with VCTRL at VWL the ring swings 0.70 V
+       and ckgen's NMOS-input shifter does not flip, so CK stops.
+     - serious
+     - ckgen's inputs are PMOS comparators that switch where CKP and CKN
+       cross, from 0.68 V of swing up.
+     - Row ck_low_end at every corner and both temperature ends (ckgen
+       bench), the vco rows at slow and -40 C (vco bench), and the crossings.
+   * - 14
+     - 3.2 us of the whole loop took 45 CPU minutes, so slow and fast ran
+       only as a settling run on stand-ins and ten cycles on transistors.
+     - moderate
+     - The loop starts in lock from the model's search with REF 1 ns early
+       and runs 1.6 us, and the deck shunts every node with 100 pS so that
+       its operating point converges under KLU.
+     - The whole loop at tt, slow and fast in CI (loop bench), which prints
+       its CPU minutes by part.
+   * - 15
+     - 975 MHz needed band 1 at slow and band 15 at fast, so 800 MHz at fast
+       lay 69 mV below VPRESET and the search set cal_fail on good parts.
+     - moderate
+     - The coarse units grow along the thermometer, so band 0 runs 2.3 to
+       2.6 times as fast as the last code at VPRESET, and the quarter units
+       keep the steps between codes at 0.5 to 2.2 percent.
+     - Rows lock_offset_800 and lock_offset_1000 at every corner and both
+       temperature ends (ring bench), and the model bench's searched band and
+       offset for N = 16 and 20 at both ends.
+   * - 16
+     - With the relock rule alone, a target that the bank and window cannot
+       reach restarts the search every 100 us and sweeps CLKOUT.
+     - moderate
+     - One automatic restart only, after which the loop stays closed on the
+       nearest code with cal_fail set.
+     - The model's sequencer (tests/test_plant.py, a plant that never
+       locks restarts once and then holds). The logic bench's case comes
+       with towrel_ctrl (pending).
+   * - 17
+     - The plan asked for MC valid 1.0 ns after PCK, but bddr accepts a
+       change only up to 0.77 ns after PCK at slow, so the budget was unmet
+       while the divider worked.
+     - minor
+     - The budget is the swallow counter's delay at most half of bddr's
+       acceptance time.
+     - Row mc_timing at every corner and both temperature ends (prescaler
+       bench).

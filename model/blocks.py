@@ -7,13 +7,14 @@ model uses. Nothing is cached between runs."""
 
 import re
 from dataclasses import dataclass, field
+from functools import partial
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from model import measure
 from model.measure import MeasurementError
-from model.spice import ROOT, run_ngspice
+from model.spice import ROOT, run_ngspice, together
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -272,22 +273,37 @@ END_POINTS = ((0, 0, VPRESET_RATIO), (COARSE_UNITS, 0, VPRESET_RATIO))
 END_WINDOW = (40e-9, 10e-12, 8e-9)
 
 
+TUNING_CHUNKS = 2               # decks a temperature, run side by side
+
+
 def run_tuning(corner, temps, points=None, tag="tune"):
     """Measure the tuning points at each temperature; returns raw frequencies
     {temp: {(coarse, quarter, ratio): Hz}} and ring currents alike."""
     points = points or tuning_points()
-    found, currents, cpu = {}, {}, 0.0
-    for temp in temps:
-        ends, end_currents, used = tuning_run(corner, temp, END_POINTS, [END_WINDOW] * 2, f"{tag}_{temp:g}_ends")
+    ends = together(*(partial(tuning_run, corner, temp, END_POINTS, [END_WINDOW] * 2, f"{tag}_{temp:g}_ends")
+                      for temp in temps))
+    cpu = sum(used for _, _, used in ends)
+
+    rest = [point for point in points if point not in END_POINTS]
+    chunks = [rest[first::TUNING_CHUNKS] for first in range(TUNING_CHUNKS) if rest[first::TUNING_CHUNKS]]
+    runs = []
+    for temp, (end_frequencies, _, _) in zip(temps, ends):
+        for number, chunk in enumerate(chunks):
+            windows = [run_window(estimated_frequency(end_frequencies, band, ratio, corner.vdd))
+                       for band, _, ratio in chunk]
+            name = f"{tag}_{temp:g}" if len(chunks) == 1 else f"{tag}_{temp:g}_{chr(ord('a') + number)}"
+            runs.append((temp, chunk, partial(tuning_run, corner, temp, chunk, windows, name)))
+    results = together(*(call for _, _, call in runs))
+
+    found = {temp: dict(zip(END_POINTS, end_frequencies)) for temp, (end_frequencies, _, _) in zip(temps, ends)}
+    currents = {temp: dict(zip(END_POINTS, end_currents)) for temp, (_, end_currents, _) in zip(temps, ends)}
+    for (temp, chunk, _), (frequencies, chunk_currents, used) in zip(runs, results):
+        found[temp] |= dict(zip(chunk, frequencies))
+        currents[temp] |= dict(zip(chunk, chunk_currents))
         cpu += used
-        rest = [point for point in points if point not in END_POINTS]
-        windows = [run_window(estimated_frequency(ends, band, ratio, corner.vdd)) for band, _, ratio in rest]
-        frequencies, rest_currents, used = tuning_run(corner, temp, rest, windows, f"{tag}_{temp:g}")
-        cpu += used
-        found[temp] = dict(zip(END_POINTS, ends)) | dict(zip(rest, frequencies))
-        currents[temp] = dict(zip(END_POINTS, end_currents)) | dict(zip(rest, rest_currents))
-        found[temp] = {point: found[temp][point] for point in points if point in found[temp]}
-        currents[temp] = {point: currents[temp][point] for point in points if point in currents[temp]}
+    found = {temp: {point: found[temp][point] for point in points if point in found[temp]} for temp in temps}
+    currents = {temp: {point: currents[temp][point] for point in points if point in currents[temp]}
+                for temp in temps}
     return found, currents, cpu
 
 

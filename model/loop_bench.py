@@ -14,6 +14,7 @@ import json  # noqa: E402
 import resource  # noqa: E402
 import sys  # noqa: E402
 from dataclasses import replace  # noqa: E402
+from functools import partial  # noqa: E402
 from pathlib import Path  # noqa: E402
 
 import numpy as np  # noqa: E402
@@ -22,7 +23,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import blocks, measure, noise, pll, scenarios, transistor_loop  # noqa: E402
 from model.measure import MeasurementError  # noqa: E402
 from model.plant import T_REF, Controls, Plant, PlantParameters, tables_from_tuning  # noqa: E402
-from model.spice import ROOT, children_cpu, signoff_corner  # noqa: E402
+from model.spice import ROOT, children_cpu, signoff_corner, together  # noqa: E402
 
 RATIOS = tuple(16 + 0.5 * step for step in range(9))
 LOOP_SWALLOW = 9                 # N = 19.5, both moduli every reference cycle
@@ -59,26 +60,30 @@ class Books:
 
 
 def characterise(corner, temps, books, settling=True, modulation=True, shape_ratios=blocks.SHAPE_RATIOS):
-    """Block runs at the corner, and the plant built from them."""
-    tuning, cpu = blocks.measure_tuning(corner, temps, shape_ratios)
-    books.add("tuning", cpu)
+    """Block runs at the corner, side by side, and the plant built from them."""
     vpreset = blocks.VPRESET_RATIO * corner.vdd
-    pump, cpu = blocks.measure_pump(corner, transistor_loop.ICODE_RESET, vpreset)
-    books.add("pump", cpu)
-    loop_filter, cpu = blocks.measure_filter(corner)
-    books.add("filter", cpu)
+    calls = {"tuning": partial(blocks.measure_tuning, corner, temps, shape_ratios),
+             "pump": partial(blocks.measure_pump, corner, transistor_loop.ICODE_RESET, vpreset),
+             "filter": partial(blocks.measure_filter, corner)}
+    if settling:
+        calls["settling"] = partial(blocks.measure_settling, corner)
+    if modulation:
+        calls["modulation"] = partial(blocks.measure_modulation, corner)
+    results = dict(zip(calls, together(*calls.values())))
+    for name, result in results.items():
+        books.add(name, result[-1])
+    tuning, pump, loop_filter = results["tuning"][0], results["pump"][0], results["filter"][0]
+
     nearest = min(tuning.temps, key=lambda temp: abs(temp - corner.temp))
     regulator, cpu = blocks.measure_regulator(corner, vpreset, tuning.ring_current[nearest])
     books.add("regulator", cpu)
 
     band_tau, band_step, pm = 0.5e-9, None, 0.0
     if settling:
-        settle, band_step, cpu = blocks.measure_settling(corner)
-        books.add("settling", cpu)
+        settle, band_step, _ = results["settling"]
         band_tau = max(settle / np.log(10), 1e-12)
     if modulation:
-        pm, cpu = blocks.measure_modulation(corner)
-        books.add("modulation", cpu)
+        pm = results["modulation"][0]
 
     voltages = np.arange(0.0, corner.vdd + VOLTAGE_GRID / 2, VOLTAGE_GRID)
     params = PlantParameters(
@@ -189,9 +194,10 @@ def jitter_by_source(corner, params, ratio):
     folder = corner.folder / f"noise_n{ratio:g}"
     grid = JITTER_GRID
 
-    ring = noise.ring_noise(corner, search.vctrl, noise.code_of(search.code), grid, folder)
+    ring, (pump, fraction) = together(
+        partial(noise.ring_noise, corner, search.vctrl, noise.code_of(search.code), grid, folder),
+        partial(noise.pump_noise, corner, search.vctrl, grid, folder))
     regulator = noise.regulator_noise(corner, search.vctrl, search.vctrl / ring.supply_current, grid, folder)
-    pump, fraction = noise.pump_noise(corner, search.vctrl, grid, folder)
     # The pump's noise reaches the filter only while it conducts. Taking
     # the fraction once, as for noise fast against the reference, overstates
     # its slow part by one over the fraction, which is kept as a margin.
@@ -211,8 +217,8 @@ def jitter_by_source(corner, params, ratio):
 
 def jitter_figures(corner, params):
     figures, worst = {}, None
-    for ratio in JITTER_RATIOS:
-        lines = jitter_by_source(corner, params, ratio)
+    found = together(*(partial(jitter_by_source, corner, params, ratio) for ratio in JITTER_RATIOS))
+    for ratio, lines in zip(JITTER_RATIOS, found):
         total = float(np.sqrt(sum(value ** 2 for value in lines.values())))
         for name, value in lines.items():
             figures[f"jitter_n{ratio:g}_{name}_ps"] = value * 1e12

@@ -35,8 +35,11 @@ LAST_CODE = 4 * COARSE_UNITS + QUARTER_UNITS
 # ring runs
 SEARCH_STEP = 20e-12            # 50 steps a cycle where frequency is measured
 JITTER_STEP = 5e-12             # 200 steps a cycle where phase is measured
-FREE_RUN = 14e-9
-SETTLED = 7e-9                  # start-up from the kick has died away
+# The band units' plates settle through their pull-ups with a time
+# constant of about 4.4 ns, so the period still moves 0.1 ps a cycle at
+# 14 ns; from 22 ns on it moves under 0.01 ps a cycle.
+FREE_RUN = 36e-9
+SETTLED = 22e-9                 # start-up from the kick has died away
 KICK_CHARGE = 2e-15             # about 1.5 percent of a node's charge swing
 KICK_EDGE = 1e-12
 KICK_FLAT = 3e-12

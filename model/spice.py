@@ -6,10 +6,16 @@ import os
 import resource
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# ngspice runs of one bench at a time, each on one thread
+JOBS = int(os.environ.get("TOWREL_JOBS", "4"))
+_slots = threading.BoundedSemaphore(JOBS)
 
 
 @dataclass(frozen=True)
@@ -48,15 +54,24 @@ def run_ngspice(deck_text, folder, name):
     deck_path = folder / f"{name}.spice"
     deck_path.write_text(deck_text)
     log_path = folder / f"{name}.log"
-    started = children_cpu()
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    used = children_cpu() - started
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited {result.returncode}; see {log_path}")
+    with _slots, open(log_path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    used = usage.ru_utime + usage.ru_stime
+    if process.returncode != 0:
+        raise RuntimeError(f"ngspice exited {process.returncode}; see {log_path}")
     text = log_path.read_text(errors="replace")
     for marker in ("Error", "error:", "Timestep too small", "doAnalyses", "aborted"):
         if marker in text:
             raise RuntimeError(f"ngspice reported '{marker}'; see {log_path}")
     return used, text
+
+
+def together(*calls):
+    """Run the calls on threads, at most JOBS ngspice runs at once, and
+    return their results in order; the first error is raised."""
+    with ThreadPoolExecutor(max_workers=max(len(calls), 1)) as pool:
+        futures = [pool.submit(call) for call in calls]
+        return [future.result() for future in futures]
