@@ -11,7 +11,7 @@ VENV      := .venv
 # benches run "python3 model/...", which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: loop model bench test pytest signoff crossings plots cases clean
+.PHONY: loop model bench test pytest signoff crossings plots cases report clean
 
 # ---------------------------------------------------------------- environment
 
@@ -34,7 +34,9 @@ model: $(VENV)/ready
 bench: $(VENV)/ready
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test: pytest signoff
+# pytest beside the sign-off run, which takes far longer
+test: $(VENV)/ready
+	$(MAKE) --no-print-directory -j2 pytest signoff
 
 pytest: $(VENV)/ready
 	python3 -m pytest -q tests
@@ -62,6 +64,10 @@ plots: $(VENV)/ready
 # the model's plant at each corner as test inputs, from the last model runs
 cases: $(VENV)/ready
 	python3 model/cases.py build/signoff tests/cases
+
+# the datasheet's results tables from the last signoff run
+report: $(VENV)/ready
+	python3 model/report.py build/signoff/towrel/spec doc/results.rst
 
 clean:
 	rm -rf build

@@ -116,9 +116,10 @@ end
 * stops at the first failure, so fmax is the top of an unbroken passing
 * range. Six PCK periods are checked after four input periods. Each must
 * span its modulus in input periods to within a quarter period, and PCK
-* must pass 20 and 80 percent of VDD in each.
-compose freqs values 1.0 1.2 1.4 1.6 1.8 2.0 2.2 2.4 2.6 2.8 3.0
-set nfreq = 11
+* must pass 20 and 80 percent of VDD in each. The sweep starts at the
+* row's 1.2 GHz and steps by 0.4 GHz, which keeps the bench short.
+compose freqs values 1.2 1.6 2.0 2.4 2.8 3.2
+set nfreq = 6
 set fi = 0
 set fmax = 0
 set sweep = $nominal

@@ -122,7 +122,7 @@ in the project's own words, with the run that shows each.
      - Failing case
      - Rule
      - Covered by
-   * - 11
+   * - A
      - After a long loss of REF at the slow corner and 105 C, leakage can lift
        VCTRL until the ring runs faster than the prescaler can divide. When
        REF returns, FB looks slow, the pump drives VCTRL to the rail and the
@@ -131,7 +131,7 @@ in the project's own words, with the run that shows each.
        lol, towrel_ctrl repeats the preset and the band search.
      - A logic bench case with a divider model that fails above 1.2 GHz
        (pending with towrel_ctrl).
-   * - 12
+   * - B
      - The transistor divider ran only at 975 MHz and S = 9, so a retimer
        with too little margin at 800 MHz, or S bits reversed or swapped,
        would pass every transistor run.
@@ -222,3 +222,38 @@ doc/datasheet.rst.
        acceptance time.
      - Row mc_timing at every corner and both temperature ends (prescaler
        bench).
+
+4. Other repairs of the first loop
+==================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 36 34
+
+   * - Fault
+     - Repair
+     - Shown by
+   * - ``make loop`` and ``make test`` needed a virtual environment made by
+       hand before them.
+     - Every target that runs Python depends on .venv/ready, which makes the
+       environment from requirements.txt, and the Makefile puts .venv/bin
+       first on PATH for the command benches.
+     - ``make loop`` and ``make test`` on a fresh clone, and .ci/run, which
+       calls ``make test`` alone.
+   * - The pfd, cp, lf, ldo, ring, ckgen, bddr and counters benches ran in no
+       row, so the plan's block budgets were judged nowhere.
+     - The budgets are the project's own rows on their benches at every
+       corner: ldo_psrr, ldo_noise_1mhz, ldo_noise_100khz, ldo_dropout and
+       ldo_bandwidth (ldo), pump_mismatch (cp), vctrl_leakage (lf),
+       ck_skew, ck_cross_skew, ck_low_end, ck_high_end and ck_power
+       (ckgen), lock_offset_800, lock_offset_1000 and band_settle (ring),
+       divider_count and retime_margin (divider), mc_timing and
+       prescaler_speed (prescaler).
+     - ``make test``; the fault tests/faults/pump_bit0_half_width.patch
+       must fail pump_mismatch.
+   * - The loop bench read the waveforms twice, dropped the settling run's
+       power, wrote the ring's kick twice and titled every deck N = 19.5.
+     - One reading in loop_figures, one kick in model/blocks.py, the power
+       of the measured window printed, and the title from the setting.
+     - The loop bench at tt, slow and fast.
+

@@ -14,7 +14,7 @@ from scipy.interpolate import PchipInterpolator
 
 from model import measure
 from model.measure import MeasurementError
-from model.spice import ROOT, run_ngspice, together
+from model.spice import BATCH, QUIT, ROOT, run_ngspice, together
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -119,12 +119,12 @@ def run_window(frequency):
     """Simulated time, step and settling time for a clock of about frequency.
 
     The estimate may be off by a few tens of percent, so the step keeps 50
-    a cycle at 1.5 times it and the run holds eight periods at 0.6 times it
+    a cycle at 1.5 times it and the run holds six periods at 0.6 times it
     after the start-up.
     """
     step = min(40e-12, 1 / (50 * 1.5 * frequency))
     settle = 4e-9 + 2 / (0.6 * frequency)
-    return settle + 8 / (0.6 * frequency), step, settle
+    return settle + 6 / (0.6 * frequency), step, settle
 
 
 def estimated_frequency(ends, band, ratio, vdd):
@@ -151,6 +151,7 @@ class Tuning:
     shape_v: np.ndarray        # VCTRL points, V
     shape: dict                # temp -> {band: log(f / f at VPRESET) at shape_v}
     ring_current: dict = field(default_factory=dict)  # temp -> A at VPRESET, band 8
+    measured_bands: tuple = tuple(range(COARSE_UNITS + 1))
 
     @property
     def vpreset(self):
@@ -241,14 +242,9 @@ VCTL vctrl 0 {VPRESET_RATIO * vdd:.5f}
 {RING_KICK.format(prefix='')}
 
 .options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
+{BATCH}
 {chr(10).join(runs)}
-quit
-.endc
-.end
+{QUIT}
 """
 
 
@@ -337,6 +333,52 @@ def measure_tuning(corner, temps, shape_ratios=SHAPE_RATIOS):
     return build_tuning(corner.vdd, found, currents, shape_ratios), cpu
 
 
+NEAR_BANDS = 2                  # bands measured either side of the estimate
+
+
+def measure_tuning_near(corner, temp, target, shape_ratios):
+    """The bank at one temperature from the bands around a target frequency.
+
+    The end bands give an estimate of the band nearest the target; that band
+    and NEAR_BANDS either side are measured at VPRESET, with its quarter
+    step and its curve's shape, which stand for every band. The other bands
+    are interpolated in log f between measured ones, which is close enough
+    for the search's decisions far from the target.
+    """
+    ends, end_currents, cpu = tuning_run(corner, temp, END_POINTS, [END_WINDOW] * 2, f"tune_{temp:g}_ends")
+    estimates = [estimated_frequency(ends, band, VPRESET_RATIO, corner.vdd) for band in range(BANDS)]
+    nearest = int(np.argmin(np.abs(np.log(np.asarray(estimates) / target))))
+    bands = [band for band in range(nearest - NEAR_BANDS, nearest + NEAR_BANDS + 1) if 0 < band < COARSE_UNITS]
+    quarter_band = min(nearest, COARSE_UNITS - 1)
+    points = [(band, 0, VPRESET_RATIO) for band in bands]
+    points += [(quarter_band, QUARTER_UNITS, VPRESET_RATIO)]
+    if nearest not in bands and (nearest, 0, VPRESET_RATIO) not in END_POINTS:
+        points += [(nearest, 0, VPRESET_RATIO)]
+    points += [(nearest, 0, ratio) for ratio in shape_ratios if ratio != VPRESET_RATIO]
+    windows = [run_window(estimated_frequency(ends, band, ratio, corner.vdd)) for band, _, ratio in points]
+    frequencies, currents, used = tuning_run(corner, temp, points, windows, f"tune_{temp:g}")
+    found = dict(zip(END_POINTS, ends)) | dict(zip(points, frequencies))
+    cpu += used
+
+    measured = sorted(band for band, quarter, ratio in found if quarter == 0 and ratio == VPRESET_RATIO)
+    log_f = np.interp(np.arange(BANDS), measured, [np.log(found[(band, 0, VPRESET_RATIO)]) for band in measured])
+    coarse = np.exp(log_f).tolist()
+    if np.any(np.diff(coarse) >= 0):
+        raise MeasurementError(f"bands at {temp:g} C do not fall in frequency with the code")
+    step = np.log(coarse[quarter_band + 1] / coarse[quarter_band])
+    share = np.log(found[(quarter_band, QUARTER_UNITS, VPRESET_RATIO)] / coarse[quarter_band]) / QUARTER_UNITS / step
+    values = np.log([found[(nearest, 0, ratio)] / found[(nearest, 0, VPRESET_RATIO)] for ratio in shape_ratios])
+    if np.any(np.diff(values) <= 0):
+        raise MeasurementError(f"band {nearest} at {temp:g} C does not rise with VCTRL")
+    current = (dict(zip(END_POINTS, end_currents)) | dict(zip(points, currents)))[(nearest, 0, VPRESET_RATIO)]
+    tuning = Tuning(vdd=corner.vdd, temps=(temp,), coarse={temp: coarse},
+                    quarter_share={temp: {band: share for band in QUARTER_BANDS}},
+                    shape_v=np.array(shape_ratios) * corner.vdd,
+                    shape={temp: {band: values for band in SHAPE_BANDS}}, ring_current={temp: current},
+                    measured_bands=tuple(measured))
+    return tuning, cpu
+
+
 def local_gain(corner, code, vctrl, delta=0.015, tag="kvco"):
     """KVCO measured directly at one code around one VCTRL, Hz/V."""
     points = [(code // 4, code % 4, (vctrl - delta) / corner.vdd), (code // 4, code % 4, (vctrl + delta) / corner.vdd)]
@@ -393,14 +435,9 @@ XCP  up upb dn dnb ibcp icode0 icode1 icode2 vctrl vdd 0 cp
 VCT  vctrl 0 {vctrl:.5f}
 
 .options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
+{BATCH}
 {chr(10).join(runs)}
-quit
-.endc
-.end
+{QUIT}
 """
 
 
@@ -464,10 +501,7 @@ XLF1  vctrl vpreset preset vdd 0 lf
 .ic v(vctrl)=0 v(xlf1.vz)=0
 
 .options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
+{BATCH}
 op
 print v(vpreset) v(vwh) v(vwl)
 ac dec 10 1k 1g
@@ -475,9 +509,7 @@ wrdata filter_ac.data real(v(vctrl2)) imag(v(vctrl2))
 destroy all
 tran 20n 40u
 wrdata filter_preset.data v(vctrl) v(vpreset)
-quit
-.endc
-.end
+{QUIT}
 """
 
 
@@ -543,15 +575,10 @@ XLDO vctrl en ibldo vreg vdd 0 ldo
 RL   vreg 0 {load:.1f}
 Cw_vreg vreg 0 20f
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
+{BATCH}
 ac dec 20 10k 2g
 wrdata regulator_ac.data mag(v(vreg))
-quit
-.endc
-.end
+{QUIT}
 """
 
 
@@ -594,15 +621,10 @@ VCTL vctrl 0 {VPRESET_RATIO * vdd:.5f}
 {RING_KICK.format(prefix='')}
 
 .options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
+{BATCH}
 tran 20p {SETTLE_STOP} 0 20p
 wrdata settle.data v(ck) v(bt{coarse})
-quit
-.endc
-.end
+{QUIT}
 """
     # the next unit switches in through its driver at SETTLE_SWITCH
     return deck.replace(f"VBT{coarse} bt{coarse}_in 0 0",
@@ -669,15 +691,10 @@ Cw_pck pck 0 5f
 Cw_fb  fb  0 15f
 
 .options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
+{BATCH}
 tran 20p {5.2 * T_REF} 0 20p
 wrdata modulation.data v(fb)
-quit
-.endc
-.end
+{QUIT}
 """
 
 

@@ -13,7 +13,7 @@ import argparse  # noqa: E402
 import json  # noqa: E402
 import resource  # noqa: E402
 import sys  # noqa: E402
-from dataclasses import replace  # noqa: E402
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor  # noqa: E402
 from functools import partial  # noqa: E402
 from pathlib import Path  # noqa: E402
 
@@ -23,13 +23,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import blocks, measure, noise, pll, scenarios, transistor_loop  # noqa: E402
 from model.measure import MeasurementError  # noqa: E402
 from model.plant import T_REF, Controls, Plant, PlantParameters, tables_from_tuning  # noqa: E402
-from model.spice import ROOT, children_cpu, signoff_corner, together  # noqa: E402
+from model.spice import JOBS, ROOT, children_cpu, idle_cores, ngspice_cpu, signoff_corner, together  # noqa: E402
 
 RATIOS = tuple(16 + 0.5 * step for step in range(9))
 LOOP_SWALLOW = 9                 # N = 19.5, both moduli every reference cycle
 STEP = 1e-9                      # REF ahead of FB at the first compared edge
 # the loop starts within a few mV of VPRESET, so its tuning needs the
-# curve's shape near the preset only
+# bands near the target and the curve's shape near the preset only
 LOOP_SHAPE_RATIOS = (0.54, 0.585, 0.63)
 VOLTAGE_GRID = 2.5e-3
 # A 100 pS shunt on every node lets the operating point converge under KLU
@@ -51,18 +51,23 @@ class Books:
         self.cpu[name] = self.cpu.get(name, 0.0) + seconds
 
     def figures(self):
-        """Each part's ngspice CPU, the model's own Python, and their sum."""
+        """Each part's ngspice CPU, the noise runs', the model's own Python
+        with its worker processes, and their sum."""
         own = {f"cpu_{name}_min": seconds / 60 for name, seconds in self.cpu.items()}
+        simulated = ngspice_cpu()
+        if simulated - sum(self.cpu.values()) > 1.0:
+            own["cpu_noise_min"] = (simulated - sum(self.cpu.values())) / 60
         usage = resource.getrusage(resource.RUSAGE_SELF)
-        own["cpu_python_min"] = (usage.ru_utime + usage.ru_stime) / 60
-        own["cpu_min"] = sum(self.cpu.values()) / 60 + own["cpu_python_min"]
+        python = usage.ru_utime + usage.ru_stime + children_cpu() - simulated
+        own["cpu_python_min"] = python / 60
+        own["cpu_min"] = (simulated + python) / 60
         return own
 
 
-def characterise(corner, temps, books, settling=True, modulation=True, shape_ratios=blocks.SHAPE_RATIOS):
+def characterise(corner, temps, books, settling=True, modulation=True, tuning=None):
     """Block runs at the corner, side by side, and the plant built from them."""
     vpreset = blocks.VPRESET_RATIO * corner.vdd
-    calls = {"tuning": partial(blocks.measure_tuning, corner, temps, shape_ratios),
+    calls = {"tuning": tuning or partial(blocks.measure_tuning, corner, temps),
              "pump": partial(blocks.measure_pump, corner, transistor_loop.ICODE_RESET, vpreset),
              "filter": partial(blocks.measure_filter, corner)}
     if settling:
@@ -95,6 +100,7 @@ def characterise(corner, temps, books, settling=True, modulation=True, shape_rat
         vwh=loop_filter.vwh, vwl=loop_filter.vwl, regulator_pole=regulator.pole,
         band_tau=band_tau, modulation=pm,
         notes={"corner": corner.name, "vdd": corner.vdd, "icode": pump.icode,
+               "measured_bands": list(tuning.measured_bands),
                "ring_current_a": {str(temp): value for temp, value in tuning.ring_current.items()}})
     measured = {
         "icp_up_ua": pump.up * 1e6, "icp_down_ua": pump.down * 1e6, "pump_mismatch_pct": pump.mismatch_pct,
@@ -120,14 +126,46 @@ def temperature_tag(temp):
 
 # ---------------------------------------------------------------- model bench
 
+def cold_start_time(params, ratio, temp):
+    return scenarios.cold_start(params, ratio, temp)[1].status.lock_time
+
+
+def scenario_results(calls):
+    """Results of independent scenario calls, in worker processes while
+    the machine has idle cores, else one after another."""
+    workers = max(1, min(len(calls), JOBS, idle_cores()))
+    if workers == 1:
+        return [call() for call in calls]
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(call) for call in calls]
+        return [future.result() for future in futures]
+
+
 def model_figures(corner, params):
     figures = {}
     oscillator = Plant(params, RATIOS[0], params.temps[0], params.vpreset, 0).oscillator
+    low, high = min(params.temps), max(params.temps)
+
+    # every scenario at once
+    searches = sorted({(ratio, temp) for ratio in RATIOS + (16.0, 20.0) for temp in (corner.temp, low, high)})
+    ramps = [(ratio, start, end) for ratio in (16.0, 20.0) for start, end in ((low, high), (high, low))]
+    hops = [(ratio, direction) for ratio in (16.0, 20.0) for direction in (-1, 1)]
+    calls = [partial(scenarios.searched, params, ratio, temp) for ratio, temp in searches]
+    calls += [partial(scenarios.ramp, params, ratio, start, end) for ratio, start, end in ramps]
+    calls += [partial(scenarios.hop, params, ratio, corner.temp, direction) for ratio, direction in hops]
+    calls += [partial(cold_start_time, params, 19.5, corner.temp),
+              partial(scenarios.relock_after_write, params, 16.0, 20.0, corner.temp),
+              partial(scenarios.relock_after_ref_loss, params, 19.5, corner.temp)]
+    results = scenario_results(calls)
+    searched = dict(zip(searches, results[:len(searches)]))
+    ramp_results = results[len(searches):len(searches) + len(ramps)]
+    hop_results = results[len(searches) + len(ramps):len(searches) + len(ramps) + len(hops)]
+    cold_start, relock_write, relock_ref_loss = results[-3:]
 
     # band search at both temperature ends
     for temp in params.temps:
         for ratio in (16.0, 20.0):
-            result = scenarios.searched(params, ratio, temp)
+            result = searched[(ratio, temp)]
             tag = f"n{ratio:g}_{temperature_tag(temp)}"
             figures[f"band_{tag}"] = result.code
             figures[f"offset_{tag}_mv"] = result.offset * 1e3
@@ -136,10 +174,10 @@ def model_figures(corner, params):
 
     # bandwidth and phase margin at the searched bands, corner temperature
     # for the rows and both temperature ends for the datasheet
-    for label, temp in (("", corner.temp), ("_m40", min(params.temps)), ("_p105", max(params.temps))):
+    for label, temp in (("", corner.temp), ("_m40", low), ("_p105", high)):
         bandwidths, margins = [], []
         for ratio in RATIOS:
-            result = scenarios.searched(params, ratio, temp)
+            result = searched[(ratio, temp)]
             kvco = oscillator.evaluate(result.code, result.vctrl, temp)[1]
             loop = linear_loop(params, kvco, ratio)
             bandwidths.append(pll.bandwidth(loop))
@@ -149,30 +187,20 @@ def model_figures(corner, params):
         figures[f"pm_min{label}_deg"] = min(margins)
 
     # temperature ramps both ways at both ends of N
-    low, high = min(params.temps), max(params.temps)
-    results = [scenarios.ramp(params, ratio, start, end)
-               for ratio in (16.0, 20.0) for start, end in ((low, high), (high, low))]
-    figures["ramp_margin_mv"] = min(result.margin for result in results) * 1e3
-    figures["ramp_hops"] = sum(result.hops for result in results)
-    figures["ramp_slips"] = sum(result.slips for result in results)
-    figures["ramp_vctrl_min_v"] = min(result.vctrl_range[0] for result in results)
-    figures["ramp_vctrl_max_v"] = max(result.vctrl_range[1] for result in results)
+    figures["ramp_margin_mv"] = min(result.margin for result in ramp_results) * 1e3
+    figures["ramp_hops"] = sum(result.hops for result in ramp_results)
+    figures["ramp_slips"] = sum(result.slips for result in ramp_results)
+    figures["ramp_vctrl_min_v"] = min(result.vctrl_range[0] for result in ramp_results)
+    figures["ramp_vctrl_max_v"] = max(result.vctrl_range[1] for result in ramp_results)
 
     # one-band hops either way
-    slips, peaks = 0, []
-    for ratio in (16.0, 20.0):
-        for direction in (-1, 1):
-            count, peak = scenarios.hop(params, ratio, corner.temp, direction)
-            slips += count
-            peaks.append(peak)
-    figures["hop_slips"] = slips
-    figures["hop_peak_error_ns"] = max(peaks) * 1e9
+    figures["hop_slips"] = sum(count for count, _ in hop_results)
+    figures["hop_peak_error_ns"] = max(peak for _, peak in hop_results) * 1e9
 
     # start-up and relock
-    _, sequencer, _ = scenarios.cold_start(params, 19.5, corner.temp)
-    figures["cold_start_us"] = sequencer.status.lock_time * 1e6
-    figures["relock_write_us"] = scenarios.relock_after_write(params, 16.0, 20.0, corner.temp) * 1e6
-    figures["relock_ref_loss_us"] = scenarios.relock_after_ref_loss(params, 19.5, corner.temp) * 1e6
+    figures["cold_start_us"] = cold_start * 1e6
+    figures["relock_write_us"] = relock_write * 1e6
+    figures["relock_ref_loss_us"] = relock_ref_loss * 1e6
     return figures
 
 
@@ -240,11 +268,12 @@ def model_bench(corner):
     temps = sorted(set(blocks.TEMPERATURE_ENDS))
     params, measured = characterise(corner, temps, books)
     (corner.folder / "plant.json").write_text(json.dumps(params.to_dict()))
-    figures = {**measured, **model_figures(corner, params), **area_figures(corner)}
-    if corner.name == "tt":
-        started = children_cpu()
-        figures.update(jitter_figures(corner, params))
-        books.add("noise", children_cpu() - started)
+    # the noise runs go on beside the model's own scenarios
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        jitter = pool.submit(jitter_figures, corner, params) if corner.name == "tt" else None
+        figures = {**measured, **model_figures(corner, params), **area_figures(corner)}
+        if jitter is not None:
+            figures.update(jitter.result())
     figures.update(books.figures())
     return figures
 
@@ -269,34 +298,21 @@ def initial_voltage(params, code, temp, frequency):
 
 def loop_bench(corner):
     books = Books()
-    params, measured = characterise(corner, (corner.temp,), books, modulation=False,
-                                    shape_ratios=LOOP_SHAPE_RATIOS)
     ratio = 15 + 0.5 * LOOP_SWALLOW
+    near = partial(blocks.measure_tuning_near, corner, corner.temp, ratio / T_REF, LOOP_SHAPE_RATIOS)
+    params, measured = characterise(corner, (corner.temp,), books, modulation=False, tuning=near)
     search = scenarios.searched(params, ratio, corner.temp)
+    if search.code // 4 not in params.notes["measured_bands"]:
+        raise MeasurementError(f"the search ended in band {search.code // 4}, which was not measured")
     figures = {"search_code": search.code, "search_vctrl_v": search.vctrl,
                "search_offset_mv": search.offset * 1e3, **measured}
 
     setting = transistor_loop.Setting(code=search.code, vctrl=search.vctrl, swallow=LOOP_SWALLOW)
     timing = transistor_loop.Timing()
-    oscillator = Plant(params, ratio, corner.temp, params.vpreset, search.code).oscillator
-    kvco = oscillator.evaluate(search.code, search.vctrl, corner.temp)[1]
 
-    # probe: FB's timing and frequency at the model's lock voltage
-    probe = replace(timing, stop=timing.enable + T_REF + 10e-9)
-    run = transistor_loop.run(corner, setting, probe, T_REF / 4, "probe", DECK_OPTIONS)
-    books.add("probe", run.cpu)
-    data, _, fb = transistor_loop.edge_trains(run.waveforms, corner.vdd)
-    transistor_loop.check_start(data, setting.vctrl)
-    first_fb = transistor_loop.first_after(fb, timing.enable + 5e-9)
-    measured_frequency = transistor_loop.free_running(fb, 30e-9, timing.enable, ratio)
-    trimmed = replace(setting, vctrl=round(setting.vctrl + (ratio / T_REF - measured_frequency) / kvco, 6))
-    figures["probe_frequency_error_pct"] = 100 * (measured_frequency * T_REF / ratio - 1)
-    figures["loop_vctrl_v"] = trimmed.vctrl
-
-    # the whole loop, REF ahead of FB by the step; FB's edges move with the
-    # trim in proportion to their time, as the divider starts near zero
-    expected_fb = first_fb * measured_frequency * T_REF / ratio
-    run = transistor_loop.run(corner, trimmed, timing, expected_fb - STEP, "lock", DECK_OPTIONS)
+    # the whole loop from the model's lock voltage; the run times FB before
+    # the enable and places REF STEP ahead of its first compared edge
+    run = transistor_loop.run(corner, setting, timing, T_REF / 4, "lock", DECK_OPTIONS, lead=STEP)
     books.add("loop", run.cpu)
     loop, compared, errors = transistor_loop.loop_figures(run.waveforms, corner.vdd, timing.window,
                                                           timing.enable)
@@ -304,8 +320,8 @@ def loop_bench(corner):
 
     # the model from the same start: its frequency before the enable and the first error
     data, _, fb = transistor_loop.edge_trains(run.waveforms, corner.vdd)
-    transistor_loop.check_start(data, trimmed.vctrl)
-    start_frequency = transistor_loop.free_running(fb, 30e-9, timing.enable, ratio)
+    transistor_loop.check_start(data, setting.vctrl)
+    start_frequency = transistor_loop.free_running(fb, transistor_loop.FREE_START, timing.enable, ratio)
     start_vctrl = initial_voltage(params, search.code, corner.temp, start_frequency)
     predicted = model_response(params, search.code, ratio, corner.temp, start_vctrl, errors[0], len(errors))
     step = abs(errors[0])

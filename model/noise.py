@@ -19,7 +19,7 @@ import numpy as np
 
 from model import measure
 from model.measure import MeasurementError
-from model.spice import ROOT, run_ngspice
+from model.spice import BATCH, QUIT, ROOT, run_ngspice
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -358,15 +358,10 @@ def transient_deck(corner, vreg, code, stop, step, name, extra=()):
                       *extra,
                       "",
                       ".options method=trap",
-                      ".control",
-                      "set num_threads=1",
-                      "set wr_singlescale",
-                      "set wr_vecnames",
+                      BATCH,
                       f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
                       f"wrdata {name}.txt {saved}",
-                      "quit",
-                      ".endc",
-                      ".end",
+                      QUIT,
                       ""])
 
 
@@ -443,7 +438,7 @@ def frozen_deck(corner, vreg, code, voltages, names, frequency, carrier, discove
         label = NODE_NAMES[node]
         lines += [f"RH{label} {node} h{label} {HOLD_OHM} noisy=0",
                   f"VH{label} h{label} 0 dc {voltages[0][node]:.6f} ac 0"]
-    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    lines += ["", BATCH]
 
     span = sweep(frequency, 1.2 * carrier, points=5)
     for point, held in enumerate(voltages):
@@ -455,7 +450,7 @@ def frozen_deck(corner, vreg, code, voltages, names, frequency, carrier, discove
                       f"noise v({node},h{label}) VH{label} {span} 1",
                       "setplot noise1"]
             if discover:
-                return "\n".join(lines + ["display", "quit", ".endc", ".end", ""])
+                return "\n".join(lines + ["display", QUIT, ""])
             lines += [f"wrdata noise_{point:02d}_{number}.txt onoise_spectrum {' '.join(names)}",
                       "destroy all",
                       f"ac lin 1 {carrier:.6g} {carrier:.6g}",
@@ -463,7 +458,7 @@ def frozen_deck(corner, vreg, code, voltages, names, frequency, carrier, discove
                       f'echo "cap{number} {point} $&cnode"',
                       "destroy all",
                       f"alter @vh{label}[acmag]=0"]
-    return "\n".join(lines + ["quit", ".endc", ".end", ""])
+    return "\n".join(lines + [QUIT, ""])
 
 
 class RingNoise(NamedTuple):
@@ -594,6 +589,14 @@ def bias_lines(corner, load):
             load]
 
 
+def noise_run(lines, analysis, frequency, folder, name):
+    """One .noise sweep of a deck's lines; its output noise table."""
+    deck = "\n".join([lines, BATCH, f"noise {analysis} {sweep(frequency)}", "setplot noise1",
+                      f"wrdata {name}.txt onoise_spectrum", QUIT, ""])
+    run_ngspice(deck, folder, name)
+    return read_noise_table(folder / f"{name}.txt")
+
+
 def regulator_noise(corner, vctrl, load_ohm, frequency, folder=None):
     """Output noise of the regulator on VREG, V^2/Hz.
 
@@ -613,20 +616,8 @@ def regulator_noise(corner, vctrl, load_ohm, frequency, folder=None):
         "XLDO  vctrl en ibldo vreg vdd 0 ldo",
         f"RLOAD vreg  0 {load_ohm:.6g} noisy=0",
         "CLOAD vreg  0 2p  $ the ring's supply capacitance, as the ldo bench takes it",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"noise v(vreg) VCTL {sweep(frequency)}",
-        "setplot noise1",
-        "wrdata regulator.txt onoise_spectrum",
-        "quit",
-        ".endc",
-        ".end",
         ""])
-    run_ngspice(deck, folder, "regulator")
-    table = read_noise_table(folder / "regulator.txt")
+    table = noise_run(deck, "v(vreg) VCTL", frequency, folder, "regulator")
     return log_interpolate(table["frequency"], table["onoise_spectrum"] ** 2, frequency)
 
 
@@ -673,9 +664,7 @@ def pump_fraction(corner, vctrl, folder):
         f"td={5e-9 + 0.5 / F_REF:.6g}",
         'echo "width 0 $&wup"',
         'echo "width 1 $&wdn"',
-        "quit",
-        ".endc",
-        ".end",
+        QUIT,
         ""])
     _, log_text = run_ngspice(deck, folder, "pfd_pulse")
     widths = echoed(log_text, "width", 2)
@@ -711,20 +700,8 @@ def pump_noise(corner, vctrl, frequency, folder=None, fraction=None):
         "* VCTRL held",
         f"RSENSE vctrl hold {SENSE_OHM:.6g} noisy=0",
         f"VHOLD  hold  0 dc {vctrl:.6g} ac 1",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"noise v(vctrl,hold) VHOLD {sweep(frequency)}",
-        "setplot noise1",
-        "wrdata pump.txt onoise_spectrum",
-        "quit",
-        ".endc",
-        ".end",
         ""])
-    run_ngspice(deck, folder, "pump")
-    table = read_noise_table(folder / "pump.txt")
+    table = noise_run(deck, "v(vctrl,hold) VHOLD", frequency, folder, "pump")
     s_i = log_interpolate(table["frequency"], (table["onoise_spectrum"] / SENSE_OHM) ** 2, frequency)
     if fraction is None:
         fraction = pump_fraction(corner, vctrl, folder)

@@ -7,6 +7,7 @@ import resource
 import subprocess
 import sys
 import threading
+from contextlib import contextmanager
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,7 +16,14 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # ngspice runs of one bench at a time, each on one thread
 JOBS = int(os.environ.get("TOWREL_JOBS", "4"))
-_slots = threading.BoundedSemaphore(JOBS)
+CORES = os.cpu_count() or 1
+_running = 0
+_turn = threading.Condition()
+_ngspice_cpu = [0.0]
+
+# batch control of every deck
+BATCH = "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"])
+QUIT = "\n".join(["quit", ".endc", ".end"])
 
 
 @dataclass(frozen=True)
@@ -40,9 +48,41 @@ def signoff_corner(program):
                   netlist=os.environ["SIGNOFF_NETLIST"], folder=Path(os.environ["SIGNOFF_DIR"]))
 
 
+def ngspice_cpu():
+    """CPU seconds of every ngspice run of this process so far."""
+    with _turn:
+        return _ngspice_cpu[0]
+
+
 def children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def idle_cores():
+    """Cores that no runnable thread holds at this moment."""
+    with open("/proc/loadavg") as handle:
+        runnable = int(handle.read().split()[3].split("/")[0])
+    return CORES - (runnable - 1)
+
+
+@contextmanager
+def _slot():
+    """A bench's first run always starts; a second one starts beside it only
+    while the machine has an idle core, so that the benches that signoff
+    runs side by side never share a core because of it. Which runs overlap
+    changes the CPU time only, never a result."""
+    global _running
+    with _turn:
+        while _running and (_running >= JOBS or idle_cores() < 1):
+            _turn.wait(timeout=2.0)
+        _running += 1
+    try:
+        yield
+    finally:
+        with _turn:
+            _running -= 1
+            _turn.notify_all()
 
 
 def run_ngspice(deck_text, folder, name):
@@ -54,19 +94,43 @@ def run_ngspice(deck_text, folder, name):
     deck_path = folder / f"{name}.spice"
     deck_path.write_text(deck_text)
     log_path = folder / f"{name}.log"
-    with _slots, open(log_path, "w") as log:
+    with _slot(), open(log_path, "w") as log:
         process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
                                    stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     used = usage.ru_utime + usage.ru_stime
+    with _turn:
+        _ngspice_cpu[0] += used
     if process.returncode != 0:
         raise RuntimeError(f"ngspice exited {process.returncode}; see {log_path}")
     text = log_path.read_text(errors="replace")
-    for marker in ("Error", "error:", "Timestep too small", "doAnalyses", "aborted"):
-        if marker in text:
-            raise RuntimeError(f"ngspice reported '{marker}'; see {log_path}")
+    marker = log_error(text)
+    if marker:
+        raise RuntimeError(f"ngspice reported '{marker}'; see {log_path}")
     return used, text
+
+
+def log_error(text):
+    """The first error marker in an ngspice log, or None.
+
+    The notices of a transient paused by a stop condition are not errors.
+    The first pause of a transient that followed gmin stepping is reported
+    with the stale message of that stepping, so any doAnalyses line right
+    after a stop condition is taken as the pause.
+    """
+    kept, paused = [], False
+    for line in text.splitlines():
+        if (paused and line.startswith("doAnalyses:")) or "simulation interrupted" in line:
+            continue
+        if line.strip():
+            paused = "condition met: stop" in line
+        kept.append(line)
+    kept = "\n".join(kept)
+    for marker in ("Error", "error:", "Timestep too small", "doAnalyses", "aborted"):
+        if marker in kept:
+            return marker
+    return None
 
 
 def together(*calls):

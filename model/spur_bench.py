@@ -12,9 +12,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import measure  # noqa: E402
+from model import blocks, measure  # noqa: E402
 from model.measure import MeasurementError  # noqa: E402
-from model.spice import ROOT, run_ngspice, signoff_corner  # noqa: E402
+from model.spice import BATCH, QUIT, ROOT, run_ngspice, signoff_corner  # noqa: E402
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -192,65 +192,28 @@ def includes(corner):
                       f".include {ROOT / 'benches' / 'stimulus.spice'}"])
 
 
-def band_lines(band):
-    """Coarse units BT0 upward switched in, quarter units off, each through a kit driver."""
-    lines = []
-    for unit in range(15):
-        lines.append(f"VBT{unit} bt{unit}_in 0 {{{'vdd' if unit < band else 0}}}")
-        lines.append(f"XDBT{unit} bt{unit}_in bt{unit} vdrv 0 drive")
-    for unit in range(3):
-        lines.append(f"VBF{unit} bf{unit}_in 0 0")
-        lines.append(f"XDBF{unit} bf{unit}_in bf{unit} vdrv 0 drive")
-    return "\n".join(lines)
-
-
 def oscillator_deck(corner, band, voltages, name):
     """CK, VREG and the ring's current at each VCTRL, one band, VCTRL from a source."""
-    bt = " ".join(f"bt{unit}" for unit in range(15))
     runs = []
     for index, vctrl in enumerate(voltages):
         runs += [f"alter VCTL dc={vctrl:.5f}",
                  f"tran 20p {OSC_STOP} 0 20p",
-                 f"wrdata {name}_{index}.wrdata v(ck) v(vreg) i(VRING)",
+                 f"wrdata {name}_{index}.wrdata v(ck) v(vreg) i(VIRING)",
                  "destroy all"]
     return f"""regulated ring at one band
 {includes(corner)}
 
-* supplies, bias and control voltage
-VDD  vdd  0 {{vdd}}
-VDRV vdrv 0 {{vdd}}
-VEN  en_in 0 {{vdd}}
-XDEN en_in en vdrv 0 drive
+VDD  vdd   0 {{vdd}}
 VCTL vctrl 0 {voltages[0]:.5f}
-XBIAS en ibcp ibldo vpreset vwh vwl vdd 0 bias
-XIBCP ibcp ibcp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* band code
-{band_lines(band)}
-
-* regulator, ring and clock generator with their loads
-XLDO  vctrl en ibldo vreg vdd 0 ldo
-VRING vreg vring 0
-XRING vring {bt}
-+ bf0 bf1 bf2 ckp ckn vdd 0 ring
-XCKG  ckp ckn ck ckb vdd 0 ckgen
-Cw_vreg   vreg 0 20f
-Cw_ckp    ckp  0 3f
-Cw_ckn    ckn  0 3f
-Cload_ck  ck   0 35f
-Cload_ckb ckb  0 35f
-* kick into the antiphase mode
-.ic v(ckp)=0 v(ckn)=0.7
+{blocks.bias_block()}
+{blocks.code_sources(band, 0)}
+{blocks.oscillator()}
+{blocks.RING_KICK.format(prefix='')}
 
 .options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
+{BATCH}
 {chr(10).join(runs)}
-quit
-.endc
-.end
+{QUIT}
 """
 
 
@@ -307,16 +270,11 @@ Cw_vreg vreg 0 20f
 * The ripple is microvolts, so the tolerance is a hundred times
 * tighter than the default.
 .options method=trap reltol=1e-5
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
+{BATCH}
 save v(ref) v(fb) v(vctrl) v(vreg) i(VAM)
 tran 5p {stop:.6g} 0 100p
 wrdata {name}.wrdata v(ref) v(fb) v(vctrl) v(vreg) i(VAM)
-quit
-.endc
-.end
+{QUIT}
 """
 
 
@@ -340,14 +298,14 @@ class Bench:
         folder = self.run(oscillator_deck(self.corner, band, voltages, name), name)
         result = []
         for index in range(len(voltages)):
-            data = measure.read_wrdata(folder / f"{name}_{index}.wrdata", ["time", "v(ck)", "v(vreg)", "i(vring)"])
+            data = measure.read_wrdata(folder / f"{name}_{index}.wrdata", ["time", "v(ck)", "v(vreg)", "i(viring)"])
             late = data["time"] >= OSC_SETTLE
             time = data["time"][late]
             rising = measure.edges(time, data["v(ck)"][late], self.corner.vdd / 2, "rise")
             if len(rising) < 2:
                 raise MeasurementError(f"{name}_{index}: fewer than two CK edges after {OSC_SETTLE:.3g} s")
             start, stop = rising[0], rising[-1]
-            current = window_mean(time, data["i(vring)"][late], start, stop)
+            current = window_mean(time, data["i(viring)"][late], start, stop)
             load = window_mean(time, data["v(vreg)"][late], start, stop) / current
             result.append(((len(rising) - 1) / (stop - start), load))
         return result

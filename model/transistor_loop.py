@@ -6,13 +6,14 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model import measure
+from model import blocks, measure
 from model.measure import MeasurementError
-from model.spice import ROOT, run_ngspice
+from model.spice import BATCH, QUIT, ROOT, run_ngspice
 
 F_REF = 50e6
 T_REF = 1 / F_REF
 ICODE_RESET = 1
+FREE_START = 30e-9              # the ring and divider have started
 
 
 # ---------------------------------------------------------------- operating point
@@ -62,15 +63,36 @@ def code_lines(setting):
     return lines
 
 
-# The kick starts the ring in its antiphase mode rather than at the
-# metastable point where every node sits at half of VREG.
-KICK = ".ic v(xtop.ckp)=0 v(xtop.ckn)=0.7"
+KICK = blocks.RING_KICK.format(prefix="xtop.")
 
 
-def deck(header, netlist, setting, timing, first_ref, waveforms, options):
+def placed_ref(timing, vdd, lead):
+    """Control lines that pause before the enable, time FB from its edges so
+    far, and move REF so that its first compared edge leads FB's by lead.
+    The PFD is held reset until the enable, so the moved REF edges before it
+    change nothing."""
+    pause = timing.enable - 5e-9
+    return [f"stop when time > {pause:.6g}",
+            f"tran {timing.step} {timing.stop} 0 {timing.step}",
+            f"meas tran fbfirst when v(fb)={vdd / 2:.4f} rise=1 td={FREE_START:.6g}",
+            f"meas tran fblast when v(fb)={vdd / 2:.4f} rise=3 td={FREE_START:.6g}",
+            "let fbperiod = (fblast - fbfirst)/2",
+            f"let tfb = fblast + fbperiod*ceil(({timing.enable + 5e-9:.6g} - fblast)/fbperiod)",
+            f"let tref = tfb - {lead:.6g}",
+            f"let td = tref - {T_REF:.6g}*floor(tref/{T_REF:.6g})",
+            f"alter @vrefin[pulse] = [ 0 {vdd:.4f} $&td 30p 30p {T_REF / 2:.6g} {T_REF:.6g} ]",
+            'echo "ref_delay $&td"',
+            "delete all",
+            "resume"]
+
+
+def deck(header, netlist, setting, timing, first_ref, waveforms, options, vdd=None, lead=None):
+    """The whole loop; with lead, REF is placed in the run itself (placed_ref)."""
     codes = "\n".join(code_lines(setting))
     bt = " ".join(f"bt{unit}" for unit in range(15))
     ref_delay = first_ref % T_REF
+    analysis = "\n".join(placed_ref(timing, vdd, lead)) if lead is not None else \
+        f"tran {timing.step} {timing.stop} 0 {timing.step}"
     return f"""towrel loop, N = {setting.ratio:g}, from preset
 .include {header}
 .include {netlist}
@@ -107,17 +129,12 @@ XTOP ref en pfden preset {bt} bf0 bf1 bf2
 {KICK}
 
 .options {options}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
+{BATCH}
 save v(ref) v(fb) i(VDD) v(vdd) v(xtop.vctrl)
-tran {timing.step} {timing.stop} 0 {timing.step}
+{analysis}
 let vctrl = v(xtop.vctrl)
 wrdata {waveforms} v(ref) v(fb) i(VDD) v(vdd) vctrl
-quit
-.endc
-.end
+{QUIT}
 """
 
 
@@ -129,10 +146,10 @@ class Run:
     cpu: float
 
 
-def run(corner, setting, timing, first_ref, name, options):
+def run(corner, setting, timing, first_ref, name, options, lead=None):
     path = corner.folder / f"{name}.wrdata"
-    cpu, _ = run_ngspice(deck(corner.header, corner.netlist, setting, timing, first_ref, path.name, options),
-                         corner.folder, name)
+    cpu, _ = run_ngspice(deck(corner.header, corner.netlist, setting, timing, first_ref, path.name, options,
+                              corner.vdd, lead), corner.folder, name)
     return Run(waveforms=path, cpu=cpu)
 
 
@@ -158,13 +175,6 @@ def free_running(fb, start, stop, ratio):
     if len(intervals) < 2:
         raise MeasurementError(f"{len(intervals)} FB intervals between {start:.3g} and {stop:.3g} s")
     return ratio / float(np.mean(intervals))
-
-
-def first_after(edges, after):
-    later = edges[edges > after]
-    if len(later) == 0:
-        raise MeasurementError(f"no edge after {after:.4g} s")
-    return float(later[0])
 
 
 # ---------------------------------------------------------------- figures

@@ -6,13 +6,12 @@
 through the regulator, the ring and ckgen, at the corner that signoff sets."""
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import measure  # noqa: E402
-from model.spice import ROOT, children_cpu, signoff_corner  # noqa: E402
+from model import blocks, measure  # noqa: E402
+from model.spice import ROOT, run_ngspice, signoff_corner  # noqa: E402
 
 BANDS = 16
 WINDOW = (("high", 0.77), ("low", 0.40))    # VWH and VWL over VDD
@@ -138,42 +137,17 @@ def control(vdd):
 
 def deck(corner):
     vdd = corner.vdd
-    codes = []
-    for unit in range(15):
-        codes.append(f"VBT{unit} bt{unit}_in 0 0\nXDBT{unit} bt{unit}_in bt{unit} vdd 0 drive")
-    for unit in range(3):
-        codes.append(f"VBF{unit} bf{unit}_in 0 0\nXDBF{unit} bf{unit}_in bf{unit} vdd 0 drive")
-    bt = " ".join(f"bt{unit}" for unit in range(15))
-
     return f"""regulated ring tuning curves
 .include {corner.header}
 .include {corner.netlist}
 .include {ROOT / 'benches' / 'stimulus.spice'}
 
-* supplies, bias and control voltage
 VDD  vdd   0 {{vdd}}
-VEN  en_in 0 {{vdd}}
-XDEN en_in en vdd 0 drive
 VCTL vctrl 0 {0.585 * vdd:.4f}
-XBIAS en ibcp ibldo vpreset vwh vwl vdd 0 bias
-XIBCP ibcp ibcp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* band codes through kit drivers
-{chr(10).join(codes)}
-
-* regulator, ring and clock generator with their loads
-XLDO  vctrl en ibldo vreg vdd 0 ldo
-XRING vreg {bt}
-+ bf0 bf1 bf2 ckp ckn vdd 0 ring
-XCKG  ckp ckn ck ckb vdd 0 ckgen
-Cw_vreg   vreg 0 20f
-Cw_ckp    ckp  0 3f
-Cw_ckn    ckn  0 3f
-Cload_ck  ck   0 35f
-Cload_ckb ckb  0 35f
-
-* kick into the antiphase mode
-.ic v(ckp)=0 v(ckn)=0.7
+{blocks.bias_block()}
+{blocks.code_sources(0, 0)}
+{blocks.oscillator()}
+{blocks.RING_KICK.format(prefix='')}
 
 .options method=trap
 .control
@@ -183,51 +157,6 @@ quit
 .endc
 .end
 """
-
-
-def run_deck(deck_text, folder):
-    """Run the deck in batch mode and return its CPU seconds and log.
-
-    The pauses between bands are expected. Any other error line, or a
-    non-zero exit, raises RuntimeError.
-    """
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "vco.spice").write_text(deck_text)
-    log_path = folder / "vco.log"
-    started = children_cpu()
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", "vco.spice"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    used = children_cpu() - started
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited {result.returncode}; see {log_path}")
-    text = log_path.read_text(errors="replace")
-    marker = log_error(text)
-    if marker:
-        raise RuntimeError(f"ngspice reported '{marker}'; see {log_path}")
-    return used, text
-
-
-def log_error(text):
-    """The first error marker in an ngspice log, or None.
-
-    The notices of a transient paused by a stop condition are not errors.
-    The first pause of a transient that followed gmin stepping is reported
-    with the stale message of that stepping, so any doAnalyses line right
-    after a stop condition is taken as the pause.
-    """
-    kept, paused = [], False
-    for line in text.splitlines():
-        if (paused and line.startswith("doAnalyses:")) or "simulation interrupted" in line:
-            continue
-        if line.strip():
-            paused = "condition met: stop" in line
-        kept.append(line)
-    kept = "\n".join(kept)
-    for marker in ("Error", "error:", "Timestep too small", "doAnalyses", "aborted"):
-        if marker in kept:
-            return marker
-    return None
 
 
 def tuning(log_text):
@@ -259,7 +188,7 @@ def overlap_pct(found):
 def main():
     corner = signoff_corner("vco_bench")
     try:
-        cpu, log_text = run_deck(deck(corner), corner.folder)
+        cpu, log_text = run_ngspice(deck(corner), corner.folder, "vco")
         found = tuning(log_text)
     except (RuntimeError, measure.MeasurementError) as error:
         sys.exit(f"vco_bench: {error}")

@@ -7,7 +7,7 @@ import re
 import numpy as np
 import pytest
 
-from model import transistor_loop, vco_bench
+from model import spice, transistor_loop, vco_bench
 from model.measure import MeasurementError
 from model.spice import Corner
 
@@ -88,17 +88,17 @@ band 0 high 2.41E+09
 
 
 def test_pause_notices_are_not_errors():
-    assert vco_bench.log_error(PAUSED) is None
+    assert spice.log_error(PAUSED) is None
 
 
 def test_convergence_failure_outside_a_pause_is_an_error():
     log = PAUSED + "first = 1e-09\ndoAnalyses: Too many iterations without convergence\n"
-    assert vco_bench.log_error(log) == "doAnalyses"
+    assert spice.log_error(log) == "doAnalyses"
 
 
 def test_failed_measure_is_an_error():
     log = PAUSED + "Error: measure  last  when(WHEN) : out of interval\n"
-    assert vco_bench.log_error(log) == "Error"
+    assert spice.log_error(log) == "Error"
 
 
 # ---------------------------------------------------------------- loop bench

@@ -7,6 +7,7 @@ import pytest
 
 from model import blocks
 from model.measure import MeasurementError
+from model.spice import Corner
 
 
 # ---------------------------------------------------------------- filter
@@ -151,3 +152,32 @@ def test_area_counts_every_instance_with_its_parameters():
 def test_area_without_the_top_fails():
     with pytest.raises(MeasurementError):
         blocks.estimated_area(NETLIST.replace("towrel", "other"))
+
+
+def test_code_sources_switch_in_the_first_units():
+    lines = blocks.code_sources(10, 1)
+    assert lines.count("{vdd}") == 11
+    assert "VBT9 bt9_in 0 {vdd}" in lines
+    assert "VBT10 bt10_in 0 0" in lines
+    assert "VBF0 bf0_in 0 {vdd}" in lines and "VBF1 bf1_in 0 0" in lines
+
+
+def test_tuning_near_measures_around_the_target_and_interpolates_the_rest(monkeypatch, tmp_path):
+    def bank(code, ratio):
+        return 2.4e9 * np.exp(-0.09 * code / 4) * (1 + 2.1 * 1.8 * (ratio - blocks.VPRESET_RATIO))
+
+    runs = []
+
+    def tuning_run(corner, temp, points, windows, name):
+        runs.append(list(points))
+        return [bank(4 * band + quarter, ratio) for band, quarter, ratio in points], [1e-3] * len(points), 1.0
+
+    monkeypatch.setattr(blocks, "tuning_run", tuning_run)
+    corner = Corner(name="tt", vdd=1.8, temp=27.0, header="", netlist="", folder=tmp_path)
+    tuning, cpu = blocks.measure_tuning_near(corner, 27.0, 975e6, (0.54, 0.585, 0.63))
+    nearest = int(np.argmin([abs(np.log(bank(4 * band, 0.585) / 975e6)) for band in range(16)]))
+    assert nearest in tuning.measured_bands and len(tuning.measured_bands) == 7
+    for code in (4 * nearest, 4 * nearest + 3, 0, 60):
+        assert tuning.frequency(code, 0.585 * 1.8, 27.0) == pytest.approx(bank(code, 0.585), rel=1e-6)
+    assert tuning.frequency(4 * nearest, 0.63 * 1.8, 27.0) == pytest.approx(bank(4 * nearest, 0.63), rel=1e-6)
+    assert cpu == 2.0 and len(runs) == 2

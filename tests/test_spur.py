@@ -204,10 +204,3 @@ def test_pump_deck_sets_the_reset_code_and_the_delay():
     assert "VIC1   ic1in 0 {0}" in deck
     assert "VIC2   ic2in 0 {0}" in deck
     assert f"pulse(0 {{vdd}} {spur_bench.FIRST_EDGE + 38.8e-12}" in deck
-
-
-def test_band_lines_switch_in_the_first_units():
-    lines = spur_bench.band_lines(10)
-    assert lines.count("{vdd}") == 10
-    assert "VBT9 bt9_in 0 {vdd}" in lines
-    assert "VBT10 bt10_in 0 {0}" in lines

@@ -1,0 +1,5 @@
+# CI took 74 minutes because the loop started last
+
+The first CI run with the whole loop at three corners took 4429 s. signoff starts the runs of a bench in the order of the specification's rows, eight at a time, and the loop's rows come after those of the vco, model, spur, prescaler and ripple benches, so the three loop runs (about 33 CPU minutes each) started only when some 30 earlier runs had gone through the free slots. The model and block benches also ran up to four ngspice processes each, so about sixteen processes shared eight cores and every run, the loop's among them, took nearly twice its CPU time. The faults then ran the model bench again at three corners for 22 minutes.
+
+A bench now starts a second simulation beside its first only while the machine has an idle core (model/spice.py), so the benches that signoff runs side by side never share a core because of it, while the faults, which leave most cores idle, still run their block simulations side by side. The model bench runs its noise estimate beside its scenarios. The loop bench measures only the bands around its target, the prescaler bench's speed sweep steps by 0.4 GHz from the row's 1.2 GHz, and pytest runs beside signoff. The order of the rows is the specification's and cannot move, so the benches ahead of the loop are kept short.
