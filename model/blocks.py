@@ -97,6 +97,16 @@ Cload_ck  ck  0 35f
 Cload_ckb ckb 0 35f"""
 
 
+def divider():
+    """The whole divider from CK and CKB to FB, with its routes."""
+    return """XBDDR ck ckb mc pck vdd 0 bddr
+XSWAL pck tc s0 s1 s2 s3 mc vdd 0 swallow
+XPROG pck tc vdd 0 program
+XRET  ck ckb pck tc fb vdd 0 retime
+Cw_pck pck 0 5f
+Cw_fb  fb  0 15f"""
+
+
 def bias_block():
     return """VEN   en_in 0 {vdd}
 XDEN  en_in en vdd 0 drive
@@ -331,6 +341,17 @@ def build_tuning(vdd, found, currents, shape_ratios=SHAPE_RATIOS):
 def measure_tuning(corner, temps, shape_ratios=SHAPE_RATIOS):
     found, currents, cpu = run_tuning(corner, temps, tuning_points(shape_ratios))
     return build_tuning(corner.vdd, found, currents, shape_ratios), cpu
+
+
+def lock_point(points, target):
+    """VCTRL where the frequency reaches target, and the slope there, from two points."""
+    (v_low, f_low), (v_high, f_high) = sorted(points)
+    if v_high == v_low:
+        raise MeasurementError("the two VCTRL points are equal")
+    kvco = (f_high - f_low) / (v_high - v_low)
+    if kvco <= 0:
+        raise MeasurementError("the frequency does not rise with VCTRL")
+    return v_low + (target - f_low) / kvco, kvco
 
 
 NEAR_BANDS = 2                  # bands measured either side of the estimate
@@ -681,14 +702,9 @@ Cw_ckp ckp 0 3f
 Cw_ckn ckn 0 3f
 XCKG  ckp ckn ck ckb vdd 0 ckgen
 {bits}
-XBDDR ck ckb mc pck vdd 0 bddr
-XSWAL pck tc s0 s1 s2 s3 mc vdd 0 swallow
-XPROG pck tc vdd 0 program
-XRET  ck ckb pck tc fb vdd 0 retime
 Cw_ck  ck  0 20f
 Cw_ckb ckb 0 20f
-Cw_pck pck 0 5f
-Cw_fb  fb  0 15f
+{divider()}
 
 .options method=trap
 {BATCH}

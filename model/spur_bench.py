@@ -155,17 +155,6 @@ def nearest_band(frequency_of, target, bands=BANDS):
     return band, found
 
 
-def lock_point(points, target):
-    """VCTRL where the frequency reaches target, and the slope there, from two points."""
-    (v_low, f_low), (v_high, f_high) = sorted(points)
-    if v_high == v_low:
-        raise MeasurementError("the two VCTRL points are equal")
-    kvco = (f_high - f_low) / (v_high - v_low)
-    if kvco <= 0:
-        raise MeasurementError("the frequency does not rise with VCTRL")
-    return v_low + (target - f_low) / kvco, kvco
-
-
 def null_offset(charge_of, first, second, tolerance=OFFSET_TOLERANCE, runs=OFFSET_RUNS):
     """FB delay where the pump's net charge per cycle is zero, by the secant method.
 
@@ -338,11 +327,11 @@ def main():
         # lock point, KVCO and ring load from two points around it
         voltages = [vpreset - KVCO_SPAN, vpreset + KVCO_SPAN]
         results = bench.oscillator(band, voltages)
-        vlock, kvco = lock_point([(v, f) for v, (f, _) in zip(voltages, results)], TARGET)
+        vlock, kvco = blocks.lock_point([(v, f) for v, (f, _) in zip(voltages, results)], TARGET)
         if abs(vlock - vpreset) > KVCO_SPAN:
             voltages = [vlock - KVCO_SPAN, vlock + KVCO_SPAN]
             results = bench.oscillator(band, voltages)
-            vlock, kvco = lock_point([(v, f) for v, (f, _) in zip(voltages, results)], TARGET)
+            vlock, kvco = blocks.lock_point([(v, f) for v, (f, _) in zip(voltages, results)], TARGET)
         ring_load = float(np.interp(vlock, voltages, [load for _, load in results]))
 
         # static phase offset: FB delay that nulls the pump's net charge

@@ -181,3 +181,19 @@ def test_tuning_near_measures_around_the_target_and_interpolates_the_rest(monkey
         assert tuning.frequency(code, 0.585 * 1.8, 27.0) == pytest.approx(bank(code, 0.585), rel=1e-6)
     assert tuning.frequency(4 * nearest, 0.63 * 1.8, 27.0) == pytest.approx(bank(4 * nearest, 0.63), rel=1e-6)
     assert cpu == 2.0 and len(runs) == 2
+
+
+def test_lock_point_from_two_points_in_either_order():
+    points = [(1.04, 1030e6), (1.00, 950e6)]
+    vlock, kvco = blocks.lock_point(points, 975e6)
+    assert kvco == pytest.approx(2e9)
+    assert vlock == pytest.approx(1.0125)
+    assert blocks.lock_point(points[::-1], 975e6) == pytest.approx((vlock, kvco))
+
+
+def test_lock_point_of_a_falling_curve_fails():
+    with pytest.raises(MeasurementError, match="does not rise"):
+        blocks.lock_point([(1.0, 1000e6), (1.04, 990e6)], 975e6)
+
+
+# ---------------------------------------------------------------- static offset

@@ -149,21 +149,6 @@ def test_nearest_band_beyond_the_bank_is_the_end_band(target, expected):
     assert band == expected
 
 
-def test_lock_point_from_two_points_in_either_order():
-    points = [(1.04, 1030e6), (1.00, 950e6)]
-    vlock, kvco = spur_bench.lock_point(points, 975e6)
-    assert kvco == pytest.approx(2e9)
-    assert vlock == pytest.approx(1.0125)
-    assert spur_bench.lock_point(points[::-1], 975e6) == pytest.approx((vlock, kvco))
-
-
-def test_lock_point_of_a_falling_curve_fails():
-    with pytest.raises(MeasurementError, match="does not rise"):
-        spur_bench.lock_point([(1.0, 1000e6), (1.04, 990e6)], 975e6)
-
-
-# ---------------------------------------------------------------- static offset
-
 def test_null_offset_finds_the_zero_of_the_charge():
     calls = []
 
