@@ -190,7 +190,7 @@ doc/datasheet.rst.
        only as a settling run on stand-ins and ten cycles on transistors.
      - moderate
      - The loop starts in lock from the model's search with REF 1 ns early
-       and runs 1.6 us, and the deck shunts every node with 100 pS so that
+       and runs 1.5 us, and the deck shunts every node with 100 pS so that
        its operating point converges under KLU.
      - The whole loop at tt, slow and fast in CI (loop bench), which prints
        its CPU minutes by part.
