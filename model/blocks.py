@@ -5,7 +5,9 @@
 netlist, runs it in the corner's folder and returns the figures that the
 model uses. Nothing is cached between runs."""
 
+import os
 import re
+import threading
 from dataclasses import dataclass, field
 from functools import partial
 
@@ -46,7 +48,12 @@ def header_at(corner, temp):
         raise MeasurementError(f"{corner.header}: expected one .temp line, found {count}")
     path = corner.folder / f"header_{temp:g}.spice"
     corner.folder.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
+    # Runs side by side include the same header, so it is written once and
+    # put in place whole, never rewritten under a reading ngspice.
+    if not path.exists() or path.read_text() != text:
+        partial_path = path.with_name(f"{path.name}.{threading.get_ident()}")
+        partial_path.write_text(text)
+        os.replace(partial_path, path)
     return path
 
 
