@@ -189,8 +189,8 @@ doc/datasheet.rst.
      - 3.2 us of the whole loop took 45 CPU minutes, so slow and fast ran
        only as a settling run on stand-ins and ten cycles on transistors.
      - moderate
-     - The loop starts in lock from the model's search with REF 1 ns early
-       and runs 1.5 us, and the deck shunts every node with 100 pS so that
+     - The loop starts in lock from the model's search with REF 0.8 ns early
+       and runs 1.4 us, and the deck shunts every node with 100 pS so that
        its operating point converges under KLU.
      - The whole loop at tt, slow and fast in CI (loop bench), which prints
        its CPU minutes by part.

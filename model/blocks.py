@@ -283,7 +283,7 @@ def tuning_run(corner, temp, points, windows, name):
 # The end bands come first with a safe step and a long run, because every
 # other point's step and run length is set from them.
 END_POINTS = ((0, 0, VPRESET_RATIO), (COARSE_UNITS, 0, VPRESET_RATIO))
-END_WINDOW = (40e-9, 10e-12, 8e-9)
+END_WINDOW = (28e-9, 10e-12, 8e-9)
 
 
 TUNING_CHUNKS = 2               # decks a temperature, run side by side

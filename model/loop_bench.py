@@ -27,7 +27,7 @@ from model.spice import JOBS, ROOT, children_cpu, idle_cores, ngspice_cpu, signo
 
 RATIOS = tuple(16 + 0.5 * step for step in range(9))
 LOOP_SWALLOW = 9                 # N = 19.5, both moduli every reference cycle
-STEP = 1e-9                      # REF ahead of FB at the first compared edge
+STEP = 0.8e-9                    # REF ahead of FB at the first compared edge
 # the loop starts within a few mV of VPRESET, so its tuning needs the
 # bands near the target and the curve's shape near the preset only
 LOOP_SHAPE_RATIOS = (0.54, 0.585, 0.63)

@@ -12,6 +12,7 @@ the pump's from .noise at their operating points.
 import math
 import re
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 from typing import NamedTuple
 
@@ -19,7 +20,7 @@ import numpy as np
 
 from model import measure
 from model.measure import MeasurementError
-from model.spice import BATCH, QUIT, ROOT, run_ngspice
+from model.spice import BATCH, QUIT, ROOT, run_ngspice, together
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -45,6 +46,7 @@ KICK_EDGE = 1e-12
 KICK_FLAT = 3e-12
 KICK_PHASES = 24
 SLOT_CYCLES = 4                 # kicked edge, then three for the settled phase
+KICK_GROUPS = (("ckp", "ckn"), ("xring.p1",), ("xring.p2",))   # one kicked run each
 BIAS_PHASES = 32
 HOLD_OHM = 1.0
 TINY = 1e-60                    # A^2/Hz, an exact zero on log axes
@@ -376,8 +378,9 @@ class KickPlan(NamedTuple):
     charges: np.ndarray
 
 
-def kick_plan(first_edge, period, charge=KICK_CHARGE, phases=KICK_PHASES):
-    """Kicks of one run, one every SLOT_CYCLES + 1 cycles.
+def kick_plan(first_edge, period, charge=KICK_CHARGE, phases=KICK_PHASES, nodes=None):
+    """Kicks of one run, one every SLOT_CYCLES + 1 cycles, on the given
+    nodes or on all.
 
     Each node of the positive ring is kicked at every phase, with the sign
     alternating so that the shifts do not pile up into a phase drift. Two
@@ -393,6 +396,8 @@ def kick_plan(first_edge, period, charge=KICK_CHARGE, phases=KICK_PHASES):
                 entries.append((node, (step + 0.5) / phases, 2 * sign * charge))
     for count, step in enumerate(range(0, phases, phases // 4)):
         entries.append(("ckn", (step + 0.5) / phases, (1 if count % 2 == 0 else -1) * charge))
+    if nodes is not None:
+        entries = [entry for entry in entries if entry[0] in nodes]
 
     # one spare cycle a slot, so that the drift of the kicks' own shifts
     # never brings a kick before the edge that settles the last one
@@ -480,6 +485,14 @@ def ring_phase_noise(corner, vreg, code, frequency, folder=None):
     return result.carrier_hz, result.s_phi
 
 
+def kicked_shifts(corner, vreg, code, folder, name, plan, period):
+    """Period, phases and sensitivities of one kicked run."""
+    stop = plan.times[-1] + (SLOT_CYCLES + 1) * period
+    kicked = ring_run(corner, vreg, code, folder, name, stop, JITTER_STEP, kick_sources(plan))
+    edges = measure.edges(kicked["time"], kicked["v(ckp)"], vreg / 2, "rise")
+    return isf_from_edges(edges, plan.times, plan.charges, SETTLED)
+
+
 def ring_noise(corner, vreg, code, frequency, folder=None):
     """Free-running phase noise of the loaded ring at a band code.
 
@@ -505,19 +518,21 @@ def ring_noise(corner, vreg, code, frequency, folder=None):
     voltages = [{node: float(np.interp(time, free["time"], free[f"v({node})"])) for node in RING_NODES + MIRROR_NODES}
                 for time in rising[-2] + grid * period]
 
-    # kicked run
-    plan = kick_plan(rising[-1], period)
-    stop = plan.times[-1] + (SLOT_CYCLES + 1) * period
-    kicked = ring_run(corner, vreg, code, folder, "kicked", stop, JITTER_STEP, kick_sources(plan))
-    edges = measure.edges(kicked["time"], kicked["v(ckp)"], vreg / 2, "rise")
-    period, phases, sensitivity = isf_from_edges(edges, plan.times, plan.charges, SETTLED)
+    # kicked runs, one a group of nodes, side by side where cores are idle
+    plans = [kick_plan(rising[-1], period, nodes=group) for group in KICK_GROUPS]
+    found = together(*(partial(kicked_shifts, corner, vreg, code, folder, f"kicked_{number}", plan, period)
+                       for number, plan in enumerate(plans)))
+    period = float(np.mean([run_period for run_period, _, _ in found]))
+    phases = np.concatenate([run_phases for _, run_phases, _ in found])
+    sensitivity = np.concatenate([run_sensitivity for _, _, run_sensitivity in found])
+    nodes = np.array([node for plan in plans for node in plan.nodes])
+    charges = np.concatenate([plan.charges for plan in plans])
 
     # linearity and symmetry checks
-    nodes = np.array(plan.nodes)
-    doubled = np.abs(plan.charges) > 1.5 * KICK_CHARGE
+    doubled = np.abs(charges) > 1.5 * KICK_CHARGE
     partners = np.nonzero(doubled)[0] - 1
-    ratio = float(np.mean(sensitivity[doubled] * plan.charges[doubled]
-                          / (sensitivity[partners] * plan.charges[partners])))
+    ratio = float(np.mean(sensitivity[doubled] * charges[doubled]
+                          / (sensitivity[partners] * charges[partners])))
     if not 1.8 <= ratio <= 2.2:
         raise MeasurementError(f"twice the charge shifts the phase {ratio:.3f} times as far, so the kicks "
                                "are not small")

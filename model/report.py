@@ -209,7 +209,7 @@ def main():
             "Integrated from 10 kHz to 25 MHz at tt, estimates from .noise and the ring's impulse sensitivity",
             "(model bench).", "", *jitter_section(spec),
             "Loop bench", "~~~~~~~~~~", "",
-            "The whole transistor loop at N = 19.5 from the model's search, REF 1 ns ahead of FB.",
+            "The whole transistor loop at N = 19.5 from the model's search, REF 0.8 ns ahead of FB.",
             "", *bench_section(spec, "loop", LOOP)]
     output.write_text("\n".join(text).rstrip() + "\n")
 

@@ -42,7 +42,7 @@ class Setting:
 @dataclass(frozen=True)
 class Timing:
     enable: float = 100e-9        # PFD enabled
-    stop: float = 1.5e-6
+    stop: float = 1.4e-6
     step: float = 20e-12          # 50 steps of a 975 MHz cycle
     window: int = 20              # reference cycles measured at the end
 
