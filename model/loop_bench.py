@@ -14,6 +14,7 @@ import json  # noqa: E402
 import resource  # noqa: E402
 import sys  # noqa: E402
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor  # noqa: E402
+from dataclasses import replace  # noqa: E402
 from functools import partial  # noqa: E402
 from pathlib import Path  # noqa: E402
 
@@ -309,9 +310,23 @@ def loop_bench(corner):
 
     setting = transistor_loop.Setting(code=search.code, vctrl=search.vctrl, swallow=LOOP_SWALLOW)
     timing = transistor_loop.Timing()
+    oscillator = Plant(params, ratio, corner.temp, params.vpreset, search.code).oscillator
+    kvco = oscillator.evaluate(search.code, search.vctrl, corner.temp)[1]
 
-    # the whole loop from the model's lock voltage; the run times FB before
-    # the enable and places REF STEP ahead of its first compared edge
+    # probe up to the enable: FB's frequency at the model's lock voltage,
+    # which the block runs' stand-in loads miss by a few tenths of a percent
+    probe = replace(timing, stop=timing.enable - 5e-9)
+    run = transistor_loop.run(corner, setting, probe, T_REF / 4, "probe", DECK_OPTIONS)
+    books.add("probe", run.cpu)
+    data, _, fb = transistor_loop.edge_trains(run.waveforms, corner.vdd)
+    transistor_loop.check_start(data, setting.vctrl)
+    measured_frequency = transistor_loop.free_running(fb, transistor_loop.FREE_START, probe.stop, ratio)
+    figures["probe_frequency_error_pct"] = 100 * (measured_frequency * T_REF / ratio - 1)
+    setting = replace(setting, vctrl=round(setting.vctrl + (ratio / T_REF - measured_frequency) / kvco, 6))
+    figures["loop_vctrl_v"] = setting.vctrl
+
+    # the whole loop from the trimmed voltage; the run times FB before the
+    # enable and places REF STEP ahead of its first compared edge
     run = transistor_loop.run(corner, setting, timing, T_REF / 4, "lock", DECK_OPTIONS, lead=STEP)
     books.add("loop", run.cpu)
     loop, compared, errors = transistor_loop.loop_figures(run.waveforms, corner.vdd, timing.window,
