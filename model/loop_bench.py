@@ -301,7 +301,7 @@ def loop_bench(corner):
     books = Books()
     ratio = 15 + 0.5 * LOOP_SWALLOW
     near = partial(blocks.measure_tuning_near, corner, corner.temp, ratio / T_REF, LOOP_SHAPE_RATIOS)
-    params, measured = characterise(corner, (corner.temp,), books, modulation=False, tuning=near)
+    params, measured = characterise(corner, (corner.temp,), books, settling=False, modulation=False, tuning=near)
     search = scenarios.searched(params, ratio, corner.temp)
     if search.code // 4 not in params.notes["measured_bands"]:
         raise MeasurementError(f"the search ended in band {search.code // 4}, which was not measured")
