@@ -84,6 +84,8 @@ def characterise(corner, temps, books, settling=True, modulation=True, tuning=No
     regulator, cpu = blocks.measure_regulator(corner, vpreset, tuning.ring_current[nearest])
     books.add("regulator", cpu)
 
+    # Left unmeasured, a band settles in 0.5 ns, far inside the search's
+    # 160-cycle hold, and the prescaler has no period modulation.
     band_tau, band_step, pm = 0.5e-9, None, 0.0
     if settling:
         settle, band_step, _ = results["settling"]
@@ -108,11 +110,13 @@ def characterise(corner, temps, books, settling=True, modulation=True, tuning=No
         "pump_reset_ps": pump.reset * 1e12, "pump_offset_fc": pump.offset_charge * 1e15,
         "r_kohm": loop_filter.r / 1e3, "c1_pf": loop_filter.c1 * 1e12, "c2_pf": loop_filter.c2 * 1e12,
         "preset_kohm": loop_filter.preset_resistance / 1e3, "vpreset_v": loop_filter.vpreset,
-        "regulator_pole_mhz": regulator.pole / 1e6, "band_settle_ps": band_tau * np.log(10) * 1e12,
-        "modulation_ps": pm * 1e12,
+        "regulator_pole_mhz": regulator.pole / 1e6,
     }
-    if band_step is not None:
+    if settling:
+        measured["band_settle_ps"] = band_tau * np.log(10) * 1e12
         measured["band_step_pct"] = band_step * 100
+    if modulation:
+        measured["modulation_ps"] = pm * 1e12
     return params, measured
 
 
