@@ -38,8 +38,9 @@ bench: $(VENV)/ready
 test: $(VENV)/ready
 	$(MAKE) --no-print-directory -j2 pytest signoff
 
+# at the lowest priority, so that beside signoff it takes only idle cores
 pytest: $(VENV)/ready
-	python3 -m pytest -q tests
+	nice -n 19 python3 -m pytest -q tests
 
 signoff: $(VENV)/ready
 	$(SIGNOFF) run $(CONFIG)

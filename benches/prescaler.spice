@@ -386,7 +386,8 @@ destroy all
 * MC starts low, rises a time d after the PCK edge found above and falls
 * d after the second edge from there, so the expected periods are 2, 2,
 * 1.5 and 1.5 input periods. Each is judged within a tenth of an input
-* period, and the largest passing d is found by bisection to 19 ps.
+* period, and the largest passing d is found by bisection to 19 ps, at
+* 50 steps an input period, since no edge here is timed to a picosecond.
 compose ratios values 2 2 1.5 1.5
 set lo = 100e-12
 set hi = 1300e-12
@@ -415,7 +416,7 @@ while $search > 0
   alterparam mcper = $&pmc
   reset
   let tstop = $tstart + 7.6*p
-  tran 2.5p $&tstop 0 10p uic
+  tran 5p $&tstop 0 20p uic
 
   let tbeg = $tstart - 0.2*p
   let high = v(pck) gt vh

@@ -5,8 +5,10 @@ makes the 800 to 1000 MHz clock of a DRAM interface PHY from a 50 MHz
 reference. Its feedback divider is built around a balanced double-data-rate
 (B-DDR) divide-by-1.5/2 prescaler, so N = 1.5 P + 0.5 S steps in halves from
 16.0 to 20.0 and the output moves in 25 MHz steps. Every analog and divider
-block is a hand-written SPICE subcircuit on the kit's devices, and the whole
-loop is closed in ngspice.
+block is a hand-written SPICE subcircuit on the kit's devices, the whole
+loop is closed in ngspice at every corner, and a phase-domain model in
+NumPy and SciPy, fed by block simulations at the same corner, judges the
+loop's dynamics, its calibration and its jitter.
 
 ```
         +-----+  UP, DN  +----+ VCTRL +-----+ VREG +------------+ CKP, CKN +-------+  CK, CKB
@@ -24,41 +26,62 @@ REF --->| pfd |--------->| cp |---+-->| ldo |----->| ring+bands |--------->| ckg
 
 ## 1. Results
 
-The table gives the figures of the specification that have been run so far.
-Every figure is from the schematic (kit models, junction areas and estimated
-wire loads), except where it says model; nothing is extracted yet. The runs
-are those of `bash .ci/run` on a clean clone at the end of the session that
-built the loop.
+The table gives every row of the specification and of the project that a
+bench prints, with the figure furthest toward its limit at each corner.
+Rows of the model bench come from the phase-domain model on block runs made
+at that corner; every other figure is a schematic simulation with the kit's
+models, junction areas and estimated wire loads. Nothing is extracted yet.
+The figures are those of a run of `bash .ci/run` on a clean clone on 2026-12-21 (the sign-off run before the last changes to run time: the probe on CK, the ring kicked at 16 phases and the prescaler's MC search at 20 ps steps). doc/results.rst holds the same table
+with the model's and the loop's own figures, and doc/datasheet.rst the
+methods, the crossings and the plots.
 
-| Row | Limit | Figure | Run | From |
-|---|---|---|---|---|
-| lock_tt | at most 100 ps | 6.1 ps | loop bench at tt, whole transistor loop, 3.1 us from REF 2 ns early | schematic |
-| power | at most 15 mW | 3.41 mW | loop bench at tt, supply power over the last 20 reference cycles | schematic |
-| lock at slow | at most 100 ps | 5.7 ps | loop bench at slow, settling run with the behavioural oscillator and divider | schematic with stand-ins |
-| lock at fast | at most 100 ps | 1.2 ps | loop bench at fast, settling run with the behavioural oscillator and divider | schematic with stand-ins |
-| vco_low | at most 800 MHz | 210 to 555 MHz | vco bench at tt, slow and fast, -40 and 105 C; no figure at slow and -40 C | schematic |
-| vco_high | at least 1000 MHz | 1667 to 3056 MHz | vco bench, as above | schematic |
-| band_overlap | at least 20 % | 98.2 % or more | vco bench, as above | schematic |
-| divider_count (own row) | 0 wrong FB intervals | 0 | divider bench at tt, slow and fast, S = 2 to 10 | schematic |
-| retime_margin (own row) | at least 100 ps | 131 ps (slow) | divider bench, as above | schematic |
+| Row | Limit | tt | slow | fast | From |
+|---|---|---|---|---|---|
+| vco_low | at most 800 MHz | 227.5 (temp=105; 2 runs) | 127.8 (temp=105; 2 runs) | 358.6 (temp=105; 2 runs) | vco bench, schematic |
+| vco_high | at least 1000 MHz | 1753 (temp=105; 2 runs) | 1475 (temp=105; 2 runs) | 2032 (temp=105; 2 runs) | vco bench, schematic |
+| band_overlap | at least 20 % | 97.7 (temp=105; 2 runs) | 97.92 (temp=105; 2 runs) | 97.69 (temp=105; 2 runs) | vco bench, schematic |
+| bandwidth_low | at least 1 MHz | 1.748 | 1.49 | 1.727 | model bench, model |
+| bandwidth_high | at most 3 MHz | 1.794 | 1.625 | 1.956 | model bench, model |
+| phase_margin | at least 50 deg | 60.44 | 60.46 | 59.16 | model bench, model |
+| ramp_window | at least 0 mV | 256.7 | 273 | 229.5 | model bench, model |
+| ramp_hops | at most 0 | 0 | 0 | 0 | model bench, model |
+| ramp_slips | at most 0 | 0 | 0 | 0 | model bench, model |
+| hop_slips | at most 0 | 0 | 0 | 0 | model bench, model |
+| jitter | at most 12 ps | 5.292 | - | - | model bench, model |
+| jitter_stretch (stretch) | at most 9 ps | 5.292 | - | - | model bench, model |
+| ref_spur | at most -35 dBc | -83.38 | -85.86 | -82.31 | spur bench, schematic |
+| period_modulation | at most 20 ps | - | 11.08 (sample 1; 10 runs) | - | prescaler bench, schematic |
+| prescaler_speed | at least 1.2 GHz | 2.4 (temp=-40; 2 runs) | 2 (temp=-40; 2 runs) | 2.8 (temp=-40; 2 runs) | prescaler bench, schematic |
+| supply_ripple | at most 40 ps | 12.27 | 23.59 | 9.581 | ripple bench, schematic |
+| lock_tt | at most 100 ps | 59.05 | - | - | loop bench, schematic |
+| lock | at most 100 ps | 59.05 | 80.68 | 54.1 | loop bench, schematic |
+| power | at most 15 mW | 4.317 | - | - | loop bench, schematic |
+| model_agreement | at most 20 % | 5.753 | 11.84 | 5.897 | loop bench, schematic |
+| area (stretch) | reported | 1.773e+05 | 1.773e+05 | 1.773e+05 | model bench, model |
+| divider_count | at most 0 | 0 | 0 | 0 | divider bench, schematic |
+| retime_margin | at least 100 ps | 217.1 | 131.4 | 211.8 | divider bench, schematic |
+| lock_offset_800 | -100 to 100 mV | -2.263 (temp=105; 2 runs) | 2.123 (temp=-40; 2 runs) | -45.87 (temp=-40; 2 runs) | ring bench, schematic |
+| lock_offset_1000 | -100 to 100 mV | 2.23 (temp=-40; 2 runs) | 47.68 (temp=105; 2 runs) | -1.906 (temp=105; 2 runs) | ring bench, schematic |
+| band_settle | at most 10 ns | 1.53 | 0.6759 | 0.4005 | ring bench, schematic |
+| ldo_psrr | at least 46 dB | 56.65 | 53.31 | 59.29 | ldo bench, schematic |
+| ldo_noise_1mhz | at most 8 nV/rtHz | 4.909 | 6.125 | 3.893 | ldo bench, schematic |
+| ldo_noise_100khz | at most 12 nV/rtHz | 5.551 | 6.764 | 4.569 | ldo bench, schematic |
+| ldo_dropout | at most 300 mV | 118 | 133.7 | 97.82 | ldo bench, schematic |
+| ldo_bandwidth | at least 20 MHz | 43.96 | 29.71 | 64.61 | ldo bench, schematic |
+| pump_mismatch | at most 2 % | 0.08838 | 1.344 | 1.717 | cp bench, schematic |
+| vctrl_leakage | at most 10 nA | 0.007637 | 0.007637 | 0.007637 | lf bench, schematic |
+| ck_skew | at most 8 ps | - | 7.094 (sample 7; 10 runs) | - | ckgen bench, schematic |
+| ck_cross_skew | at most 8 ps | - | 2.137 (sample 2; 10 runs) | - | ckgen bench, schematic |
+| ck_low_end | at least 1 | 1 (temp=-40; 2 runs) | 1 (temp=-40; 2 runs) | 1 (temp=-40; 2 runs) | ckgen bench, schematic |
+| ck_high_end | at least 1 | 1 (temp=-40; 2 runs) | - | 1 (temp=-40; 2 runs) | ckgen bench, schematic |
+| ck_power | at most 1.5 mW | 1.407 | - | - | ckgen bench, schematic |
+| mc_timing | at most 0.5 | 0.2086 (temp=-40; 2 runs) | 0.3164 (temp=-40; 2 runs) | 0.1542 (temp=-40; 2 runs) | prescaler bench, schematic |
 
-At slow and fast the ten-cycle check on transistors alone, started in lock
-with REF 300 ps early, counted right (every FB interval within 18 and 19 ps
-of 20 ns) and corrected with the right sign (the error fell from 257 to
-147 ps at slow and from 392 to 303 ps at fast while VCTRL rose by 0.6 and
-1.1 mV). Its supply power was 2.71 mW at slow and 3.69 mW at fast.
-
-The model rows (bandwidth, phase margin, temperature ramp, hops, jitter),
-the spur, prescaler, ripple and buffer benches, the logic and its flow,
-and the layout are not built yet and stand in signoff/pending. The linear
-loop equations of model/pll.py give 1.87 MHz and 58 degrees at tt with the
-measured KVCO (model, section 3 of doc/datasheet.rst).
-
-Block figures against the plan's budgets are in doc/datasheet.rst, the
-faults of the design review and the runs that cover them in
-doc/design_review.rst, and each design failure met on the way in
-doc/failures/. Everything not yet met or built is listed in signoff/pending,
-which `signoff run` prints.
+Rows whose part is not built yet (obuf's buffer bench, towrel_ctrl's logic
+bench and its flow) print nothing and are listed in signoff/pending with
+every other open item, which `signoff run` prints. The faults of the
+design review and the runs that cover them are in doc/design_review.rst,
+and each design failure met on the way is in doc/failures/.
 
 ## 2. Use
 
@@ -66,44 +89,40 @@ The project needs these tools on the machine:
 
 | Tool | Use |
 |---|---|
-| `signoff` | the project's sign-off command; it runs every bench at every corner and judges the figures against the specification's limits. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is in signoff/pending |
+| `signoff` | the project's sign-off command; it runs every bench at every corner and judges the figures against the specification's limits. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is listed in signoff/pending |
 | ngspice 45 | every bench |
 | sky130A under `$PDK_ROOT` | device models (libs.tech/combined) |
-| Python 3.11 | benches and tests, with the pinned packages of requirements.txt |
+| Python 3.11 with `venv` | benches, model and tests, with the pinned packages of requirements.txt |
 
-On a fresh machine, from the project's root:
+On a fresh clone, from the project's root:
 
 ```
-python3 -m venv .venv && .venv/bin/pip install -r requirements.txt && export PATH=$PWD/.venv/bin:$PATH
-make loop      # main job: the whole transistor loop at tt, about 45 minutes of CPU on one thread
+make loop      # main job: the whole transistor loop at tt
 make test      # pytest, then signoff run on signoff/towrel.toml
 ```
 
-`make bench BENCH=ring CORNER=slow` runs one block bench at one corner, and
-`make plots` redraws doc/lock_tt.png from the last `make loop`.
-`bash .ci/run` does what CI does: it installs what it uses and runs
+Both make the virtual environment in .venv first. `make model CORNER=slow`
+runs the model bench at one corner, `make bench BENCH=ring CORNER=slow` one
+block bench, `make crossings` the block benches at the crossings of the
+ranges, and `make report`, `make plots` and `make cases` write
+doc/results.rst, the plots of doc/ and tests/cases/ from the last sign-off
+run. `bash .ci/run` does what CI does: it installs what it uses and runs
 `make test`.
 
-The whole CI run (`bash .ci/run` on a clean clone, eight cores) took
-2848 s, about 47 minutes, set by the whole transistor loop at tt. The
-loop bench's CPU time on one thread was:
-
-| Corner | Loop bench CPU | Runs |
-|---|---|---|
-| tt | 45.5 min | preset run, then the whole transistor loop for 3.2 us |
-| slow | 14.7 min | settling run with stand-ins, then a ten-cycle run on transistors |
-| fast | 15.2 min | settling run with stand-ins, then a ten-cycle run on transistors |
-
-The vco bench takes 8 to 10 minutes of CPU a corner and temperature, and
-the divider bench about 5 minutes a corner.
+The loop bench took 24.9, 22.4 and 28.1 minutes of CPU at tt, slow and fast
+in the run of the results table, of which the whole-loop transient took
+20.4, 18.7 and 23.1. signoff starts the loop's runs after those of the
+vco, model, spur, prescaler and ripple benches, in the order of the
+specification's rows, so the loop ends CI's spec checks about 40 minutes
+in (doc/failures/ci-loop-dispatch.md).
 
 ## 3. Layout
 
 | Folder | Holds |
 |---|---|
-| circuits/ | one subcircuit a block, circuits/towrel.spice (top level) and circuits/behavioural/ (bench-only models) |
-| benches/ | one ngspice deck a block, benches/divider.spice for the whole divider |
-| model/ | measurement code, loop equations, and the loop and vco command benches |
+| circuits/ | one subcircuit a block, and circuits/towrel.spice, the top level |
+| benches/ | one ngspice deck a block, benches/divider.spice for the whole divider and benches/prescaler.spice for bddr with ckgen and the counters |
+| model/ | the phase-domain model (plant, control sequence, loop equations, noise), its block runs, and the command benches model, loop, vco, spur and ripple |
 | signoff/ | the configuration, the copied limits and the pending list |
-| tests/ | pytest of the measurement code, with its inputs in tests/cases/ |
-| doc/ | datasheet, design review, design failure notes and plots |
+| tests/ | pytest of the model and the measurement code, the plants of each corner in tests/cases/, and the fault patches in tests/faults/ |
+| doc/ | datasheet, results tables, design review, design failure notes and plots |
