@@ -29,7 +29,6 @@ from model.spice import JOBS, ROOT, children_cpu, idle_cores, ngspice_cpu, signo
 RATIOS = tuple(16 + 0.5 * step for step in range(9))
 LOOP_SWALLOW = 9                 # N = 19.5, both moduli every reference cycle
 STEP = 0.8e-9                    # REF ahead of FB at the first compared edge
-PROBE_STOP = 50e-9               # twenty CK cycles after the ring's start
 # the loop starts within a few mV of VPRESET, so its tuning needs the
 # bands near the target and the curve's shape near the preset only
 LOOP_SHAPE_RATIOS = (0.54, 0.585, 0.63)
@@ -318,14 +317,14 @@ def loop_bench(corner):
     oscillator = Plant(params, ratio, corner.temp, params.vpreset, search.code).oscillator
     kvco = oscillator.evaluate(search.code, search.vctrl, corner.temp)[1]
 
-    # probe: CK's frequency at the model's lock voltage, which the block
-    # runs' stand-in loads miss by a few tenths of a percent
-    probe = replace(timing, stop=PROBE_STOP)
+    # probe up to the enable: FB's frequency at the model's lock voltage,
+    # which the block runs' stand-in loads miss by a few tenths of a percent
+    probe = replace(timing, stop=timing.enable - 5e-9)
     run = transistor_loop.run(corner, setting, probe, T_REF / 4, "probe", DECK_OPTIONS)
     books.add("probe", run.cpu)
-    data, _, _ = transistor_loop.edge_trains(run.waveforms, corner.vdd)
+    data, _, fb = transistor_loop.edge_trains(run.waveforms, corner.vdd)
     transistor_loop.check_start(data, setting.vctrl)
-    measured_frequency = transistor_loop.clock_frequency(run.waveforms, corner.vdd, transistor_loop.FREE_START)
+    measured_frequency = transistor_loop.free_running(fb, transistor_loop.FREE_START, probe.stop, ratio)
     figures["probe_frequency_error_pct"] = 100 * (measured_frequency * T_REF / ratio - 1)
     setting = replace(setting, vctrl=round(setting.vctrl + (ratio / T_REF - measured_frequency) / kvco, 6))
     figures["loop_vctrl_v"] = setting.vctrl

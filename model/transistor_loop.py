@@ -130,10 +130,10 @@ XTOP ref en pfden preset {bt} bf0 bf1 bf2
 
 .options {options}
 {BATCH}
-save v(ref) v(fb) v(ck) i(VDD) v(vdd) v(xtop.vctrl)
+save v(ref) v(fb) i(VDD) v(vdd) v(xtop.vctrl)
 {analysis}
 let vctrl = v(xtop.vctrl)
-wrdata {waveforms} v(ref) v(fb) v(ck) i(VDD) v(vdd) vctrl
+wrdata {waveforms} v(ref) v(fb) i(VDD) v(vdd) vctrl
 {QUIT}
 """
 
@@ -166,16 +166,6 @@ def check_start(data, vctrl, tolerance=1e-3):
     if abs(float(data["vctrl"][0]) - vctrl) > tolerance:
         raise MeasurementError(f"VCTRL starts at {float(data['vctrl'][0]):.4f} V, not at its initial "
                                f"condition {vctrl:.4f} V: the operating point dropped it")
-
-
-def clock_frequency(waveforms, vdd, start):
-    """CK's mean frequency from its rising edges after start."""
-    data = measure.read_wrdata(waveforms, ["time", "v(ck)"])
-    rising = measure.edges(data["time"], data["v(ck)"], vdd / 2, "rise")
-    rising = rising[rising > start]
-    if len(rising) < 10:
-        raise MeasurementError(f"{len(rising)} CK edges after {start:.3g} s, 10 needed")
-    return (len(rising) - 1) / (rising[-1] - rising[0])
 
 
 def free_running(fb, start, stop, ratio):
