@@ -4,5 +4,5 @@ The first CI run with the whole loop at three corners took 4429 s. signoff start
 
 A bench now starts a second simulation beside its first only while the machine has an idle core (model/spice.py), so the benches that signoff runs side by side never share a core because of it, while the faults, which leave most cores idle, still run their block simulations side by side. The model bench runs its noise estimate beside its scenarios. The loop bench measures only the bands around its target, the prescaler bench's speed sweep steps by 0.4 GHz from the row's 1.2 GHz, and pytest runs beside signoff. The order of the rows is the specification's and cannot move, so the benches ahead of the loop are kept short.
 
-A rehearsal of CI on a clean clone with these changes still took about 55 minutes: the loop started 12 minutes in, the slowest corner (fast) took 28.5 minutes, and the fault on the zero resistor ran the model bench at three corners for about 12 minutes. The whole loop now starts 0.8 ns off and runs 1.4 us, which the slow corner settles within (80.7 ps against 100), the ring is kicked at 16 phases a node in three transients, the prescaler's MC search runs at 50 steps an input period, and the fault is judged on the project's row phase_margin_hot, which runs the model bench at tt alone.
+A rehearsal of CI on a clean clone with these changes still took about 55 minutes: the loop started 12 minutes in, the slowest corner (fast) took 28.5 minutes, and the fault on the zero resistor ran the model bench at three corners for about 12 minutes. The whole loop now starts 0.8 ns off and runs 1.4 us, which the slow corner settles within (80.7 ps against 100), the ring is kicked at 20 phases a node in three transients of 20 to 26 kicks, the prescaler's MC search runs at 50 steps an input period, and the fault is judged on the project's row phase_margin_hot, which runs the model bench at tt alone.
 

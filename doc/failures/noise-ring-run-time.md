@@ -6,3 +6,4 @@ Nearly all of it is the kit models' evaluation at every step of the kicked run, 
 The kicks were cut to 24 phases a node, and .noise now runs on the positive ring only, with the negative ring taken as its mirror image half a cycle later, which the four kicks on CKN confirm to within 0.5 percent of the peak.
 The sweep of the frozen ring was cut from 10 to 5 points a decade.
 S_phi moved by less than 0.05 dB at 100 kHz and 1 MHz, and the ring's estimate now takes 3.7 minutes of CPU.
+For CI's time the kicks were later cut to 20 phases a node and split into three transients, one a node, that run side by side where cores are idle (doc/failures/ci-loop-dispatch.md).
