@@ -31,7 +31,7 @@ bench prints, with the figure furthest toward its limit at each corner.
 Rows of the model bench come from the phase-domain model on block runs made
 at that corner; every other figure is a schematic simulation with the kit's
 models, junction areas and estimated wire loads. Nothing is extracted yet.
-The figures are those of a run of `bash .ci/run` on a clean clone on 2026-12-21 (the sign-off run before the last changes to run time: the probe on CK, the ring kicked at 16 phases and the prescaler's MC search at 20 ps steps). doc/results.rst holds the same table
+The figures are those of a run of `bash .ci/run` on a clean clone of commit c81ebf2 on 2026-12-21; since then the ring is kicked at 20 phases a node in place of 16, which moved the jitter estimate by less than 0.01 ps (model bench at tt). doc/results.rst holds the same table
 with the model's and the loop's own figures, and doc/datasheet.rst the
 methods, the crossings and the plots.
 
@@ -47,8 +47,8 @@ methods, the crossings and the plots.
 | ramp_hops | at most 0 | 0 | 0 | 0 | model bench, model |
 | ramp_slips | at most 0 | 0 | 0 | 0 | model bench, model |
 | hop_slips | at most 0 | 0 | 0 | 0 | model bench, model |
-| jitter | at most 12 ps | 5.292 | - | - | model bench, model |
-| jitter_stretch (stretch) | at most 9 ps | 5.292 | - | - | model bench, model |
+| jitter | at most 12 ps | 5.288 | - | - | model bench, model |
+| jitter_stretch (stretch) | at most 9 ps | 5.288 | - | - | model bench, model |
 | ref_spur | at most -35 dBc | -83.38 | -85.86 | -82.31 | spur bench, schematic |
 | period_modulation | at most 20 ps | - | 11.08 (sample 1; 10 runs) | - | prescaler bench, schematic |
 | prescaler_speed | at least 1.2 GHz | 2.4 (temp=-40; 2 runs) | 2 (temp=-40; 2 runs) | 2.8 (temp=-40; 2 runs) | prescaler bench, schematic |
@@ -60,6 +60,8 @@ methods, the crossings and the plots.
 | area (stretch) | reported | 1.773e+05 | 1.773e+05 | 1.773e+05 | model bench, model |
 | divider_count | at most 0 | 0 | 0 | 0 | divider bench, schematic |
 | retime_margin | at least 100 ps | 217.1 | 131.4 | 211.8 | divider bench, schematic |
+| phase_margin_cold | at least 50 deg | 59.87 | - | - | model bench, model |
+| phase_margin_hot | at least 50 deg | 60.43 | - | - | model bench, model |
 | lock_offset_800 | -100 to 100 mV | -2.263 (temp=105; 2 runs) | 2.123 (temp=-40; 2 runs) | -45.87 (temp=-40; 2 runs) | ring bench, schematic |
 | lock_offset_1000 | -100 to 100 mV | 2.23 (temp=-40; 2 runs) | 47.68 (temp=105; 2 runs) | -1.906 (temp=105; 2 runs) | ring bench, schematic |
 | band_settle | at most 10 ns | 1.53 | 0.6759 | 0.4005 | ring bench, schematic |
@@ -75,7 +77,7 @@ methods, the crossings and the plots.
 | ck_low_end | at least 1 | 1 (temp=-40; 2 runs) | 1 (temp=-40; 2 runs) | 1 (temp=-40; 2 runs) | ckgen bench, schematic |
 | ck_high_end | at least 1 | 1 (temp=-40; 2 runs) | - | 1 (temp=-40; 2 runs) | ckgen bench, schematic |
 | ck_power | at most 1.5 mW | 1.407 | - | - | ckgen bench, schematic |
-| mc_timing | at most 0.5 | 0.2086 (temp=-40; 2 runs) | 0.3164 (temp=-40; 2 runs) | 0.1542 (temp=-40; 2 runs) | prescaler bench, schematic |
+| mc_timing | at most 0.5 | 0.2089 (temp=-40; 2 runs) | 0.3165 (temp=-40; 2 runs) | 0.1546 (temp=-40; 2 runs) | prescaler bench, schematic |
 
 Rows whose part is not built yet (obuf's buffer bench, towrel_ctrl's logic
 bench and its flow) print nothing and are listed in signoff/pending with
@@ -109,12 +111,14 @@ doc/results.rst, the plots of doc/ and tests/cases/ from the last sign-off
 run. `bash .ci/run` does what CI does: it installs what it uses and runs
 `make test`.
 
-The loop bench took 24.9, 22.4 and 28.1 minutes of CPU at tt, slow and fast
+The loop bench took 27.9, 25.0 and 31.0 minutes of CPU at tt, slow and fast
 in the run of the results table, of which the whole-loop transient took
-20.4, 18.7 and 23.1. signoff starts the loop's runs after those of the
-vco, model, spur, prescaler and ripple benches, in the order of the
-specification's rows, so the loop ends CI's spec checks about 40 minutes
-in (doc/failures/ci-loop-dispatch.md).
+22.8, 20.9 and 25.3, with a model bench run at tt sharing the machine.
+signoff starts the loop's runs after those of the vco, model, spur,
+prescaler and ripple benches, in the order of the specification's rows,
+about 10 to 13 minutes in, so the loop sets the length of CI's spec
+checks (doc/failures/ci-loop-dispatch.md). That run's spec checks took
+2840 s; CI_TOTAL
 
 ## 3. Layout
 
