@@ -118,7 +118,7 @@ signoff starts the loop's runs after those of the vco, model, spur,
 prescaler and ripple benches, in the order of the specification's rows,
 about 10 to 13 minutes in, so the loop sets the length of CI's spec
 checks (doc/failures/ci-loop-dispatch.md). That run's spec checks took
-2840 s; CI_TOTAL
+2840 s, the faults 410 s, and the whole run 3285 s (55 minutes), with that extra model run on the machine, against the 50 minutes that CI is held to.
 
 ## 3. Layout
 
