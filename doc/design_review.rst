@@ -189,9 +189,12 @@ doc/datasheet.rst.
      - 3.2 us of the whole loop took 45 CPU minutes, so slow and fast ran
        only as a settling run on stand-ins and ten cycles on transistors.
      - moderate
-     - The loop starts in lock from the model's search with REF 0.8 ns early
-       and runs 1.4 us, and the deck shunts every node with 100 pS so that
-       its operating point converges under KLU.
+     - The loop starts in lock from the model's search, with REF ahead of
+       FB by the model's static offset plus 0.3 ns, and runs 0.9 us; the
+       deck shunts every node with 100 pS so that its operating point
+       converges under KLU. The model's pump takes FB from the retimer, so
+       that its static offset is the loop's
+       (doc/failures/model-static-offset.md).
      - The whole loop at tt, slow and fast in CI (loop bench), which prints
        its CPU minutes by part.
    * - 15

@@ -229,14 +229,6 @@ class Tuning:
         return np.arange(4 * COARSE_UNITS + QUARTER_UNITS + 1)
 
 
-def tuning_points(shape_ratios=SHAPE_RATIOS):
-    """(coarse, quarter, VCTRL ratio) of every tuning point, in run order."""
-    points = [(band, 0, VPRESET_RATIO) for band in range(BANDS)]
-    points += [(band, QUARTER_UNITS, VPRESET_RATIO) for band in QUARTER_BANDS]
-    points += [(band, 0, ratio) for band in SHAPE_BANDS for ratio in shape_ratios if ratio != VPRESET_RATIO]
-    return points
-
-
 def tuning_deck(corner, temp, points, windows, tag):
     vdd = corner.vdd
     runs = []
@@ -286,68 +278,7 @@ END_POINTS = ((0, 0, VPRESET_RATIO), (COARSE_UNITS, 0, VPRESET_RATIO))
 END_WINDOW = (28e-9, 10e-12, 8e-9)
 
 
-TUNING_CHUNKS = 2               # decks a temperature, run side by side
-
-
-def run_tuning(corner, temps, points=None, tag="tune"):
-    """Measure the tuning points at each temperature; returns raw frequencies
-    {temp: {(coarse, quarter, ratio): Hz}} and ring currents alike."""
-    points = points or tuning_points()
-    ends = together(*(partial(tuning_run, corner, temp, END_POINTS, [END_WINDOW] * 2, f"{tag}_{temp:g}_ends")
-                      for temp in temps))
-    cpu = sum(used for _, _, used in ends)
-
-    rest = [point for point in points if point not in END_POINTS]
-    chunks = [rest[first::TUNING_CHUNKS] for first in range(TUNING_CHUNKS) if rest[first::TUNING_CHUNKS]]
-    runs = []
-    for temp, (end_frequencies, _, _) in zip(temps, ends):
-        for number, chunk in enumerate(chunks):
-            windows = [run_window(estimated_frequency(end_frequencies, band, ratio, corner.vdd))
-                       for band, _, ratio in chunk]
-            name = f"{tag}_{temp:g}" if len(chunks) == 1 else f"{tag}_{temp:g}_{chr(ord('a') + number)}"
-            runs.append((temp, chunk, partial(tuning_run, corner, temp, chunk, windows, name)))
-    results = together(*(call for _, _, call in runs))
-
-    found = {temp: dict(zip(END_POINTS, end_frequencies)) for temp, (end_frequencies, _, _) in zip(temps, ends)}
-    currents = {temp: dict(zip(END_POINTS, end_currents)) for temp, (_, end_currents, _) in zip(temps, ends)}
-    for (temp, chunk, _), (frequencies, chunk_currents, used) in zip(runs, results):
-        found[temp] |= dict(zip(chunk, frequencies))
-        currents[temp] |= dict(zip(chunk, chunk_currents))
-        cpu += used
-    found = {temp: {point: found[temp][point] for point in points if point in found[temp]} for temp in temps}
-    currents = {temp: {point: currents[temp][point] for point in points if point in currents[temp]}
-                for temp in temps}
-    return found, currents, cpu
-
-
-def build_tuning(vdd, found, currents, shape_ratios=SHAPE_RATIOS):
-    temps = tuple(sorted(found))
-    coarse, share, shape = {}, {}, {}
-    shape_v = np.array(shape_ratios) * vdd
-    for temp in temps:
-        points = found[temp]
-        coarse[temp] = [points[(band, 0, VPRESET_RATIO)] for band in range(BANDS)]
-        if np.any(np.diff(coarse[temp]) >= 0):
-            raise MeasurementError(f"bands at {temp:g} C do not fall in frequency with the code")
-        share[temp] = {}
-        for band in QUARTER_BANDS:
-            step = np.log(coarse[temp][band + 1] / coarse[temp][band])
-            quarter = np.log(points[(band, QUARTER_UNITS, VPRESET_RATIO)] / coarse[temp][band])
-            share[temp][band] = quarter / QUARTER_UNITS / step
-        shape[temp] = {}
-        for band in SHAPE_BANDS:
-            values = np.log([points[(band, 0, ratio)] / coarse[temp][band] for ratio in shape_ratios])
-            if np.any(np.diff(values) <= 0):
-                raise MeasurementError(f"band {band} at {temp:g} C does not rise with VCTRL")
-            shape[temp][band] = values
-    current = {temp: currents[temp][(8, 0, VPRESET_RATIO)] for temp in temps}
-    return Tuning(vdd=vdd, temps=temps, coarse=coarse, quarter_share=share, shape_v=shape_v,
-                  shape=shape, ring_current=current)
-
-
-def measure_tuning(corner, temps, shape_ratios=SHAPE_RATIOS):
-    found, currents, cpu = run_tuning(corner, temps, tuning_points(shape_ratios))
-    return build_tuning(corner.vdd, found, currents, shape_ratios), cpu
+TUNING_CHUNKS = 2               # decks a temperature after the ends, run side by side
 
 
 def lock_point(points, target):
@@ -364,29 +295,47 @@ def lock_point(points, target):
 NEAR_BANDS = 2                  # bands measured either side of the estimate
 
 
-def measure_tuning_near(corner, temp, target, shape_ratios):
-    """The bank at one temperature from the bands around a target frequency.
+def measure_tuning_near(corner, temp, targets, shape_ratios, chunks=1):
+    """The bank at one temperature from the bands around target frequencies.
 
-    The end bands give an estimate of the band nearest the target; that band
-    and NEAR_BANDS either side are measured at VPRESET, with its quarter
-    step and its curve's shape, which stand for every band. The other bands
-    are interpolated in log f between measured ones, which is close enough
-    for the search's decisions far from the target.
+    The end bands give an estimate of the band nearest each target; those
+    bands and NEAR_BANDS either side are measured at VPRESET. The band
+    nearest the targets' geometric mean gives the quarter step and the
+    curve's shape, which stand for every band. The other bands are
+    interpolated in log f between measured ones, which is close enough for
+    the search's decisions far from the targets. The points after the ends
+    run in the given number of decks side by side.
     """
+    targets = np.atleast_1d(np.asarray(targets, dtype=float))
     ends, end_currents, cpu = tuning_run(corner, temp, END_POINTS, [END_WINDOW] * 2, f"tune_{temp:g}_ends")
-    estimates = [estimated_frequency(ends, band, VPRESET_RATIO, corner.vdd) for band in range(BANDS)]
-    nearest = int(np.argmin(np.abs(np.log(np.asarray(estimates) / target))))
-    bands = [band for band in range(nearest - NEAR_BANDS, nearest + NEAR_BANDS + 1) if 0 < band < COARSE_UNITS]
+    estimates = np.log([estimated_frequency(ends, band, VPRESET_RATIO, corner.vdd) for band in range(BANDS)])
+
+    def nearest_to(frequency):
+        return int(np.argmin(np.abs(estimates - np.log(frequency))))
+
+    bands = sorted({band for target in targets
+                    for band in range(nearest_to(target) - NEAR_BANDS, nearest_to(target) + NEAR_BANDS + 1)
+                    if 0 < band < COARSE_UNITS})
+    nearest = nearest_to(float(np.exp(np.mean(np.log(targets)))))
     quarter_band = min(nearest, COARSE_UNITS - 1)
     points = [(band, 0, VPRESET_RATIO) for band in bands]
     points += [(quarter_band, QUARTER_UNITS, VPRESET_RATIO)]
     if nearest not in bands and (nearest, 0, VPRESET_RATIO) not in END_POINTS:
         points += [(nearest, 0, VPRESET_RATIO)]
     points += [(nearest, 0, ratio) for ratio in shape_ratios if ratio != VPRESET_RATIO]
-    windows = [run_window(estimated_frequency(ends, band, ratio, corner.vdd)) for band, _, ratio in points]
-    frequencies, currents, used = tuning_run(corner, temp, points, windows, f"tune_{temp:g}")
-    found = dict(zip(END_POINTS, ends)) | dict(zip(points, frequencies))
-    cpu += used
+    parts = [points[first::chunks] for first in range(chunks) if points[first::chunks]]
+    names = [f"tune_{temp:g}" if len(parts) == 1 else f"tune_{temp:g}_{chr(ord('a') + number)}"
+             for number in range(len(parts))]
+    results = together(*(partial(tuning_run, corner, temp, part,
+                                 [run_window(estimated_frequency(ends, band, ratio, corner.vdd))
+                                  for band, _, ratio in part], name)
+                         for part, name in zip(parts, names)))
+    found = dict(zip(END_POINTS, ends))
+    currents = dict(zip(END_POINTS, end_currents))
+    for part, (frequencies, part_currents, used) in zip(parts, results):
+        found |= dict(zip(part, frequencies))
+        currents |= dict(zip(part, part_currents))
+        cpu += used
 
     measured = sorted(band for band, quarter, ratio in found if quarter == 0 and ratio == VPRESET_RATIO)
     log_f = np.interp(np.arange(BANDS), measured, [np.log(found[(band, 0, VPRESET_RATIO)]) for band in measured])
@@ -398,21 +347,30 @@ def measure_tuning_near(corner, temp, target, shape_ratios):
     values = np.log([found[(nearest, 0, ratio)] / found[(nearest, 0, VPRESET_RATIO)] for ratio in shape_ratios])
     if np.any(np.diff(values) <= 0):
         raise MeasurementError(f"band {nearest} at {temp:g} C does not rise with VCTRL")
-    current = (dict(zip(END_POINTS, end_currents)) | dict(zip(points, currents)))[(nearest, 0, VPRESET_RATIO)]
     tuning = Tuning(vdd=corner.vdd, temps=(temp,), coarse={temp: coarse},
                     quarter_share={temp: {band: share for band in QUARTER_BANDS}},
                     shape_v=np.array(shape_ratios) * corner.vdd,
-                    shape={temp: {band: values for band in SHAPE_BANDS}}, ring_current={temp: current},
+                    shape={temp: {band: values for band in SHAPE_BANDS}},
+                    ring_current={temp: currents[(nearest, 0, VPRESET_RATIO)]},
                     measured_bands=tuple(measured))
     return tuning, cpu
 
 
-def local_gain(corner, code, vctrl, delta=0.015, tag="kvco"):
-    """KVCO measured directly at one code around one VCTRL, Hz/V."""
-    points = [(code // 4, code % 4, (vctrl - delta) / corner.vdd), (code // 4, code % 4, (vctrl + delta) / corner.vdd)]
-    found, _, cpu = run_tuning(corner, (corner.temp,), points, tag)
-    low, high = (found[corner.temp][point] for point in points)
-    return (high - low) / (2 * delta), (low + high) / 2, cpu
+def measure_tuning_bank(corner, temps, targets, shape_ratios=SHAPE_RATIOS):
+    """measure_tuning_near at each temperature side by side, as one Tuning;
+    its measured bands are those measured at every temperature."""
+    found = together(*(partial(measure_tuning_near, corner, temp, targets, shape_ratios, TUNING_CHUNKS)
+                       for temp in temps))
+    parts = [tuning for tuning, _ in found]
+    common = set.intersection(*(set(tuning.measured_bands) for tuning in parts))
+    tuning = Tuning(vdd=corner.vdd, temps=tuple(sorted(temps)),
+                    coarse={temp: part.coarse[temp] for temp, part in zip(temps, parts)},
+                    quarter_share={temp: part.quarter_share[temp] for temp, part in zip(temps, parts)},
+                    shape_v=parts[0].shape_v,
+                    shape={temp: part.shape[temp] for temp, part in zip(temps, parts)},
+                    ring_current={temp: part.ring_current[temp] for temp, part in zip(temps, parts)},
+                    measured_bands=tuple(sorted(common)))
+    return tuning, sum(cpu for _, cpu in found)
 
 
 # ---------------------------------------------------------------- pump
@@ -430,19 +388,60 @@ class Pump:
         return 200 * (self.up - self.down) / (self.up + self.down)
 
 
-PUMP_ERRORS = (-1e-9, 0.0, 1e-9)
+PUMP_ERRORS = (-1e-9, 0.0, 1e-9)     # FB after REF at the PFD's input nodes
+PUMP_DIVIDE = 19.5                    # CK periods in a reference period
+PUMP_PCK_EDGE = 9.4e-9                # PCK and a ring edge together, 0.6 ns before REF
+PUMP_ENABLE = 20e-9                   # PFD enabled between the first and the measured edges
+
+
+def divider_clocks(vdd):
+    """CK, CKB, PCK and TC through kit inverters for the retimer, so that FB
+    leaves the retimer's own output stage as in the loop. PCK rises with a
+    ring edge every reference cycle and TC changes between PCK edges, so FB
+    rises at the next ring edge, the same in every cycle. The clocks are
+    sines, which the drivers square, since the corners of pulse sources at
+    a nanosecond each cost the run four times its time steps."""
+    tck = T_REF / PUMP_DIVIDE
+    pck = T_REF / 10
+    lines = []
+    for name, delay, period in (("ck", 0.0, tck), ("ckb", tck / 2, tck), ("pck", 0.0, pck)):
+        # rising through vdd/2 at PUMP_PCK_EDGE + delay
+        phase = -360.0 * ((PUMP_PCK_EDGE + delay) / period % 1.0)
+        lines += [f"V{name.upper()}IN {name}in 0 sin({vdd / 2:.4f} {vdd / 2:.4f} {1 / period:.6g} 0 0 {phase:.4f})",
+                  f"XD{name.upper()} {name}in {name} vdd 0 drive"]
+    tc_delay = PUMP_PCK_EDGE - pck / 2
+    lines += [f"VTCIN tcin 0 pulse(0 {vdd:.4f} {tc_delay:.6g} 30p 30p {T_REF / 2 - 30e-12:.6g} {T_REF:.6g})",
+              "XDTC tcin tc vdd 0 drive"]
+    return "\n".join(lines)
 
 
 def pump_deck(corner, icode, vctrl):
+    """Charge into VCTRL over a reference cycle at three FB delays, taken
+    between the vdd/2 crossings of REF and FB at the PFD's inputs. A first
+    run times FB against REF; REF is then moved so that FB follows it by
+    each delay. FB comes from the retimer, as in the loop: the PFD's inputs
+    act before vdd/2, so FB's slower edge moves the zero of the charge by
+    tens of picoseconds (doc/failures/model-static-offset.md)."""
+    vdd = corner.vdd
     bits = [(icode >> bit) & 1 for bit in range(3)]
     code = "\n".join(f"VIC{bit} icode{bit}_in 0 {'{vdd}' if level else 0}\n"
                      f"XDIC{bit} icode{bit}_in icode{bit} vdd 0 drive" for bit, level in enumerate(bits))
-    runs = []
+    level = f"{vdd / 2:.4f}"
+    runs = ["tran 10p 32n 0 20p",
+            f"meas tran tref when v(ref)={level} rise=1 td=25n",
+            f"meas tran tfb when v(fb)={level} rise=1 td=25n",
+            "let lag = tfb - tref",
+            'set lag = "$&lag"',
+            "destroy all"]
     for index, error in enumerate(PUMP_ERRORS):
-        runs += [f"alter VFBIN pulse = [ 0 {corner.vdd} {10e-9 + error} 30p 30p {T_REF / 2} {T_REF} ]",
+        runs += [f"let td = 10e-9 + $lag - ({error:.6g})",
+                 f"alter @VREFIN[pulse] = [ 0 {vdd:.4f} $&td 30p 30p {T_REF / 2:.6g} {T_REF:.6g} ]",
                  "tran 10p 47n 0 20p",
                  f"meas tran charge integ i(VCT) from={25e-9} to={25e-9 + T_REF}",
-                 f'echo "pump_charge {index} $&charge"',
+                 f"meas tran tref when v(ref)={level} rise=1 td=25n",
+                 f"meas tran tfb when v(fb)={level} rise=1 td=25n",
+                 "let error = tfb - tref",
+                 f'echo "pump_charge {index} $&charge $&error"',
                  f"wrdata pump_{index}.data v(up) v(dn)",
                  "destroy all"]
     return f"""charge per reference cycle of the pfd and pump against the FB delay
@@ -451,10 +450,14 @@ def pump_deck(corner, icode, vctrl):
 VDD   vdd 0 {{vdd}}
 {bias_block().replace('XIBCP', '*XIBCP')}
 VREFIN refin 0 pulse(0 {{vdd}} 10n 30p 30p {T_REF / 2} {T_REF})
-VFBIN  fbin  0 pulse(0 {{vdd}} 10n 30p 30p {T_REF / 2} {T_REF})
 XDREF  refin ref vdd 0 drive
-XDFB   fbin  fb  vdd 0 drive
-VPFIN  pfin  0 {{vdd}}
+* FB from the retimer with the top level's route on it
+{divider_clocks(vdd)}
+XRET   ck ckb pck tc fb vdd 0 retime
+Cw_fb  fb 0 10f
+* The PFD is enabled halfway between edges, as in the loop, so that it
+* pairs each REF edge with the nearest FB edge.
+VPFIN  pfin  0 pwl(0 0 {PUMP_ENABLE:.6g} 0 {PUMP_ENABLE + 50e-12:.6g} {{vdd}})
 XDPF   pfin  pfden vdd 0 drive
 {code}
 XPFD ref fb pfden up upb dn dnb vdd 0 pfd
@@ -471,29 +474,35 @@ VCT  vctrl 0 {vctrl:.5f}
 
 def measure_pump(corner, icode, vctrl):
     used, log = run_ngspice(pump_deck(corner, icode, vctrl), corner.folder, "pump")
-    found = dict(re.findall(r"^pump_charge (\d+) (\S+)$", log, re.MULTILINE))
-    if len(found) != len(PUMP_ERRORS):
+    found = {int(index): (float(charge), float(error))
+             for index, charge, error in re.findall(r"^pump_charge (\d+) (\S+) (\S+)$", log, re.MULTILINE)}
+    if sorted(found) != list(range(len(PUMP_ERRORS))):
         raise MeasurementError(f"pump: charge of {len(found)} of {len(PUMP_ERRORS)} runs")
     # current that the pump drives into VCTRL enters the source's positive node
-    charge = [float(found[str(index)]) for index in range(len(PUMP_ERRORS))]
-    early, together, late = charge
-    step = PUMP_ERRORS[2]
-    up = (late - together) / step
-    down = (together - early) / step
+    (early, t_early), (together, t_together), (late, t_late) = (found[index] for index in range(3))
+    for index, wanted in enumerate(PUMP_ERRORS):
+        error = found[index][1]
+        if abs(error - wanted) > 5e-12:
+            raise MeasurementError(f"pump: FB followed REF by {error * 1e12:.1f} ps, not {wanted * 1e12:.0f} ps")
+    up = (late - together) / (t_late - t_together)
+    down = (together - early) / (t_together - t_early)
     if up <= 0 or down <= 0:
-        raise MeasurementError(f"pump: charge does not rise with the FB delay ({charge})")
+        raise MeasurementError(f"pump: charge does not rise with the FB delay ({early}, {together}, {late})")
+    # the charge with REF and FB together at the nodes, on the side of zero
+    # that the middle run lies on
+    offset = together - (up if t_together > 0 else down) * t_together
 
     data = measure.read_wrdata(corner.folder / "pump_1.data", ["time", "v(up)", "v(dn)"])
     level = corner.vdd / 2
     up_rise = measure.edges(data["time"], data["v(up)"], level, "rise")
     up_fall = measure.edges(data["time"], data["v(up)"], level, "fall")
-    after = up_rise[(up_rise > 30e-9) & (up_rise < 30e-9 + T_REF)]
+    after = up_rise[(up_rise > 25e-9) & (up_rise < 25e-9 + T_REF)]
     if len(after) != 1:
         raise MeasurementError(f"pump: {len(after)} UP pulses in the measured cycle")
     falls = up_fall[up_fall > after[0]]
     if len(falls) == 0:
         raise MeasurementError("pump: UP does not fall")
-    return Pump(up=up, down=down, offset_charge=together, reset=float(falls[0] - after[0]), icode=icode), used
+    return Pump(up=up, down=down, offset_charge=offset, reset=float(falls[0] - after[0]), icode=icode), used
 
 
 # ---------------------------------------------------------------- filter and references

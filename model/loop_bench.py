@@ -28,7 +28,7 @@ from model.spice import JOBS, ROOT, children_cpu, idle_cores, ngspice_cpu, signo
 
 RATIOS = tuple(16 + 0.5 * step for step in range(9))
 LOOP_SWALLOW = 9                 # N = 19.5, both moduli every reference cycle
-STEP = 0.8e-9                    # REF ahead of FB at the first compared edge
+STEP = 0.3e-9                    # phase step from the model's static offset at the first compared edge
 # the loop starts within a few mV of VPRESET, so its tuning needs the
 # bands near the target and the curve's shape near the preset only
 LOOP_SHAPE_RATIOS = (0.54, 0.585, 0.63)
@@ -68,7 +68,8 @@ class Books:
 def characterise(corner, temps, books, settling=True, modulation=True, tuning=None):
     """Block runs at the corner, side by side, and the plant built from them."""
     vpreset = blocks.VPRESET_RATIO * corner.vdd
-    calls = {"tuning": tuning or partial(blocks.measure_tuning, corner, temps),
+    targets = (RATIOS[0] / T_REF, RATIOS[-1] / T_REF)
+    calls = {"tuning": tuning or partial(blocks.measure_tuning_bank, corner, temps, targets),
              "pump": partial(blocks.measure_pump, corner, transistor_loop.ICODE_RESET, vpreset),
              "filter": partial(blocks.measure_filter, corner)}
     if settling:
@@ -295,6 +296,13 @@ def model_response(params, code, ratio, temp, vctrl, first_error, cycles):
     return measure.phase_errors(np.asarray(plant.ref_log), np.asarray(plant.fb_log))
 
 
+def static_offset(params):
+    """FB's lag behind REF in lock, at which the pump's offset charge is
+    cancelled by the extra time of UP (lag) or DN (lead)."""
+    charge = params.pump_offset_charge
+    return -charge / (params.pump_up if charge < 0 else params.pump_down)
+
+
 def initial_voltage(params, code, temp, frequency):
     """VCTRL at which the model's oscillator runs at the given frequency."""
     oscillator = Plant(params, 19.5, temp, params.vpreset, code).oscillator
@@ -330,8 +338,11 @@ def loop_bench(corner):
     figures["loop_vctrl_v"] = setting.vctrl
 
     # the whole loop from the trimmed voltage; the run times FB before the
-    # enable and places REF STEP ahead of its first compared edge
-    run = transistor_loop.run(corner, setting, timing, T_REF / 4, "lock", DECK_OPTIONS, lead=STEP)
+    # enable and places REF ahead of its first compared edge by the model's
+    # static offset and STEP, so that the loop settles from a step of STEP
+    offset = static_offset(params)
+    figures["model_static_offset_ps"] = offset * 1e12
+    run = transistor_loop.run(corner, setting, timing, T_REF / 4, "lock", DECK_OPTIONS, lead=offset + STEP)
     books.add("loop", run.cpu)
     loop, compared, errors = transistor_loop.loop_figures(run.waveforms, corner.vdd, timing.window,
                                                           timing.enable)

@@ -14,9 +14,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# ngspice runs of one bench at a time, each on one thread
-JOBS = int(os.environ.get("TOWREL_JOBS", "4"))
+# ngspice runs of one bench at a time, each on one thread; beyond the
+# first, each waits for an idle core (_slot), so the cap matters only
+# where the machine is otherwise idle, as in signoff's faults
 CORES = os.cpu_count() or 1
+JOBS = int(os.environ.get("TOWREL_JOBS", str(CORES)))
 _running = 0
 _turn = threading.Condition()
 _ngspice_cpu = [0.0]

@@ -42,7 +42,7 @@ class Setting:
 @dataclass(frozen=True)
 class Timing:
     enable: float = 100e-9        # PFD enabled
-    stop: float = 1.4e-6
+    stop: float = 0.9e-6
     step: float = 20e-12          # 50 steps of a 975 MHz cycle
     window: int = 20              # reference cycles measured at the end
 
@@ -169,12 +169,16 @@ def check_start(data, vctrl, tolerance=1e-3):
 
 
 def free_running(fb, start, stop, ratio):
-    """VCO frequency from the FB edges between start and stop, before the PFD acts."""
+    """VCO frequency from the last FB interval between start and stop, before
+    the PFD acts. The regulator is still settling after its start-up, so the
+    last interval is nearest the frequency with which the loop starts; the
+    mean of all intervals left the model 0.016 percent slower than the
+    transistor loop at slow (doc/failures/model-static-offset.md)."""
     inside = fb[(fb > start) & (fb < stop)]
     intervals = measure.periods(inside)
     if len(intervals) < 2:
         raise MeasurementError(f"{len(intervals)} FB intervals between {start:.3g} and {stop:.3g} s")
-    return ratio / float(np.mean(intervals))
+    return ratio / float(intervals[-1])
 
 
 # ---------------------------------------------------------------- figures

@@ -168,6 +168,11 @@ def test_free_running_frequency_from_fb():
     assert transistor_loop.free_running(fb, 1e-9, 120e-9, 19.5) == pytest.approx(19.5 / 20.1e-9)
 
 
+def test_free_running_takes_the_last_interval_of_a_settling_start():
+    fb = np.cumsum([5e-9, 20.3e-9, 20.2e-9, 20.1e-9, 20.05e-9])
+    assert transistor_loop.free_running(fb, 1e-9, 90e-9, 19.5) == pytest.approx(19.5 / 20.05e-9)
+
+
 def test_free_running_needs_two_intervals():
     with pytest.raises(MeasurementError):
         transistor_loop.free_running(np.array([5e-9, 25e-9]), 1e-9, 120e-9, 19.5)

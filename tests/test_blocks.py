@@ -103,28 +103,45 @@ def test_gain_is_the_curve_slope():
     assert bands.gain(20, vpreset, 27.0) == pytest.approx(2.1 * bands.frequency(20, vpreset, 27.0), rel=0.01)
 
 
-def test_bands_that_do_not_fall_fail():
-    vdd = 1.8
-    found, currents = {}, {}
-    for point in blocks.tuning_points():
-        band, quarter, ratio = point
-        found[point] = 1e9 * (1 + 0.01 * band) * (1 + 2 * (ratio - 0.585) * vdd)
-        currents[point] = 1e-3
+def fake_runs(monkeypatch, bank):
+    """tuning_run answered from a bank function of code and VCTRL ratio."""
+    runs = []
+
+    def tuning_run(corner, temp, points, windows, name):
+        runs.append((temp, list(points)))
+        return [bank(4 * band + quarter, ratio, temp) for band, quarter, ratio in points], \
+            [1.5e-3] * len(points), 1.0
+
+    monkeypatch.setattr(blocks, "tuning_run", tuning_run)
+    return runs
+
+
+def test_bands_that_do_not_fall_fail(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, lambda code, ratio, temp: 1e9 * (1 + 0.01 * code) * (1 + 2 * (ratio - 0.585) * 1.8))
+    corner = Corner(name="tt", vdd=1.8, temp=27.0, header="", netlist="", folder=tmp_path)
     with pytest.raises(MeasurementError, match="do not fall"):
-        blocks.build_tuning(vdd, {27.0: found}, {27.0: currents})
+        blocks.measure_tuning_bank(corner, (-40.0, 105.0), (800e6, 1000e6))
 
 
-def test_measured_points_build_the_tables():
-    vdd = 1.8
-    found, currents = {}, {}
-    for point in blocks.tuning_points():
-        band, quarter, ratio = point
-        found[point] = 1.4e9 * np.exp(-0.05 * (band + 0.25 * quarter)) * (1 + 2.1 * (ratio - 0.585) * vdd)
-        currents[point] = 1.5e-3
-    bands = blocks.build_tuning(vdd, {27.0: found}, {27.0: currents})
-    assert bands.quarter_share[27.0][0] == pytest.approx(0.25, rel=1e-6)
-    assert bands.frequency(8 * 4 + 1, 0.585 * vdd, 27.0) == pytest.approx(1.4e9 * np.exp(-0.05 * 8.25), rel=1e-6)
-    assert bands.ring_current[27.0] == 1.5e-3
+def test_bank_at_both_ends_builds_one_tuning(monkeypatch, tmp_path):
+    def bank(code, ratio, temp):
+        return 2.4e9 * np.exp(-0.14 * code / 4 - 1e-3 * temp) * (1 + 2.1 * 1.8 * (ratio - 0.585))
+
+    runs = fake_runs(monkeypatch, bank)
+    corner = Corner(name="tt", vdd=1.8, temp=27.0, header="", netlist="", folder=tmp_path)
+    tuning, cpu = blocks.measure_tuning_bank(corner, (-40.0, 105.0), (800e6, 1000e6))
+    assert tuning.temps == (-40.0, 105.0)
+    for temp in (-40.0, 105.0):
+        nearest = [int(np.argmin([abs(np.log(bank(4 * band, 0.585, temp) / target)) for band in range(16)]))
+                   for target in (800e6, 1000e6)]
+        for code in (4 * nearest[0], 4 * nearest[1], 4 * nearest[1] + 2):
+            assert tuning.frequency(code, 0.585 * 1.8, temp) == pytest.approx(bank(code, 0.585, temp), rel=1e-6)
+    middle = 4 * int(np.argmin([abs(np.log(bank(4 * band, 0.585, 27.0) / 894e6)) for band in range(16)]))
+    assert tuning.frequency(middle, 0.7 * 1.8, 27.0) == pytest.approx(bank(middle, 0.7, 27.0), rel=1e-3)
+    # ends first, then the rest in TUNING_CHUNKS decks, at each temperature
+    assert len(runs) == 2 * (1 + blocks.TUNING_CHUNKS) and cpu == len(runs)
+    assert set(tuning.measured_bands) >= {0, 15} and len(tuning.measured_bands) < 16
+    assert tuning.ring_current[-40.0] == 1.5e-3
 
 
 # ---------------------------------------------------------------- area
