@@ -24,6 +24,7 @@ LOOP = [("search_code", "searched code at N = 19.5", "{:.0f}"),
         ("search_offset_mv", "model's VCTRL offset from VPRESET (mV)", "{:.1f}"),
         ("probe_frequency_error_pct", "probe's frequency error before the trim (%)", "{:.3f}"),
         ("start_frequency_error_pct", "frequency error after the trim (%)", "{:.3f}"),
+        ("model_static_offset_ps", "model's static phase offset, FB after REF (ps)", "{:.1f}"),
         ("step_ps", "phase step at the first compared edge (ps)", "{:.0f}"),
         ("lock_error_ps", "largest error, last 20 cycles (ps)", "{:.1f}"),
         ("phase_offset_ps", "mean error, last 20 cycles (ps)", "{:.1f}"),
@@ -210,7 +211,8 @@ def main():
             "Integrated from 10 kHz to 25 MHz at tt, estimates from .noise and the ring's impulse sensitivity",
             "(model bench).", "", *jitter_section(spec),
             "Loop bench", "~~~~~~~~~~", "",
-            "The whole transistor loop at N = 19.5 from the model's search, REF 0.8 ns ahead of FB.",
+            "The whole transistor loop at N = 19.5 from the model's search, REF placed 0.3 ns ahead of FB "
+            "beyond the model's static phase offset.",
             "", *bench_section(spec, "loop", LOOP)]
     output.write_text("\n".join(text).rstrip() + "\n")
 

@@ -31,7 +31,7 @@ bench prints, with the figure furthest toward its limit at each corner.
 Rows of the model bench come from the phase-domain model on block runs made
 at that corner; every other figure is a schematic simulation with the kit's
 models, junction areas and estimated wire loads. Nothing is extracted yet.
-The figures are those of a run of `bash .ci/run` on a clean clone of commit c81ebf2 on 2026-12-21; since then the ring is kicked at 20 phases a node in place of 16, which moved the jitter estimate by less than 0.01 ps (model bench at tt). doc/results.rst holds the same table
+The figures are those of a run of `bash .ci/run` on a clean clone of commit 3a329af on 2026-12-21. doc/results.rst holds the same table
 with the model's and the loop's own figures, and doc/datasheet.rst the
 methods, the crossings and the plots.
 
@@ -40,23 +40,23 @@ methods, the crossings and the plots.
 | vco_low | at most 800 MHz | 227.5 (temp=105; 2 runs) | 127.8 (temp=105; 2 runs) | 358.6 (temp=105; 2 runs) | vco bench, schematic |
 | vco_high | at least 1000 MHz | 1753 (temp=105; 2 runs) | 1475 (temp=105; 2 runs) | 2032 (temp=105; 2 runs) | vco bench, schematic |
 | band_overlap | at least 20 % | 97.7 (temp=105; 2 runs) | 97.92 (temp=105; 2 runs) | 97.69 (temp=105; 2 runs) | vco bench, schematic |
-| bandwidth_low | at least 1 MHz | 1.748 | 1.49 | 1.727 | model bench, model |
-| bandwidth_high | at most 3 MHz | 1.794 | 1.625 | 1.956 | model bench, model |
-| phase_margin | at least 50 deg | 60.44 | 60.46 | 59.16 | model bench, model |
-| ramp_window | at least 0 mV | 256.7 | 273 | 229.5 | model bench, model |
+| bandwidth_low | at least 1 MHz | 1.765 | 1.5 | 1.762 | model bench, model |
+| bandwidth_high | at most 3 MHz | 1.802 | 1.618 | 1.954 | model bench, model |
+| phase_margin | at least 50 deg | 60.43 | 60.49 | 59.24 | model bench, model |
+| ramp_window | at least 0 mV | 255.6 | 272.9 | 226 | model bench, model |
 | ramp_hops | at most 0 | 0 | 0 | 0 | model bench, model |
 | ramp_slips | at most 0 | 0 | 0 | 0 | model bench, model |
 | hop_slips | at most 0 | 0 | 0 | 0 | model bench, model |
-| jitter | at most 12 ps | 5.288 | - | - | model bench, model |
-| jitter_stretch (stretch) | at most 9 ps | 5.288 | - | - | model bench, model |
+| jitter | at most 12 ps | 5.331 | - | - | model bench, model |
+| jitter_stretch (stretch) | at most 9 ps | 5.331 | - | - | model bench, model |
 | ref_spur | at most -35 dBc | -83.38 | -85.86 | -82.31 | spur bench, schematic |
 | period_modulation | at most 20 ps | - | 11.08 (sample 1; 10 runs) | - | prescaler bench, schematic |
 | prescaler_speed | at least 1.2 GHz | 2.4 (temp=-40; 2 runs) | 2 (temp=-40; 2 runs) | 2.8 (temp=-40; 2 runs) | prescaler bench, schematic |
 | supply_ripple | at most 40 ps | 12.27 | 23.59 | 9.581 | ripple bench, schematic |
-| lock_tt | at most 100 ps | 59.05 | - | - | loop bench, schematic |
-| lock | at most 100 ps | 59.05 | 80.68 | 54.1 | loop bench, schematic |
+| lock_tt | at most 100 ps | 32.23 | - | - | loop bench, schematic |
+| lock | at most 100 ps | 32.23 | 28.53 | 34.56 | loop bench, schematic |
 | power | at most 15 mW | 4.317 | - | - | loop bench, schematic |
-| model_agreement | at most 20 % | 5.753 | 11.84 | 5.897 | loop bench, schematic |
+| model_agreement | at most 20 % | 3.052 | 10.46 | 6.051 | loop bench, schematic |
 | area (stretch) | reported | 1.773e+05 | 1.773e+05 | 1.773e+05 | model bench, model |
 | divider_count | at most 0 | 0 | 0 | 0 | divider bench, schematic |
 | retime_margin | at least 100 ps | 217.1 | 131.4 | 211.8 | divider bench, schematic |
@@ -111,14 +111,14 @@ doc/results.rst, the plots of doc/ and tests/cases/ from the last sign-off
 run. `bash .ci/run` does what CI does: it installs what it uses and runs
 `make test`.
 
-The loop bench took 27.9, 25.0 and 31.0 minutes of CPU at tt, slow and fast
-in the run of the results table, of which the whole-loop transient took
-22.8, 20.9 and 25.3, with a model bench run at tt sharing the machine.
-signoff starts the loop's runs after those of the vco, model, spur,
-prescaler and ripple benches, in the order of the specification's rows,
-about 10 to 13 minutes in, so the loop sets the length of CI's spec
-checks (doc/failures/ci-loop-dispatch.md). That run's spec checks took
-2840 s, the faults 410 s, and the whole run 3285 s (55 minutes), with that extra model run on the machine, against the 50 minutes that CI is held to.
+The loop bench took 20.8, 18.7 and 21.9 minutes of CPU at tt, slow and
+fast in the run of the results table, of which the whole-loop transient
+took 15.6, 14.6 and 16.1. signoff starts the loop's runs after those of the
+vco, model, spur, prescaler and ripple benches, in the order of the
+specification's rows, about 9 to 10 minutes in, so the loop sets the
+length of CI's spec checks (doc/failures/ci-loop-dispatch.md). That run's
+spec checks took 1976 s, the faults 237 s, and the whole run 2263 s
+(38 minutes), against the 50 minutes that CI is held to.
 
 ## 3. Layout
 

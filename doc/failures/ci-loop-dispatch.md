@@ -6,3 +6,5 @@ A bench now starts a second simulation beside its first only while the machine h
 
 A rehearsal of CI on a clean clone with these changes still took about 55 minutes: the loop started 12 minutes in, the slowest corner (fast) took 28.5 minutes, and the fault on the zero resistor ran the model bench at three corners for about 12 minutes. The whole loop now starts 0.8 ns off and runs 1.4 us, which the slow corner settles within (80.7 ps against 100), the ring is kicked at 20 phases a node in three transients of 20 to 26 kicks, the prescaler's MC search runs at 50 steps an input period, and the fault is judged on the project's row phase_margin_hot, which runs the model bench at tt alone.
 
+
+That rehearsal's loop runs still spent most of their 1.4 us on the slow tail of the zero (R C1 = 0.45 to 0.8 us) after the 0.73 ns step, and the model's static offset disagreed with the loop's (doc/failures/model-static-offset.md). With the pump timed on FB from the retimer, the loop now starts 0.3 ns beyond the model's static offset and runs 0.9 us, and the model measures only the bands around 800 and 1000 MHz at each temperature end, with a bench's side runs capped by the idle cores alone rather than at four. A rehearsal of CI on a clean clone of 3a329af (empty HOME) took 2263 s: the loop started 9 to 10 minutes in and took 18.7 to 21.9 CPU minutes a corner, the spec checks took 1976 s and the faults 237 s.
