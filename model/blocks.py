@@ -313,8 +313,8 @@ def measure_tuning_near(corner, temp, targets, shape_ratios, chunks=1):
     def nearest_to(frequency):
         return int(np.argmin(np.abs(estimates - np.log(frequency))))
 
-    bands = sorted({band for target in targets
-                    for band in range(nearest_to(target) - NEAR_BANDS, nearest_to(target) + NEAR_BANDS + 1)
+    centres = [nearest_to(target) for target in targets]
+    bands = sorted({band for centre in centres for band in range(centre - NEAR_BANDS, centre + NEAR_BANDS + 1)
                     if 0 < band < COARSE_UNITS})
     nearest = nearest_to(float(np.exp(np.mean(np.log(targets)))))
     quarter_band = min(nearest, COARSE_UNITS - 1)
@@ -427,9 +427,10 @@ def pump_deck(corner, icode, vctrl):
     code = "\n".join(f"VIC{bit} icode{bit}_in 0 {'{vdd}' if level else 0}\n"
                      f"XDIC{bit} icode{bit}_in icode{bit} vdd 0 drive" for bit, level in enumerate(bits))
     level = f"{vdd / 2:.4f}"
-    runs = ["tran 10p 32n 0 20p",
-            f"meas tran tref when v(ref)={level} rise=1 td=25n",
-            f"meas tran tfb when v(fb)={level} rise=1 td=25n",
+    # FB after REF at the nodes, in the measured cycle
+    timed = [f"meas tran tref when v(ref)={level} rise=1 td=25n",
+             f"meas tran tfb when v(fb)={level} rise=1 td=25n"]
+    runs = ["tran 10p 32n 0 20p", *timed,
             "let lag = tfb - tref",
             'set lag = "$&lag"',
             "destroy all"]
@@ -438,8 +439,7 @@ def pump_deck(corner, icode, vctrl):
                  f"alter @VREFIN[pulse] = [ 0 {vdd:.4f} $&td 30p 30p {T_REF / 2:.6g} {T_REF:.6g} ]",
                  "tran 10p 47n 0 20p",
                  f"meas tran charge integ i(VCT) from={25e-9} to={25e-9 + T_REF}",
-                 f"meas tran tref when v(ref)={level} rise=1 td=25n",
-                 f"meas tran tfb when v(fb)={level} rise=1 td=25n",
+                 *timed,
                  "let error = tfb - tref",
                  f'echo "pump_charge {index} $&charge $&error"',
                  f"wrdata pump_{index}.data v(up) v(dn)",
