@@ -11,7 +11,7 @@ VENV      := .venv
 # benches run "python3 model/...", which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: loop model bench test pytest signoff crossings plots cases report clean
+.PHONY: loop model logic bench test pytest signoff crossings plots cases report clean
 
 # ---------------------------------------------------------------- environment
 
@@ -29,6 +29,10 @@ loop: $(VENV)/ready
 # the phase-domain model at one corner, e.g. make model CORNER=slow
 model: $(VENV)/ready
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+
+# the reset test and the cases of towrel_ctrl around the model's plant
+logic: $(VENV)/ready
+	$(SIGNOFF) sim $(CONFIG) logic
 
 # one bench at one corner, e.g. make bench BENCH=ring CORNER=slow
 bench: $(VENV)/ready

@@ -26,44 +26,237 @@ each corner.
 2. Operation
 ============
 
-The control sequence runs at the reference rate. Its registers have one
-reset value that serves every corner, N and band. Until towrel_ctrl is
-built, the model's sequencer (model/control.py) runs it around the plant.
+2.1 Control sequence
+--------------------
+
+towrel_ctrl (rtl/, SystemVerilog for sky130_fd_sc_hd) runs the macro at the
+reference rate. It has five parts, one module a file: seq (start-up, closing
+the loop and the relock rule), search (the band search), lock (the FB count,
+the window comparators and lock detection), drift (the band code and its
+hops) and regs (the registers), with the FB-domain count and the REF-loss
+detector in towrel_ctrl_fbcount.sv. Every output to the macro comes from a
+flop, so the band code moves one thermometer unit, or one coarse unit and
+every quarter unit together, on one REF edge.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - What happens
-     - Reset value
+     - Constant
    * - preset
-     - the bias and regulator start, the PFD is off, VCTRL is held at VPRESET
+     - en rises, VCTRL is held at VPRESET, the PFD is off and the band code
+       is 32 (mid-range)
      - 1500 reference cycles (30 us)
    * - band search
-     - binary over the 16 coarse bands, then by quarter steps; each trial code
-       is held before its FB edges are counted
-     - hold 160 cycles, count 256 cycles, start at code 32
+     - binary over the 16 coarse bands from code 32, then quarter steps toward
+       slower codes while the count is high; each trial is held 160 cycles
+       before its FB edges are counted over 256, and the code whose count is
+       nearest 256 wins
+     - 160 and 256 cycles
    * - close
-     - the PFD turns on at the nearest code; end_of_bank is set at an end code,
-       and cal_fail when the end code misses by more than the window can take
-     - end miss 51 counts of 256
+     - preset falls and pfd_en rises on the nearest code; at an end code
+       whose count is still off target the end-of-bank bit is set, and
+       cal_fail only when it misses by more than 51 counts of 256 (about
+       100 mV of VCTRL)
+     - 51 counts
    * - lock
-     - four clean 32-cycle windows in a row
-     - 4 x 32 cycles
+     - four 32-cycle windows in a row whose FB count equals 32 and in which
+       neither WHI nor WLO was seen; a window off by two counts or more
+       raises lol and clears locked
+     - registers LOCK
    * - drift tracking
-     - VCTRL outside the window for 16 cycles starts a hop of one band, made
-       as four quarter steps one every 32 cycles, then a 500-cycle hold-off
-     - 16, 32 and 500 cycles
+     - when locked, WHI or WLO held for 16 cycles starts a hop of one band
+       toward the window's centre, made as four quarter steps 32 cycles
+       apart, then a hold-off
+     - registers DRIFT and HOLDOFF
    * - relock
-     - no lock within 5000 cycles of losing it starts preset and search again,
-       once; afterwards the loop stays closed on the nearest code with
-       cal_fail set
-     - 5000 cycles, one restart
+     - no lock within the relock time after closing or after lol starts the
+       preset and a new search, once; the allowance returns when lock is
+       declared. A search that set cal_fail gets no restart. Afterwards the
+       loop stays closed on the nearest code with cal_fail set until a
+       register write
+     - register RELOCK
    * - lost reference
-     - four FB periods with no REF edge turn the PFD off and set lol
+     - an FB-clocked counter, cleared by each REF edge through a two-flop
+       synchroniser, pulls pfd_en low and shows lol after four FB periods
+       with no REF edge; the REF domain acknowledges it when REF returns
      - 4 FB periods
+   * - write of N
+     - a write of DIVIDER, or of CTRL with bit 1 set, clears the status and
+       starts the preset wait and a new search
+     -
 
-ICODE, the pump's current code, is 1 (20.6 uA) at every corner.
+FB is counted in its own domain in 10-bit Gray code. The Gray count and
+the comparators' WHI and WLO are sampled on REF's falling edge through two
+flops, because in lock FB's rising edge falls within picoseconds of REF's.
+vwin_clk is REF inverted, so vwin decides on REF's falling edge and the
+logic reads its decision a cycle later. The reset (rst_n) is asynchronous
+and released on two REF edges, and on two FB edges in the FB domain.
+
+2.2 Registers
+-------------
+
+A write takes reg_sel and reg_write high with reg_addr and reg_wdata on a
+REF rising edge. A read takes reg_sel high with reg_write low, and
+reg_rdata holds the value from the next rising edge on. The reset values
+serve every corner, N and band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Function
+   * - 0x0
+     - CTRL
+     - [0] enable, [1] search
+     - 0x01
+     - enable low holds en and pfd_en low and VCTRL preset; a write with
+       bit 1 set starts a new search (bit 1 reads 0)
+   * - 0x1
+     - DIVIDER
+     - [3:0] S
+     - 0x09
+     - swallow count, N = 15 + S/2 for S = 2 to 10; a write starts a new
+       search
+   * - 0x2
+     - PUMP
+     - [2:0] ICODE
+     - 0x01
+     - pump current (4 + ICODE) x 4.125 uA, 20.6 uA at reset
+   * - 0x3
+     - LOCK
+     - [3:0] windows, [7:4] lol counts
+     - 0x24
+     - clean windows for lock (4), and the count difference in a window
+       that raises lol (2)
+   * - 0x4
+     - DRIFT
+     - [7:0]
+     - 0x10
+     - cycles of WHI or WLO before a hop (16)
+   * - 0x5
+     - HOLDOFF
+     - [7:0]
+     - 0x10
+     - hold-off after a hop in units of 32 cycles (512 cycles, 10.24 us)
+   * - 0x6
+     - RELOCK
+     - [7:0]
+     - 0x14
+     - time without lock before the one automatic restart, in units of 256
+       cycles (5120 cycles, 102.4 us)
+   * - 0x7
+     - STATUS
+     - read only
+     -
+     - [0] locked, [1] lol, [2] cal_fail, [3] end of bank, [4] restarted,
+       [5] REF lost, [7:6] state (0 off, 1 preset wait, 2 search, 3 closed)
+   * - 0x8
+     - CODE
+     - read only
+     -
+     - [5:0] band code, four times the coarse units plus the quarter units
+
+The model's sequencer (model/control.py) follows the same rules and reset
+values, and runs them around the plant in the model bench.
+
+2.3 Logic bench
+---------------
+
+The logic bench (``python3 tb/logic_bench.py``, bench logic, ``make logic``)
+first runs the reset test in Icarus Verilog (tb/reset_tb.sv). It holds
+rst_n low with unknown and then random inputs, releases it for 4000 random
+cycles with register traffic, and asserts it again with unknown inputs,
+and counts the output bits that were ever unknown. Then cocotb runs
+towrel_ctrl (through tb/ctrl_top.sv) around the model's plant of each
+corner from tests/cases/, a reference cycle at a time. The plant reads the
+band code, pfd_en, preset, S and ICODE from the logic at each REF edge,
+and gives back FB edges and the comparators' decisions at REF's falling
+edge. Power-up starts from VCTRL at 0 V, so the preset's settling through the
+preset gate's 27 to 36 kOhm (time constants of 4.5 to 7.7 us) is in every
+search. In the long loss of REF the
+plant advances a microsecond at a time and FB comes from a clock of the
+plant's rate. Each case saves its checks, and the bench prints the failed
+checks and the cases that ran. Every figure below is from the logic bench
+run on the RTL and the model's plant.
+
+In a run of the logic bench on this RTL (``signoff sim signoff/towrel.toml
+logic``, which CI's sign-off run repeats) the reset test found no unknown output bit, and all 16 cases
+passed every check (failures = 0, cases = 16, rows logic_bench, logic_cases
+and reset_test).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Case
+     - What it runs
+     - What it showed
+   * - search_lock_tt_16, _tt_20
+     - power-up, search and lock at N = 16 and 20 on the tt plant at 27 C
+     - codes 35 and 18, each the code whose count at VPRESET is nearest;
+       lock at -0.5 and +1.8 mV from VPRESET, declared at 108 and 91 us;
+       1000 more cycles in lock with no slip and no code change
+   * - search_lock_slow_16, _slow_20
+     - the same on the slow plant at 105 C
+     - codes 9 and 0 (the bank's fast end), lock at +2.0 and +42.9 mV,
+       declared at 84 and 75 us
+   * - search_lock_fast_16, _fast_20
+     - the same on the fast plant at -40 C
+     - codes 63 (the slow end) and 51, lock at -47.9 and -1.2 mV, declared
+       at 100 and 108 us
+   * - cannot_succeed
+     - slow plant at 105 C, N = 20, the ring at 0.45 of its tuning
+     - the search ends on code 0 with the end-of-bank bit and cal_fail, the
+       loop closes on it, and in 0.5 ms (five relock times) no lock and no
+       restart follow
+   * - outside_window
+     - tt plant with the window's upper edge 50 mV below VPRESET, so the
+       loop settles outside the window
+     - lock is never declared, one restart is made, and cal_fail is set at
+       415 us; no further restart in 0.5 ms, the loop stays closed
+   * - end_of_bank_locks
+     - slow plant at 105 C, N = 20, the ring at 0.93 of its tuning
+     - code 0 counts 218.9 of 256 at VPRESET; the end-of-bank bit is set,
+       cal_fail is not, and the loop locks 83.4 mV above VPRESET
+   * - slow_band
+     - tt plant at N = 20 with band switches settling in 0.5 us
+     - the same code (18) and lock time as with the ring's settling
+   * - aligned_fb
+     - tt plant at N = 16, each FB edge seen by the logic moved at random
+       by up to 30 ps about the plant's
+     - lock declared 0.91 windows after FB settles within 50 ps of REF
+   * - ref_stop_return
+     - tt plant at N = 19.5, REF absent for 20 us in lock
+     - pfd_en falls 7.8 FB periods after the last REF edge; locked is clear
+       and lol set throughout; no code change; relock 2.6 us after REF
+       returns, on the same code and with no restart
+   * - ref_lost_5ms
+     - slow plant at 105 C, N = 19.5, 10 nA onto VCTRL and a divider that
+       drops every other cycle above 1.2 GHz; REF lost for 5 ms in lock
+     - the ring reaches 1.38 GHz, so FB looks slow on REF's return and the
+       pump holds VCTRL at 1.58 V; one restart by preset and search, lock
+       177 us after REF returns
+   * - drift_up, drift_down
+     - tt plant at N = 19.5 in lock, the ring's tuning drifted over 100 us
+       (to 0.58 and 2.88 of itself) so that VCTRL settles 0.4 of a band
+       beyond VWH or VWL
+     - one hop each way of four single quarter steps 32 cycles apart, each
+       on one REF rising edge with each code bit toggling once; no slip, lock
+       held, VCTRL back inside the window
+   * - write_n_locked
+     - tt plant locked at N = 19.5, then a write of N = 16
+     - locked clears, one preset and search, lock at N = 16 on code 35,
+       -0.5 mV from VPRESET
+
+The bench's fault (tests/faults/hop_quarter_units_late.patch) registers the
+quarter units from the present code, one cycle behind the coarse units. In
+drift_up the borrow then moves the code by -4 and +3 on two edges, and two
+checks fail.
 
 3. Results
 ==========
@@ -95,14 +288,14 @@ as load, the settling of the ring period after a band switch, and the
 prescaler's retimed period modulation. From these it builds the plant of
 model/plant.py, which advances the loop a reference cycle at a time in
 closed form between pump events (codes in, FB edges and VCTRL out). The
-sequencer of section 2 runs around it for the band search, the temperature
-ramps, the hops, the cold start and the relocks. Bandwidth and phase margin
+model's sequencer (model/control.py), which follows towrel_ctrl's rules,
+runs around it for the band search, the temperature ramps, the hops, the
+cold start and the relocks. Bandwidth and phase margin
 come from the linear loop of model/pll.py (third-order type II with the
 regulator's pole and half a reference period of sampling delay) at the
 searched code and lock voltage of each N from 16 to 20 in half steps.
 Each corner's plant is kept in tests/cases/plant_CORNER.json, generated by
-``make cases``, as the input of the plant's tests and of the logic bench
-to come.
+``make cases``, as the input of the plant's tests and of the logic bench.
 
 4.2 The whole transistor loop
 -----------------------------

@@ -50,8 +50,9 @@ with that part, and the part stands in signoff/pending until it is built.
      - Wait 30 us after the preset, hold each trial code 160 reference cycles
        before counting, and model the band's settling.
      - The model's band search at every corner, whose plant settles each code
-       with the time the ring measures in the same run. The logic bench's case
-       with a slowly settling band comes with towrel_ctrl (pending).
+       with the time the ring measures in the same run, and the logic bench's
+       case slow_band (band switches settling in 0.5 us), which ends on the
+       same code as with the ring's settling.
    * - 4
      - A slow gate ramp on a band switch still moves the frequency within
        about 0.15 us, so a one-band hop at N = 16 slips a cycle.
@@ -59,21 +60,23 @@ with that part, and the part stands in signoff/pending until it is built.
      - Hops are made as four quarter steps, one every 32 reference cycles,
        with three quarter-band units in the ring.
      - Row hop_slips at every corner (model bench, N = 16 and 20, either
-       way). The logic bench's hop cases come with towrel_ctrl (pending).
+       way), and the logic bench's cases drift_up and drift_down (one hop of
+       four quarter steps each way, no slip, no glitch on a code bit).
    * - 5
      - When REF stops, VCTRL falls to ground and the logic freezes with
        locked high; drift tracking then hops on a stale lock.
      - serious
      - An FB-clocked counter pulls pfd_en low after four FB periods with no
        REF edge and sets lol.
-     - The logic bench case in which REF stops and returns (pending).
+     - The logic bench's case ref_stop_return (REF absent for 20 us).
    * - 6
      - In lock FB rises within picoseconds of REF, so the Gray count and the
        comparators change on the sampling edge and lock takes about 30 windows.
      - moderate
      - Sample the count and clock vwin on the falling edge of REF, through
        two flops.
-     - The logic bench case with FB aligned to REF (pending).
+     - The logic bench's case aligned_fb (FB edges moved at random by up to
+       30 ps about REF's).
    * - 7
      - obuf used the falling edge of CK, so a 20 ps rise-to-fall difference
        used the whole duty window, and obuf loaded CK alone.
@@ -105,8 +108,8 @@ with that part, and the part stands in signoff/pending until it is built.
      - moderate
      - vwin senses VCTRL through an isolating stage, with at most 0.1 mV of
        kickback.
-     - The transistor loop's spur with vwin in place (pending, vwin not
-       built).
+     - The spur bench with vwin in place, clocked as in the loop, and the
+       project's row vwin_kickback (vwin bench).
 
 2. Cases from the second review
 ===============================
@@ -129,8 +132,8 @@ in the project's own words, with the run that shows each.
        loop stays there with lol set and no new search.
      - If REF is present and lock is not declared within a fixed time after
        lol, towrel_ctrl repeats the preset and the band search.
-     - A logic bench case with a divider model that fails above 1.2 GHz
-       (pending with towrel_ctrl).
+     - The logic bench's case ref_lost_5ms (slow, 105 C, 10 nA onto VCTRL
+       and a divider that fails above 1.2 GHz), which relocks by one restart.
    * - B
      - The transistor divider ran only at 975 MHz and S = 9, so a retimer
        with too little margin at 800 MHz, or S bits reversed or swapped,
@@ -205,17 +208,19 @@ doc/datasheet.rst.
        2.6 times as fast as the last code at VPRESET, and the quarter units
        keep the steps between codes at 0.5 to 2.2 percent.
      - Rows lock_offset_800 and lock_offset_1000 at every corner and both
-       temperature ends (ring bench), and the model bench's searched band and
-       offset for N = 16 and 20 at both ends.
+       temperature ends (ring bench), the model bench's searched band and
+       offset for N = 16 and 20 at both ends, and the logic bench's case
+       end_of_bank_locks (the end code with its status bit, no cal_fail).
    * - 16
      - With the relock rule alone, a target that the bank and window cannot
        reach restarts the search every 100 us and sweeps CLKOUT.
      - moderate
      - One automatic restart only, after which the loop stays closed on the
        nearest code with cal_fail set.
-     - The model's sequencer (tests/test_plant.py, a plant that never
-       locks restarts once and then holds). The logic bench's case comes
-       with towrel_ctrl (pending).
+     - The logic bench's cases cannot_succeed (no restart after a search
+       that set cal_fail) and outside_window (one restart, then cal_fail),
+       each run for five relock times after the last closing, and the
+       model's sequencer (tests/test_plant.py).
    * - 17
      - The plan asked for MC valid 1.0 ns after PCK, but bddr accepts a
        change only up to 0.77 ns after PCK at slow, so the budget was unmet

@@ -20,8 +20,8 @@ class Registers:
     drift_cycles: int = 16          # WHI or WLO held before a hop
     hop_step_cycles: int = 32       # one quarter step every 32 cycles
     hop_steps: int = 4
-    holdoff_cycles: int = 500       # 10 us after a hop
-    relock_cycles: int = 5000       # 100 us without lock starts again
+    holdoff_cycles: int = 512       # 10 us after a hop, 16 units of 32 cycles
+    relock_cycles: int = 5120       # 100 us without lock starts again, 20 units of 256
     ref_loss_fb: int = 4            # FB periods with no REF edge
     end_miss: int = 51              # counts of 256 the window can take at an end code
     start_code: int = 32            # band at mid-range
@@ -85,18 +85,17 @@ class Sequencer:
         self.good_windows = 0
         self.since_close = 0
         self.drift_counter = 0
+        self.drift_high = False
         self.holdoff = 0
         self.hop_left = 0
 
     def write_ratio(self, ratio):
-        """A write of N starts a new search."""
+        """A write of N starts the preset wait and a new search."""
         self.ratio = ratio
-        self.status.locked = False
         self.status.restarts = 0
         self.status.cal_fail = False
-        self.controls.pfd_enable = False
-        self.controls.preset = True
-        self._start_search()
+        self.status.lol = False
+        self._start_preset()
 
     def force_hop(self, direction):
         """Start a drift-tracking hop of one band, +1 slower or -1 faster."""
@@ -202,6 +201,7 @@ class Sequencer:
             if self.good_windows >= registers.lock_windows and not self.status.locked:
                 self.status.locked = True
                 self.status.lol = False
+                self.status.restarts = 0
                 if self.status.lock_time is None:
                     self.status.lock_time = time
             self.window_cycle = 0
@@ -221,7 +221,9 @@ class Sequencer:
             self.holdoff -= 1
         elif self.status.locked:
             if cycle.whi or cycle.wlo:
-                self.drift_counter += 1
+                same = cycle.whi == self.drift_high
+                self.drift_high = cycle.whi
+                self.drift_counter = self.drift_counter + 1 if same else 1
             else:
                 self.drift_counter = 0
             if self.drift_counter >= registers.drift_cycles:

@@ -141,6 +141,8 @@ class Cycle:
 # ---------------------------------------------------------------- plant
 
 class Plant:
+    segment = T_REF / 4         # longest linear segment
+
     def __init__(self, params, ratio, temp, vctrl, code, theta=0.0, time=0.0):
         self.params = params
         self.oscillator = Oscillator(params)
@@ -249,7 +251,7 @@ class Plant:
         """Advance to time until, handling every FB edge on the way."""
         while self.time < until - 1e-18:
             settling = abs(self.state[3] - self.code) > 1e-3
-            limit = T_REF / 4 if not settling else min(T_REF / 4, 2e-9)
+            limit = self.segment if not settling else min(self.segment, 2e-9)
             stop = min(until, self.time + limit)
             if self.reset_end is not None:
                 stop = min(stop, self.reset_end)

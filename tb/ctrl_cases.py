@@ -1,0 +1,412 @@
+# ================================================================
+# ctrl_cases.py  cases of towrel_ctrl around the model's plant
+# ================================================================
+
+import dataclasses
+import math
+import os
+import random
+
+import cocotb
+import numpy as np
+from cocotb.triggers import ValueChange
+
+from model import scenarios
+from model.plant import T_REF
+from tb.harness import (DIVIDER, PERIOD_PS, STATUS, BenchPlant, Checks, Harness, bit_toggles, counts_at_preset,
+                        load_plant, nearest_code)
+
+RESULTS = os.environ.get("LOGIC_RESULTS", ".")
+TEMPS = {"tt": 27.0, "slow": 105.0, "fast": -40.0}
+SWALLOW = {16.0: 2, 19.5: 9, 20.0: 10}
+LOCK_LIMIT = 20000          # cycles from reset to lock, 400 us
+HOLD_AFTER_LOCK = 1000
+CANNOT_CYCLES = 25000       # five times the relock time
+COAST_AFTER = 50            # cycles run edge by edge after REF stops
+SEED = 20261221
+
+
+# ---------------------------------------------------------------- common steps
+
+def new_plant(corner, ratio, params=None, **keywords):
+    params = params or load_plant(corner)
+    return BenchPlant(params, ratio, TEMPS[corner], vctrl=0.0, code=32, **keywords), params
+
+
+async def start(dut, plant, ratio, **keywords):
+    """Reset, set N if it is not the reset value, and run to lock."""
+    harness = Harness(dut, plant, **keywords)
+    await harness.reset()
+    if SWALLOW[ratio] != 9:
+        await harness.run(4)
+        harness.write(DIVIDER, SWALLOW[ratio])
+    state = await harness.run(LOCK_LIMIT, until=lambda state: state["locked"])
+    return harness, state
+
+
+def lock_offset(params, plant, code, ratio, temp):
+    try:
+        return scenarios.lock_voltage(params, plant.ring, code, ratio, temp) - params.vpreset
+    except Exception:
+        return math.nan
+
+
+def check_search(checks, harness, params, ratio, temp, state):
+    """The searched code against the nearest code at VPRESET, and the lock inside the window."""
+    plant = harness.plant
+    checks.check("locked within 400 us", state is not None and state["locked"],
+                 f"cycle {harness.cycle_index}")
+    if state is None:
+        return
+    ideal = nearest_code(params, ratio, temp)
+    code = state["code"]
+    offset = lock_offset(params, plant, code, ratio, temp)
+    checks.check("code within one quarter step of the nearest", abs(code - ideal) <= 1,
+                 f"code {code}, nearest {ideal}")
+    checks.check("VCTRL inside the window", params.vwl < plant.vctrl < params.vwh,
+                 f"{plant.vctrl:.4f} V")
+    checks.note(f"code {code} (nearest {ideal}), lock {offset * 1e3:+.1f} mV from VPRESET, "
+                f"locked at {plant.time * 1e6:.1f} us")
+
+
+async def hold_lock(checks, harness, cycles=HOLD_AFTER_LOCK):
+    slips = harness.plant.total_slips
+    code = harness.code
+    lost = []
+    await harness.run(cycles, on_cycle=lambda h, state, cycle: lost.append(1) if not state["locked"] else None)
+    checks.check("lock held", not lost, f"{len(lost)} cycles unlocked of {cycles}")
+    checks.check("no slip in lock", harness.plant.total_slips == slips,
+                 f"{harness.plant.total_slips - slips} slips")
+    checks.check("code held in lock", harness.code == code, f"{code} to {harness.code}")
+
+
+def finish(checks):
+    checks.save(RESULTS)
+    failed = [result["label"] for result in checks.results if not result["passed"]]
+    assert not failed, f"{checks.name}: {failed}"
+
+
+def closed_steps(harness, after=0):
+    """Code changes with the loop closed, after a cycle."""
+    return [(cycle, new - old) for cycle, old, new, pfd in harness.code_log
+            if cycle > after and pfd and old is not None]
+
+
+async def watch_changes(signal, log):
+    """Time and value of every change that the simulator reports."""
+    log.append((int(cocotb.utils.get_sim_time(unit="ps")), int(signal.value)))
+    while True:
+        await ValueChange(signal)
+        log.append((int(cocotb.utils.get_sim_time(unit="ps")), int(signal.value)))
+
+
+
+# ---------------------------------------------------------------- search and lock
+
+@cocotb.test()
+@cocotb.parametrize(corner=["tt", "slow", "fast"], ratio=[16.0, 20.0])
+async def search_lock(dut, corner, ratio):
+    """Power-up, search and lock on the plant of a corner at its temperature."""
+    await search_case(dut, f"search_lock_{corner}_{ratio:g}", corner, ratio, load_plant(corner))
+
+
+async def search_case(dut, name, corner, ratio, params):
+    checks = Checks(name)
+    plant, params = new_plant(corner, ratio, params=params)
+    harness, state = await start(dut, plant, ratio)
+    check_search(checks, harness, params, ratio, TEMPS[corner], state)
+    checks.check("no cal_fail", state is not None and not state["cal_fail"])
+    if state is not None:
+        await hold_lock(checks, harness)
+    finish(checks)
+
+
+# ---------------------------------------------------------------- calibration ends
+
+@cocotb.test()
+async def cannot_succeed(dut):
+    """A ring at 0.45 of its tuning at slow and 1000 MHz: no code and no window reach it."""
+    checks = Checks("cannot_succeed")
+    ratio = 20.0
+    plant, params = new_plant("slow", ratio, scale=lambda time: 0.45)
+    harness = Harness(dut, plant)
+    await harness.reset()
+    await harness.run(4)
+    harness.write(DIVIDER, SWALLOW[ratio])
+    state = await harness.run(LOCK_LIMIT, until=lambda state: state["pfd_en"] and not state["preset"])
+    closed_at = harness.cycle_index
+    rises = harness.preset_rises
+    checks.check("loop closed after the search", state is not None, f"cycle {closed_at}")
+    await harness.run(CANNOT_CYCLES)
+    state = harness.outputs()
+    status = await harness.read(STATUS)
+    checks.check("cal_fail set", state["cal_fail"])
+    checks.check("closed on the nearest code, the bank's fast end", state["code"] == 0 and state["pfd_en"]
+                 and not state["preset"], f"code {state['code']}")
+    checks.check("end-of-bank status bit", status & 0x08, f"status {status:08b}")
+    checks.check("never locked", not any(entry[4] for entry in harness.history))
+    checks.check("no second restart in 0.5 ms, five relock times", harness.preset_rises - rises <= 1,
+                 f"{harness.preset_rises - rises} restarts after closing")
+    checks.note(f"closed at cycle {closed_at}, {harness.preset_rises - rises} restarts, "
+                f"VCTRL {plant.vctrl:.3f} V after 0.5 ms")
+    finish(checks)
+
+
+@cocotb.test()
+async def outside_window(dut):
+    """A window whose upper edge lies 50 mV below VPRESET, so the loop settles outside it."""
+    checks = Checks("outside_window")
+    ratio = 19.5
+    params = load_plant("tt")
+    params = dataclasses.replace(params, vwh=params.vpreset - 0.05)
+    plant, params = new_plant("tt", ratio, params=params)
+    harness = Harness(dut, plant)
+    await harness.reset()
+    await harness.run(3 * LOCK_LIMIT, until=lambda state: state["cal_fail"])
+    state = harness.outputs()
+    failed_at = plant.time
+    checks.check("cal_fail set", state["cal_fail"], f"cycle {harness.cycle_index}")
+    checks.check("one restart", harness.preset_rises == 1, f"{harness.preset_rises} restarts")
+    rises = harness.preset_rises
+    await harness.run(CANNOT_CYCLES)
+    state = harness.outputs()
+    checks.check("no second restart in 0.5 ms", harness.preset_rises == rises,
+                 f"{harness.preset_rises - rises} more")
+    checks.check("closed on the searched code", state["pfd_en"] and not state["preset"], f"code {state['code']}")
+    checks.check("never locked", not any(entry[4] for entry in harness.history))
+    checks.note(f"cal_fail at {failed_at * 1e6:.1f} us after one restart, code {state['code']}")
+    finish(checks)
+
+
+@cocotb.test()
+async def end_of_bank_locks(dut):
+    """Slow, 105 C and 1000 MHz with the ring at 0.93 of its tuning: the end code, inside the window."""
+    checks = Checks("end_of_bank_locks")
+    ratio = 20.0
+    plant, params = new_plant("slow", ratio, scale=lambda time: 0.93)
+    harness, state = await start(dut, plant, ratio)
+    counts = counts_at_preset(params, ratio, TEMPS["slow"])
+    checks.check("locked within 400 us", state is not None and state["locked"])
+    if state is not None:
+        status = await harness.read(STATUS)
+        offset = lock_offset(params, plant, state["code"], ratio, TEMPS["slow"])
+        checks.check("end code", state["code"] == 0, f"code {state['code']}")
+        checks.check("end-of-bank status bit", status & 0x08, f"status {status:08b}")
+        checks.check("no cal_fail", not state["cal_fail"])
+        checks.check("VCTRL inside the window", params.vwl < plant.vctrl < params.vwh, f"{plant.vctrl:.4f} V")
+        checks.note(f"end code counts {0.93 * counts[0]:.1f} of 256 at VPRESET, lock {offset * 1e3:+.1f} mV "
+                    f"from VPRESET")
+        await hold_lock(checks, harness)
+    finish(checks)
+
+
+@cocotb.test()
+async def slow_band(dut):
+    """Band switches that settle in 0.5 us, against 1.5 ns in the ring bench."""
+    await search_case(dut, "slow_band", "tt", 20.0, dataclasses.replace(load_plant("tt"), band_tau=0.5e-6))
+
+
+# ---------------------------------------------------------------- lock detection
+
+@cocotb.test()
+async def aligned_fb(dut):
+    """FB within tens of picoseconds of REF, moved at random by up to 30 ps each edge."""
+    checks = Checks("aligned_fb")
+    ratio = 16.0
+    generator = random.Random(SEED)
+    plant, params = new_plant("tt", ratio)
+    harness, state = await start(dut, plant, ratio, fb_jitter=lambda: generator.uniform(-30e-12, 30e-12))
+    checks.check("locked within 400 us", state is not None and state["locked"])
+    if state is not None:
+        lock_time = plant.time
+        refs = np.asarray(plant.ref_log)
+        fbs = np.asarray(plant.fb_log)
+        errors = np.array([fbs[np.argmin(np.abs(fbs - ref))] - ref for ref in refs])
+        outside = np.nonzero(np.abs(errors) > 50e-12)[0]
+        settled = refs[outside[-1] + 1] if len(outside) else refs[0]
+        windows = (lock_time - settled) / (32 * T_REF)
+        checks.check("lock within six windows of FB settling to 50 ps", windows <= 6,
+                     f"{windows:.2f} windows")
+        checks.note(f"FB within 50 ps of REF from {settled * 1e6:.2f} us, lock declared "
+                    f"{windows:.2f} windows later")
+        await hold_lock(checks, harness)
+    finish(checks)
+
+
+@cocotb.test()
+async def ref_stop_return(dut):
+    """REF stops for 20 us in lock and comes back."""
+    checks = Checks("ref_stop_return")
+    ratio = 19.5
+    plant, params = new_plant("tt", ratio)
+    harness, state = await start(dut, plant, ratio)
+    checks.check("locked before", state is not None and state["locked"])
+    if state is None:
+        finish(checks)
+        return
+    await harness.run(200)
+    changes = []
+    watcher = cocotb.start_soon(watch_changes(dut.pfd_en, changes))
+    code = harness.code
+    stop = plant.time
+    back = stop + 20e-6
+    absent = []
+    await harness.run(1000, ref=lambda time: not stop <= time < back,
+                      on_cycle=lambda h, s, c: absent.append(s) if not h.ref_present else None)
+    last_ref = harness.start_ps + int(round(plant.ref_log[-1] * 1e12)) if plant.ref_log else 0
+    falls = [time for time, value in changes[1:] if time > last_ref and not value]
+    delay = (falls[0] - last_ref) / PERIOD_PS if falls else math.inf
+    checks.check("pfd_en low within eight FB periods of the last REF edge", delay <= 8, f"{delay:.2f} periods")
+    checks.check("pfd_en held low while REF is absent",
+                 all(not s["pfd_en"] for s in absent[8:]), f"{len(absent)} cycles")
+    checks.check("locked clear and lol set while REF is absent",
+                 all(not s["locked"] and s["lol"] for s in absent[8:]))
+    checks.check("no code change while REF is absent", all(s["code"] == code for s in absent))
+    watcher.cancel()
+    state = await harness.run(LOCK_LIMIT, until=lambda state: state["locked"])
+    checks.check("relocked after REF returns", state is not None)
+    checks.check("no restart", harness.preset_rises == 0, f"{harness.preset_rises} preset rises in all")
+    checks.check("same code after relock", harness.code == code, f"{code} to {harness.code}")
+    checks.note(f"pfd_en fell {delay:.2f} FB periods after the last REF edge, relock "
+                f"{(plant.time - back) * 1e6:.1f} us after REF returned")
+    finish(checks)
+
+
+@cocotb.test()
+async def ref_lost_5ms(dut):
+    """REF lost for 5 ms at slow and 105 C with 10 nA onto VCTRL and a divider that fails above 1.2 GHz."""
+    checks = Checks("ref_lost_5ms")
+    ratio = 19.5
+    plant, params = new_plant("slow", ratio, leakage=10e-9, fail_hz=1.2e9)
+    harness, state = await start(dut, plant, ratio)
+    checks.check("locked before", state is not None and state["locked"])
+    if state is None:
+        finish(checks)
+        return
+    await harness.run(10)
+    stop = plant.time
+    await harness.run(COAST_AFTER, ref=lambda time: False)
+    await harness.coast(int(round(5e-3 / T_REF)) - COAST_AFTER)
+    back = plant.time
+    checks.check("REF absent for 5 ms", abs(back - stop - 5e-3) < T_REF, f"{(back - stop) * 1e3:.4f} ms")
+    ring = plant.ring.evaluate(plant.state[3], plant.state[2], plant.temp)[0]
+    checks.check("the ring outran the divider while REF was lost", ring > 1.2e9, f"{ring / 1e9:.2f} GHz")
+    rises = harness.preset_rises
+    state = await harness.run(3 * LOCK_LIMIT, until=lambda state: state["locked"])
+    status = await harness.read(STATUS)
+    checks.check("relocked by preset and search", state is not None and harness.preset_rises - rises == 1,
+                 f"{harness.preset_rises - rises} restarts")
+    checks.check("restarted status bit", status & 0x10, f"status {status:08b}")
+    if state is not None:
+        check_search(checks, harness, params, ratio, TEMPS["slow"], state)
+        checks.note(f"VCTRL reached {max(entry[2] for entry in harness.history):.3f} V, relock "
+                    f"{(plant.time - back) * 1e6:.1f} us after REF returned")
+    finish(checks)
+
+
+# ---------------------------------------------------------------- drift tracking
+
+def drift_scale(params, plant, code, ratio, temp, target):
+    """Tuning factor that moves the lock point of code to target volts, by bisection."""
+    class Scaled:
+        def __init__(self, factor):
+            self.factor = factor
+
+        def evaluate(self, code, vctrl, temp):
+            frequency, slope_v, slope_c = plant.ring.oscillator.evaluate(code, vctrl, temp)
+            return frequency * self.factor, slope_v * self.factor, slope_c * self.factor
+
+    low, high = 0.2, 5.0
+    for _ in range(50):
+        middle = math.sqrt(low * high)
+        voltage = scenarios.lock_voltage(params, Scaled(middle), code, ratio, temp)
+        low, high = (low, middle) if voltage < target else (middle, high)
+    return math.sqrt(low * high), Scaled
+
+
+@cocotb.test()
+@cocotb.parametrize(upward=[True, False])
+async def drift(dut, upward):
+    """A drift of the ring's tuning that takes VCTRL just past one window edge."""
+    checks = Checks("drift_up" if upward else "drift_down")
+    ratio = 19.5
+    temp = TEMPS["tt"]
+    factor = {"value": 1.0}
+    plant, params = new_plant("tt", ratio, scale=lambda time: factor["value"])
+    harness, state = await start(dut, plant, ratio)
+    checks.check("locked before", state is not None and state["locked"])
+    if state is None:
+        finish(checks)
+        return
+    await harness.run(100)
+    code = harness.code
+    step = 4 if upward else -4
+    edge = params.vwh if upward else params.vwl
+    band_volts = abs(lock_offset(params, plant, code - step, ratio, temp) -
+                     lock_offset(params, plant, code, ratio, temp))
+    target = edge + (0.4 if upward else -0.4) * band_volts
+    final, _ = drift_scale(params, plant, code, ratio, temp, target)
+
+    coarse, quarter = [], []
+    watchers = [cocotb.start_soon(watch_changes(dut.bt, coarse)), cocotb.start_soon(watch_changes(dut.bf, quarter))]
+    begin = plant.time
+    ramp = 5000 * T_REF
+    slips = plant.total_slips
+    after = harness.cycle_index
+    unlocked = []
+
+    def follow(h, s, c):
+        share = min((h.plant.time - begin) / ramp, 1.0)
+        factor["value"] = final ** share
+        if not s["locked"]:
+            unlocked.append(h.cycle_index)
+
+    await harness.run(12000, on_cycle=follow)
+    for watcher in watchers:
+        watcher.cancel()
+    steps = closed_steps(harness, after)
+    expected = -1 if upward else 1
+    checks.check("one hop of four quarter steps", [change for _, change in steps] == [expected] * 4,
+                 f"steps {steps}")
+    spacing = [later[0] - earlier[0] for earlier, later in zip(steps, steps[1:])]
+    checks.check("quarter steps 32 cycles apart", all(gap == 32 for gap in spacing), f"{spacing}")
+    toggles = [("bt", time, bit) for time, bit in bit_toggles(coarse)]
+    toggles += [("bf", time, bit) for time, bit in bit_toggles(quarter)]
+    times = {time - harness.start_ps for _, time, _ in toggles}
+    off_edge = [time for time in times if time % PERIOD_PS]
+    checks.check("code bits change only on REF's rising edge", not off_edge, f"{len(off_edge)} off-edge changes")
+    repeated = len(toggles) - len(set(toggles))
+    checks.check("no code bit glitch, one toggle of a bit at an edge and one edge a step",
+                 not repeated and len(times) == len(steps),
+                 f"{len(toggles)} bit toggles on {len(times)} edges for {len(steps)} steps")
+    checks.check("no slip", plant.total_slips == slips, f"{plant.total_slips - slips} slips")
+    checks.check("lock held through the hop", not unlocked, f"{len(unlocked)} cycles unlocked")
+    checks.check("VCTRL back inside the window", params.vwl < plant.vctrl < params.vwh, f"{plant.vctrl:.4f} V")
+    checks.note(f"tuning factor {final:.3f}, band {band_volts * 1e3:.1f} mV, steps at cycles "
+                f"{[cycle for cycle, _ in steps]}, VCTRL {plant.vctrl:.4f} V at the end")
+    finish(checks)
+
+
+# ---------------------------------------------------------------- write of N
+
+@cocotb.test()
+async def write_n_locked(dut):
+    """A write of N from 19.5 to 16 while locked."""
+    checks = Checks("write_n_locked")
+    plant, params = new_plant("tt", 19.5)
+    harness, state = await start(dut, plant, 19.5)
+    checks.check("locked at 19.5", state is not None and state["locked"])
+    if state is None:
+        finish(checks)
+        return
+    rises = harness.preset_rises
+    harness.write(DIVIDER, SWALLOW[16.0])
+    await harness.run(4)
+    checks.check("lock cleared by the write", not harness.outputs()["locked"])
+    state = await harness.run(LOCK_LIMIT, until=lambda state: state["locked"])
+    checks.check("one new search", harness.preset_rises - rises == 1, f"{harness.preset_rises - rises}")
+    checks.check("N is 16", plant.ratio == 16.0, f"{plant.ratio}")
+    check_search(checks, harness, params, 16.0, TEMPS["tt"], state)
+    if state is not None:
+        await hold_lock(checks, harness)
+    finish(checks)

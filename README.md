@@ -79,8 +79,8 @@ methods, the crossings and the plots.
 | ck_power | at most 1.5 mW | 1.407 | - | - | ckgen bench, schematic |
 | mc_timing | at most 0.5 | 0.2089 (temp=-40; 2 runs) | 0.3165 (temp=-40; 2 runs) | 0.1546 (temp=-40; 2 runs) | prescaler bench, schematic |
 
-Rows whose part is not built yet (obuf's buffer bench, towrel_ctrl's logic
-bench and its flow) print nothing and are listed in signoff/pending with
+Rows whose part is not built yet (obuf's buffer bench and towrel_ctrl's
+flow) print nothing and are listed in signoff/pending with
 every other open item, which `signoff run` prints. The faults of the
 design review and the runs that cover them are in doc/design_review.rst,
 and each design failure met on the way is in doc/failures/.
@@ -94,7 +94,8 @@ The project needs these tools on the machine:
 | `signoff` | the project's sign-off command; it runs every bench at every corner and judges the figures against the specification's limits. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is listed in signoff/pending |
 | ngspice 45 | every bench |
 | sky130A under `$PDK_ROOT` | device models (libs.tech/combined) |
-| Python 3.11 with `venv` | benches, model and tests, with the pinned packages of requirements.txt |
+| Python 3.11 with `venv` | benches, model and tests, with the pinned packages of requirements.txt (cocotb among them) |
+| Icarus Verilog (`iverilog`, `vvp`) | the logic bench and the reset test of towrel_ctrl |
 
 On a fresh clone, from the project's root:
 
@@ -104,7 +105,7 @@ make test      # pytest, then signoff run on signoff/towrel.toml
 ```
 
 Both make the virtual environment in .venv first. `make model CORNER=slow`
-runs the model bench at one corner, `make bench BENCH=ring CORNER=slow` one
+runs the model bench at one corner, `make logic` the logic bench, `make bench BENCH=ring CORNER=slow` one
 block bench, `make crossings` the block benches at the crossings of the
 ranges, and `make report`, `make plots` and `make cases` write
 doc/results.rst, the plots of doc/ and tests/cases/ from the last sign-off
@@ -127,6 +128,8 @@ spec checks took 1976 s, the faults 237 s, and the whole run 2263 s
 | circuits/ | one subcircuit a block, and circuits/towrel.spice, the top level |
 | benches/ | one ngspice deck a block, benches/divider.spice for the whole divider and benches/prescaler.spice for bddr with ckgen and the counters |
 | model/ | the phase-domain model (plant, control sequence, loop equations, noise), its block runs, and the command benches model, loop, vco, spur and ripple |
+| rtl/ | towrel_ctrl in SystemVerilog, one module a file |
+| tb/ | the logic bench: the reset test in Icarus and the cocotb cases around the model's plant |
 | signoff/ | the configuration, the copied limits and the pending list |
 | tests/ | pytest of the model and the measurement code, the plants of each corner in tests/cases/, and the fault patches in tests/faults/ |
 | doc/ | datasheet, results tables, design review, design failure notes and plots |
