@@ -185,9 +185,9 @@ checks and the cases that ran. Every figure below is from the logic bench
 run on the RTL and the model's plant.
 
 In a run of the logic bench on this RTL (``signoff sim signoff/towrel.toml
-logic``, which CI's sign-off run repeats) the reset test found no unknown output bit, and all 16 cases
-passed every check (failures = 0, cases = 16, rows logic_bench, logic_cases
-and reset_test).
+logic``, which CI's sign-off run repeats) the reset test found no unknown
+output bit, and all 17 cases passed every check (failures = 0, cases = 17,
+rows logic_bench, logic_cases and reset_test).
 
 .. list-table::
    :header-rows: 1
@@ -252,6 +252,10 @@ and reset_test).
      - tt plant locked at N = 19.5, then a write of N = 16
      - locked clears, one preset and search, lock at N = 16 on code 35,
        -0.5 mV from VPRESET
+   * - write_n_searching
+     - tt plant at N = 19.5, a write of N = 20 at 60 us, in the search
+     - the search is dropped, the code is 32 through the whole preset wait,
+       and the new search locks at N = 20 on code 18 at 151 us
 
 The bench's fault (tests/faults/hop_quarter_units_late.patch) registers the
 quarter units from the present code, one cycle behind the coarse units. In

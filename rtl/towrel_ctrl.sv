@@ -86,7 +86,7 @@ module towrel_ctrl (
     logic [5:0] trial_code, best_code;
 
     towrel_ctrl_search #(.WIDTH(WIDTH)) search (
-        .clk, .rst_n(ref_rst_n), .start(search_start), .fb_count, .done(search_done), .trial_code, .best_code, .end_of_bank(search_end_of_bank),
+        .clk, .rst_n(ref_rst_n), .start(search_start), .run(state == SEARCH), .fb_count, .done(search_done), .trial_code, .best_code, .end_of_bank(search_end_of_bank),
         .end_miss(search_end_miss)
     );
 
@@ -95,7 +95,7 @@ module towrel_ctrl (
     logic [5:0] load_code;
 
     assign load      = state != CLOSED;
-    assign load_code = search_done ? best_code : (state == SEARCH ? trial_code : START_CODE);
+    assign load_code = state != SEARCH ? START_CODE : (search_done ? best_code : trial_code);
 
     towrel_ctrl_drift drift (
         .clk, .rst_n(ref_rst_n), .load, .load_code, .locked(locked_ref), .whi(whi_sync),

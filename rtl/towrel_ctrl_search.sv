@@ -13,6 +13,7 @@ module towrel_ctrl_search #(
     input  logic             clk,
     input  logic             rst_n,
     input  logic             start,
+    input  logic             run,
     input  logic [WIDTH-1:0] fb_count,
 
     output logic             done,
@@ -65,7 +66,11 @@ module towrel_ctrl_search #(
         end else begin
             done <= 1'b0;
 
-            if (start) begin
+            // leaving the search state drops a search in progress
+            if (!run) begin
+                busy       <= 1'b0;
+                trial_code <= 6'd32;
+            end else if (start) begin
                 busy          <= 1'b1;
                 cycle         <= '0;
                 quarter_phase <= 1'b0;

@@ -410,3 +410,22 @@ async def write_n_locked(dut):
     if state is not None:
         await hold_lock(checks, harness)
     finish(checks)
+
+
+@cocotb.test()
+async def write_n_searching(dut):
+    """A write of N from 19.5 to 20 in the middle of the search."""
+    checks = Checks("write_n_searching")
+    plant, params = new_plant("tt", 19.5)
+    harness = Harness(dut, plant)
+    await harness.reset()
+    await harness.run(3000)
+    codes = []
+    harness.write(DIVIDER, SWALLOW[20.0])
+    await harness.run(1502, on_cycle=lambda h, s, c: codes.append(s["code"]))
+    # the register and then the sequencer take one edge each
+    checks.check("search dropped for the preset wait at code 32", set(codes[3:1500]) == {32},
+                 f"codes {sorted(set(codes[3:1500]))}")
+    state = await harness.run(LOCK_LIMIT, until=lambda state: state["locked"])
+    check_search(checks, harness, params, 20.0, TEMPS["tt"], state)
+    finish(checks)
