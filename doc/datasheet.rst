@@ -351,8 +351,9 @@ its slow part and is kept as margin.
 4.4 Block benches for the loop's rows
 -------------------------------------
 
-The spur bench (model/spur_bench.py) runs the PFD, pump, bias, filter and
-regulator from REF and a delayed FB, finds the FB delay at which the pump's
+The spur bench (model/spur_bench.py) runs the PFD, pump, bias, filter,
+window comparators and regulator from REF and a delayed FB, with vwin
+clocked from the inverted REF through a kit inverter as in the loop, finds the FB delay at which the pump's
 net charge per cycle is zero, as in lock, and turns VCTRL's ripple at
 50 MHz and 100 MHz into sidebands with the KVCO that it measures on the
 regulated ring at the searched band. The prescaler bench
@@ -371,6 +372,30 @@ Everything but the regulator is far faster than 1 MHz, so its static
 sensitivity holds at 1 MHz. The oscillator's part passes the loop's error
 transfer, the divider's the closed-loop transfer, and ckgen's counts in
 full; the three amplitudes add whatever their phases.
+
+4.5 The window comparators
+--------------------------
+
+vwin (circuits/vwin.spice) holds two StrongARM comparators, each with a
+set-reset latch that keeps its decision through the precharge. They are
+clocked by vwin_clk, the inverted reference, so they decide on REF's
+falling edge. Every comparator input, VCTRL and the ladder taps VWH and
+VWL alike, passes through two RC sections of res_high_po and MIM
+capacitors (200 kOhm and 0.5 pF, then 200 kOhm and 1 pF at the gate), so
+the kick of each input pair is held at the gate and the offset of the
+filters is common to both inputs. The vwin bench (benches/vwin.spice)
+ramps VCTRL on the real loop filter through VWH at one vwin and VWL at
+another with a constant pump current of 1 mV a cycle, with VWH and VWL
+from the bias block. It reads each trip point as the mean difference of
+the two gates over the cycle before the decision flipped, with signoff's
+fixed-seed mismatch (row vwin_offset, ten samples at each corner), and
+the peak-to-peak of VCTRL about its ramp over ten cycles around each trip
+in the nominal run (row vwin_kickback, both temperature ends). In the
+transistor loop each run first simulates vwin alone for 100 reference
+cycles at the run's VCTRL and starts the filters' nodes from that
+periodic state (doc/failures/vwin-loop-start.md), as the 30 us preset
+does in the chip. The design failures met on the way are in
+doc/failures/vwin-*.md.
 
 5. Crossings
 ============
@@ -471,7 +496,8 @@ CKB's rising edges 8.61 ps apart against 8 ps, and ckgen makes no CK at
 
 The specification bounds power at tt. The loop bench's supply power in lock
 at N = 19.5 is in section 3 (row power). It includes every block of the
-macro except obuf, vwin and towrel_ctrl, which are not built. ckgen's power
+macro and vwin, but not obuf, which is not built, nor towrel_ctrl, whose
+share comes from the flow's power report when the flow is built. ckgen's power
 at 1 GHz is the project's row ck_power.
 
 7. Plots
@@ -512,4 +538,9 @@ Output phase noise at tt by source, N = 20, estimated (model bench).
   makes no CK at 3.5 GHz (section 5).
 - The period modulation row is specified on the extracted prescaler; its
   schematic figure is in section 3, and signoff/pending keeps it open.
-- vwin, obuf and towrel_ctrl are not built, and no block is drawn.
+- obuf and towrel_ctrl's flow are not built, and no block is drawn.
+- The logic bench closes its loops around the model's plant, a reference
+  cycle at a time, so the plant reads the logic's codes and enables at
+  each REF edge; pfd_en's fall on a lost REF reaches the plant at the next
+  cycle boundary. vwin's isolating filters load VCTRL by about 3 pF below
+  0.5 MHz, which the model's filter, taken from lf alone, leaves out.

@@ -3,7 +3,8 @@
 # spur_bench.py  reference spur of the pump in lock
 # ================================================================
 """Reference spur at the corner that signoff sets, from the transistor
-PFD, pump, bias and filter in lock and the KVCO of the regulated ring."""
+PFD, pump, bias, filter and window comparators in lock and the KVCO of
+the regulated ring."""
 
 import math
 import sys
@@ -31,7 +32,10 @@ KVCO_SPAN = 0.02           # V either side of the lock point
 # pump runs
 FIRST_EDGE = 5e-9          # first REF edge, after the PFD enable
 SEARCH_CYCLES = 3
-WARM_CYCLES = 6
+# The window comparators' input filters take about half a microsecond to
+# reach their periodic state; with six warm cycles the spur read 0.2 dB
+# higher at tt.
+WARM_CYCLES = 30
 MEASURED_CYCLES = 4
 OFFSET_TOLERANCE = 0.5e-12
 OFFSET_RUNS = 6
@@ -207,9 +211,10 @@ VCTL vctrl 0 {voltages[0]:.5f}
 
 
 def pump_deck(corner, vctrl, delay, cycles, ring_load, name):
-    """PFD, pump, bias, filter and regulator from REF and FB at 50 MHz, FB delayed."""
+    """PFD, pump, bias, filter, window comparators and regulator from REF and
+    FB at 50 MHz, FB delayed."""
     stop = FIRST_EDGE + (cycles - 0.5) * T_REF + 0.1e-9
-    return f"""pfd, pump, filter and regulator at 50 MHz, FB delayed by {1e12 * delay:.3f} ps
+    return f"""pfd, pump, filter, vwin and regulator at 50 MHz, FB delayed by {1e12 * delay:.3f} ps
 {includes(corner)}
 
 * supplies, the macro's apart from the stimulus drivers
@@ -227,6 +232,9 @@ VPFIN  pfin  0 pwl(0 0 2n 0 2.05n {{vdd}})
 XDPF   pfin  pfden vdrv 0 drive
 VPRIN  prin  0 0
 XDPR   prin  preset vdrv 0 drive
+* the logic's window clock, the inverted reference
+VWCIN  wcin  0 pulse({{vdd}} 0 {FIRST_EDGE} 30p 30p {T_REF / 2} {T_REF})
+XDWC   wcin  vwclk vdrv 0 drive
 
 * pump code
 VIC0   ic0in 0 {{{'vdd' if ICODE & 1 else 0}}}
@@ -238,14 +246,17 @@ XDIC2  ic2in icode2 vdrv 0 drive
 
 * front end
 * VAM carries the pump's output current alone, for its charge per cycle.
-* The window comparators are not built yet, so their kickback on VCTRL
-* is not in this deck.
 XBIAS  en ibcp ibldo vpreset vwh vwl vdd 0 bias
 XPFD   ref fb pfden up upb dn dnb vdd 0 pfd
 XCP    up upb dn dnb ibcp icode0 icode1 icode2 vpump vdd 0 cp
 VAM    vpump vctrl 0
 XLF    vctrl vpreset preset vdd 0 lf
 Cw_vctrl vctrl 0 20f
+
+* window comparators on VCTRL, their outputs into the logic's flops
+XVWIN  vctrl vwh vwl vwclk whi wlo vdd 0 vwin
+Cl_whi whi 0 5f
+Cl_wlo wlo 0 5f
 .ic v(vctrl)={vctrl:.5f} v(xlf.vz)={vctrl:.5f}
 
 * regulator on VCTRL
