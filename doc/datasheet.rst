@@ -390,11 +390,11 @@ from the bias block. It reads each trip point as the mean difference of
 the two gates over the cycle before the decision flipped, with signoff's
 fixed-seed mismatch (row vwin_offset, ten samples at each corner), and
 the peak-to-peak of VCTRL about its ramp over ten cycles around each trip
-in the nominal run (row vwin_kickback, both temperature ends). In the
-transistor loop each run first simulates vwin alone for 100 reference
-cycles at the run's VCTRL and starts the filters' nodes from that
-periodic state (doc/failures/vwin-loop-start.md), as the 30 us preset
-does in the chip. The design failures met on the way are in
+in the nominal run (row vwin_kickback, both temperature ends). vwin is
+not yet in the top level or the whole transistor loop. With it there, the
+loop at slow settled 25 ps below its run without vwin and missed row
+model_agreement (doc/failures/vwin-loop-start.md), so signoff/pending
+keeps it open as vwin-loop. The design failures met on the way are in
 doc/failures/vwin-*.md.
 
 5. Crossings
@@ -496,8 +496,10 @@ CKB's rising edges 8.61 ps apart against 8 ps, and ckgen makes no CK at
 
 The specification bounds power at tt. The loop bench's supply power in lock
 at N = 19.5 is in section 3 (row power). It includes every block of the
-macro and vwin, but not obuf, which is not built, nor towrel_ctrl, whose
-share comes from the flow's power report when the flow is built. ckgen's power
+macro but vwin, which is not yet in the loop (vwin's bench gives 29 to
+46 uW for one of its two comparators at 50 MHz), obuf, which is not built,
+and towrel_ctrl, whose share comes from the flow's power report when the
+flow is built. ckgen's power
 at 1 GHz is the project's row ck_power.
 
 7. Plots
@@ -538,9 +540,11 @@ Output phase noise at tt by source, N = 20, estimated (model bench).
   makes no CK at 3.5 GHz (section 5).
 - The period modulation row is specified on the extracted prescaler; its
   schematic figure is in section 3, and signoff/pending keeps it open.
-- obuf and towrel_ctrl's flow are not built, and no block is drawn.
+- obuf and towrel_ctrl's flow are not built, vwin is not yet in the top
+  level and the whole loop, and no block is drawn.
 - The logic bench closes its loops around the model's plant, a reference
   cycle at a time, so the plant reads the logic's codes and enables at
   each REF edge; pfd_en's fall on a lost REF reaches the plant at the next
-  cycle boundary. vwin's isolating filters load VCTRL by about 3 pF below
-  0.5 MHz, which the model's filter, taken from lf alone, leaves out.
+  cycle boundary. vwin's isolating filters will load VCTRL by about 3 pF
+  below 0.5 MHz, which the model's filter, taken from lf alone, leaves
+  out.
