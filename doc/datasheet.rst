@@ -16,9 +16,9 @@ double-edge retimer divide by N = 1.5 P + 0.5 S (P = 10, S = 2 to 10), so a
 50 MHz reference gives 800 to 1000 MHz in 25 MHz steps.
 
 Every figure below is from a schematic simulation in ngspice with the kit's
-models, junction areas and estimated wire loads, or from the phase-domain
-model of model/ on block simulations made at the same corner, and says
-which. Nothing is extracted yet. The corners are tt (tt, 1.8 V, 27 C),
+models, junction areas and estimated wire loads, from the phase-domain
+model of model/ on block simulations made at the same corner, or from the
+control logic's RTL in Icarus Verilog around that model, and says which. Nothing is extracted yet. The corners are tt (tt, 1.8 V, 27 C),
 slow (ss, 1.71 V, 105 C, high R and C) and fast (ff, 1.89 V, -40 C, low R
 and C). Rows marked for both temperature ends also run at -40 and 105 C at
 each corner.
@@ -184,10 +184,10 @@ plant's rate. Each case saves its checks, and the bench prints the failed
 checks and the cases that ran. Every figure below is from the logic bench
 run on the RTL and the model's plant.
 
-In a run of the logic bench on this RTL (``signoff sim signoff/towrel.toml
-logic``, which CI's sign-off run repeats) the reset test found no unknown
-output bit, and all 17 cases passed every check (failures = 0, cases = 17,
-rows logic_bench, logic_cases and reset_test).
+In the logic bench of the clean-clone CI run of commit 3b9fd43 (bench
+logic of ``signoff run``), the reset test found no unknown output bit, and
+all 17 cases passed every check (failures = 0, cases = 17, rows
+logic_bench, logic_cases and reset_test).
 
 .. list-table::
    :header-rows: 1
@@ -269,7 +269,7 @@ checks fail.
 
 The tables above are generated from the run folders of the sign-off run by
 ``make report``. The rows whose bench is not built yet (obuf's buffer
-bench, the logic bench and the flow) print nothing, and signoff/pending
+bench and the flow) print nothing, and signoff/pending
 lists them with every other open item.
 
 4. Method
@@ -388,7 +388,9 @@ ramps VCTRL on the real loop filter through VWH at one vwin and VWL at
 another with a constant pump current of 1 mV a cycle, with VWH and VWL
 from the bias block. It reads each trip point as the mean difference of
 the two gates over the cycle before the decision flipped, with signoff's
-fixed-seed mismatch (row vwin_offset, ten samples at each corner), and
+fixed-seed mismatch (row vwin_offset, ten samples at tt in CI; runs of
+the bench with ten samples at slow and fast at both temperature ends gave
+at most 5.13 and 5.58 mV), and
 the peak-to-peak of VCTRL about its ramp over ten cycles around each trip
 in the nominal run (row vwin_kickback, both temperature ends). vwin is
 not yet in the top level or the whole transistor loop. With it there, the

@@ -29,9 +29,11 @@ REF --->| pfd |--------->| cp |---+-->| ldo |----->| ring+bands |--------->| ckg
 The table gives every row of the specification and of the project that a
 bench prints, with the figure furthest toward its limit at each corner.
 Rows of the model bench come from the phase-domain model on block runs made
-at that corner; every other figure is a schematic simulation with the kit's
-models, junction areas and estimated wire loads. Nothing is extracted yet.
-The figures are those of a run of `bash .ci/run` on a clean clone of commit 3a329af on 2026-12-21. doc/results.rst holds the same table
+at that corner, and those of the logic bench from towrel_ctrl's RTL in
+Icarus Verilog around that model; every other figure is a schematic
+simulation with the kit's models, junction areas and estimated wire loads.
+Nothing is extracted yet. The figures are those of a run of `bash .ci/run`
+on a clean clone of commit 3b9fd43 on 2026-12-21. doc/results.rst holds the same table
 with the model's and the loop's own figures, and doc/datasheet.rst the
 methods, the crossings and the plots.
 
@@ -49,7 +51,7 @@ methods, the crossings and the plots.
 | hop_slips | at most 0 | 0 | 0 | 0 | model bench, model |
 | jitter | at most 12 ps | 5.331 | - | - | model bench, model |
 | jitter_stretch (stretch) | at most 9 ps | 5.331 | - | - | model bench, model |
-| ref_spur | at most -35 dBc | -83.38 | -85.86 | -82.31 | spur bench, schematic |
+| ref_spur | at most -35 dBc | -81.37 | -84.78 | -77.73 | spur bench, schematic |
 | period_modulation | at most 20 ps | - | 11.08 (sample 1; 10 runs) | - | prescaler bench, schematic |
 | prescaler_speed | at least 1.2 GHz | 2.4 (temp=-40; 2 runs) | 2 (temp=-40; 2 runs) | 2.8 (temp=-40; 2 runs) | prescaler bench, schematic |
 | supply_ripple | at most 40 ps | 12.27 | 23.59 | 9.581 | ripple bench, schematic |
@@ -57,6 +59,9 @@ methods, the crossings and the plots.
 | lock | at most 100 ps | 32.23 | 28.53 | 34.56 | loop bench, schematic |
 | power | at most 15 mW | 4.317 | - | - | loop bench, schematic |
 | model_agreement | at most 20 % | 3.052 | 10.46 | 6.051 | loop bench, schematic |
+| logic_bench | at most 0 | 0 | - | - | logic bench, RTL around the model |
+| logic_cases | at least 8 | 17 | - | - | logic bench, RTL around the model |
+| reset_test | at most 0 | 0 | - | - | logic bench, RTL around the model |
 | area (stretch) | reported | 1.773e+05 | 1.773e+05 | 1.773e+05 | model bench, model |
 | divider_count | at most 0 | 0 | 0 | 0 | divider bench, schematic |
 | retime_margin | at least 100 ps | 217.1 | 131.4 | 211.8 | divider bench, schematic |
@@ -78,6 +83,8 @@ methods, the crossings and the plots.
 | ck_high_end | at least 1 | 1 (temp=-40; 2 runs) | - | 1 (temp=-40; 2 runs) | ckgen bench, schematic |
 | ck_power | at most 1.5 mW | 1.407 | - | - | ckgen bench, schematic |
 | mc_timing | at most 0.5 | 0.2089 (temp=-40; 2 runs) | 0.3165 (temp=-40; 2 runs) | 0.1546 (temp=-40; 2 runs) | prescaler bench, schematic |
+| vwin_offset | at most 15 mV | 5.075 (sample 9; 10 runs) | - | - | vwin bench, schematic |
+| vwin_kickback | at most 0.1 mV | 0.006972 (temp=-40; 2 runs) | 0.004109 (temp=-40; 2 runs) | 0.01414 (temp=-40; 2 runs) | vwin bench, schematic |
 
 Rows whose part is not built yet (obuf's buffer bench and towrel_ctrl's
 flow) print nothing and are listed in signoff/pending with
@@ -112,14 +119,15 @@ doc/results.rst, the plots of doc/ and tests/cases/ from the last sign-off
 run. `bash .ci/run` does what CI does: it installs what it uses and runs
 `make test`.
 
-The loop bench took 20.8, 18.7 and 21.9 minutes of CPU at tt, slow and
+The loop bench took 22.7, 19.9 and 24.4 minutes of CPU at tt, slow and
 fast in the run of the results table, of which the whole-loop transient
-took 15.6, 14.6 and 16.1. signoff starts the loop's runs after those of the
+took 17.3, 15.3 and 18.5. signoff starts the loop's runs after those of the
 vco, model, spur, prescaler and ripple benches, in the order of the
-specification's rows, about 9 to 10 minutes in, so the loop sets the
-length of CI's spec checks (doc/failures/ci-loop-dispatch.md). That run's
-spec checks took 1976 s, the faults 237 s, and the whole run 2263 s
-(38 minutes), against the 50 minutes that CI is held to.
+specification's rows, so the loop sets the length of CI's spec checks
+(doc/failures/ci-loop-dispatch.md). That run's spec checks took 2212 s,
+the faults 285 s, and the whole run 2541 s (42 minutes), against the 50
+minutes that CI is held to. The logic bench takes about 4 CPU minutes
+there, and its fault reruns it.
 
 ## 3. Layout
 
