@@ -10,7 +10,7 @@ from pathlib import Path
 
 from cocotb.triggers import ReadOnly, Timer
 
-from model.plant import CODE_MAX, T_REF, Controls, Plant, PlantParameters
+from model.plant import CODE_MAX, T_REF, Controls, Oscillator, Plant, PlantParameters
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD_PS = int(round(T_REF * 1e12))
@@ -113,10 +113,6 @@ class Checks:
     def note(self, text):
         self.notes.append(text)
 
-    @property
-    def failures(self):
-        return sum(not result["passed"] for result in self.results)
-
     def save(self, folder):
         path = Path(folder) / f"{self.name}.json"
         path.write_text(json.dumps({"name": self.name, "results": self.results, "notes": self.notes}, indent=1))
@@ -147,14 +143,14 @@ class Harness:
 
     # ------------------------------------------------------------ ports
 
-    def _bits(self, name, width):
+    def _bits(self, name):
         value = self.ports[name].value
         if not value.is_resolvable:
             raise AssertionError(f"{name} is unknown: {value}")
         return int(value)
 
     def outputs(self):
-        probe = self._bits("probe", 31)
+        probe = self._bits("probe")
         fields = {}
         for name, width in reversed(PROBE):
             fields[name] = probe & ((1 << width) - 1)
@@ -262,7 +258,7 @@ class Harness:
 
             # FB falls with the next REF edge where its period allows, which saves a
             # simulator event a cycle
-            fb_period = plant.ratio / plant.oscillator.evaluate(plant.state[3], plant.state[2], plant.temp)[0]
+            fb_period = plant.ratio / plant.counted_frequency()
             for fb_time in cycle.fb_edges:
                 offset = self.fb_jitter() if self.fb_jitter else 0.0
                 rise = self.start_ps + int(round((fb_time + offset) * 1e12))
@@ -328,7 +324,7 @@ class Harness:
         self._push(edge - PERIOD_PS // 4, "read", address)
         self._push(edge + PERIOD_PS // 4, "idle")
         await self.run(3)
-        return self._bits("reg_rdata", 8)
+        return self._bits("reg_rdata")
 
 
 def _now_ps():
@@ -340,10 +336,10 @@ def _now_ps():
 
 def counts_at_preset(params, ratio, temp):
     """FB counts over 256 cycles of every code with VCTRL at VPRESET."""
-    plant = Plant(params, ratio, temp, vctrl=params.vpreset, code=32)
+    oscillator = Oscillator(params)
     counts = []
     for code in range(CODE_MAX + 1):
-        frequency = plant.oscillator.evaluate(code, params.vpreset, temp)[0]
+        frequency = oscillator.evaluate(code, params.vpreset, temp)[0]
         counts.append(256 * T_REF * frequency / ratio)
     return counts
 
