@@ -2,10 +2,10 @@
 * towrel.spice  top level of the towrel PLL macro
 * ================================================================
 
-.subckt towrel REF EN PFDEN PRESET
+.subckt towrel REF EN PFDEN PRESET VWCLK
 + BT0 BT1 BT2 BT3 BT4 BT5 BT6 BT7 BT8 BT9 BT10 BT11 BT12 BT13 BT14
 + BF0 BF1 BF2
-+ S0 S1 S2 S3 ICODE0 ICODE1 ICODE2 FB CK CKB VDD VSS
++ S0 S1 S2 S3 ICODE0 ICODE1 ICODE2 FB WHI WLO CK CKB VDD VSS
 
 * bias and references
 XBIAS EN IBCP IBLDO VPRESET VWH VWL VDD VSS bias
@@ -14,6 +14,9 @@ XBIAS EN IBCP IBLDO VPRESET VWH VWL VDD VSS bias
 XPFD  REF FB PFDEN UP UPB DN DNB VDD VSS pfd
 XCP   UP UPB DN DNB IBCP ICODE0 ICODE1 ICODE2 VCTRL VDD VSS cp
 XLF   VCTRL VPRESET PRESET VDD VSS lf
+
+* control-voltage window
+XVWIN VCTRL VWH VWL VWCLK WHI WLO VDD VSS vwin
 
 * regulated ring and clock generator
 XLDO  VCTRL EN IBLDO VREG VDD VSS ldo
@@ -34,6 +37,11 @@ Cw_ckb   CKB   VSS 10f
 Cw_pck   PCK   VSS 5f
 Cw_fb    FB    VSS 10f
 Cw_vctrl VCTRL VSS 20f
+Cw_vwh   VWH   VSS 5f
+Cw_vwl   VWL   VSS 5f
+Cw_vwclk VWCLK VSS 10f
+Cw_whi   WHI   VSS 10f
+Cw_wlo   WLO   VSS 10f
 Cw_vreg  VREG  VSS 20f
 Cw_ckp   CKP   VSS 3f
 Cw_ckn   CKN   VSS 3f

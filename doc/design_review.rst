@@ -265,3 +265,76 @@ doc/datasheet.rst.
        of the measured window printed, and the title from the setting.
      - The loop bench at tt, slow and fast.
 
+
+5. Findings of the review of the model landing
+==============================================
+
+The model landing was read against the plan, its clean-clone CI run was
+repeated, and its figures were checked against a loop calculation and
+signals with known answers. Findings 18 to 25 concern the benches, the model
+and the logic. A finding whose repair is not built yet stands in
+signoff/pending under its number.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Repair
+     - Covered by
+   * - 18
+     - The prescaler bench drives ckgen from two matched inverters with no
+       mismatch, so the ring's own CK to CKB error is left out of the period
+       modulation; one sample at slow moved from 9.1 to 21.8 ps with the
+       stand-in's mismatch alone.
+     - serious
+     - Not built yet. ckgen is to be clocked from the ring in the
+       modulation runs, with mismatch on ring, ckgen and bddr at the codes
+       nearest 800 and 1000 MHz.
+     - signoff/pending (review-18).
+   * - 19
+     - retime_margin is judged with CK and CKB from pulse sources at one
+       temperature, where bddr and the counters are slowest at -40 C.
+     - serious
+     - Not built yet. The divider bench is to take CK and CKB from ckgen
+       and the ring at S = 2, 9 and 10, at both temperature ends.
+     - signoff/pending (review-19).
+   * - 20
+     - ckgen's bench loads CK and CKB with 35 fF, about half of what bddr,
+       the retimer, the routes and obuf present.
+     - moderate
+     - Not built yet. The ckgen bench is to carry the top level's load.
+     - signoff/pending (review-20).
+   * - 21
+     - The jitter estimate leaves out ckgen, the retimer and the PFD's
+       delay.
+     - moderate
+     - Not built yet. They are to be added as sources of the estimate.
+     - signoff/pending (review-21).
+   * - 22
+     - The ramp rows run the model's Python sequencer and never the RTL.
+     - moderate
+     - Not built yet. A ramp bench is to run the ramps with towrel_ctrl
+       around the plant.
+     - signoff/pending (review-22).
+   * - 23
+     - With vwin in the top level, the slow transistor loop settled about
+       25 ps below its run without vwin, and model_agreement read 20.7
+       percent.
+     - moderate
+     - Not built yet.
+     - signoff/pending (vwin-loop).
+   * - 24
+     - The pfd, bddr, counters, retime and bias benches gate no row, and
+       vwin_offset is sampled at tt alone.
+     - minor
+     - Not built yet.
+     - signoff/pending (review-24).
+   * - 25
+     - A register write out of its legal range is taken as written, so
+       S = 11 to 15 or a zero count leaves the loop wrong with no status.
+     - moderate
+     - Not built yet.
+     - signoff/pending (review-25).
