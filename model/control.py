@@ -37,6 +37,7 @@ class Status:
     hops: int = 0
     lock_time: float = None
     searches: int = 0
+    write_error: bool = False
     trials: list = field(default_factory=list)
 
 
@@ -90,7 +91,15 @@ class Sequencer:
         self.hop_left = 0
 
     def write_ratio(self, ratio):
-        """A write of N starts the preset wait and a new search."""
+        """A write of N starts the preset wait and a new search.
+
+        As in the register block, an N that the swallow count cannot give
+        (S outside 2 to 10) changes nothing and sets write_error.
+        """
+        swallow = 2 * (ratio - 15)
+        if swallow != round(swallow) or not 2 <= swallow <= 10:
+            self.status.write_error = True
+            return
         self.ratio = ratio
         self.status.restarts = 0
         self.status.cal_fail = False

@@ -43,9 +43,28 @@ module towrel_ctrl_regs (
     localparam logic [3:0] RELOCK  = 4'h6;
     localparam logic [3:0] STATUS  = 4'h7;
     localparam logic [3:0] CODE    = 4'h8;
+    localparam logic [3:0] ERROR   = 4'h9;
 
-    logic write;
-    assign write = reg_sel && reg_write;
+    // legal values, none at a read-only or unused address
+    logic legal;
+
+    always_comb begin
+        case (reg_addr)
+            CTRL:    legal = reg_wdata <= 8'd3;
+            DIVIDER: legal = reg_wdata >= 8'd2 && reg_wdata <= 8'd10;
+            PUMP:    legal = reg_wdata <= 8'd7;
+            LOCK:    legal = (reg_wdata & 8'hf0) != 8'd0 && (reg_wdata & 8'h0f) != 8'd0;
+            DRIFT:   legal = reg_wdata != 8'd0;
+            HOLDOFF: legal = reg_wdata != 8'd0;
+            RELOCK:  legal = reg_wdata != 8'd0;
+            default: legal = 1'b0;
+        endcase
+    end
+
+    logic write, rejected, error_read;
+    assign write      = reg_sel && reg_write && legal;
+    assign rejected   = reg_sel && reg_write && !legal;
+    assign error_read = reg_sel && !reg_write && reg_addr == ERROR;
 
     // writable registers
     always_ff @(posedge clk or negedge rst_n) begin
@@ -80,6 +99,19 @@ module towrel_ctrl_regs (
             search_write <= write && (reg_addr == DIVIDER || (reg_addr == CTRL && reg_wdata[1]));
     end
 
+    // A rejected write leaves every register as it was and sets the error
+    // bit, which holds until a read of ERROR has returned it.
+    logic write_error;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            write_error <= 1'b0;
+        else if (rejected)
+            write_error <= 1'b1;
+        else if (error_read)
+            write_error <= 1'b0;
+    end
+
     // read port
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
@@ -95,6 +127,7 @@ module towrel_ctrl_regs (
                 RELOCK:  reg_rdata <= relock_units;
                 STATUS:  reg_rdata <= {state, ref_lost, restarted, end_of_bank, cal_fail, lol, locked};
                 CODE:    reg_rdata <= {2'd0, code};
+                ERROR:   reg_rdata <= {7'd0, write_error};
                 default: reg_rdata <= 8'd0;
             endcase
         end

@@ -13,8 +13,8 @@ from cocotb.triggers import ValueChange
 
 from model import scenarios
 from model.plant import T_REF
-from tb.harness import (DIVIDER, PERIOD_PS, STATUS, BenchPlant, Checks, Harness, bit_toggles, counts_at_preset,
-                        load_plant, nearest_code)
+from tb.harness import (CTRL, DIVIDER, ERROR, LEGAL, PERIOD_PS, READ_ONLY, RESET, STATUS, BenchPlant, Checks,
+                        Harness, bit_toggles, counts_at_preset, load_plant, nearest_code, out_of_range)
 
 RESULTS = os.environ.get("LOGIC_RESULTS", ".")
 TEMPS = {"tt": 27.0, "slow": 105.0, "fast": -40.0}
@@ -428,4 +428,149 @@ async def write_n_searching(dut):
                  f"codes {sorted(set(codes[3:1500]))}")
     state = await harness.run(LOCK_LIMIT, until=lambda state: state["locked"])
     check_search(checks, harness, params, 20.0, TEMPS["tt"], state)
+    finish(checks)
+
+
+# ---------------------------------------------------------------- rejected writes
+
+PRESET_CYCLES = 1500
+SEARCH, CLOSED = 2, 3
+NAMES = ["CTRL", "DIVIDER", "PUMP", "LOCK", "DRIFT", "HOLDOFF", "RELOCK", "STATUS", "CODE", "ERROR"]
+
+
+def register_name(address):
+    return NAMES[address] if address < len(NAMES) else f"0x{address:x}"
+
+
+class Held:
+    """Cycles in which an output that must hold moved."""
+
+    def __init__(self, harness, names):
+        state = harness.outputs()
+        self.values = {name: state[name] for name in names}
+        self.moved = []
+
+    def __call__(self, harness, state, cycle):
+        moved = [name for name, value in self.values.items() if state[name] != value]
+        if moved:
+            self.moved.append((harness.cycle_index, moved))
+
+
+async def reject_every_write(checks, harness, held, state_after, read_back_each):
+    """Every out-of-range value of every register, and two values at each read-only
+    or unused address, with the error bit read after each write."""
+    missed, changed, not_cleared, states = [], [], [], []
+    writes = 0
+    for address in list(LEGAL) + READ_ONLY:
+        values = out_of_range(address) if address in LEGAL else [0x00, 0xff]
+        requests = []
+        for value in values:
+            requests += [("write", address, value), ("read", ERROR)]
+            if read_back_each and address in LEGAL:
+                requests.append(("read", address))
+        requests += ([("read", address)] if address in LEGAL else []) + [("read", ERROR), ("read", STATUS)]
+        answers = await harness.access(requests, on_cycle=held)
+        writes += len(values)
+
+        # the error bit after each write, then the register and the cleared bit
+        for (action, target, *value), answer in zip(requests, answers):
+            if action != "read":
+                written = value[0] if value else None
+            elif target == ERROR and written is not None:
+                if answer != 1:
+                    missed.append(f"{register_name(address)} 0x{written:02x}")
+                written = None
+            elif target == address and address in LEGAL and answer != RESET[address]:
+                changed.append(f"{register_name(address)} read 0x{answer:02x}")
+        if answers[-2] != 0:
+            not_cleared.append(register_name(address))
+        if answers[-1] >> 6 != state_after:
+            states.append(f"{register_name(address)} state {answers[-1] >> 6}")
+
+    checks.check("error bit set by every rejected write", not missed,
+                 f"{len(missed)} of {writes} writes left it clear {missed[:8]}")
+    checks.check("every register reads back its value from before", not changed, f"{changed[:8]}")
+    checks.check("error bit cleared by the read that returned it", not not_cleared, f"{not_cleared}")
+    checks.check("state held, read after each register's writes", not states, f"{states}")
+    checks.check("outputs held through the writes", not held.moved,
+                 f"{len(held.moved)} cycles moved, first {held.moved[:3]}")
+    return writes
+
+
+@cocotb.test()
+async def rejected_writes_locked(dut):
+    """Every out-of-range value of every register written in lock, then legal writes."""
+    checks = Checks("rejected_writes_locked")
+    ratio = 19.5
+    plant, params = new_plant("tt", ratio)
+    harness, state = await start(dut, plant, ratio)
+    checks.check("locked before", state is not None and state["locked"])
+    if state is None:
+        finish(checks)
+        return
+    await harness.run(200)
+    before = await harness.access([("read", ERROR)])
+    checks.check("error bit clear before the writes", before == [0], f"read {before}")
+    slips = plant.total_slips
+    first = harness.cycle_index
+    held = Held(harness, ("locked", "lol", "cal_fail", "code", "s", "icode", "en", "pfd_en", "preset"))
+    writes = await reject_every_write(checks, harness, held, CLOSED, read_back_each=True)
+    rejected_cycles = harness.cycle_index - first
+
+    # legal writes, each end of every range and back to the reset value
+    unlocked = []
+    watch = lambda h, state, cycle: unlocked.append(h.cycle_index) if not state["locked"] else None
+    requests = [("write", CTRL, RESET[CTRL]), ("read", CTRL)]
+    for address in LEGAL:
+        if address in (CTRL, DIVIDER):
+            continue
+        for value in (min(LEGAL[address]), max(LEGAL[address]), RESET[address]):
+            requests += [("write", address, value), ("read", address)]
+    requests.append(("read", ERROR))
+    answers = await harness.access(requests, on_cycle=watch)
+    wrong = [f"{register_name(request[1])} 0x{request[2]:02x} read 0x{answer:02x}"
+             for request, answer in zip(requests, answers[1:]) if request[0] == "write" and answer != request[2]]
+    checks.check("legal writes taken", not wrong, f"{wrong}")
+    checks.check("error bit clear after legal writes", answers[-1] == 0, f"read {answers[-1]}")
+    checks.check("lock held through the legal writes", not unlocked, f"{len(unlocked)} cycles unlocked")
+    checks.check("no slip", plant.total_slips == slips, f"{plant.total_slips - slips} slips")
+    checks.note(f"{writes} rejected writes over {rejected_cycles} cycles in lock at N = {ratio:g}, then "
+                f"{len(requests) // 2} legal writes, lock held on code {harness.code}")
+    finish(checks)
+
+
+@cocotb.test()
+async def rejected_writes_searching(dut):
+    """Every out-of-range value of every register written during the search."""
+    checks = Checks("rejected_writes_searching")
+    ratio = 19.5
+
+    # the same search without writes, for its codes cycle by cycle
+    plant, params = new_plant("tt", ratio)
+    reference = Harness(dut, plant)
+    await reference.reset()
+    await reference.run(LOCK_LIMIT, until=lambda state: state["pfd_en"])
+    closed = reference.cycle_index
+    await reference.run(LOCK_LIMIT, until=lambda state: state["locked"])
+    expected = [(entry[0], entry[3]) for entry in reference.history]
+
+    plant, params = new_plant("tt", ratio)
+    harness = Harness(dut, plant)
+    await harness.reset()
+    await harness.run(PRESET_CYCLES + 4)
+    before = await harness.access([("read", ERROR), ("read", STATUS)])
+    checks.check("searching, error bit clear, before the writes", before[0] == 0 and before[1] >> 6 == SEARCH,
+                 f"error {before[0]}, status {before[1]:08b}")
+    first = harness.cycle_index
+    held = Held(harness, ("locked", "cal_fail", "s", "icode", "en", "pfd_en", "preset"))
+    writes = await reject_every_write(checks, harness, held, SEARCH, read_back_each=False)
+    span = harness.cycle_index - first
+    state = await harness.run(LOCK_LIMIT, until=lambda state: state["locked"])
+    check_search(checks, harness, params, ratio, TEMPS["tt"], state)
+    codes = [(entry[0], entry[3]) for entry in harness.history]
+    differ = next((pair for pair in zip(codes, expected) if pair[0] != pair[1]), None)
+    checks.check("codes and lock cycle as in the search without writes", codes == expected,
+                 f"{len(codes)} cycles against {len(expected)}, first difference {differ}")
+    checks.note(f"{writes} rejected writes over cycles {first} to {first + span} of a search that closed at cycle "
+                f"{closed} and locked at cycle {expected[-1][0]}")
     finish(checks)

@@ -20,7 +20,21 @@ PROBE = [("bt", 15), ("bf", 3), ("pfd_en", 1), ("preset", 1), ("en", 1), ("s", 4
 COAST_CYCLES = 50
 
 # registers
-CTRL, DIVIDER, PUMP, LOCK, DRIFT, HOLDOFF, RELOCK, STATUS, CODE = range(9)
+CTRL, DIVIDER, PUMP, LOCK, DRIFT, HOLDOFF, RELOCK, STATUS, CODE, ERROR = range(10)
+RESET = {CTRL: 0x01, DIVIDER: 0x09, PUMP: 0x01, LOCK: 0x24, DRIFT: 0x10, HOLDOFF: 0x10, RELOCK: 0x14}
+LEGAL = {CTRL:    range(0, 4),
+         DIVIDER: range(2, 11),
+         PUMP:    range(0, 8),
+         LOCK:    [value for value in range(256) if value & 0x0f and value & 0xf0],
+         DRIFT:   range(1, 256),
+         HOLDOFF: range(1, 256),
+         RELOCK:  range(1, 256)}
+READ_ONLY = [STATUS, CODE, ERROR] + list(range(ERROR + 1, 16))
+
+
+def out_of_range(address):
+    """Every value that a write to address must reject."""
+    return [value for value in range(256) if value not in LEGAL.get(address, ())]
 
 
 def load_plant(corner):
@@ -317,6 +331,24 @@ class Harness:
         self.preset = state["preset"]
 
     # ------------------------------------------------------------ reading
+
+    async def access(self, requests, on_cycle=None):
+        """Register accesses on consecutive REF edges from the next one.
+
+        Each request is ("write", address, data) or ("read", address), and the
+        answer list holds what each read returned (None for a write).
+        """
+        first = self.start_ps + (self.cycle_index + 1) * PERIOD_PS
+        for index, (action, *value) in enumerate(requests):
+            self._push(first + index * PERIOD_PS - PERIOD_PS // 4, action,
+                       tuple(value) if action == "write" else value[0])
+        self._push(first + (len(requests) - 1) * PERIOD_PS + PERIOD_PS // 4, "idle")
+        await self.run(1, on_cycle=on_cycle)
+        answers = []
+        for action, *_ in requests:
+            await self.run(1, on_cycle=on_cycle)
+            answers.append(self._bits("reg_rdata") if action == "read" else None)
+        return answers
 
     async def read(self, address):
         """Register read through the port, answered on the edge after the request."""

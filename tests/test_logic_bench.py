@@ -7,7 +7,8 @@ import math
 import pytest
 
 from model.plant import T_REF
-from tb.harness import BenchPlant, bit_toggles, load_plant, nearest_code, ratio_of
+from tb.harness import (DIVIDER, DRIFT, LEGAL, LOCK, RESET, STATUS, BenchPlant, bit_toggles, load_plant, nearest_code,
+                        out_of_range, ratio_of)
 
 
 def test_bit_toggles_counts_each_bit_once_per_change():
@@ -57,3 +58,16 @@ def test_new_ratio_restarts_the_count_after_the_present_phase():
 def test_nearest_code_at_tt_is_inside_the_bank():
     params = load_plant("tt")
     assert 0 < nearest_code(params, 19.5, 27.0) < 63
+
+
+def test_reset_values_are_legal():
+    assert set(RESET) == set(LEGAL)
+    for address, value in RESET.items():
+        assert value in LEGAL[address]
+
+
+def test_out_of_range_values_of_the_registers():
+    assert out_of_range(DIVIDER) == [0, 1] + list(range(11, 256))
+    assert out_of_range(DRIFT) == [0]
+    assert len(out_of_range(LOCK)) == 31 and 0x24 not in out_of_range(LOCK)
+    assert out_of_range(STATUS) == list(range(256))

@@ -153,6 +153,27 @@ def test_cold_start_locks():
     assert abs(plant.vctrl - params.vpreset) < 0.02
 
 
+@pytest.mark.parametrize("ratio", [15.0, 15.5, 20.5, 22.5, 17.25])
+def test_write_of_n_outside_the_range_changes_nothing(ratio):
+    params = parameters()
+    plant, sequencer, _ = scenarios.cold_start(params, 19.5, 27.0)
+    searches = sequencer.status.searches
+    sequencer.write_ratio(ratio)
+    assert sequencer.status.write_error
+    assert sequencer.ratio == 19.5
+    assert sequencer.state == "closed" and sequencer.status.searches == searches
+    scenarios.run_cycles(plant, sequencer, 300)
+    assert sequencer.status.locked
+
+
+def test_write_of_n_inside_the_range_starts_a_search():
+    params = parameters()
+    _, sequencer, _ = scenarios.cold_start(params, 19.5, 27.0)
+    sequencer.write_ratio(16.0)
+    assert not sequencer.status.write_error
+    assert sequencer.ratio == 16.0 and sequencer.state == "preset"
+
+
 def test_hop_of_one_band_slips_nothing():
     params = parameters()
     slips, peak = scenarios.hop(params, 16.0, 27.0, 1, settle_cycles=600)
