@@ -100,69 +100,102 @@ and released on two REF edges, and on two FB edges in the FB domain.
 A write takes reg_sel and reg_write high with reg_addr and reg_wdata on a
 REF rising edge. A read takes reg_sel high with reg_write low, and
 reg_rdata holds the value from the next rising edge on. The reset values
-serve every corner, N and band.
+serve every corner, N and band. The registers, their reset values and the
+values that a write may carry are listed below.
 
 .. list-table::
    :header-rows: 1
+   :widths: 8 10 16 8 14 44
 
    * - Address
      - Name
      - Bits
      - Reset
+     - Legal writes
      - Function
    * - 0x0
      - CTRL
      - [0] enable, [1] search
      - 0x01
+     - 0x00 to 0x03
      - enable low holds en and pfd_en low and VCTRL preset; a write with
        bit 1 set starts a new search (bit 1 reads 0)
    * - 0x1
      - DIVIDER
      - [3:0] S
      - 0x09
-     - swallow count, N = 15 + S/2 for S = 2 to 10; a write starts a new
-       search
+     - 0x02 to 0x0A
+     - swallow count, N = 15 + S/2 for S = 2 to 10; a write that is taken
+       starts a new search
    * - 0x2
      - PUMP
      - [2:0] ICODE
      - 0x01
+     - 0x00 to 0x07
      - pump current (4 + ICODE) x 4.125 uA, 20.6 uA at reset
    * - 0x3
      - LOCK
      - [3:0] windows, [7:4] lol counts
      - 0x24
+     - both fields 1 to 15
      - clean windows for lock (4), and the count difference in a window
        that raises lol (2)
    * - 0x4
      - DRIFT
      - [7:0]
      - 0x10
+     - 0x01 to 0xFF
      - cycles of WHI or WLO before a hop (16)
    * - 0x5
      - HOLDOFF
      - [7:0]
      - 0x10
+     - 0x01 to 0xFF
      - hold-off after a hop in units of 32 cycles (512 cycles, 10.24 us)
    * - 0x6
      - RELOCK
      - [7:0]
      - 0x14
+     - 0x01 to 0xFF
      - time without lock before the one automatic restart, in units of 256
        cycles (5120 cycles, 102.4 us)
    * - 0x7
      - STATUS
      - read only
      -
+     - none
      - [0] locked, [1] lol, [2] cal_fail, [3] end of bank, [4] restarted,
        [5] REF lost, [7:6] state (0 off, 1 preset wait, 2 search, 3 closed)
    * - 0x8
      - CODE
      - read only
      -
+     - none
      - [5:0] band code, four times the coarse units plus the quarter units
+   * - 0x9
+     - ERROR
+     - read only
+     - 0x00
+     - none
+     - [0] write rejected, set by a write that was not taken and cleared by
+       the read that returns it
+
+A write is taken only when its whole byte is a legal value of the register,
+so the bits above a field must be zero. S outside 2 to 10 cannot be counted
+by the swallow counter or lies outside 800 to 1000 MHz, and a zero count
+would declare lock, raise lol, hop or restart at once. Any other write, and
+a write to a read-only or unused address (0x7 to 0xF), leaves every register
+as it was, starts no search and sets ERROR bit 0. The bit stays set through
+later writes until ERROR is read, so it reports any rejected write since the
+last read. It has an address of its own because every bit of STATUS is in
+use. The counts need no upper limit, because every counter in the logic
+holds its field's largest value (255 relock units are 65280 cycles of a
+16-bit counter).
 
 The model's sequencer (model/control.py) follows the same rules and reset
-values, and runs them around the plant in the model bench.
+values, and runs them around the plant in the model bench. It rejects a
+write of N outside 16 to 20 in half steps in the same way, and sets its
+write_error flag.
 
 2.3 Logic bench
 ---------------
@@ -188,6 +221,13 @@ In the logic bench of the clean-clone CI run of commit 3b9fd43 (bench
 logic of ``signoff run``), the reset test found no unknown output bit, and
 all 17 cases passed every check (failures = 0, cases = 17, rows
 logic_bench, logic_cases and reset_test).
+
+The two cases of rejected writes came later. In the logic bench run of
+commit 1db9a19 (``signoff sim signoff/towrel.toml logic``), the reset test
+again found no unknown output bit and all 19 cases passed every check
+(failures = 0, cases = 19), with the same figures as below for the other
+17 cases. The bench took 232 CPU seconds, of which the two new cases took
+8.2 and 10.6.
 
 .. list-table::
    :header-rows: 1
@@ -256,6 +296,27 @@ logic_bench, logic_cases and reset_test).
      - tt plant at N = 19.5, a write of N = 20 at 60 us, in the search
      - the search is dropped, the code is 32 through the whole preset wait,
        and the new search locks at N = 20 on code 18 at 151 us
+   * - rejected_writes_locked
+     - tt plant locked at N = 19.5, then every value outside the legal
+       writes of CTRL, DIVIDER, PUMP, LOCK, DRIFT, HOLDOFF and RELOCK (781
+       writes) and 0x00 and 0xFF at each read-only and unused address, each
+       followed by a read of ERROR and, at a writable address, of the
+       register; then 16 legal writes, each end of the counts' and PUMP's
+       ranges and back to reset
+     - ERROR read 1 after each of the 799 writes and 0 on the read after
+       each register's group; every register read back its value; lock, the
+       code, S, ICODE, en, preset and pfd_en held for the 2434 cycles, with
+       no slip; the legal writes were taken, left ERROR clear and kept lock
+   * - rejected_writes_searching
+     - tt plant at N = 19.5, a power-up search without writes, then from a
+       new reset the same 799 writes in the search (cycles 1515 to 3168),
+       each followed by a read of ERROR, with the register read after its
+       group
+     - ERROR set by every write and cleared by its read; every register
+       read back its value and STATUS read state 2 (search) after every
+       group; the codes, cycle by cycle, and the lock at cycle 5417 on code
+       19 (the nearest, -4.7 mV from VPRESET) match the search without
+       writes
 
 The bench's fault (tests/faults/hop_quarter_units_late.patch) registers the
 quarter units from the present code, one cycle behind the coarse units. In

@@ -336,5 +336,13 @@ signoff/pending under its number.
      - A register write out of its legal range is taken as written, so
        S = 11 to 15 or a zero count leaves the loop wrong with no status.
      - moderate
-     - Not built yet.
-     - signoff/pending (review-25).
+     - The register block takes a write only when its byte is a legal
+       value (S from 2 to 10, every count non-zero, unused bits zero). Any
+       other write, and a write to a read-only or unused address, leaves the
+       registers as they were, starts no search and sets bit 0 of a new
+       register ERROR (0x9), which the read that returns it clears. The
+       model's sequencer rejects such an N in the same way.
+     - Logic bench cases rejected_writes_locked and
+       rejected_writes_searching (datasheet, section 2.3), which write every
+       out-of-range value of each register in lock and during the search,
+       and tests/test_plant.py for the model's sequencer.
