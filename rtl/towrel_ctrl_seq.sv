@@ -40,8 +40,9 @@ module towrel_ctrl_seq #(
     logic        locked_before;
     logic        relock_due;
 
+    // at or past the limit, so that a lowered RELOCK acts at once
     assign relock_due = state == CLOSED && !locked &&
-                        unlocked_cycles == {relock_units, 8'd0};
+                        unlocked_cycles >= {relock_units, 8'd0};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

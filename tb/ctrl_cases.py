@@ -13,7 +13,7 @@ from cocotb.triggers import ValueChange
 
 from model import scenarios
 from model.plant import T_REF
-from tb.harness import (CTRL, DIVIDER, ERROR, LEGAL, PERIOD_PS, READ_ONLY, RESET, STATUS, BenchPlant, Checks,
+from tb.harness import (CTRL, DIVIDER, ERROR, LEGAL, PERIOD_PS, READ_ONLY, RELOCK, RESET, STATUS, BenchPlant, Checks,
                         Harness, bit_toggles, counts_at_preset, load_plant, nearest_code, out_of_range)
 
 RESULTS = os.environ.get("LOGIC_RESULTS", ".")
@@ -175,6 +175,31 @@ async def outside_window(dut):
     checks.check("closed on the searched code", state["pfd_en"] and not state["preset"], f"code {state['code']}")
     checks.check("never locked", not any(entry[4] for entry in harness.history))
     checks.note(f"cal_fail at {failed_at * 1e6:.1f} us after one restart, code {state['code']}")
+    finish(checks)
+
+
+@cocotb.test()
+async def relock_lowered(dut):
+    """RELOCK lowered below the time already spent unlocked: the restart follows the write."""
+    checks = Checks("relock_lowered")
+    ratio = 19.5
+    params = load_plant("tt")
+    params = dataclasses.replace(params, vwh=params.vpreset - 0.05)
+    plant, params = new_plant("tt", ratio, params=params)
+    harness = Harness(dut, plant)
+    await harness.reset()
+    await harness.run(LOCK_LIMIT, until=lambda state: state["pfd_en"] and not state["preset"])
+    closed = harness.cycle_index
+    await harness.run(3000)
+    rises = harness.preset_rises
+    checks.check("no restart yet", rises == 0, f"{rises} restarts")
+    harness.write(RELOCK, 4)
+    written = harness.cycle_index
+    await harness.run(16, until=lambda state: harness.preset_rises > rises)
+    checks.check("restart within 16 cycles of the write", harness.preset_rises == rises + 1,
+                 f"{harness.cycle_index - written} cycles, {harness.preset_rises - rises} restarts")
+    checks.note(f"RELOCK 4 (1024 cycles) written {written - closed} cycles after the loop closed, "
+                f"restart {harness.cycle_index - written} cycles later")
     finish(checks)
 
 
