@@ -11,7 +11,7 @@ VENV      := .venv
 # benches run "python3 model/...", which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: loop model logic bench test pytest signoff crossings plots cases report clean
+.PHONY: loop model logic ramp bench test pytest signoff crossings plots cases report clean
 
 # ---------------------------------------------------------------- environment
 
@@ -33,6 +33,10 @@ model: $(VENV)/ready
 # the reset test and the cases of towrel_ctrl around the model's plant
 logic: $(VENV)/ready
 	$(SIGNOFF) sim $(CONFIG) logic
+
+# the temperature ramps of towrel_ctrl around the model's plant
+ramp: $(VENV)/ready
+	$(SIGNOFF) sim $(CONFIG) ramp
 
 # one bench at one corner, e.g. make bench BENCH=ring CORNER=slow
 bench: $(VENV)/ready
