@@ -262,6 +262,95 @@ quarter units from the present code, one cycle behind the coarse units. In
 drift_up the borrow then moves the code by -4 and +3 on two edges, and two
 checks fail.
 
+2.4 Ramp bench
+--------------
+
+The ramp bench (``python3 -m tb.ramp_bench``, bench ramp, ``make ramp``)
+runs the specification's temperature ramps with towrel_ctrl's RTL in
+Icarus Verilog around the model's plant, through the logic bench's harness
+(tb/harness.py) and top level (tb/ctrl_top.sv). Each ramp starts from
+power-up at its start temperature, where the RTL searches and locks. From
+the cycle in which locked is set, the plant's temperature moves linearly
+to the other end over 1 ms (50,000 reference cycles), and every cycle
+records VCTRL at REF's falling edge, the band code in force and the PFD's
+cycle slips. The window margin is the least distance of VCTRL from VWL and
+VWH over the ramp. A hop is a run of up to four single quarter steps of the
+code in one direction, and any other code change counts as a hop of its
+own.
+
+The ramps run at N = 16 and 20, heating from -40 C and cooling from 105 C.
+Each runs on the plant of tests/cases/ with the least static margin for
+it. The static margin is the least distance from the window edges of the
+lock point of the code that the model's search finds at the start
+temperature, taken at 30 temperatures along the ramp. The loop follows a
+1 ms ramp to within microvolts, and the static margin of each chosen plant
+equalled the margin of its ramp to 0.1 mV.
+
+The nominal ramps keep VCTRL at least 226 mV inside the window, where
+drift tracking idles. Two more ramps therefore run on plants whose drift
+takes VCTRL to a window edge halfway through the ramp, heating at N = 16
+toward VWH and cooling at N = 20 toward VWL. Each is the plant of the
+specification's ramp with the same N and direction, with every ring
+frequency at the end temperature multiplied by a factor that is found by
+bisection. The ring thereby gains a drift that is the same at every code
+and VCTRL, and the lock point of the start code reaches the edge at the
+middle of the ramp. The same search and ramp then run on the model's
+sequencer (model/control.py, through model/scenarios.py) on the same
+plant, and the bench pairs the hops in order. A pair differs when its
+quarter steps differ in number or direction, or when a step of the RTL lies
+more than one cycle from the model's step plus two cycles. The two cycles
+are the RTL's two-flop synchronizer on WHI and WLO, because the model's
+sequencer acts on the comparators in the cycle of their decision.
+
+In the run of ``signoff sim signoff/towrel.toml ramp`` on commit 7fb9dcd
+(RTL around the model's plant), the six ramps gave the results of the
+following table. Rows rtl_ramp_window, rtl_ramp_hops and rtl_ramp_slips
+read 225.9 mV, 0 and 0, and rows rtl_drift_match, rtl_drift_hops and
+rtl_drift_slips read 0, 8 and 0, all met. The window margin agrees with the
+model bench's ramp_window at the fast corner (226 mV in section 3), from
+the model's sequencer. The bench took 7.4 CPU minutes in that run on a
+shared machine, and 5.8 in an earlier run of the same cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40 44
+
+   * - Ramp
+     - Plant and search
+     - What it showed
+   * - spec_n16_up
+     - tt plant (static margins of tt, slow and fast 270.1, 305.6 and
+       301.6 mV), -40 to 105 C, code 39
+     - VCTRL 1.054 to 1.116 V, margin 270.1 mV, no hop, no slip
+   * - spec_n16_down
+     - fast plant (289.0, 311.4 and 275.6 mV), 105 to -40 C, code 56
+     - VCTRL 1.032 to 1.108 V, margin 275.6 mV, no hop, no slip
+   * - spec_n20_up
+     - fast plant (255.5, 273.1 and 225.9 mV), -40 to 105 C, code 51
+     - VCTRL 1.105 to 1.230 V, margin 225.9 mV, no hop, no slip
+   * - spec_n20_down
+     - fast plant (279.2, 273.1 and 260.7 mV), 105 to -40 C, code 33
+     - VCTRL 1.017 to 1.103 V, margin 260.7 mV, no hop, no slip
+   * - drift_n16_up
+     - tt plant with the ring at 105 C times exp(-0.931), toward VWH
+       (1.386 V), code 39
+     - ten hops toward faster codes from cycle 25,051 of the ramp, 2,084 to
+       2,175 cycles apart, the last one of three steps onto code 0, after
+       which VCTRL leaves the window (up to 1.49 V); every step two cycles
+       after the model's; lock held, no slip
+   * - drift_n20_down
+     - fast plant with the ring at -40 C times exp(+1.492), toward VWL
+       (0.757 V), code 33
+     - eight hops toward slower codes from cycle 25,051, 1,495 to 1,579
+       cycles apart, the last one of two steps onto code 63, after which
+       VCTRL leaves the window (down to 0.643 V); every step two cycles
+       after the model's; lock held, no slip
+
+The hops of the drift ramps start at least 1,495 cycles apart, well beyond
+a hop's four steps and the 512 cycles of hold-off after its last step, so
+the hold-off held back none of them and these ramps do not show its
+length.
+
 3. Results
 ==========
 

@@ -316,9 +316,15 @@ signoff/pending under its number.
    * - 22
      - The ramp rows run the model's Python sequencer and never the RTL.
      - moderate
-     - Not built yet. A ramp bench is to run the ramps with towrel_ctrl
-       around the plant.
-     - signoff/pending (review-22).
+     - The ramp bench (tb/ramp_bench.py) runs the four ramps of the
+       specification with towrel_ctrl's RTL around the plant of least
+       static margin, each after a search at its start, and two ramps whose
+       drift takes VCTRL to VWH and VWL halfway, against the model's
+       sequencer on the same plant. Their hops start at least 1,495 cycles
+       apart, so the hold-off gates none of them.
+     - Rows rtl_ramp_window, rtl_ramp_hops, rtl_ramp_slips,
+       rtl_drift_match, rtl_drift_hops and rtl_drift_slips of the ramp
+       bench at N = 16 and 20.
    * - 23
      - With vwin in the top level, the slow transistor loop settled about
        25 ps below its run without vwin, and model_agreement read 20.7
