@@ -23,6 +23,59 @@ slow (ss, 1.71 V, 105 C, high R and C) and fast (ff, 1.89 V, -40 C, low R
 and C). Rows marked for both temperature ends also run at -40 and 105 C at
 each corner.
 
+1.1 Ports
+---------
+
+The macro (circuits/towrel.spice) has the ports below. Every control input
+comes from a flop of towrel_ctrl on the reference clock, and WHI, WLO and
+FB go back to it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - REF
+     - in
+     - 50 MHz reference
+   * - EN
+     - in
+     - bias and regulator enable
+   * - PFDEN
+     - in
+     - PFD enable; low holds the PFD in reset
+   * - PRESET
+     - in
+     - high ties VCTRL to VPRESET through the preset gate
+   * - VWCLK
+     - in
+     - window comparators' clock, REF inverted
+   * - BT0 to BT14
+     - in
+     - coarse band units, thermometer code
+   * - BF0 to BF2
+     - in
+     - quarter-band units, thermometer code
+   * - S0 to S3
+     - in
+     - swallow count S, N = 15 + S/2
+   * - ICODE0 to ICODE2
+     - in
+     - pump current code
+   * - FB
+     - out
+     - divided clock to the PFD and the logic
+   * - WHI, WLO
+     - out
+     - VCTRL above VWH, below VWL, held from one decision to the next
+   * - CK, CKB
+     - out
+     - full-swing complementary clock, 800 to 1000 MHz in lock
+   * - VDD, VSS
+     - supply
+     - 1.8 V plus or minus 5 percent
+
 2. Operation
 ============
 
@@ -72,7 +125,8 @@ every quarter unit together, on one REF edge.
      - registers DRIFT and HOLDOFF
    * - relock
      - no lock within the relock time after closing or after lol starts the
-       preset and a new search, once; the allowance returns when lock is
+       preset and a new search, once, also when RELOCK is lowered below the
+       time already spent unlocked; the allowance returns when lock is
        declared. A search that set cal_fail gets no restart. Afterwards the
        loop stays closed on the nearest code with cal_fail set until a
        register write
@@ -83,8 +137,9 @@ every quarter unit together, on one REF edge.
        with no REF edge; the REF domain acknowledges it when REF returns
      - 4 FB periods
    * - write of N
-     - a write of DIVIDER, or of CTRL with bit 1 set, clears the status and
-       starts the preset wait and a new search
+     - a legal write of DIVIDER, or of CTRL with bit 1 set, clears the
+       status and starts the preset wait and a new search; a rejected write
+       starts nothing (section 2.2)
      -
 
 FB is counted in its own domain in 10-bit Gray code. The Gray count and
@@ -263,6 +318,12 @@ again found no unknown output bit and all 19 cases passed every check
      - slow plant at 105 C, N = 20, the ring at 0.93 of its tuning
      - code 0 counts 218.9 of 256 at VPRESET; the end-of-bank bit is set,
        cal_fail is not, and the loop locks 83.4 mV above VPRESET
+   * - relock_lowered
+     - tt plant at N = 19.5 with VWH 50 mV below VPRESET, so the loop never
+       locks; RELOCK written to 4 (1024 cycles) 3000 cycles after closing
+     - the restart comes 3 cycles after the write (logic bench run of
+       commit 61d8ec4 on this case with outside_window and cannot_succeed);
+       before the repair it waited for the 16-bit count to wrap
    * - slow_band
      - tt plant at N = 20 with band switches settling in 0.5 us
      - the same code (18) and lock time as with the ring's settling
@@ -458,29 +519,33 @@ The loop bench (``python3 model/loop_bench.py loop``, bench loop) measures
 only what the search and the comparison need at its corner: the two end
 bands, the five bands around the target and the quarter step and shape of
 the nearest, with the other bands interpolated between them, and the pump,
-filter and regulator. It runs the model's band search for
-N = 19.5 and starts the whole macro (circuits/towrel.spice) from the
-searched code with VCTRL and C1 at the model's lock voltage. A probe run
-up to the PFD's enable at 100 ns gives FB's frequency from its last period
-before the enable (the regulator is still settling from its start-up, so
-the last period is the nearest to the frequency that the loop starts
-with), which the block runs' stand-in loads miss by a few tenths of a
-percent, and VCTRL is trimmed by that error over the model's KVCO. The
-whole loop then starts from the trimmed voltage. It pauses 5 ns before the
-enable, times FB from its edges so far, and moves REF so that its first
-compared edge leads FB's by the model's static phase offset plus 0.3 ns
-(REF's driver takes some 70 to 90 ps of that, so the step is about
-0.2 ns); the PFD is held reset until the enable, so REF's earlier edges
-change nothing. The run then goes on to 0.9 us at 20 ps steps (50 a VCO
-cycle), with trapezoidal integration and KLU. Every node is shunted by
-100 pS so that the operating point converges under KLU, which moves the
-static offset by about 0.1 ps. The model is then run from the transistor
-loop's own start (its frequency over FB's last period before the enable and
-its first error), and model_agreement is the largest difference of the two
-error sequences over the settling, in percent of the step. A step of
-0.73 ns, as used before, left the loop settling along the zero's slow tail
-(R C1 = 0.45 to 0.8 us) for the whole run; with the step near the static
-offset the loop is within a few tens of picoseconds of it after 0.5 us.
+filter and regulator. It runs the model's band search for N = 19.5 and
+starts the whole macro (circuits/towrel.spice) from the searched code with
+VCTRL and C1 at the model's lock voltage. A probe run up to the PFD's enable
+at 100 ns gives FB's frequency from its last period before the enable (the
+regulator is still settling from its start-up, so the last period is the
+nearest to the frequency that the loop starts with), which the block runs'
+stand-in loads miss by a few tenths of a percent, and VCTRL is trimmed by
+that error over the model's KVCO. A second probe from the trimmed voltage
+times FB up to the enable, and REF is placed so that its first compared edge
+leads FB's by the model's static phase offset plus 0.3 ns (REF's driver
+takes some 70 to 90 ps of that, so the step is about 0.2 ns). The whole loop
+then starts from the trimmed voltage with REF and the window clock at that
+phase from the first time point; the PFD is held reset until the enable at
+100 ns, so REF's edges before it change nothing. Every node of vwin starts
+from its periodic state at the run's clock phase, read from one run of vwin
+alone for 250 reference cycles at the same VCTRL, as the 30 us preset leaves
+it in the chip (doc/failures/vwin-loop-start.md). The run goes on to 0.9 us
+at 20 ps steps (50 a VCO cycle), with trapezoidal integration and KLU. Every
+node is shunted by 100 pS so that the operating point converges under KLU,
+which moves the static offset by about 0.1 ps. The model is then run from
+the transistor loop's own start (its frequency over FB's last period before
+the enable and its first error), and model_agreement is the largest
+difference of the two error sequences over the settling, in percent of the
+step. A step of 0.73 ns, as used before, left the loop settling along the
+zero's slow tail (R C1 = 0.45 to 0.8 us) for the whole run; with the step
+near the static offset the loop is within a few tens of picoseconds of it
+after 0.5 us.
 
 4.3 Jitter
 ----------
@@ -543,10 +608,10 @@ the bench with ten samples at slow and fast at both temperature ends gave
 at most 5.13 and 5.58 mV), and
 the peak-to-peak of VCTRL about its ramp over ten cycles around each trip
 in the nominal run (row vwin_kickback, both temperature ends). vwin is
-not yet in the top level or the whole transistor loop. With it there, the
-loop at slow settled 25 ps below its run without vwin and missed row
-model_agreement (doc/failures/vwin-loop-start.md), so signoff/pending
-keeps it open as vwin-loop. The design failures met on the way are in
+placed in the top level on VCTRL, VWH and VWL, with its clock VWCLK and its
+outputs WHI and WLO as ports of the macro, and the whole transistor loop
+and the spur bench clock it from the inverted REF through a kit inverter
+pair, as the logic does. The design failures met on the way are in
 doc/failures/vwin-*.md.
 
 5. Crossings
@@ -648,11 +713,10 @@ CKB's rising edges 8.61 ps apart against 8 ps, and ckgen makes no CK at
 
 The specification bounds power at tt. The loop bench's supply power in lock
 at N = 19.5 is in section 3 (row power). It includes every block of the
-macro but vwin, which is not yet in the loop (vwin's bench gives 29 to
-46 uW for one of its two comparators at 50 MHz), obuf, which is not built,
-and towrel_ctrl, whose share comes from the flow's power report when the
-flow is built. ckgen's power
-at 1 GHz is the project's row ck_power.
+macro with vwin (whose bench gives 29 to 46 uW for one of its two
+comparators at 50 MHz), but not obuf, which is not built, nor towrel_ctrl,
+whose share comes from the flow's power report when the flow is built.
+ckgen's power at 1 GHz is the project's row ck_power.
 
 7. Plots
 ========
@@ -692,11 +756,11 @@ Output phase noise at tt by source, N = 20, estimated (model bench).
   makes no CK at 3.5 GHz (section 5).
 - The period modulation row is specified on the extracted prescaler; its
   schematic figure is in section 3, and signoff/pending keeps it open.
-- obuf and towrel_ctrl's flow are not built, vwin is not yet in the top
-  level and the whole loop, and no block is drawn.
+- obuf and towrel_ctrl's flow are not built, and no block is drawn.
 - The logic bench closes its loops around the model's plant, a reference
   cycle at a time, so the plant reads the logic's codes and enables at
   each REF edge; pfd_en's fall on a lost REF reaches the plant at the next
-  cycle boundary. vwin's isolating filters will load VCTRL by about 3 pF
+  cycle boundary. vwin's isolating filters load VCTRL by about 3 pF
   below 0.5 MHz, which the model's filter, taken from lf alone, leaves
-  out.
+  out, and they make WHI and WLO lag VCTRL by about 0.5 us, which the
+  model's sequencer and plant treat as instant.

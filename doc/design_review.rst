@@ -330,8 +330,14 @@ signoff/pending under its number.
        25 ps below its run without vwin, and model_agreement read 20.7
        percent.
      - moderate
-     - Not built yet.
-     - signoff/pending (vwin-loop).
+     - The comparators' inner nodes, started from the operating point in the
+       middle of an evaluation, kicked up to 28 fC onto VCTRL at the first
+       reset (doc/failures/vwin-loop-start.md). Each loop run now starts every
+       node of vwin from a run of vwin alone at the run's clock phase, and REF
+       is placed before the run by a second probe, so the window clock never
+       jumps.
+     - Rows lock and model_agreement at tt, slow and fast with vwin in the top
+       level (loop bench).
    * - 24
      - The pfd, bddr, counters, retime and bias benches gate no row, and
        vwin_offset is sampled at tt alone.

@@ -309,6 +309,11 @@ def initial_voltage(params, code, temp, frequency):
     return scenarios.lock_voltage(params, oscillator, code, frequency * T_REF, temp)
 
 
+def frequency_error(frequency, ratio):
+    """FB's frequency against REF's, as a fraction."""
+    return frequency * T_REF / ratio - 1
+
+
 def loop_bench(corner):
     books = Books()
     ratio = 15 + 0.5 * LOOP_SWALLOW
@@ -328,21 +333,35 @@ def loop_bench(corner):
     # probe up to the enable: FB's frequency at the model's lock voltage,
     # which the block runs' stand-in loads miss by a few tenths of a percent
     probe = replace(timing, stop=timing.enable - 5e-9)
-    run = transistor_loop.run(corner, setting, probe, T_REF / 4, "probe", DECK_OPTIONS)
+    cycle, cpu = transistor_loop.vwin_cycle(corner, setting.vctrl, "vwin")
+    books.add("vwin", cpu)
+    run = transistor_loop.run(corner, setting, probe, T_REF / 4, "probe", DECK_OPTIONS, cycle)
     books.add("probe", run.cpu)
     data, _, fb = transistor_loop.edge_trains(run.waveforms, corner.vdd)
-    transistor_loop.check_start(data, setting.vctrl)
+    transistor_loop.check_start(data, run, setting.vctrl)
     measured_frequency = transistor_loop.free_running(fb, transistor_loop.FREE_START, probe.stop, ratio)
-    figures["probe_frequency_error_pct"] = 100 * (measured_frequency * T_REF / ratio - 1)
+    figures["probe_frequency_error_pct"] = 100 * frequency_error(measured_frequency, ratio)
     setting = replace(setting, vctrl=round(setting.vctrl + (ratio / T_REF - measured_frequency) / kvco, 6))
     figures["loop_vctrl_v"] = setting.vctrl
 
-    # the whole loop from the trimmed voltage; the run times FB before the
-    # enable and places REF ahead of its first compared edge by the model's
-    # static offset and STEP, so that the loop settles from a step of STEP
+    # a second probe from the trimmed voltage times FB up to the enable, and
+    # REF is placed ahead of FB's first compared edge by the model's static
+    # offset and STEP, so that the loop settles from a step of STEP. REF
+    # runs at that phase from the start, and the window comparators, which
+    # the logic clocks from REF, start in their periodic state at that phase
+    # (doc/failures/vwin-loop-start.md).
+    run = transistor_loop.run(corner, setting, probe, T_REF / 4, "placement", DECK_OPTIONS, cycle)
+    books.add("probe", run.cpu)
+    data, _, fb = transistor_loop.edge_trains(run.waveforms, corner.vdd)
+    transistor_loop.check_start(data, run, setting.vctrl)
+    trimmed_frequency = transistor_loop.free_running(fb, transistor_loop.FREE_START, probe.stop, ratio)
+    figures["trimmed_frequency_error_pct"] = 100 * frequency_error(trimmed_frequency, ratio)
     offset = static_offset(params)
     figures["model_static_offset_ps"] = offset * 1e12
-    run = transistor_loop.run(corner, setting, timing, T_REF / 4, "lock", DECK_OPTIONS, lead=offset + STEP)
+    first_ref = transistor_loop.ref_delay(fb[fb > transistor_loop.FREE_START], timing.enable, offset + STEP)
+
+    # the whole loop from the trimmed voltage
+    run = transistor_loop.run(corner, setting, timing, first_ref, "lock", DECK_OPTIONS, cycle)
     books.add("loop", run.cpu)
     loop, compared, errors = transistor_loop.loop_figures(run.waveforms, corner.vdd, timing.window,
                                                           timing.enable)
@@ -350,14 +369,14 @@ def loop_bench(corner):
 
     # the model from the same start: its frequency before the enable and the first error
     data, _, fb = transistor_loop.edge_trains(run.waveforms, corner.vdd)
-    transistor_loop.check_start(data, setting.vctrl)
+    transistor_loop.check_start(data, run, setting.vctrl)
     start_frequency = transistor_loop.free_running(fb, transistor_loop.FREE_START, timing.enable, ratio)
     start_vctrl = initial_voltage(params, search.code, corner.temp, start_frequency)
     predicted = model_response(params, search.code, ratio, corner.temp, start_vctrl, errors[0], len(errors))
     step = abs(errors[0])
     figures["step_ps"] = step * 1e12
     figures["model_error_pct"] = 100 * float(np.max(np.abs(predicted - errors))) / step
-    figures["start_frequency_error_pct"] = 100 * (start_frequency * T_REF / ratio - 1)
+    figures["start_frequency_error_pct"] = 100 * frequency_error(start_frequency, ratio)
     np.savetxt(corner.folder / "step_response.txt", np.column_stack([compared, errors, predicted]),
                header="ref_edge_s transistor_error_s model_error_s")
 

@@ -2,7 +2,6 @@
 # transistor_loop.py  whole-loop ngspice deck and its measurements
 # ================================================================
 
-import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -15,8 +14,14 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 ICODE_RESET = 1
 FREE_START = 30e-9              # the ring and divider have started
-VWIN_NODES = ("fhc", "shc", "fhr", "shr", "flc", "slc", "flr", "slr")
-VWIN_WARM_CYCLES = 100          # about four time constants of its input filters
+VWIN_FILTERS = ("fhc", "shc", "fhr", "shr", "flc", "slc", "flr", "slr")
+VWIN_ON_VCTRL = ("fhc", "shc", "flc", "slc")
+VWIN_COMPARATOR = ("tail", "dp", "dn", "xp", "xn", "set", "reset", "q", "qb", "xs1.mid", "xs2.mid")
+VWIN_NODES = ("ckb", "cki") + VWIN_FILTERS + tuple(f"{side}.{node}" for side in ("xhi", "xlo")
+                                                   for node in VWIN_COMPARATOR)
+VWIN_OUTPUTS = ("whi", "wlo")
+VWIN_WARM_CYCLES = 250          # filters settled to about 1.5 nA into VCTRL at slow
+VWIN_PHASE = T_REF / 4          # window clock's fall in the warm run
 
 
 # ---------------------------------------------------------------- operating point
@@ -69,36 +74,35 @@ def code_lines(setting):
 KICK = blocks.RING_KICK.format(prefix="xtop.")
 
 
-def placed_ref(timing, vdd, lead):
-    """Control lines that pause before the enable, time FB from its edges so
-    far, and move REF, and the window clock with it, so that REF's first
-    compared edge leads FB's by lead. The PFD is held reset until the
-    enable, so the moved REF edges before it change nothing."""
-    pause = timing.enable - 5e-9
-    return [f"stop when time > {pause:.6g}",
-            f"tran {timing.step} {timing.stop} 0 {timing.step}",
-            f"meas tran fbfirst when v(fb)={vdd / 2:.4f} rise=1 td={FREE_START:.6g}",
-            f"meas tran fblast when v(fb)={vdd / 2:.4f} rise=3 td={FREE_START:.6g}",
-            "let fbperiod = (fblast - fbfirst)/2",
-            f"let tfb = fblast + fbperiod*ceil(({timing.enable + 5e-9:.6g} - fblast)/fbperiod)",
-            f"let tref = tfb - {lead:.6g}",
-            f"let td = tref - {T_REF:.6g}*floor(tref/{T_REF:.6g})",
-            f"alter @vrefin[pulse] = [ 0 {vdd:.4f} $&td 30p 30p {T_REF / 2:.6g} {T_REF:.6g} ]",
-            f"alter @vwcin[pulse] = [ {vdd:.4f} 0 $&td 30p 30p {T_REF / 2:.6g} {T_REF:.6g} ]",
-            'echo "ref_delay $&td"',
-            "delete all",
-            "resume"]
+def ref_delay(fb, enable, lead):
+    """REF's delay within its period, such that its first compared edge, the
+    first after the enable's driver has opened the PFD, leads FB's by lead.
+    FB's edges come from a probe of the same deck up to the enable: the PFD
+    is held reset until then, so REF's phase does not move them. The first
+    FB edge after the enable is extrapolated from the probe's last edge and
+    interval."""
+    period = float(measure.periods(fb)[-1])
+    last = float(fb[-1])
+    first = last + period * np.ceil((enable + 5e-9 - last) / period)
+    return float((first - lead) % T_REF)
 
 
-def vwin_deck(header, netlist, vctrl, first_ref):
-    """The window comparators alone, clocked as in the loop from its start
-    with VCTRL held at its initial value, and their filter nodes at the
-    clock phase of the loop's first time point."""
+def window_clock(first_ref):
+    """The inverted REF of a run whose REF first rises at first_ref, as a
+    pulse that is periodic from the first time point. A pulse source holds
+    its first level until its delay, so the level it starts at depends on
+    which half of the period the first time point falls in."""
+    delay = first_ref % T_REF
+    if delay <= T_REF / 2:
+        return f"pulse({{vdd}} 0 {delay:.6g} 30p 30p {T_REF / 2:.6g} {T_REF:.6g})"
+    return f"pulse(0 {{vdd}} {delay - T_REF / 2:.6g} 30p 30p {T_REF / 2:.6g} {T_REF:.6g})"
+
+
+def vwin_deck(header, netlist, vctrl, waveforms):
+    """The window comparators alone, clocked as in the loop, with VCTRL held
+    at its initial value, and every node of theirs over the last cycle."""
     settled = VWIN_WARM_CYCLES * T_REF
-    reads = []
-    for node in VWIN_NODES:
-        reads += [f"meas tran {node} find v(xvwin.{node}) at={settled:.6g}",
-                  f'echo "vwin_start {node} $&{node}"']
+    nodes = " ".join([f"v(xvwin.{node})" for node in VWIN_NODES] + [f"v({node})" for node in VWIN_OUTPUTS])
     return f"""vwin in its periodic state at VCTRL = {vctrl:.6f} V
 .include {header}
 .include {netlist}
@@ -106,7 +110,7 @@ def vwin_deck(header, netlist, vctrl, first_ref):
 
 VDD  vdd  0 {{vdd}}
 VDRV vdrv 0 {{vdd}}
-VWCIN wcin 0 pulse({{vdd}} 0 {first_ref % T_REF} 30p 30p {T_REF / 2} {T_REF})
+VWCIN wcin 0 {window_clock(VWIN_PHASE)}
 XDWC  wcin vwclk vdrv 0 drive
 VENIN enin 0 {{vdd}}
 XDEN  enin en vdrv 0 drive
@@ -120,32 +124,62 @@ Cl_wlo wlo 0 5f
 
 .options method=trap
 {BATCH}
-tran 0.1n {settled + 1e-9:.6g}
-{chr(10).join(reads)}
+tran 0.1n {settled + T_REF:.6g} {settled:.6g}
+wrdata {waveforms} {nodes}
 {QUIT}
 """
 
 
-def vwin_start(corner, vctrl, first_ref, name):
-    """Initial conditions of the window comparators' filter nodes, and the CPU seconds."""
-    cpu, log = run_ngspice(vwin_deck(corner.header, corner.netlist, vctrl, first_ref), corner.folder, name)
-    found = dict(re.findall(r"^vwin_start (\w+) (\S+)$", log, re.M))
-    missing = [node for node in VWIN_NODES if node not in found]
-    if missing:
-        raise MeasurementError(f"{name}: no start value for vwin's {', '.join(missing)}")
-    return {node: float(found[node]) for node in VWIN_NODES}, cpu
+@dataclass(frozen=True)
+class VwinCycle:
+    """One clock cycle of every node of the window comparators in their
+    periodic state, from a run of vwin alone. The comparators' inner nodes
+    are started with their filters because, left to the operating point in
+    the middle of an evaluation, they gave the first reset a different kick,
+    and up to 28 fC reached VCTRL (doc/failures/vwin-loop-start.md)."""
+    vctrl: float
+    time: np.ndarray
+    nodes: dict
+
+    def start(self, first_ref, vctrl):
+        """The nodes at the first time point of a loop run whose window clock
+        is window_clock(first_ref), with VCTRL at vctrl. The filters on VCTRL
+        follow it, and those on VWH and VWL do not."""
+        at = VWIN_WARM_CYCLES * T_REF + (VWIN_PHASE - first_ref) % T_REF
+        values = {}
+        for node, trace in self.nodes.items():
+            shift = vctrl - self.vctrl if node in VWIN_ON_VCTRL else 0.0
+            values[node] = float(np.interp(at, self.time, trace)) + shift
+        return values
 
 
-def deck(header, netlist, setting, timing, first_ref, waveforms, options, vdd=None, lead=None, vwin=None):
-    """The whole loop; with lead, REF is placed in the run itself (placed_ref),
-    and vwin holds the window comparators' start values (vwin_start)."""
+def vwin_cycle(corner, vctrl, name):
+    """vwin's periodic state at VCTRL, and the CPU seconds. In the chip the
+    logic clocks vwin from REF through the 30 us preset, so its filters have
+    settled when the loop closes."""
+    path = corner.folder / f"{name}.wrdata"
+    cpu, _ = run_ngspice(vwin_deck(corner.header, corner.netlist, vctrl, path.name), corner.folder, name)
+    names = VWIN_NODES + VWIN_OUTPUTS
+    columns = [f"v(xvwin.{node})" for node in VWIN_NODES] + [f"v({node})" for node in VWIN_OUTPUTS]
+    data = measure.read_wrdata(path, ["time"] + columns)
+    time = data["time"]
+    if time[-1] - time[0] < T_REF * 0.99:
+        raise MeasurementError(f"{name}: {1e9 * (time[-1] - time[0]):.3g} ns of vwin's last cycle, not a whole cycle")
+    nodes = {node: data[column] for node, column in zip(names, columns)}
+    return VwinCycle(vctrl=vctrl, time=time, nodes=nodes), cpu
+
+
+def deck(header, netlist, setting, timing, first_ref, waveforms, options, vwin=None):
+    """The whole loop, with REF's first rising edge at first_ref and the
+    window clock falling with it, and vwin the start values of the window
+    comparators' nodes (VwinCycle.start)."""
     codes = "\n".join(code_lines(setting))
     bt = " ".join(f"bt{unit}" for unit in range(15))
-    ref_delay = first_ref % T_REF
-    starts = " ".join(f"v(xtop.xvwin.{node})={value:.6f}" for node, value in (vwin or {}).items())
+    delay = first_ref % T_REF
+    starts = " ".join(f"v({node if node in VWIN_OUTPUTS else 'xtop.xvwin.' + node})={value:.6f}"
+                      for node, value in (vwin or {}).items())
     starts = f".ic {starts}" if starts else ""
-    analysis = "\n".join(placed_ref(timing, vdd, lead)) if lead is not None else \
-        f"tran {timing.step} {timing.stop} 0 {timing.step}"
+    vwin_saves = " ".join(f"v(xtop.xvwin.{node})" for node in VWIN_FILTERS)
     return f"""towrel loop, N = {setting.ratio:g}, from preset
 .include {header}
 .include {netlist}
@@ -157,10 +191,10 @@ VDD  vdd  0 {{vdd}}
 VDRV vdrv 0 {{vdd}}
 
 * reference and enables through kit inverters
-VREFIN refin 0 pulse(0 {{vdd}} {ref_delay} 30p 30p {T_REF / 2} {T_REF})
+VREFIN refin 0 pulse(0 {{vdd}} {delay} 30p 30p {T_REF / 2} {T_REF})
 XDREF  refin ref vdrv 0 drive
 * the logic's window clock, the inverted reference
-VWCIN  wcin 0 pulse({{vdd}} 0 {ref_delay} 30p 30p {T_REF / 2} {T_REF})
+VWCIN  wcin 0 {window_clock(first_ref)}
 XDWC   wcin vwclk vdrv 0 drive
 VENIN  enin 0 {{vdd}}
 XDEN   enin en vdrv 0 drive
@@ -190,10 +224,10 @@ Cl_wlo wlo 0 5f
 
 .options {options}
 {BATCH}
-save v(ref) v(fb) i(VDD) v(vdd) v(xtop.vctrl) v(whi) v(wlo)
-{analysis}
+save v(ref) v(fb) i(VDD) v(vdd) v(xtop.vctrl) v(whi) v(wlo) {vwin_saves}
+tran {timing.step} {timing.stop} 0 {timing.step}
 let vctrl = v(xtop.vctrl)
-wrdata {waveforms} v(ref) v(fb) i(VDD) v(vdd) vctrl v(whi) v(wlo)
+wrdata {waveforms} v(ref) v(fb) i(VDD) v(vdd) vctrl v(whi) v(wlo) {vwin_saves}
 {QUIT}
 """
 
@@ -204,18 +238,20 @@ wrdata {waveforms} v(ref) v(fb) i(VDD) v(vdd) vctrl v(whi) v(wlo)
 class Run:
     waveforms: object
     cpu: float
+    vwin: dict
 
 
-def run(corner, setting, timing, first_ref, name, options, lead=None):
-    """The whole loop, with the window comparators started in their periodic
-    state. From their operating point, their input filters put 46 fC onto
-    VCTRL over the first two microseconds, which the pump had to take back
-    during the step."""
+def run(corner, setting, timing, first_ref, name, options, cycle):
+    """The whole loop, with the window comparators started from their
+    periodic state at REF's phase (cycle, from vwin_cycle). From their
+    operating point, their input filters put 46 fC onto VCTRL over the
+    first two microseconds, which the pump had to take back during the step
+    (doc/failures/vwin-loop-start.md)."""
     path = corner.folder / f"{name}.wrdata"
-    starts, warm = vwin_start(corner, setting.vctrl, first_ref, f"{name}_vwin")
+    starts = cycle.start(first_ref, setting.vctrl)
     cpu, _ = run_ngspice(deck(corner.header, corner.netlist, setting, timing, first_ref, path.name, options,
-                              corner.vdd, lead, starts), corner.folder, name)
-    return Run(waveforms=path, cpu=cpu + warm)
+                              starts), corner.folder, name)
+    return Run(waveforms=path, cpu=cpu, vwin=starts)
 
 
 def edge_trains(waveforms, vdd):
@@ -226,11 +262,17 @@ def edge_trains(waveforms, vdd):
     return data, ref, fb
 
 
-def check_start(data, vctrl, tolerance=1e-3):
-    """VCTRL at the first time point must be its initial condition."""
-    if abs(float(data["vctrl"][0]) - vctrl) > tolerance:
-        raise MeasurementError(f"VCTRL starts at {float(data['vctrl'][0]):.4f} V, not at its initial "
-                               f"condition {vctrl:.4f} V: the operating point dropped it")
+def check_start(data, run, vctrl, tolerance=1e-3):
+    """VCTRL and vwin's filter nodes at the first time point must be their
+    initial conditions."""
+    starts = {"vctrl": vctrl, **{f"v(xtop.xvwin.{node})": value for node, value in run.vwin.items()
+                                 if node in VWIN_FILTERS}}
+    for column, value in starts.items():
+        if column not in data:
+            raise MeasurementError(f"the loop run saved no {column}")
+        if abs(float(data[column][0]) - value) > tolerance:
+            raise MeasurementError(f"{column} starts at {float(data[column][0]):.4f} V, not at its initial "
+                                   f"condition {value:.4f} V: the operating point dropped it")
 
 
 def free_running(fb, start, stop, ratio):

@@ -179,7 +179,75 @@ def test_free_running_needs_two_intervals():
 
 
 def test_a_dropped_initial_condition_fails():
-    data = {"vctrl": np.array([0.2, 0.21])}
+    run = transistor_loop.Run(waveforms=None, cpu=0.0, vwin={"shc": 1.01})
     with pytest.raises(MeasurementError, match="dropped"):
-        transistor_loop.check_start(data, 1.03)
-    transistor_loop.check_start({"vctrl": np.array([1.0302])}, 1.03)
+        transistor_loop.check_start({"vctrl": np.array([0.2, 0.21]), "v(xtop.xvwin.shc)": np.array([1.01])},
+                                    run, 1.03)
+    with pytest.raises(MeasurementError, match="xvwin.shc"):
+        transistor_loop.check_start({"vctrl": np.array([1.03]), "v(xtop.xvwin.shc)": np.array([1.03])}, run, 1.03)
+    transistor_loop.check_start({"vctrl": np.array([1.0302]), "v(xtop.xvwin.shc)": np.array([1.0105])},
+                                run, 1.03)
+
+
+def test_a_run_without_vwin_nodes_fails():
+    run = transistor_loop.Run(waveforms=None, cpu=0.0, vwin={"shc": 1.01})
+    with pytest.raises(MeasurementError, match="saved no"):
+        transistor_loop.check_start({"vctrl": np.array([1.03])}, run, 1.03)
+
+
+def vwin_cycle(vctrl=1.0):
+    """A warm cycle whose every node ramps by 1 mV a nanosecond from its own level."""
+    start = transistor_loop.VWIN_WARM_CYCLES * transistor_loop.T_REF
+    time = start + np.linspace(0.0, transistor_loop.T_REF, 201)
+    levels = {node: 0.5 + 0.1 * index for index, node in enumerate(transistor_loop.VWIN_NODES)}
+    nodes = {node: level + 1e6 * (time - start) for node, level in levels.items()}
+    return transistor_loop.VwinCycle(vctrl=vctrl, time=time, nodes=nodes), levels
+
+
+def test_vwin_start_is_read_at_the_run_s_clock_phase():
+    cycle, levels = vwin_cycle()
+    # REF 3 ns after the warm clock's phase: 2 ns before the warm run's cycle ends
+    first_ref = transistor_loop.VWIN_PHASE + 3e-9
+    starts = cycle.start(first_ref, 1.0)
+    assert starts["fhr"] == pytest.approx(levels["fhr"] + 17e-3, abs=1e-6)
+    early = cycle.start(transistor_loop.VWIN_PHASE - 3e-9, 1.0)
+    assert early["fhr"] == pytest.approx(levels["fhr"] + 3e-3, abs=1e-6)
+
+
+def test_vwin_start_moves_only_the_filters_on_vctrl():
+    cycle, levels = vwin_cycle(vctrl=1.0)
+    starts = cycle.start(transistor_loop.VWIN_PHASE, 1.02)
+    for node in transistor_loop.VWIN_NODES:
+        shift = 0.02 if node in transistor_loop.VWIN_ON_VCTRL else 0.0
+        assert starts[node] == pytest.approx(levels[node] + shift, abs=1e-6)
+
+
+def test_ref_is_placed_ahead_of_the_first_compared_fb_edge():
+    fb = 3e-9 + 20.1e-9 * np.arange(5)
+    first_fb = fb[-1] + 20.1e-9 * np.ceil((105e-9 - fb[-1]) / 20.1e-9)
+    delay = transistor_loop.ref_delay(fb, 100e-9, 0.3e-9)
+    assert delay == pytest.approx((first_fb - 0.3e-9) % 20e-9, abs=1e-15)
+    assert (first_fb - 0.3e-9 - delay) / 20e-9 == pytest.approx(round((first_fb - 0.3e-9 - delay) / 20e-9))
+
+
+def test_ref_placement_needs_two_fb_edges():
+    with pytest.raises(MeasurementError):
+        transistor_loop.ref_delay(np.array([5e-9]), 100e-9, 0.3e-9)
+
+
+def pulse_level(spec, time):
+    """High or low of an ngspice pulse(v1 v2 td tr tf pw per) with its edges taken as steps."""
+    first, second, delay, _, _, width, period = spec[len("pulse("):-1].split()
+    high_first = first == "{vdd}"
+    if time < float(delay):
+        return high_first
+    inside = (time - float(delay)) % float(period) < float(width)
+    return inside != high_first
+
+
+@pytest.mark.parametrize("first_ref", [0.0, 3e-9, 10e-9, 12e-9, 19.5e-9, 23e-9])
+def test_window_clock_is_the_inverted_ref_from_the_start(first_ref):
+    spec = transistor_loop.window_clock(first_ref)
+    for time in np.arange(0.05e-9, 60e-9, 0.5e-9):
+        ref_high = (time - first_ref) % 20e-9 < 10e-9
+        assert pulse_level(spec, time) == (not ref_high), f"{spec} at {time * 1e9:.2f} ns"
