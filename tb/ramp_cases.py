@@ -9,7 +9,6 @@ from pathlib import Path
 import cocotb
 
 from model.plant import T_REF
-from model.scenarios import RAMP_TIME
 from tb.harness import DIVIDER, BenchPlant, Harness, load_plant
 from tb.ramp_plants import RAMPS, drift_parameters
 
@@ -24,9 +23,10 @@ def swallow_of(ratio):
 @cocotb.test()
 @cocotb.parametrize(name=list(RAMPS))
 async def ramp(dut, name):
-    """Search and lock at the start temperature, then 1 ms of linear ramp to the other end."""
+    """Search and lock at the start temperature, then a linear ramp to the other end and a hold there."""
     plan = json.loads(Path(os.environ["RAMP_PLAN"]).read_text())[name]
     ratio, start, end = plan["ratio"], plan["start"], plan["end"]
+    duration = plan["ramp_cycles"] * T_REF
     params = load_plant(plan["corner"])
     if plan["shift"]:
         params = drift_parameters(params, end, plan["shift"])
@@ -50,10 +50,10 @@ async def ramp(dut, name):
             trace["code"].append(state["code"])
             trace["slips"].append(cycle.slips)
             trace["locked"].append(state["locked"])
-            share = min(max((plant.time - begin) / RAMP_TIME, 0.0), 1.0)
+            share = min(max((plant.time - begin) / duration, 0.0), 1.0)
             plant.temp = start + (end - start) * share
 
-        await harness.run(int(round(RAMP_TIME / T_REF)), on_cycle=follow)
+        await harness.run(plan["run_cycles"], on_cycle=follow)
         record.update(trace)
         record["end_temp"] = plant.temp
     Path(os.environ["RAMP_RESULTS"], f"{name}.json").write_text(json.dumps(record))

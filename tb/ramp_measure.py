@@ -108,6 +108,72 @@ def hop_differences(rtl, model, latency, tolerance):
     return differences
 
 
+# ---------------------------------------------------------------- hold-off
+
+def whole_hops(found):
+    """Each hop of all its quarter steps one way, with the hop after it."""
+    for earlier, later in zip(found, found[1:]):
+        if earlier.steps != sorted(set(earlier.steps)) or later.start <= earlier.steps[-1]:
+            raise MeasurementError(f"hops out of order at cycles {earlier.steps} and {later.start}")
+    return [(earlier, later) for earlier, later in zip(found, found[1:])
+            if len(earlier.changes) == HOP_STEPS and earlier.changes[0] in (-1, 1)
+            and len(set(earlier.changes)) == 1]
+
+
+def hop_gaps(found):
+    """Cycles from the last step of each whole hop to the first step of the next hop."""
+    return [later.start - earlier.steps[-1] for earlier, later in whole_hops(found)]
+
+
+def held_hops(found, vctrl, low, high, holdoff, drift, latency=0):
+    """Hops that the hold-off after the hop before them delayed.
+
+    A hop is held when VCTRL stood beyond the threshold that the hop corrects
+    (high for a hop toward faster codes, low toward slower) in each of the
+    last drift cycles of the hold-off, so that without the hold-off the drift
+    count would have started it earlier. The hold-off runs for holdoff cycles
+    from the last step, and latency is the number of cycles by which the
+    logic's decisions trail the record's VCTRL. A hop that starts before the
+    hold-off has run out is not held.
+    """
+    vctrl = np.asarray(vctrl, dtype=float)
+    if vctrl.ndim != 1 or not np.all(np.isfinite(vctrl)):
+        raise MeasurementError("VCTRL record is not a row of numbers")
+    if not low < high:
+        raise MeasurementError(f"thresholds out of order: low {low} V, high {high} V")
+    if not all(int(value) == value for value in (holdoff, drift, latency)) or \
+            not (drift > 0 and latency >= 0 and holdoff >= drift + latency):
+        raise MeasurementError(f"hold-off {holdoff}, drift count {drift} and latency {latency} do not fit")
+    count = 0
+    for earlier, later in whole_hops(found):
+        if later.start >= len(vctrl):
+            raise MeasurementError(f"hop at cycle {later.start} lies past the record of {len(vctrl)} cycles")
+        end = earlier.steps[-1] + int(holdoff) - int(latency)
+        if end > later.start:
+            continue
+        window = vctrl[end - int(drift):end]
+        beyond = window > high if later.changes[0] < 0 else window < low
+        count += bool(np.all(beyond))
+    return count
+
+
+def holdoff_figures(readings, holdoff, drift):
+    """Least gap between hops and fewest held hops over ramps, each read as (hops, VCTRL, low, high, latency).
+
+    A ramp without a whole hop followed by another shows no gap and fails.
+    """
+    gaps, held = [], []
+    for found, vctrl, low, high, latency in readings:
+        spacing = hop_gaps(found)
+        if not spacing:
+            raise MeasurementError(f"{len(found)} hops hold no whole hop followed by another")
+        gaps.append(min(spacing))
+        held.append(held_hops(found, vctrl, low, high, holdoff, drift, latency))
+    if not gaps:
+        raise MeasurementError("no hold-off ramp to read")
+    return min(gaps), min(held)
+
+
 # ---------------------------------------------------------------- summary
 
 def summary(record, vwl, vwh):

@@ -13,10 +13,20 @@ from tb.ramp_measure import window_margin
 RAMP_POINTS = 30
 SHIFT_LIMIT = 4.0
 DIRECTIONS = {"up": (-40.0, 105.0), "down": (105.0, -40.0)}
+RAMP_CYCLES = int(round(scenarios.RAMP_TIME / T_REF))
 
-# the specification's ramps, and one drift ramp to each window edge
+# the specification's ramps, one drift ramp to each window edge, and one
+# ramp to each edge fast enough for the hold-off to hold hops back
 RAMPS = {f"spec_n{ratio:g}_{direction}": (ratio, direction) for ratio in (16.0, 20.0) for direction in DIRECTIONS}
-RAMPS.update(drift_n16_up=(16.0, "up"), drift_n20_down=(20.0, "down"))
+RAMPS.update(drift_n16_up=(16.0, "up"), drift_n20_down=(20.0, "down"),
+             holdoff_n16_up=(16.0, "up"), holdoff_n20_down=(20.0, "down"))
+
+# The hold-off ramps cross the range in 120 us and reach the edge at 80 % of
+# it, so that VCTRL passes the edge again within 512 cycles of a hop. The end
+# temperature then holds while the held-back hops bring VCTRL inside.
+HOLDOFF_RAMP_CYCLES = 6000
+HOLDOFF_RUN_CYCLES = 8000
+HOLDOFF_EDGE_SHARE = 0.8
 
 
 def lock_point(params, oscillator, code, ratio, temp):
@@ -55,13 +65,13 @@ def drift_parameters(params, end, shift):
     return drifted
 
 
-def drift_shift(params, code, ratio, start, end, edge):
-    """Shift of drift_parameters that puts code's lock point on edge at the ramp's middle, by bisection."""
-    middle = 0.5 * (start + end)
+def drift_shift(params, code, ratio, start, end, edge, share=0.5):
+    """Shift of drift_parameters that puts code's lock point on edge at share of the ramp, by bisection."""
+    temp = start + share * (end - start)
 
     def point(shift):
         drifted = drift_parameters(params, end, shift)
-        return lock_point(drifted, Oscillator(drifted), code, ratio, middle)
+        return lock_point(drifted, Oscillator(drifted), code, ratio, temp)
 
     # a faster ring needs less VCTRL, so the lock point falls as the shift grows
     low, high = -SHIFT_LIMIT, SHIFT_LIMIT
