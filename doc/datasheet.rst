@@ -363,14 +363,39 @@ more than one cycle from the model's step plus two cycles. The two cycles
 are the RTL's two-flop synchronizer on WHI and WLO, because the model's
 sequencer acts on the comparators in the cycle of their decision.
 
-In the run of ``signoff sim signoff/towrel.toml ramp`` on commit 7fb9dcd
-(RTL around the model's plant), the six ramps gave the results of the
+The drift ramps hop at least 1,495 cycles apart, long after the 512 cycles
+of hold-off that follow a hop's last step, so two hold-off ramps make VCTRL
+pass the edge again within the hold-off. Each takes the plant and direction
+of the drift ramp with the same N, crosses the temperature range in 6,000
+reference cycles (120 us) and then holds the end temperature for 2,000
+more. Its drift factor is found by bisection so that the start code's lock
+point reaches the edge at 80 percent of the ramp. The drift per cycle is
+then four to five times that of the drift ramps, and every hop after the
+first waits for the hold-off. A hop counts as held back when VCTRL was
+beyond the edge that the hop corrects in each of the 16 cycles (DRIFT)
+before the hold-off after the previous hop ran out, since without the
+hold-off the drift count would have started it there. For the RTL these
+cycles are taken two cycles earlier because of its synchronizer. The gap
+between hops runs from the last quarter step of one hop to the first of the
+next, and a held hop follows at 512 + 16 + 32 = 560 cycles. The hops are
+compared with the model's sequencer by the rule of the drift ramps. Each
+held hop starts from the end of the hold-off after the one before, so a
+hold-off one cycle longer or shorter in one of the two would move the
+second, third and fourth hops by one, two and three cycles, and the last
+two beyond the one-cycle tolerance.
+
+In the run of ``signoff sim signoff/towrel.toml ramp`` on commit 9653114
+(RTL around the model's plant), the eight ramps gave the results of the
 following table. Rows rtl_ramp_window, rtl_ramp_hops and rtl_ramp_slips
-read 225.9 mV, 0 and 0, and rows rtl_drift_match, rtl_drift_hops and
-rtl_drift_slips read 0, 8 and 0, all met. The window margin agrees with the
-model bench's ramp_window at the fast corner (226 mV in section 3), from
-the model's sequencer. The bench took 7.4 CPU minutes in that run on a
-shared machine, and 5.8 in an earlier run of the same cases.
+read 225.9 mV, 0 and 0, rows rtl_drift_match, rtl_drift_hops and
+rtl_drift_slips read 0, 8 and 0, and rows rtl_holdoff_match,
+rtl_holdoff_gap and rtl_holdoff_held read 0, 560 cycles and 3, all met.
+The window margin agrees with the model bench's ramp_window at the fast
+corner (226 mV in section 3), from the model's sequencer. The bench took
+7.9 CPU minutes in that run on a shared machine, against 7.3 in a run of
+commit 8fa0d3b, before the hold-off ramps, on the same machine. The two
+hold-off ramps alone took 0.7 CPU minutes of RTL simulation and model
+sequencer.
 
 .. list-table::
    :header-rows: 1
@@ -406,11 +431,22 @@ shared machine, and 5.8 in an earlier run of the same cases.
        cycles apart, the last one of two steps onto code 63, after which
        VCTRL leaves the window (down to 0.643 V); every step two cycles
        after the model's; lock held, no slip
-
-The hops of the drift ramps start at least 1,495 cycles apart, well beyond
-a hop's four steps and the 512 cycles of hold-off after its last step, so
-the hold-off held back none of them and these ramps do not show its
-length.
+   * - holdoff_n16_up
+     - tt plant with the ring at 105 C times exp(-0.494), toward VWH
+       (1.386 V), 6,000-cycle ramp and 2,000 cycles at 105 C, code 39
+     - four hops toward faster codes from cycle 4,851, onto code 23, the
+       last three held back by the hold-off and 560 cycles after the hop
+       before; VCTRL above VWH from cycle 4,801 to 6,825, by up to 49 mV,
+       and 1.346 V at the end; every step two cycles after the model's;
+       lock held, no slip
+   * - holdoff_n20_down
+     - fast plant with the ring at -40 C times exp(+0.974), toward VWL
+       (0.757 V), 6,000-cycle ramp and 2,000 cycles at -40 C, code 33
+     - four hops toward slower codes from cycle 4,851, onto code 49, the
+       last three held back by the hold-off and 560 cycles after the hop
+       before; VCTRL below VWL from cycle 4,801 to 6,889, by up to 25 mV,
+       and 0.759 V at the end; every step two cycles after the model's;
+       lock held, no slip
 
 3. Results
 ==========

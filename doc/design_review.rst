@@ -320,11 +320,17 @@ signoff/pending under its number.
        specification with towrel_ctrl's RTL around the plant of least
        static margin, each after a search at its start, and two ramps whose
        drift takes VCTRL to VWH and VWL halfway, against the model's
-       sequencer on the same plant. Their hops start at least 1,495 cycles
-       apart, so the hold-off gates none of them.
+       sequencer on the same plant. Two 120 us ramps on the same plants
+       take VCTRL past each edge again within the 512-cycle hold-off after
+       a hop, so that the hold-off holds hops back. In the run of
+       ``signoff sim signoff/towrel.toml ramp`` on commit 9653114 (RTL
+       around the model's plant) no hop differed from the sequencer's, the
+       least gap between hops was 560 cycles and each hold-off ramp had
+       three hops held back.
      - Rows rtl_ramp_window, rtl_ramp_hops, rtl_ramp_slips,
-       rtl_drift_match, rtl_drift_hops and rtl_drift_slips of the ramp
-       bench at N = 16 and 20.
+       rtl_drift_match, rtl_drift_hops, rtl_drift_slips, rtl_holdoff_match,
+       rtl_holdoff_gap and rtl_holdoff_held of the ramp bench at N = 16 and
+       20.
    * - 23
      - With vwin in the top level, the slow transistor loop settled about
        25 ps below its run without vwin, and model_agreement read 20.7
