@@ -314,6 +314,17 @@ def frequency_error(frequency, ratio):
     return frequency * T_REF / ratio - 1
 
 
+def probe_run(corner, setting, timing, cycle, name, books):
+    """The whole loop up to 5 ns before the enable: FB's edges and its
+    frequency over its last period."""
+    probe = replace(timing, stop=timing.enable - 5e-9)
+    run = transistor_loop.run(corner, setting, probe, T_REF / 4, name, DECK_OPTIONS, cycle)
+    books.add("probe", run.cpu)
+    data, _, fb = transistor_loop.edge_trains(run.waveforms, corner.vdd)
+    transistor_loop.check_start(data, run, setting.vctrl)
+    return fb, transistor_loop.free_running(fb, transistor_loop.FREE_START, probe.stop, setting.ratio)
+
+
 def loop_bench(corner):
     books = Books()
     ratio = 15 + 0.5 * LOOP_SWALLOW
@@ -332,14 +343,9 @@ def loop_bench(corner):
 
     # probe up to the enable: FB's frequency at the model's lock voltage,
     # which the block runs' stand-in loads miss by a few tenths of a percent
-    probe = replace(timing, stop=timing.enable - 5e-9)
     cycle, cpu = transistor_loop.vwin_cycle(corner, setting.vctrl, "vwin")
     books.add("vwin", cpu)
-    run = transistor_loop.run(corner, setting, probe, T_REF / 4, "probe", DECK_OPTIONS, cycle)
-    books.add("probe", run.cpu)
-    data, _, fb = transistor_loop.edge_trains(run.waveforms, corner.vdd)
-    transistor_loop.check_start(data, run, setting.vctrl)
-    measured_frequency = transistor_loop.free_running(fb, transistor_loop.FREE_START, probe.stop, ratio)
+    _, measured_frequency = probe_run(corner, setting, timing, cycle, "probe", books)
     figures["probe_frequency_error_pct"] = 100 * frequency_error(measured_frequency, ratio)
     setting = replace(setting, vctrl=round(setting.vctrl + (ratio / T_REF - measured_frequency) / kvco, 6))
     figures["loop_vctrl_v"] = setting.vctrl
@@ -350,11 +356,7 @@ def loop_bench(corner):
     # runs at that phase from the start, and the window comparators, which
     # the logic clocks from REF, start in their periodic state at that phase
     # (doc/failures/vwin-loop-start.md).
-    run = transistor_loop.run(corner, setting, probe, T_REF / 4, "placement", DECK_OPTIONS, cycle)
-    books.add("probe", run.cpu)
-    data, _, fb = transistor_loop.edge_trains(run.waveforms, corner.vdd)
-    transistor_loop.check_start(data, run, setting.vctrl)
-    trimmed_frequency = transistor_loop.free_running(fb, transistor_loop.FREE_START, probe.stop, ratio)
+    fb, trimmed_frequency = probe_run(corner, setting, timing, cycle, "placement", books)
     figures["trimmed_frequency_error_pct"] = 100 * frequency_error(trimmed_frequency, ratio)
     offset = static_offset(params)
     figures["model_static_offset_ps"] = offset * 1e12

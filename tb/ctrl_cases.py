@@ -44,6 +44,18 @@ async def start(dut, plant, ratio, **keywords):
     return harness, state
 
 
+async def start_locked(dut, checks, plant, ratio, settle):
+    """Search and lock, then settle cycles in lock; None, with the checks
+    saved, where lock never came."""
+    harness, state = await start(dut, plant, ratio)
+    checks.check("locked before", state is not None and state["locked"])
+    if state is None:
+        finish(checks)
+        return None
+    await harness.run(settle)
+    return harness
+
+
 def lock_offset(params, plant, code, ratio, temp):
     try:
         return scenarios.lock_voltage(params, plant.ring, code, ratio, temp) - params.vpreset
@@ -152,16 +164,22 @@ async def cannot_succeed(dut):
     finish(checks)
 
 
+async def outside_window_start(dut):
+    """Reset on the tt plant at N = 19.5 with VWH 50 mV below VPRESET, so
+    the loop settles outside its window and never locks."""
+    params = load_plant("tt")
+    params = dataclasses.replace(params, vwh=params.vpreset - 0.05)
+    plant, params = new_plant("tt", 19.5, params=params)
+    harness = Harness(dut, plant)
+    await harness.reset()
+    return harness, plant, params
+
+
 @cocotb.test()
 async def outside_window(dut):
     """A window whose upper edge lies 50 mV below VPRESET, so the loop settles outside it."""
     checks = Checks("outside_window")
-    ratio = 19.5
-    params = load_plant("tt")
-    params = dataclasses.replace(params, vwh=params.vpreset - 0.05)
-    plant, params = new_plant("tt", ratio, params=params)
-    harness = Harness(dut, plant)
-    await harness.reset()
+    harness, plant, params = await outside_window_start(dut)
     await harness.run(3 * LOCK_LIMIT, until=lambda state: state["cal_fail"])
     state = harness.outputs()
     failed_at = plant.time
@@ -182,12 +200,7 @@ async def outside_window(dut):
 async def relock_lowered(dut):
     """RELOCK lowered below the time already spent unlocked: the restart follows the write."""
     checks = Checks("relock_lowered")
-    ratio = 19.5
-    params = load_plant("tt")
-    params = dataclasses.replace(params, vwh=params.vpreset - 0.05)
-    plant, params = new_plant("tt", ratio, params=params)
-    harness = Harness(dut, plant)
-    await harness.reset()
+    harness, plant, params = await outside_window_start(dut)
     await harness.run(LOCK_LIMIT, until=lambda state: state["pfd_en"] and not state["preset"])
     closed = harness.cycle_index
     await harness.run(3000)
@@ -264,12 +277,9 @@ async def ref_stop_return(dut):
     checks = Checks("ref_stop_return")
     ratio = 19.5
     plant, params = new_plant("tt", ratio)
-    harness, state = await start(dut, plant, ratio)
-    checks.check("locked before", state is not None and state["locked"])
-    if state is None:
-        finish(checks)
+    harness = await start_locked(dut, checks, plant, ratio, 200)
+    if harness is None:
         return
-    await harness.run(200)
     changes = []
     watcher = cocotb.start_soon(watch_changes(dut.pfd_en, changes))
     code = harness.code
@@ -303,12 +313,9 @@ async def ref_lost_5ms(dut):
     checks = Checks("ref_lost_5ms")
     ratio = 19.5
     plant, params = new_plant("slow", ratio, leakage=10e-9, fail_hz=1.2e9)
-    harness, state = await start(dut, plant, ratio)
-    checks.check("locked before", state is not None and state["locked"])
-    if state is None:
-        finish(checks)
+    harness = await start_locked(dut, checks, plant, ratio, 10)
+    if harness is None:
         return
-    await harness.run(10)
     stop = plant.time
     await harness.run(COAST_AFTER, ref=lambda time: False)
     await harness.coast(int(round(5e-3 / T_REF)) - COAST_AFTER)
@@ -358,12 +365,9 @@ async def drift(dut, upward):
     temp = TEMPS["tt"]
     factor = {"value": 1.0}
     plant, params = new_plant("tt", ratio, scale=lambda time: factor["value"])
-    harness, state = await start(dut, plant, ratio)
-    checks.check("locked before", state is not None and state["locked"])
-    if state is None:
-        finish(checks)
+    harness = await start_locked(dut, checks, plant, ratio, 100)
+    if harness is None:
         return
-    await harness.run(100)
     code = harness.code
     step = 4 if upward else -4
     edge = params.vwh if upward else params.vwl
@@ -528,12 +532,9 @@ async def rejected_writes_locked(dut):
     checks = Checks("rejected_writes_locked")
     ratio = 19.5
     plant, params = new_plant("tt", ratio)
-    harness, state = await start(dut, plant, ratio)
-    checks.check("locked before", state is not None and state["locked"])
-    if state is None:
-        finish(checks)
+    harness = await start_locked(dut, checks, plant, ratio, 200)
+    if harness is None:
         return
-    await harness.run(200)
     before = await harness.access([("read", ERROR)])
     checks.check("error bit clear before the writes", before == [0], f"read {before}")
     slips = plant.total_slips

@@ -102,7 +102,7 @@ The project needs these tools on the machine:
 | ngspice 45 | every bench |
 | sky130A under `$PDK_ROOT` | device models (libs.tech/combined) |
 | Python 3.11 with `venv` | benches, model and tests, with the pinned packages of requirements.txt (cocotb among them) |
-| Icarus Verilog (`iverilog`, `vvp`) | the logic bench and the reset test of towrel_ctrl |
+| Icarus Verilog (`iverilog`, `vvp`) | the logic bench, the ramp bench and the reset test of towrel_ctrl |
 
 On a fresh clone, from the project's root:
 
@@ -112,7 +112,7 @@ make test      # pytest, then signoff run on signoff/towrel.toml
 ```
 
 Both make the virtual environment in .venv first. `make model CORNER=slow`
-runs the model bench at one corner, `make logic` the logic bench, `make bench BENCH=ring CORNER=slow` one
+runs the model bench at one corner, `make logic` the logic bench, `make ramp` the ramp bench, `make bench BENCH=ring CORNER=slow` one
 block bench, `make crossings` the block benches at the crossings of the
 ranges, and `make report`, `make plots` and `make cases` write
 doc/results.rst, the plots of doc/ and tests/cases/ from the last sign-off
@@ -137,7 +137,7 @@ there, and its fault reruns it.
 | benches/ | one ngspice deck a block, benches/divider.spice for the whole divider and benches/prescaler.spice for bddr with ckgen and the counters |
 | model/ | the phase-domain model (plant, control sequence, loop equations, noise), its block runs, and the command benches model, loop, vco, spur and ripple |
 | rtl/ | towrel_ctrl in SystemVerilog, one module a file |
-| tb/ | the logic bench: the reset test in Icarus and the cocotb cases around the model's plant |
+| tb/ | the logic bench (the reset test in Icarus and the cocotb cases around the model's plant) and the ramp bench (the temperature ramps with the RTL around the plant) |
 | signoff/ | the configuration, the copied limits and the pending list |
 | tests/ | pytest of the model and the measurement code, the plants of each corner in tests/cases/, and the fault patches in tests/faults/ |
 | doc/ | datasheet, results tables, design review, design failure notes and plots |
