@@ -32,6 +32,16 @@ Cw_ckb_load ckb 0 25f
 * swallow, program and retime clock inputs with wire
 Cw_pck_load pck 0 20f
 
+* ----------------------------------------------------------------
+* start state
+* ----------------------------------------------------------------
+* The operating point leaves the dynamic nodes near mid-rail, so every run
+* starts from a set state of the two registers: A, which holds while CK
+* is low, and B with the precharge and logic nodes that hold it.
+.param starta=0 startb=0
+.ic v(xdut.a)={vdd*starta} v(xdut.b)={vdd*startb}
+.ic v(xdut.xregb.x)={vdd*startb} v(xdut.xregb.y)={vdd*(1-startb)}
+
 .options method=trap
 
 .control
@@ -369,8 +379,68 @@ while $search > 0
 end
 
 * ----------------------------------------------------------------
+* both moduli from every start state, 1 GHz
+* ----------------------------------------------------------------
+set errors = 0
+foreach state 0 1 2 3
+  foreach ratio 1.5 2
+    let sa = floor($state/2)
+    let sb = $state - 2*sa
+    let mcv = 0
+    if $ratio = 2
+      let mcv = $vddnum
+    end
+    alterparam per = 1e-9
+    alterparam mchigh = $&mcv
+    alterparam mclow = $&mcv
+    alterparam starta = $&sa
+    alterparam startb = $&sb
+    reset
+    let tset = 8e-9
+    let tstop = tset + (11*$ratio + 1)*1e-9
+    tran 5p $&tstop 0 10p
+
+    let vh = 0.5*v(vdd)[0]
+    let high = v(pck) gt vh
+    let nlast = length(high) - 1
+    let nprev = nlast - 1
+    let up = high[1,$&nlast] - high[0,$&nprev]
+    let tup = time[1,$&nlast]
+    let nrise = mean((up gt 0.5) and (tup gt tset))*nlast
+    let ok = 1
+    if nrise < 9.5
+      let ok = 0
+    else
+      let tr = vector(10)
+      let k = 0
+      while k < 10
+        let kk = k + 1
+        let tx = -1
+        meas tran tx when v(pck)=$&vh rise=$&kk td=$&tset
+        let tr[k] = tx
+        let k = k + 1
+      end
+      let k = 0
+      while k < 9
+        if abs(tr[k+1] - tr[k] - $ratio*1e-9) > 5e-12
+          let ok = 0
+        end
+        let k = k + 1
+      end
+    end
+    if ok < 1
+      let bad = $errors + 1
+      set errors = $&bad
+    end
+    echo "start A=$&sa B=$&sb ratio $ratio ok=$&ok"
+    destroy all
+  end
+end
+
+* ----------------------------------------------------------------
 * figures
 * ----------------------------------------------------------------
+echo "errors = $errors"
 echo "ok_div15 = $ok15"
 echo "ok_div2 = $ok2"
 if $fmax > 0

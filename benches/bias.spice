@@ -60,6 +60,7 @@ let ibldo_ua      = 1e6*ildo
 let vpreset_ratio = vpre/vsup
 let vwh_ratio     = vh/vsup
 let vwl_ratio     = vl/vsup
+let ladder_pct    = 100*max(abs(vpreset_ratio - 0.585), max(abs(vwh_ratio - 0.77), abs(vwl_ratio - 0.40)))
 let power_uw      = -1e6*ion*vsup
 
 * ----------------------------------------------------------------
@@ -81,10 +82,12 @@ let en_off_na     = 1e9*max(abs(icp_off), abs(ildo_off))
 let off_power_nw  = -1e9*ioff*vsup
 
 * ----------------------------------------------------------------
-* EN high again, 70 to 80 us
+* EN high again at 60 us, last time a sink is 5 percent off
 * ----------------------------------------------------------------
 meas tran icp_re avg i(vmcp) from=75u to=80u
 let reenable_ua = 1e6*icp_re
+let again       = time ge 60u
+let enable_us   = 1e6*(vecmax(time*again*(off1 + off2 gt 0)) - 60u)
 
 * ----------------------------------------------------------------
 * pump current times filter resistor
@@ -98,7 +101,9 @@ echo "ibldo_ua = $&ibldo_ua"
 echo "vpreset_ratio = $&vpreset_ratio"
 echo "vwh_ratio = $&vwh_ratio"
 echo "vwl_ratio = $&vwl_ratio"
+echo "ladder_error_pct = $&ladder_pct"
 echo "startup_us = $&startup_us"
+echo "enable_us = $&enable_us"
 echo "en_off_na = $&en_off_na"
 echo "power_uw = $&power_uw"
 echo "off_power_nw = $&off_power_nw"

@@ -69,6 +69,7 @@ set mcdly  = 0
 set tcdly  = 0
 set first  = 0
 set runs   = 0
+set errors = 0
 
 foreach fr 667 800
   if $fr eq 667
@@ -282,6 +283,10 @@ foreach fr 667 800
     set long = 0
 
     echo "run $fr MHz S=$sv tc=$&okt mc=$&okm first TC at edge $&fp"
+    if (okt eq 0) or (okm eq 0)
+      let bad = $errors + 1
+      set errors = "$&bad"
+    end
     if $fr eq 667
       if okt eq 0
         set tcok = 0
@@ -301,6 +306,7 @@ end
 
 let pmc = $mcdly*1e12
 let ptc = $tcdly*1e12
+echo "errors = $errors"
 echo "tc_period_ok = $tcok"
 echo "mc_ok = $mcok"
 echo "mc_count_s2 = $cnt6672"

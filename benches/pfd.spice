@@ -77,6 +77,7 @@ echo "power_uw = $&power_uw"
 set labels = ( p10 m10 p50 m50 p200 )
 set errors = ( 10p -10p 50p -50p 200p )
 set run = 1
+set transfer = 0
 repeat 5
   set label = $labels[$run]
   alterparam err = $errors[$run]
@@ -86,10 +87,14 @@ repeat 5
   meas tran w_up trig v(up) val=$&half rise=1 td=20n targ v(up) val=$&half fall=1 td=20n
   meas tran w_dn trig v(dn) val=$&half rise=1 td=20n targ v(dn) val=$&half fall=1 td=20n
   let net_ps = 1e12*(w_up - w_dn)
+  let error_ps = 1e12*$errors[$run]
+  let transfer_pct = max($transfer, 100*abs(net_ps/error_ps - 1))
+  set transfer = "$&transfer_pct"
   echo "net_{$label}_ps = $&net_ps"
   let next = $run + 1
   set run = "$&next"
 end
+echo "transfer_error_pct = $transfer"
 
 * ----------------------------------------------------------------
 * EN low, both inputs toggling
@@ -98,9 +103,12 @@ alterparam err=2n
 alterparam enable=0
 reset
 tran 10p 42n
-meas tran up_max max v(up) from=1n to=42n
-meas tran dn_max max v(dn) from=1n to=42n
-let en_low_max_v = max(up_max, dn_max)
+meas tran up_max  max v(up)  from=1n to=42n
+meas tran dn_max  max v(dn)  from=1n to=42n
+meas tran upb_min min v(upb) from=1n to=42n
+meas tran dnb_min min v(dnb) from=1n to=42n
+let supply = v(vdd)[0]
+let en_low_max_v = max(max(up_max, dn_max), supply - min(upb_min, dnb_min))
 echo "en_low_max_v = $&en_low_max_v"
 .endc
 

@@ -137,8 +137,10 @@ end
 if nq = 14
   let mb = mbefore*1e12
   let ma = mafter*1e12
+  let mm = min(mb, ma)
   echo "margin_before_ps = $&mb"
   echo "margin_after_ps = $&ma"
+  echo "margin_min_ps = $&mm"
 end
 if tp > 0 & tpprev > 0
   let pckdelay = (tp - tpprev)*1e12

@@ -77,11 +77,15 @@ set num_threads=1
 
 * The kickback is microvolts on a volt, so the nominal run is solved a
 * hundred times tighter than the default. The mismatch runs serve the
-* trip points alone.
+* trip points alone, and stop at 0.9 us, which still takes in a trip point
+* 19 mV past its tap.
+set stop = 1.205u
 if mismatch lt 0.5
   option reltol=1e-5
+else
+  set stop = 0.9u
 end
-tran 0.1n 1.205u
+tran 0.1n $stop
 let half   = 0.5*v(vdd)[0]
 let settle = begin + 3*period
 

@@ -388,16 +388,135 @@ ramps VCTRL on the real loop filter through VWH at one vwin and VWL at
 another with a constant pump current of 1 mV a cycle, with VWH and VWL
 from the bias block. It reads each trip point as the mean difference of
 the two gates over the cycle before the decision flipped, with signoff's
-fixed-seed mismatch (row vwin_offset, ten samples at tt in CI; runs of
-the bench with ten samples at slow and fast at both temperature ends gave
-at most 5.13 and 5.58 mV), and
-the peak-to-peak of VCTRL about its ramp over ten cycles around each trip
-in the nominal run (row vwin_kickback, both temperature ends). vwin is
-not yet in the top level or the whole transistor loop. With it there, the
-loop at slow settled 25 ps below its run without vwin and missed row
-model_agreement (doc/failures/vwin-loop-start.md), so signoff/pending
-keeps it open as vwin-loop. The design failures met on the way are in
-doc/failures/vwin-*.md.
+fixed-seed mismatch, and the peak-to-peak of VCTRL about its ramp over ten
+cycles around each trip in the nominal run (row vwin_kickback, both
+temperature ends). Row vwin_offset takes ten mismatch samples at each
+corner. The input pairs have the least overdrive with ss devices at
+-40 C, which neither the slow nor the fast corner gives, so row
+vwin_offset_cold takes ten more with the slow corner's devices and supply
+at -40 C. The table gives the largest offset of the ten samples, from
+``signoff sim signoff/towrel.toml vwin --corner CORNER --samples 10``
+(schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - slow, -40 C
+     - fast
+   * - vwin_offset, vwin_offset_cold (mV)
+     - at most 15
+     - 5.08
+     - 5.13
+     - 4.47
+     - 5.58
+
+vwin is not yet in the top level or the whole transistor loop. With it
+there, the loop at slow settled 25 ps below its run without vwin and
+missed row model_agreement (doc/failures/vwin-loop-start.md), so
+signoff/pending keeps it open as vwin-loop. The design failures met on
+the way are in ``doc/failures/vwin-*.md``.
+
+4.6 Detector, divider and bias benches
+--------------------------------------
+
+The pfd, bddr, counters, retime and bias benches (benches/BENCH.spice) run
+each block alone, with kit-inverter drivers and the loads that it sees in
+the top level, at every corner and at -40 and 105 C. The pfd bench reads
+the reset pulse on UP and DN at zero phase error, the width of UP less DN
+for REF leading or lagging FB by 10 and 50 ps and leading by 200 ps, and
+all four outputs while EN is low and REF and FB toggle 2 ns apart. The
+bddr bench sets its two registers to each of their four states by initial
+conditions on the nodes that hold them, since the operating point leaves
+those dynamic nodes near mid-rail, and runs bddr at 1 GHz at each modulus
+for nine PCK periods after eight CK periods of settling. Its top speed and
+latest MC change are judged on the prescaler bench. The counters bench runs
+program and swallow from PCK at 667 and 800 MHz for every S from 2 to 10,
+from pseudo-random start states, and checks that TC rises on every tenth
+PCK cycle for one cycle and that MC is high for exactly S cycles after it.
+The retime bench clocks the retimer at 975 MHz with PCK dividing by 1.5
+and TC every 11 PCK periods. The bias bench ramps the supply over 10 us
+with EN high, reads the sinks and the ladder taps from 35 to 40 us, holds
+EN low from 40 to 60 us, and times the sinks' settling after the ramp and
+after EN rises again.
+
+Where the plan sets no number, the limits are the project's own. The
+reset pulse must stay within a factor of two of the plan's 300 ps. The
+transfer limit of 5 percent at a 10 ps error catches a dead zone or a
+reset path that delays one output. With EN low, all four outputs must
+stay within 0.1 V of their off levels, far below the pump switches'
+thresholds. The ladder limit of 0.5 percent of VDD (9 mV at 1.8 V) keeps
+the window edges near the fractions of VDD at which the pump, regulator
+and ckgen benches are judged. The sinks must settle within 3 us of the end
+of the supply's ramp (bias_startup, counted from the start of the ramp) or
+of EN's rise (bias_enable), a tenth of the 30 us that the start-up
+sequence waits for the filter to reach VPRESET.
+
+The table gives each row's figure at each corner, the worst of -40 and
+105 C (both ends for pfd_reset), from ``signoff sim signoff/towrel.toml
+BENCH`` at tt, slow and fast (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - pfd_reset (ps)
+     - 150 to 600
+     - 352, 365
+     - 455, 497
+     - 285, 292
+   * - pfd_transfer (%)
+     - at most 5
+     - 1.88
+     - 1.47
+     - 2.88
+   * - pfd_hold (mV)
+     - at most 100
+     - 0.11
+     - 0.11
+     - 0.14
+   * - bddr_moduli (failed runs of 8)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - counter_counts (failed runs of 18)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - retime_sample_margin (ps)
+     - at least 100
+     - 246
+     - 214
+     - 228
+   * - retime_interval (ps)
+     - at most 5
+     - 0.04
+     - 0.03
+     - 0.05
+   * - bias_ladder (% of VDD)
+     - at most 0.5
+     - 0.060
+     - 0.066
+     - 0.062
+   * - bias_startup (us)
+     - at most 13
+     - 9.55
+     - 9.88
+     - 9.49
+   * - bias_enable (us)
+     - at most 3
+     - 0.34
+     - 0.56
+     - 0.22
 
 5. Crossings
 ============
@@ -406,7 +525,10 @@ doc/failures/vwin-*.md.
 the crossings that the specification's ranges allow: cold_slow (ss,
 1.71 V, -40 C, low R and C) and hot_fast (ff, 1.71 V, 105 C, high R and C).
 The table gives each row's figure there, from the run recorded in
-build/crossings at the end of the model's work (schematic).
+build/crossings at the end of the model's work (schematic). The figures of
+the pfd, bddr, counters, retime and bias benches come from ``signoff sim
+signoff/crossings.toml BENCH --corner cold_slow,hot_fast`` with the rows of
+section 4.6, at each crossing's own temperature (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -467,26 +589,50 @@ build/crossings at the end of the model's work (schematic).
      - at most 10
      - 2.76
      - 1.50
-   * - bddr: both moduli, top speed (GHz), latest MC change (ps)
+   * - bddr_moduli (failed runs of 8)
+     - 0
+     - 0
+     - 0
+   * - bddr: top speed (GHz), latest MC change (ps)
      - 
-     - yes, 2.0, 720
-     - yes, 2.0, 830
-   * - counters: every S, PCK to MC (ps)
+     - 2.0, 720
+     - 2.0, 830
+   * - counter_counts (failed runs of 18)
+     - 0
+     - 0
+     - 0
+   * - counters: PCK to MC (ps)
      - 
-     - yes, 200
-     - yes, 125
-   * - retime: margin before and after (ps)
-     - 100
-     - 223, 282
-     - 260, 239
-   * - pfd: reset width (ps), net width at 10 ps error (ps)
-     - 
-     - 497, 10.12
-     - 328, 10.06
-   * - bias: VPRESET, VWH, VWL over VDD, start-up (us)
-     - 
-     - 0.5855, 0.7703, 0.4006, 9.9
-     - 0.5853, 0.7701, 0.4004, 9.4
+     - 200
+     - 125
+   * - retime_sample_margin (ps)
+     - at least 100
+     - 223
+     - 239
+   * - retime_interval (ps)
+     - at most 5
+     - 0.03
+     - 0.03
+   * - pfd_reset (ps)
+     - 150 to 600
+     - 497
+     - 328
+   * - pfd_transfer (%)
+     - at most 5
+     - 1.47
+     - 0.67
+   * - pfd_hold (mV)
+     - at most 100
+     - 0.10
+     - 0.12
+   * - bias_ladder (% of VDD)
+     - at most 0.5
+     - 0.062
+     - 0.042
+   * - bias_startup, bias_enable (us)
+     - at most 13, 3
+     - 9.91, 0.59
+     - 9.44, 0.24
 
 Two cases miss at cold_slow. One of ten mismatch samples puts CK's and
 CKB's rising edges 8.61 ps apart against 8 ps, and ckgen makes no CK at

@@ -330,8 +330,17 @@ signoff/pending under its number.
      - The pfd, bddr, counters, retime and bias benches gate no row, and
        vwin_offset is sampled at tt alone.
      - minor
-     - Not built yet.
-     - signoff/pending (review-24).
+     - Each of the five benches gates rows of the project's own at every
+       corner and both temperature ends: pfd_reset, pfd_transfer and
+       pfd_hold (pfd), bddr_moduli from each of the four start states of
+       bddr's registers (bddr), counter_counts (counters),
+       retime_sample_margin and retime_interval (retime), and bias_ladder,
+       bias_startup and bias_enable (bias). vwin_offset takes ten mismatch
+       samples at tt, slow and fast, and vwin_offset_cold ten more with
+       the slow corner's devices and supply at -40 C.
+     - ``make test``, in which every block bench gates a row, with
+       vwin_offset at tt, slow and fast and vwin_offset_cold at slow and
+       -40 C (datasheet, sections 4.5 and 4.6).
    * - 25
      - A register write out of its legal range is taken as written, so
        S = 11 to 15 or a zero count leaves the loop wrong with no status.
