@@ -272,17 +272,11 @@ plant's rate. Each case saves its checks, and the bench prints the failed
 checks and the cases that ran. Every figure below is from the logic bench
 run on the RTL and the model's plant.
 
-In the logic bench of the clean-clone CI run of commit 3b9fd43 (bench
+In the logic bench of the clean-clone CI run of commit e76faca (bench
 logic of ``signoff run``), the reset test found no unknown output bit, and
-all 17 cases passed every check (failures = 0, cases = 17, rows
-logic_bench, logic_cases and reset_test).
-
-The two cases of rejected writes came later. In the logic bench run of
-commit 1db9a19 (``signoff sim signoff/towrel.toml logic``), the reset test
-again found no unknown output bit and all 19 cases passed every check
-(failures = 0, cases = 19), with the same figures as below for the other
-17 cases. The bench took 232 CPU seconds, of which the two new cases took
-8.2 and 10.6.
+all 20 cases passed every check (failures = 0, cases = 20, rows
+logic_bench, logic_cases and reset_test). The table gives what each case
+showed in that run.
 
 .. list-table::
    :header-rows: 1
@@ -321,9 +315,8 @@ again found no unknown output bit and all 19 cases passed every check
    * - relock_lowered
      - tt plant at N = 19.5 with VWH 50 mV below VPRESET, so the loop never
        locks; RELOCK written to 4 (1024 cycles) 3000 cycles after closing
-     - the restart comes 3 cycles after the write (logic bench run of
-       commit 61d8ec4 on this case with outside_window and cannot_succeed);
-       before the repair it waited for the 16-bit count to wrap
+     - the restart comes 3 cycles after the write; before the repair it
+       waited for the 16-bit count to wrap
    * - slow_band
      - tt plant at N = 20 with band switches settling in 0.5 us
      - the same code (18) and lock time as with the ring's settling

@@ -40,3 +40,15 @@ def test_cold_start_locks(corner, ratio):
         _, sequencer, _ = scenarios.cold_start(params, ratio, temp)
         assert sequencer.status.locked
         assert sequencer.status.lock_time < 200e-6
+
+
+def test_cases_leave_out_the_fault_runs(tmp_path):
+    from model import cases
+    good = tmp_path / "towrel" / "spec" / "model" / "tt" / "plant.json"
+    fault = tmp_path / "towrel" / "faults" / "zero_resistor_third" / "run" / "spec" / "model" / "tt" / "plant.json"
+    for path in (good, fault):
+        path.parent.mkdir(parents=True)
+        path.write_text("{}")
+    assert cases.newest(tmp_path, "**/model/tt/plant.json") == good
+    with pytest.raises(SystemExit):
+        cases.newest(tmp_path, "**/model/slow/plant.json")

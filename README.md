@@ -29,13 +29,13 @@ REF --->| pfd |--------->| cp |---+-->| ldo |----->| ring+bands |--------->| ckg
 The table gives every row of the specification and of the project that a
 bench prints, with the figure furthest toward its limit at each corner.
 Rows of the model bench come from the phase-domain model on block runs made
-at that corner, and those of the logic bench from towrel_ctrl's RTL in
-Icarus Verilog around that model; every other figure is a schematic
+at that corner, and those of the logic and ramp benches from towrel_ctrl's
+RTL in Icarus Verilog around that model; every other figure is a schematic
 simulation with the kit's models, junction areas and estimated wire loads.
 Nothing is extracted yet. The figures are those of a run of `bash .ci/run`
-on a clean clone of commit 3b9fd43 on 2026-12-21. doc/results.rst holds the same table
-with the model's and the loop's own figures, and doc/datasheet.rst the
-methods, the crossings and the plots.
+on a clean clone of commit e76faca on 2026-12-21. doc/results.rst holds the
+same table with the model's and the loop's own figures, and
+doc/datasheet.rst the methods, the crossings and the plots.
 
 | Row | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
@@ -55,14 +55,23 @@ methods, the crossings and the plots.
 | period_modulation | at most 20 ps | - | 11.08 (sample 1; 10 runs) | - | prescaler bench, schematic |
 | prescaler_speed | at least 1.2 GHz | 2.4 (temp=-40; 2 runs) | 2 (temp=-40; 2 runs) | 2.8 (temp=-40; 2 runs) | prescaler bench, schematic |
 | supply_ripple | at most 40 ps | 12.27 | 23.59 | 9.581 | ripple bench, schematic |
-| lock_tt | at most 100 ps | 32.23 | - | - | loop bench, schematic |
-| lock | at most 100 ps | 32.23 | 28.53 | 34.56 | loop bench, schematic |
-| power | at most 15 mW | 4.317 | - | - | loop bench, schematic |
-| model_agreement | at most 20 % | 3.052 | 10.46 | 6.051 | loop bench, schematic |
+| lock_tt | at most 100 ps | 28.82 | - | - | loop bench, schematic |
+| lock | at most 100 ps | 28.82 | 30.22 | 47.26 | loop bench, schematic |
+| power | at most 15 mW | 4.348 | - | - | loop bench, schematic |
+| model_agreement | at most 20 % | 3.05 | 8.53 | 5.109 | loop bench, schematic |
 | logic_bench | at most 0 | 0 | - | - | logic bench, RTL around the model |
-| logic_cases | at least 8 | 17 | - | - | logic bench, RTL around the model |
+| logic_cases | at least 8 | 20 | - | - | logic bench, RTL around the model |
 | reset_test | at most 0 | 0 | - | - | logic bench, RTL around the model |
-| area (stretch) | reported | 1.773e+05 | 1.773e+05 | 1.773e+05 | model bench, model |
+| area (stretch) | reported | 1.823e+05 | 1.823e+05 | 1.823e+05 | model bench, model |
+| rtl_ramp_window | at least 0 mV | 225.9 | - | - | ramp bench, RTL around the model |
+| rtl_ramp_hops | at most 0 | 0 | - | - | ramp bench, RTL around the model |
+| rtl_ramp_slips | at most 0 | 0 | - | - | ramp bench, RTL around the model |
+| rtl_drift_match | at most 0 | 0 | - | - | ramp bench, RTL around the model |
+| rtl_drift_hops | at least 1 | 8 | - | - | ramp bench, RTL around the model |
+| rtl_drift_slips | at most 0 | 0 | - | - | ramp bench, RTL around the model |
+| rtl_holdoff_match | at most 0 | 0 | - | - | ramp bench, RTL around the model |
+| rtl_holdoff_gap | at least 512 cycles | 560 | - | - | ramp bench, RTL around the model |
+| rtl_holdoff_held | at least 1 | 3 | - | - | ramp bench, RTL around the model |
 | divider_count | at most 0 | 0 | 0 | 0 | divider bench, schematic |
 | retime_margin | at least 100 ps | 217.1 | 131.4 | 211.8 | divider bench, schematic |
 | phase_margin_cold | at least 50 deg | 59.87 | - | - | model bench, model |
@@ -83,8 +92,19 @@ methods, the crossings and the plots.
 | ck_high_end | at least 1 | 1 (temp=-40; 2 runs) | - | 1 (temp=-40; 2 runs) | ckgen bench, schematic |
 | ck_power | at most 1.5 mW | 1.407 | - | - | ckgen bench, schematic |
 | mc_timing | at most 0.5 | 0.2089 (temp=-40; 2 runs) | 0.3165 (temp=-40; 2 runs) | 0.1546 (temp=-40; 2 runs) | prescaler bench, schematic |
-| vwin_offset | at most 15 mV | 5.075 (sample 9; 10 runs) | - | - | vwin bench, schematic |
+| vwin_offset | at most 15 mV | 5.075 (sample 9; 10 runs) | 5.125 (sample 7; 10 runs) | 5.583 (sample 9; 10 runs) | vwin bench, schematic |
+| vwin_offset_cold | at most 15 mV | - | 4.474 (temp=-40 sample 7; 10 runs) | - | vwin bench, schematic |
 | vwin_kickback | at most 0.1 mV | 0.006972 (temp=-40; 2 runs) | 0.004109 (temp=-40; 2 runs) | 0.01414 (temp=-40; 2 runs) | vwin bench, schematic |
+| pfd_reset | 150 to 600 ps | 352.3 (temp=105; 2 runs) | 497.3 (temp=-40; 2 runs) | 284.8 (temp=105; 2 runs) | pfd bench, schematic |
+| pfd_transfer | at most 5 % | 1.877 (temp=-40; 2 runs) | 1.473 (temp=-40; 2 runs) | 2.884 (temp=-40; 2 runs) | pfd bench, schematic |
+| pfd_hold | at most 0.1 V | 0.000112 (temp=105; 2 runs) | 0.000108 (temp=105; 2 runs) | 0.000139 (temp=105; 2 runs) | pfd bench, schematic |
+| bddr_moduli | at most 0 | 0 (temp=-40; 2 runs) | 0 (temp=-40; 2 runs) | 0 (temp=-40; 2 runs) | bddr bench, schematic |
+| counter_counts | at most 0 | 0 (temp=-40; 2 runs) | 0 (temp=-40; 2 runs) | 0 (temp=-40; 2 runs) | counters bench, schematic |
+| retime_sample_margin | at least 100 ps | 246.4 (temp=105; 2 runs) | 213.5 (temp=105; 2 runs) | 228 (temp=105; 2 runs) | retime bench, schematic |
+| retime_interval | at most 5 ps | 0.04308 (temp=-40; 2 runs) | 0.03308 (temp=-40; 2 runs) | 0.04692 (temp=-40; 2 runs) | retime bench, schematic |
+| bias_ladder | at most 0.5 % | 0.0599 (temp=105; 2 runs) | 0.06599 (temp=105; 2 runs) | 0.06196 (temp=105; 2 runs) | bias bench, schematic |
+| bias_startup | at most 13 us | 9.553 (temp=-40; 2 runs) | 9.883 (temp=-40; 2 runs) | 9.493 (temp=-40; 2 runs) | bias bench, schematic |
+| bias_enable | at most 3 us | 0.3395 (temp=-40; 2 runs) | 0.5642 (temp=-40; 2 runs) | 0.2195 (temp=-40; 2 runs) | bias bench, schematic |
 
 Rows whose part is not built yet (obuf's buffer bench and towrel_ctrl's
 flow) print nothing and are listed in signoff/pending with
@@ -119,15 +139,19 @@ doc/results.rst, the plots of doc/ and tests/cases/ from the last sign-off
 run. `bash .ci/run` does what CI does: it installs what it uses and runs
 `make test`.
 
-The loop bench took 22.7, 19.9 and 24.4 minutes of CPU at tt, slow and
+The loop bench took 23.6, 22.1 and 26.2 minutes of CPU at tt, slow and
 fast in the run of the results table, of which the whole-loop transient
-took 17.3, 15.3 and 18.5. signoff starts the loop's runs after those of the
-vco, model, spur, prescaler and ripple benches, in the order of the
+took 15.3, 14.8 and 16.3, and its two probe runs and the run of vwin alone
+5.3, 5.0 and 6.7. signoff starts the loop's runs after those of the vco,
+model, spur, prescaler and ripple benches, in the order of the
 specification's rows, so the loop sets the length of CI's spec checks
-(doc/failures/ci-loop-dispatch.md). That run's spec checks took 2212 s,
-the faults 285 s, and the whole run 2541 s (42 minutes), against the 50
-minutes that CI is held to. The logic bench takes about 4 CPU minutes
-there, and its fault reruns it.
+(doc/failures/ci-loop-dispatch.md). That run's spec checks took 2466 s,
+the faults 258 s, and the whole run 2768 s (46 minutes), against the 50
+minutes that CI is held to. In that run the ramp bench (7.3 CPU minutes in
+one process) started last and ended the spec checks 3 minutes after the
+loop, so its rows now come first of the project's own in
+signoff/towrel.toml. The logic bench takes about 4 CPU minutes, and its
+fault reruns it.
 
 ## 3. Layout
 
