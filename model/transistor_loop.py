@@ -20,6 +20,7 @@ VWIN_COMPARATOR = ("tail", "dp", "dn", "xp", "xn", "set", "reset", "q", "qb", "x
 VWIN_NODES = ("ckb", "cki") + VWIN_FILTERS + tuple(f"{side}.{node}" for side in ("xhi", "xlo")
                                                    for node in VWIN_COMPARATOR)
 VWIN_OUTPUTS = ("whi", "wlo")
+VWIN_STATE = VWIN_NODES + VWIN_OUTPUTS
 VWIN_WARM_CYCLES = 250          # filters settled to about 1.5 nA into VCTRL at slow
 VWIN_PHASE = T_REF / 4          # window clock's fall in the warm run
 
@@ -98,11 +99,17 @@ def window_clock(first_ref):
     return f"pulse(0 {{vdd}} {delay - T_REF / 2:.6g} 30p 30p {T_REF / 2:.6g} {T_REF:.6g})"
 
 
+def vwin_vector(node, instance):
+    """The vector of a vwin node: its outputs are nets of the deck, the
+    others lie inside the instance."""
+    return f"v({node})" if node in VWIN_OUTPUTS else f"v({instance}.{node})"
+
+
 def vwin_deck(header, netlist, vctrl, waveforms):
     """The window comparators alone, clocked as in the loop, with VCTRL held
     at its initial value, and every node of theirs over the last cycle."""
     settled = VWIN_WARM_CYCLES * T_REF
-    nodes = " ".join([f"v(xvwin.{node})" for node in VWIN_NODES] + [f"v({node})" for node in VWIN_OUTPUTS])
+    nodes = " ".join(vwin_vector(node, "xvwin") for node in VWIN_STATE)
     return f"""vwin in its periodic state at VCTRL = {vctrl:.6f} V
 .include {header}
 .include {netlist}
@@ -159,13 +166,12 @@ def vwin_cycle(corner, vctrl, name):
     settled when the loop closes."""
     path = corner.folder / f"{name}.wrdata"
     cpu, _ = run_ngspice(vwin_deck(corner.header, corner.netlist, vctrl, path.name), corner.folder, name)
-    names = VWIN_NODES + VWIN_OUTPUTS
-    columns = [f"v(xvwin.{node})" for node in VWIN_NODES] + [f"v({node})" for node in VWIN_OUTPUTS]
+    columns = [vwin_vector(node, "xvwin") for node in VWIN_STATE]
     data = measure.read_wrdata(path, ["time"] + columns)
     time = data["time"]
     if time[-1] - time[0] < T_REF * 0.99:
         raise MeasurementError(f"{name}: {1e9 * (time[-1] - time[0]):.3g} ns of vwin's last cycle, not a whole cycle")
-    nodes = {node: data[column] for node, column in zip(names, columns)}
+    nodes = {node: data[column] for node, column in zip(VWIN_STATE, columns)}
     return VwinCycle(vctrl=vctrl, time=time, nodes=nodes), cpu
 
 
@@ -176,10 +182,9 @@ def deck(header, netlist, setting, timing, first_ref, waveforms, options, vwin=N
     codes = "\n".join(code_lines(setting))
     bt = " ".join(f"bt{unit}" for unit in range(15))
     delay = first_ref % T_REF
-    starts = " ".join(f"v({node if node in VWIN_OUTPUTS else 'xtop.xvwin.' + node})={value:.6f}"
-                      for node, value in (vwin or {}).items())
+    starts = " ".join(f"{vwin_vector(node, 'xtop.xvwin')}={value:.6f}" for node, value in (vwin or {}).items())
     starts = f".ic {starts}" if starts else ""
-    vwin_saves = " ".join(f"v(xtop.xvwin.{node})" for node in VWIN_FILTERS)
+    vwin_saves = " ".join(vwin_vector(node, "xtop.xvwin") for node in VWIN_FILTERS)
     return f"""towrel loop, N = {setting.ratio:g}, from preset
 .include {header}
 .include {netlist}
@@ -224,10 +229,10 @@ Cl_wlo wlo 0 5f
 
 .options {options}
 {BATCH}
-save v(ref) v(fb) i(VDD) v(vdd) v(xtop.vctrl) v(whi) v(wlo) {vwin_saves}
+save v(ref) v(fb) i(VDD) v(vdd) v(xtop.vctrl) {vwin_saves}
 tran {timing.step} {timing.stop} 0 {timing.step}
 let vctrl = v(xtop.vctrl)
-wrdata {waveforms} v(ref) v(fb) i(VDD) v(vdd) vctrl v(whi) v(wlo) {vwin_saves}
+wrdata {waveforms} v(ref) v(fb) i(VDD) v(vdd) vctrl {vwin_saves}
 {QUIT}
 """
 
@@ -265,7 +270,7 @@ def edge_trains(waveforms, vdd):
 def check_start(data, run, vctrl, tolerance=1e-3):
     """VCTRL and vwin's filter nodes at the first time point must be their
     initial conditions."""
-    starts = {"vctrl": vctrl, **{f"v(xtop.xvwin.{node})": value for node, value in run.vwin.items()
+    starts = {"vctrl": vctrl, **{vwin_vector(node, "xtop.xvwin"): value for node, value in run.vwin.items()
                                  if node in VWIN_FILTERS}}
     for column, value in starts.items():
         if column not in data:
