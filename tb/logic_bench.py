@@ -6,10 +6,7 @@
 import json
 import os
 import sys
-import xml.etree.ElementTree as ElementTree
 from pathlib import Path
-
-from cocotb_tools.runner import get_runner
 
 import reset_bench
 
@@ -27,20 +24,12 @@ def main():
     reset_bench.run(work / "reset")
 
     # build and run
-    runner = get_runner("icarus")
-    runner.build(sources=reset_bench.RTL + [ROOT / "tb" / "ctrl_top.sv"], hdl_toplevel="ctrl_top",
-                 build_dir=work / "sim", build_args=["-g2012"], timescale=("1ns", "1ps"), always=True)
     sys.path.insert(0, str(ROOT))
-    environment = {"LOGIC_RESULTS": str(results)}
-    xml = runner.test(test_module="tb.ctrl_cases", hdl_toplevel="ctrl_top", build_dir=work / "sim",
-                      test_dir=work, testcase=selected, seed=SEED, extra_env=environment,
-                      results_xml=str(work / "results.xml"))
-
-    # every test that cocotb ran, and the checks that each one saved
-    tests = [test for test in ElementTree.parse(xml).getroot().findall(".//testcase")
-             if test.find("skipped") is None]
+    tests = reset_bench.run_cases(work, "tb.ctrl_cases", {"LOGIC_RESULTS": str(results)}, SEED, selected)
     if not tests:
         sys.exit("logic bench: cocotb ran no test")
+
+    # every test that cocotb ran, and the checks that each one saved
     records = [json.loads(path.read_text()) for path in sorted(results.glob("*.json"), key=lambda path: path.stat().st_mtime)]
     crashed = len(tests) - len(records)
     failures = max(crashed, 0)
@@ -54,9 +43,9 @@ def main():
             print(f"  {mark} {result['label']}" + (f" ({result['detail']})" if result["detail"] else ""))
         for note in record["notes"]:
             print(f"  note {note}")
-    for test in tests:
-        if test.find("failure") is not None or test.find("error") is not None:
-            print(f"logic test {test.get('name')} failed in cocotb")
+    for name, failed in tests:
+        if failed:
+            print(f"logic test {name} failed in cocotb")
     if crashed:
         print(f"logic bench: {crashed} cases saved no checks")
     finished = len(records)

@@ -7,10 +7,7 @@ import json
 import os
 import resource
 import sys
-import xml.etree.ElementTree as ElementTree
 from pathlib import Path
-
-from cocotb_tools.runner import get_runner
 
 from model import scenarios
 from model.control import Registers
@@ -20,7 +17,7 @@ from tb.harness import load_plant
 from tb.ramp_measure import held_hops, hop_differences, hop_gaps, holdoff_figures, summary
 from tb.ramp_plants import (DIRECTIONS, HOLDOFF_EDGE_SHARE, HOLDOFF_RAMP_CYCLES, HOLDOFF_RUN_CYCLES, RAMP_CYCLES,
                             RAMPS, drift_parameters, drift_shift, static_margin)
-from tb.reset_bench import RTL
+from tb.reset_bench import run_cases
 
 ROOT = Path(__file__).resolve().parents[1]
 SEED = 20261221
@@ -95,17 +92,10 @@ def run_rtl(work, plan):
     plan_path = work / "plan.json"
     plan_path.write_text(json.dumps(plan, indent=1))
 
-    runner = get_runner("icarus")
-    runner.build(sources=RTL + [ROOT / "tb" / "ctrl_top.sv"], hdl_toplevel="ctrl_top", build_dir=work / "sim",
-                 build_args=["-g2012"], timescale=("1ns", "1ps"), always=True)
     environment = {"RAMP_PLAN": str(plan_path), "RAMP_RESULTS": str(results)}
-    xml = runner.test(test_module="tb.ramp_cases", hdl_toplevel="ctrl_top", build_dir=work / "sim",
-                      test_dir=work, seed=SEED, extra_env=environment, results_xml=str(work / "results.xml"))
-    tests = [test for test in ElementTree.parse(xml).getroot().findall(".//testcase")
-             if test.find("skipped") is None]
-    for test in tests:
-        if test.find("failure") is not None or test.find("error") is not None:
-            print(f"ramp test {test.get('name')} failed in cocotb")
+    for name, failed in run_cases(work, "tb.ramp_cases", environment, SEED):
+        if failed:
+            print(f"ramp test {name} failed in cocotb")
     records = {}
     for name in plan:
         path = results / f"{name}.json"
