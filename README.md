@@ -150,7 +150,10 @@ the faults 258 s, and the whole run 2768 s (46 minutes), against the 50
 minutes that CI is held to. In that run the ramp bench (7.3 CPU minutes in
 one process) started last and ended the spec checks 3 minutes after the
 loop, so its rows now come first of the project's own in
-signoff/towrel.toml. The logic bench takes about 4 CPU minutes, and its
+signoff/towrel.toml. A run of `bash .ci/run` on a clean clone of commit
+b38fa50, with that order, gave the same figure for every row, with spec
+checks of 2175 s, faults of 251 s and 2463 s (41 minutes) in all. The
+logic bench takes about 4 CPU minutes, and its
 fault reruns it.
 
 ## 3. Layout
