@@ -25,12 +25,29 @@ XDMC  mcin  mc  vdd 0 drive
 * ----------------------------------------------------------------
 XDUT ck ckb mc pck vddp 0 bddr
 
-* retime and obuf clock inputs with wire
-Cw_ck_load  ck  0 25f
-Cw_ckb_load ckb 0 25f
+* The swallow and program counters and the retimer load PCK, CK and CKB
+* as in the top level. The swallow counter's MC drives nothing here,
+* because bddr's MC comes from the driver that the MC search moves.
+VS0  s0in 0 {vdd}
+VS1  s1in 0 0
+VS2  s2in 0 {vdd}
+VS3  s3in 0 0
+XDS0 s0in s0 vdd 0 drive
+XDS1 s1in s1 vdd 0 drive
+XDS2 s2in s2 vdd 0 drive
+XDS3 s3in s3 vdd 0 drive
+XSWAL pck tc s0 s1 s2 s3 mcs vdd 0 swallow
+XPROG pck tc vdd 0 program
+XRET  ck ckb pck tc fb vdd 0 retime
 
-* swallow, program and retime clock inputs with wire
-Cw_pck_load pck 0 20f
+* routes as in the top level, obuf's inputs and the PFD on FB
+Cw_ck     ck  0 10f
+Cw_ckb    ckb 0 10f
+Cw_pck    pck 0 5f
+Cw_fb     fb  0 10f
+Cobuf_ck  ck  0 25f
+Cobuf_ckb ckb 0 25f
+Cpfd_fb   fb  0 5f
 
 * ----------------------------------------------------------------
 * start state
