@@ -25,15 +25,6 @@ XPATHB B PCKB CK  CKB VDD VSS bddr_path
 XPO PCK PCKB VDD VDD sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58 $ 20 fF of counter inputs
 XNO PCK PCKB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the PMOS
 
-* wire loads
-Cw_a    A    VSS 3f
-Cw_b    B    VSS 3f
-Cw_pckb PCKB VSS 2f
-Cw_pck  PCK  VSS 2f
-Cw_mc   MC   VSS 3f
-Cw_ck   CK   VSS 3f
-Cw_ckb  CKB  VSS 3f
-
 .ends bddr
 
 * ----------------------------------------------------------------
@@ -58,10 +49,6 @@ XN2B M2 CLK   VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.22  as=0.435 pd=
 XP3  Q  Y     VDD VDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ both registers and one merge path
 XN3A Q  CLK   M3  VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.22  pd=3.58 ps=0
 XN3B M3 Y     VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.22  as=0.435 pd=0    ps=3.58
-
-* wire loads
-Cw_x X VSS 1f
-Cw_y Y VSS 1f
 
 .ends bddr_reg
 
