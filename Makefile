@@ -2,16 +2,17 @@
 # Makefile  benches, tests and plots of towrel
 # ================================================================
 
-CONFIG    := signoff/towrel.toml
-CROSSINGS := signoff/crossings.toml
-SIGNOFF   ?= signoff
-CORNER    ?= tt
-VENV      := .venv
+CONFIG     := signoff/towrel.toml
+CROSSINGS  := signoff/crossings.toml
+SIGNOFF    ?= signoff
+CORNER     ?= tt
+VENV       := .venv
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 # benches run "python3 model/...", which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: loop model logic ramp bench test pytest signoff crossings plots cases report clean
+.PHONY: loop model logic ramp bench test pytest signoff crossings plots cases report layout layout-plot clean
 
 # ---------------------------------------------------------------- environment
 
@@ -77,6 +78,21 @@ cases: $(VENV)/ready
 # the datasheet's results tables from the last signoff run
 report: $(VENV)/ready
 	python3 model/report.py build/signoff/towrel/spec doc/results.rst
+
+# ---------------------------------------------------------------- layout
+
+# bddr's GDS from its script, under a Python that has klayout
+layout: build/layout/bddr.gds
+
+build/layout/bddr.gds: layout/bddr.py
+	mkdir -p $(@D)
+	$(PYTHON_EXE) layout/bddr.py $@
+
+# the committed picture of bddr's layout
+layout-plot: doc/bddr_layout.png
+
+doc/bddr_layout.png: build/layout/bddr.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
 
 clean:
 	rm -rf build
