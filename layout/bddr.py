@@ -1,14 +1,11 @@
 # ================================================================
 # bddr.py  layout of the B-DDR prescaler bddr
 # ================================================================
-"""Draws bddr as two mirrored halves around the output driver.
-
-Run as `python3 layout/bddr.py OUT.gds` under a Python with klayout.
-Half A (XREGA, XPATHA) is drawn from the left edge towards the centre
-and half B (XREGB, XPATHB) is its mirror image, so that A and B, and CK
-and CKB, have the same wire lengths, layers and loads (Design and
-Analysis of Divide-by-1.5/2 Prescalers, section 3.4).
-"""
+# Half A (XREGA, XPATHA) is drawn from the left edge towards the output
+# driver on the axis, and half B (XREGB, XPATHB) is its mirror image, so
+# that A and B, and CK and CKB, see the same wires and loads (Design and
+# Analysis of Divide-by-1.5/2 Prescalers, section 3.4).
+# Usage: python3 layout/bddr.py OUT.gds, under a Python that has klayout.
 
 import sys
 
@@ -25,9 +22,11 @@ LAYERS = {
     "met1.label": (68, 5), "met2.label": (69, 5),
 }
 
-# ---------------------------------------------------------------- pitches (um)
+# ---------------------------------------------------------------- dimensions (um)
 
-PITCH    = 0.70   # contact column to contact column; li and met1 may use both columns and gates
+# At 0.70 um from contact column to contact column, li and met1 can run on
+# a column and on the gate beside it, which the minimum 0.48 um would not allow.
+PITCH    = 0.70
 CUT      = 0.17   # licon and mcon
 VIA      = 0.15
 GATE_L   = 0.15
@@ -46,9 +45,9 @@ H_PAD  = N_BOTTOM + 2.0   # clock pads of the outer NMOS chain
 N_PAD  = 3.0              # pads over the inner NMOS chain
 X_BAND = 3.5              # X to N2A, PCKB to the driver
 Q_PAD  = TRACK["B"]       # both halves land Q at the upper state track
-PC_PAD = P_TOP - 3.35
-Y_BAND = P_TOP - 2.35
-BAR    = P_TOP - 1.35
+PC_PAD = P_TOP - 3.35     # merge path PMOS clock, at the CKB track
+Y_BAND = P_TOP - 2.35     # Y to P3
+BAR    = P_TOP - 1.35     # clock bar under P1 and P2
 
 # ---------------------------------------------------------------- placement
 
@@ -107,14 +106,13 @@ class Sheet:
 
     # contacts
     def licons(self, column, y1, y2):
-        """A column of licons between y1 and y2, covered by li; returns the li span."""
+        """A column of licons between y1 and y2, covered by li."""
         count = max(1, int((y2 - y1 - CUT) / 0.34 + 1e-6) + 1)
         start = round(((y1 + y2) / 2 - (count - 1) * 0.17) / 0.005) * 0.005
         for k in range(count):
             self.at("licon", column, start + k * 0.34, CUT, CUT)
         bottom, top = start - CUT / 2 - 0.08, start + (count - 1) * 0.34 + CUT / 2 + 0.08
         self.rise("li1", column, bottom, top, CUT)
-        return bottom, top
 
     def mcon(self, column, y):
         self.at("mcon", column, y, CUT, CUT)
@@ -164,7 +162,7 @@ class Sheet:
             return (P_TOP - width, P_TOP) if pmos else (N_BOTTOM, N_BOTTOM + width)
 
         gates = items[1::2]
-        for k, (net, width) in enumerate(gates):
+        for k, (_, width) in enumerate(gates):
             left = start + k
             y1, y2 = span(width)
             self.diff(pmos, self.x(left), y1, self.x(left + 1), y2)
@@ -301,7 +299,7 @@ def draw(path):
         "CK": (2.5, 13.5), "CKB": (10.5, 21.5),
     }.items():
         x1, x2 = sheet.x(column1) - 0.16, sheet.x(column2) + 0.16
-        sheet.box("met2", x1, TRACK[net] - 0.13, x2, TRACK[net] + 0.13)
+        sheet.box("met2", x1, TRACK[net] - 0.07, x2, TRACK[net] + 0.07)
 
     # rails, taps and wells
     left, right = -0.6, 2 * CENTRE * PITCH + 0.6
