@@ -3,6 +3,8 @@
 # ================================================================
 
 CONFIG     := signoff/towrel.toml
+PRESCALER  := signoff/prescaler.toml
+GDS        := build/layout/bddr.gds
 CROSSINGS  := signoff/crossings.toml
 SIGNOFF    ?= signoff
 CORNER     ?= tt
@@ -24,23 +26,23 @@ $(VENV)/ready: requirements.txt
 # ---------------------------------------------------------------- runs
 
 # main job: the transistor loop at the typical corner
-loop: $(VENV)/ready
+loop: $(VENV)/ready $(GDS)
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
 # the phase-domain model at one corner, e.g. make model CORNER=slow
-model: $(VENV)/ready
+model: $(VENV)/ready $(GDS)
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
 # the reset test and the cases of towrel_ctrl around the model's plant
-logic: $(VENV)/ready
+logic: $(VENV)/ready $(GDS)
 	$(SIGNOFF) sim $(CONFIG) logic
 
 # the temperature ramps of towrel_ctrl around the model's plant
-ramp: $(VENV)/ready
+ramp: $(VENV)/ready $(GDS)
 	$(SIGNOFF) sim $(CONFIG) ramp
 
 # one bench at one corner, e.g. make bench BENCH=ring CORNER=slow
-bench: $(VENV)/ready
+bench: $(VENV)/ready $(GDS)
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # pytest beside the sign-off run, which takes far longer
@@ -51,13 +53,15 @@ test: $(VENV)/ready
 pytest: $(VENV)/ready
 	nice -n 19 python3 -m pytest -q tests
 
-signoff: $(VENV)/ready
+# the drawn prescaler's own configuration first, since it takes minutes
+signoff: $(VENV)/ready $(GDS)
+	$(SIGNOFF) run $(PRESCALER)
 	$(SIGNOFF) run $(CONFIG)
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSING_BENCHES := pfd cp lf ldo ring ckgen bddr counters retime bias
 CROSSING_CORNERS := cold_slow hot_fast
-crossings: $(VENV)/ready
+crossings: $(VENV)/ready $(GDS)
 	mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do \
 	  for bench in $(CROSSING_BENCHES); do \
@@ -82,16 +86,16 @@ report: $(VENV)/ready
 # ---------------------------------------------------------------- layout
 
 # bddr's GDS from its script, under a Python that has klayout
-layout: build/layout/bddr.gds
+layout: $(GDS)
 
-build/layout/bddr.gds: layout/bddr.py
+$(GDS): layout/bddr.py
 	mkdir -p $(@D)
 	$(PYTHON_EXE) layout/bddr.py $@
 
 # the committed picture of bddr's layout
 layout-plot: doc/bddr_layout.png
 
-doc/bddr_layout.png: build/layout/bddr.gds layout/plot.py
+doc/bddr_layout.png: $(GDS) layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
 clean:

@@ -1,4 +1,4 @@
-bddr prescaler: moduli, period modulation, top speed, MC timing and power
+bddr prescaler: moduli from every start state, period modulation, modulus change and power at 1 GHz
 * ================================================================
 * bddr.spice  prescaler testbench with real clock and output loads
 * ================================================================
@@ -71,15 +71,10 @@ set vddnum = $&vsup
 destroy all
 
 * ----------------------------------------------------------------
-* fixed moduli over frequency
+* both moduli at 1 GHz
 * ----------------------------------------------------------------
-* Each frequency is run at both moduli and the sweep stops at the first
-* failure, so fmax is the top of an unbroken passing range.
-compose freqs values 1.0 1.2 1.4 1.6 1.8 2.0
-set nfreq = 6
-set fi = 0
-set fmax = 0
-set sweep = 1
+* The top speed and the latest MC change are the prescaler bench's, with
+* ckgen's clocks, so this bench runs bddr at 1 GHz alone.
 set delay = 0
 set power = 0
 set ok15 = 0
@@ -89,213 +84,170 @@ set duty15 = -1
 set duty2 = -1
 set tstart = -1
 set step = -1
+set pnow = 1e-9
 
-while $sweep > 0
-  let fghz = freqs[$fi]
-  let pv = 1e-9/fghz
-  set pnow = $&pv
-  set mode = 0
-  set bothok = 1
+foreach mode 0 1
+  if $mode = 0
+    let ratio = 1.5
+    let mcv = 0
+  else
+    let ratio = 2
+    let mcv = $vddnum
+  end
+  set rnow = $&ratio
+  alterparam per = $pnow
+  alterparam mchigh = $&mcv
+  alterparam mclow = $&mcv
+  reset
+  let tset = 8*$pnow
+  let tstop = tset + (11*$rnow + 1)*$pnow
+  tran 5p $&tstop 0 10p
 
-  while $mode < 2
-    if $mode = 0
-      let ratio = 1.5
-      let mcv = 0
+  * rising edges of PCK after settling
+  * They are counted first so that no measure is asked for an edge that
+  * a failing divider never made.
+  let vh = 0.5*v(vdd)[0]
+  let high = v(pck) gt vh
+  let nlast = length(high) - 1
+  let nprev = nlast - 1
+  let up = high[1,$&nlast] - high[0,$&nprev]
+  let tup = time[1,$&nlast]
+  let nrise = mean((up gt 0.5) and (tup gt tset))*nlast
+  let tr = vector(10)
+  let k = 0
+  let nbad = 0
+  if nrise < 9.5
+    let nbad = 1
+    let k = 10
+  end
+  while k < 10
+    let kk = k + 1
+    let tx = -1
+    meas tran tx when v(pck)=$&vh rise=$&kk td=$&tset
+    if tx < 0
+      let nbad = nbad + 1
     else
-      let ratio = 2
-      let mcv = $vddnum
+      let tr[k] = tx
     end
-    set rnow = $&ratio
-    alterparam per = $pnow
-    alterparam mchigh = $&mcv
-    alterparam mclow = $&mcv
-    reset
-    let tset = 8*$pnow
-    let tstop = tset + (11*$rnow + 1)*$pnow
-    tran 5p $&tstop 0 10p
+    let k = k + 1
+  end
 
-    * rising edges of PCK after settling
-    * They are counted first so that no measure is asked for an edge that
-    * a failing divider never made.
-    let vh = 0.5*v(vdd)[0]
-    let high = v(pck) gt vh
-    let nlast = length(high) - 1
-    let nprev = nlast - 1
-    let up = high[1,$&nlast] - high[0,$&nprev]
-    let tup = time[1,$&nlast]
-    let nrise = mean((up gt 0.5) and (tup gt tset))*nlast
-    let tr = vector(10)
+  * every period against the modulus
+  let ok = 1
+  if nbad > 0
+    let ok = 0
+  else
     let k = 0
-    let nbad = 0
-    if nrise < 9.5
-      let nbad = 1
-      let k = 10
-    end
-    while k < 10
-      let kk = k + 1
-      let tx = -1
-      meas tran tx when v(pck)=$&vh rise=$&kk td=$&tset
-      if tx < 0
-        let nbad = nbad + 1
-      else
-        let tr[k] = tx
+    while k < 9
+      let err = abs(tr[k+1] - tr[k] - $rnow*$pnow)
+      if err > 5e-12
+        let ok = 0
       end
       let k = k + 1
     end
+  end
+  if $mode = 0
+    set ok15 = $&ok
+  else
+    set ok2 = $&ok
+  end
 
-    * every period against the modulus
-    let ok = 1
-    if nbad > 0
-      let ok = 0
-    else
-      let k = 0
-      while k < 9
-        let err = abs(tr[k+1] - tr[k] - $rnow*$pnow)
-        if err > 5e-12
-          let ok = 0
-        end
-        let k = k + 1
+  if ok > 0
+    * duty cycle
+    let dsum = 0
+    let nduty = 0
+    let k = 0
+    while k < 9
+      let tf = -1
+      let tk = tr[k]
+      meas tran tf when v(pck)=$&vh fall=1 td=$&tk
+      if tf > 0
+        let dsum = dsum + (tf - tr[k])/(tr[k+1] - tr[k])
+        let nduty = nduty + 1
       end
+      let k = k + 1
     end
-    if ok < 1
-      set bothok = 0
-    end
-
-    * figures at 1 GHz
-    if $fi = 0
+    if nduty = 9
+      let duty = 100*dsum/9
       if $mode = 0
-        set ok15 = $&ok
+        set duty15 = $&duty
       else
-        set ok2 = $&ok
+        set duty2 = $&duty
       end
     end
 
-    if $fi = 0 and ok > 0
-      * duty cycle
-      let dsum = 0
-      let nduty = 0
-      let k = 0
+    * period modulation at divide-by-1.5
+    if $mode = 0
+      let pmax = 0
+      let k = 1
       while k < 9
-        let tf = -1
-        let tk = tr[k]
-        meas tran tf when v(pck)=$&vh fall=1 td=$&tk
-        if tf > 0
-          let dsum = dsum + (tf - tr[k])/(tr[k+1] - tr[k])
-          let nduty = nduty + 1
+        let dp = abs(tr[k+1] - 2*tr[k] + tr[k-1])
+        if dp > pmax
+          let pmax = dp
         end
         let k = k + 1
       end
-      * period modulation at divide-by-1.5
-      if $mode = 0
-        let pmax = 0
-        let k = 1
-        while k < 9
-          let dp = abs(tr[k+1] - 2*tr[k] + tr[k-1])
-          if dp > pmax
-            let pmax = dp
-          end
-          let k = k + 1
-        end
-        let pmps = 1e-3*floor(1e15*pmax + 0.5)
-        set pm = $&pmps
-      end
+      let pmps = 1e-3*floor(1e15*pmax + 0.5)
+      set pm = $&pmps
+    end
 
-      if nduty = 9
-        let duty = 100*dsum/9
-        if $mode = 0
-          set duty15 = $&duty
-        else
-          set duty2 = $&duty
+    * edge delay from the nearer preceding clock phase
+    let tck = -1
+    let tckb = -1
+    meas tran tck when v(ck)=$&vh rise=1 td=$&tset
+    meas tran tckb when v(ckb)=$&vh rise=1 td=$&tset
+    if tck > 0 and tckb > 0
+      let dmax = 1e-12*$delay
+      let k = 0
+      while k < 10
+        let dck = tr[k] - tck - $pnow*floor((tr[k] - tck)/$pnow)
+        let dckb = tr[k] - tckb - $pnow*floor((tr[k] - tckb)/$pnow)
+        let dk = dck
+        if dckb < dck
+          let dk = dckb
         end
-      end
-
-      * edge delay from the nearer preceding clock phase
-      let tck = -1
-      let tckb = -1
-      meas tran tck when v(ck)=$&vh rise=1 td=$&tset
-      meas tran tckb when v(ckb)=$&vh rise=1 td=$&tset
-      if tck > 0 and tckb > 0
-        let dmax = 1e-12*$delay
-        let k = 0
-        while k < 10
-          let dck = tr[k] - tck - $pnow*floor((tr[k] - tck)/$pnow)
-          let dckb = tr[k] - tckb - $pnow*floor((tr[k] - tckb)/$pnow)
-          let dk = dck
-          if dckb < dck
-            let dk = dckb
-          end
-          if dk > dmax
-            let dmax = dk
-          end
-          let k = k + 1
+        if dk > dmax
+          let dmax = dk
         end
-        let dmaxps = 1e12*dmax
-        set delay = $&dmaxps
+        let k = k + 1
       end
+      let dmaxps = 1e12*dmax
+      set delay = $&dmaxps
+    end
 
-      * block supply power over whole output periods, larger modulus kept
-      let iav = 0
-      let tfirst = tr[0]
-      let tlast = tr[8]
-      meas tran iav avg i(VDDP) from=$&tfirst to=$&tlast
-      if iav < 0
-        let pw = -1e6*iav*v(vdd)[0]
-        if pw > $power
-          set power = $&pw
-        end
-      end
-
-      * PCK edge for the MC timing runs
-      if $mode = 1
-        let tk = tr[1]
-        set tstart = $&tk
+    * block supply power over whole output periods, larger modulus kept
+    let iav = 0
+    let tfirst = tr[0]
+    let tlast = tr[8]
+    meas tran iav avg i(VDDP) from=$&tfirst to=$&tlast
+    if iav < 0
+      let pw = -1e6*iav*v(vdd)[0]
+      if pw > $power
+        set power = $&pw
       end
     end
 
-    let next = $mode + 1
-    set mode = $&next
-    destroy all
-  end
-
-  if $bothok > 0
-    set fmax = $&fghz
-    let next = $fi + 1
-    set fi = $&next
-    if $fi >= $nfreq
-      set sweep = 0
+    * PCK edge for the modulus change run
+    if $mode = 1
+      let tk = tr[1]
+      set tstart = $&tk
     end
-  else
-    set sweep = 0
   end
+  destroy all
 end
 
 * ----------------------------------------------------------------
-* latest MC change after the PCK rising edge, 1 GHz
+* period error around a change of modulus, 1 GHz
 * ----------------------------------------------------------------
-* MC starts high, falls a time d after a PCK rising edge and rises again
-* d after the third edge, so the expected periods are 1.5, 1.5, 2 and 2
-* CK periods, twice over. The largest passing d is found by bisection.
-* The delay to PCK differs by a few ps between the moduli, so a period is
-* judged here only as 1.5 or 2 CK periods, within a tenth of a period.
+* MC starts high, falls 100 ps after a PCK rising edge and rises again
+* 100 ps after the third edge, so the expected periods are 1.5, 1.5, 2
+* and 2 CK periods, twice over. The delay to PCK differs by a few ps
+* between the moduli, so a period is judged here only as 1.5 or 2 CK
+* periods, within a tenth of a period, and the largest error is printed.
 compose ratios values 1.5 1.5 2 2 1.5 1.5 2 2
-set lo = 100e-12
-set hi = 1300e-12
-set late = -1
-set iter = 0
-set search = 0
 if $tstart > 0
-  set search = 1
-end
-
-while $search > 0
-  if $iter = 0
-    set dnow = $lo
-  else
-    let dmid = 0.5*($lo + $hi)
-    set dnow = $&dmid
-  end
   let p = 1e-9
-  let t0 = $tstart + $dnow - 5e-12
+  let t0 = $tstart + 100e-12 - 5e-12
   let wmc = 3*p - 10e-12
   let pmc = 7*p
   alterparam per = 1e-9
@@ -334,12 +286,10 @@ while $search > 0
     end
     let k = k + 1
   end
-  let ok = 1
-  if nbad > 0
-    let ok = 0
-  else
-    let k = 0
+  if nbad = 0
+    let ok = 1
     let emax = 0
+    let k = 0
     while k < 8
       let err = abs(tr[k+1] - tr[k] - ratios[k]*p)
       if err > 0.1*p
@@ -350,47 +300,10 @@ while $search > 0
       end
       let k = k + 1
     end
-  end
-
-  * period error around a change of modulus
-  if $iter = 0 and ok > 0
-    let steps = 1e-3*floor(1e15*emax + 0.5)
-    set step = $&steps
-  end
-
-  * MC at the block pin against the PCK edge it follows
-  if ok > 0
-    let tmf = -1
-    let tmr = -1
-    meas tran tmf when v(mc)=$&vh fall=1 td=$&tbeg
-    meas tran tmr when v(mc)=$&vh rise=1 td=$&tbeg
-    if tmf > 0 and tmr > 0
-      let lmin = tmf - tr[0]
-      if tmr - tr[2] < lmin
-        let lmin = tmr - tr[2]
-      end
-      let lateps = 1e12*lmin
-      set late = $&lateps
-    else
-      let ok = 0
-    end
-  end
-
-  if $iter = 0
-    if ok < 1
-      set search = 0
-    end
-  else
     if ok > 0
-      set lo = $dnow
-    else
-      set hi = $dnow
+      let steps = 1e-3*floor(1e15*emax + 0.5)
+      set step = $&steps
     end
-  end
-  let next = $iter + 1
-  set iter = $&next
-  if $iter > 7
-    set search = 0
   end
   destroy all
 end
@@ -460,17 +373,11 @@ end
 echo "errors = $errors"
 echo "ok_div15 = $ok15"
 echo "ok_div2 = $ok2"
-if $fmax > 0
-  echo "fmax_ghz = $fmax"
-end
 if $pm >= 0
   echo "pm_ps = $pm"
 end
 if $delay > 0
   echo "delay_ps = $delay"
-end
-if $late > 0
-  echo "mc_late_ps = $late"
 end
 if $step >= 0
   echo "switch_err_ps = $step"
