@@ -669,10 +669,10 @@ if $nominal < 1
     end
 
     * modulation and skews
-    * Twenty PCK periods after eight ring periods, as in the stand-in runs.
-    * The ring's period is the mean over 24 of its cycles, and the skews
-    * are those of CKB's and CKN's rising edges from half of it after CK's
-    * and CKP's, over eight cycles.
+    * Twenty PCK periods, two whole cycles of the program counter, after
+    * eight ring periods. The modulation is the difference of the mean odd
+    * and even periods. The ring's period is the mean over 24 of its cycles,
+    * and the skews are taken against half of it over eight cycles.
     if $trimmed > 0
       let codes[$t] = $code
       let vrings[$t] = $vnow
