@@ -14,7 +14,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # benches run "python3 model/...", which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: loop model logic ramp bench test pytest signoff crossings plots cases report layout layout-plot clean
+.PHONY: loop model logic ramp bench test pytest signoff signoff-towrel signoff-prescaler crossings plots cases report layout layout-plot clean
 
 # ---------------------------------------------------------------- environment
 
@@ -45,18 +45,24 @@ ramp: $(VENV)/ready $(GDS)
 bench: $(VENV)/ready $(GDS)
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# pytest beside the sign-off run, which takes far longer
-test: $(VENV)/ready
-	$(MAKE) --no-print-directory -j2 pytest signoff
+# pytest beside the sign-off runs, which take far longer
+test: $(VENV)/ready $(GDS)
+	$(MAKE) --no-print-directory -j3 -Otarget pytest signoff-towrel signoff-prescaler
 
 # at the lowest priority, so that beside signoff it takes only idle cores
 pytest: $(VENV)/ready
 	nice -n 19 python3 -m pytest -q tests
 
-# the drawn prescaler's own configuration first, since it takes minutes
 signoff: $(VENV)/ready $(GDS)
-	$(SIGNOFF) run $(PRESCALER)
+	$(MAKE) --no-print-directory -j2 -Otarget signoff-towrel signoff-prescaler
+
+signoff-towrel: $(VENV)/ready $(GDS)
 	$(SIGNOFF) run $(CONFIG)
+
+# The drawn prescaler's configuration runs beside towrel's at a lower
+# priority, so that it takes the cores that towrel's loop runs leave idle.
+signoff-prescaler: $(VENV)/ready $(GDS)
+	nice -n 10 $(SIGNOFF) run $(PRESCALER)
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSING_BENCHES := pfd cp lf ldo ring ckgen bddr counters retime bias

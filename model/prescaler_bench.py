@@ -1,0 +1,75 @@
+# ================================================================
+# prescaler_bench.py  prescaler bench on its stand-in or ring deck
+# ================================================================
+"""Prescaler bench as a sign-off command bench.
+
+A nominal run takes the top speed and the MC timing from
+benches/prescaler.spice, whose stand-in phases reach frequencies that the
+ring cannot. A mismatch run takes the period modulation and the skews
+from benches/prescaler_ring.spice, clocked by the ring itself. Each deck
+holds one clock chain, because ngspice evaluates an idle chain at every
+time step (doc/failures/prescaler-bench-run-time.md).
+"""
+
+import re
+import sys
+from pathlib import Path
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model.spice import ROOT, run_ngspice, signoff_corner
+
+BENCHES = ROOT / "benches"
+NOMINAL_DECK = BENCHES / "prescaler.spice"
+RING_DECK = BENCHES / "prescaler_ring.spice"
+
+SWITCH = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+FIGURE = re.compile(r"^[A-Za-z_]\w* = [-+0-9.eE]+$")
+
+
+def has_mismatch(header_text):
+    """Whether the header switches device mismatch on; it must say either way."""
+    values = SWITCH.findall(header_text)
+    if not values:
+        sys.exit("prescaler_bench: the header sets no MC_MM_SWITCH")
+    return float(values[-1]) > 0.5
+
+
+def run_deck(bench, header, netlist):
+    """The bench deck with the corner's header and netlist in front.
+
+    An included schematic of a block that the netlist already defines is
+    dropped, so that a listed block is simulated as signoff supplies it
+    (extracted where it is drawn) and any other from its schematic.
+    """
+    defined = {name.lower() for name in SUBCKT.findall(Path(netlist).read_text())}
+    title, *body = bench.read_text().splitlines()
+    lines = [title, f".include {header}", f".include {netlist}"]
+    for line in body:
+        match = INCLUDE.match(line)
+        if match:
+            path = (bench.parent / match.group(1)).resolve()
+            if path.parent == ROOT / "circuits" and path.stem.lower() in defined:
+                continue
+            line = f".include {path}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    corner = signoff_corner("prescaler_bench")
+    mismatch = has_mismatch(Path(corner.header).read_text())
+    bench = RING_DECK if mismatch else NOMINAL_DECK
+    deck = run_deck(bench, corner.header, corner.netlist)
+    cpu, log = run_ngspice(deck, corner.folder, bench.stem)
+    for line in log.splitlines():
+        if FIGURE.match(line.strip()):
+            print(line.strip())
+    print(f"cpu_min = {cpu / 60:.3f}")
+
+
+if __name__ == "__main__":
+    main()

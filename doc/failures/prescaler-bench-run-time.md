@@ -1,4 +1,4 @@
-# prescaler: the second clock chain tripled the bench's time
+# prescaler: a second clock chain tripled the bench's time
 
 Once the prescaler bench clocked its modulation runs from the ring, it held two clock chains, each with its own ckgen, bddr, counters and retimer: the ring's for the mismatch runs and the stand-in's for the speed sweep and the MC timing of the nominal runs.
 The chain not in use has no supply, but ngspice still evaluates its devices at every step.
@@ -10,4 +10,5 @@ The nominal runs now change the stand-in's sources with alter instead of alterpa
 A mismatch sample at slow took 281 s of CPU alone (about 25 s before), of which the two modulation runs are a little over half and the ten or eleven search and trim trials most of the rest.
 The nominal runs took 380 s at slow and -40 C alone (about 120 s before) and about 11 minutes each at tt, two at a time (about 3 before).
 The ten samples and two nominal runs of signoff sim at slow took 87 CPU minutes, eight runs at a time, so the bench now adds roughly an hour and a half of CPU to CI.
-A bench or deck for each chain, chosen by whether the run has mismatch, would bring the nominal runs back to about their old time and a sample to about half of its present time.
+
+The fix splits the deck in two. benches/prescaler.spice holds the stand-in chain for the top speed and the MC timing, and benches/prescaler_ring.spice holds the ring's chain for the period modulation and the skews. The bench is now the command model/prescaler_bench.py, which runs the stand-in deck on a nominal run and the ring's deck on a mismatch run, with the corner's header and netlist in front. In `signoff sim signoff/towrel.toml prescaler --corner slow --samples 2` with the extracted bddr, a nominal run took 2.5 CPU minutes and a mismatch sample 4.1 to 4.3.
