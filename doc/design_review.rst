@@ -291,20 +291,23 @@ signoff/pending under its number.
        stand-in's mismatch alone.
      - serious
      - The prescaler bench's mismatch runs clock ckgen from the ring
-       itself on a VREG source, with the mismatch of every device of ring,
-       ckgen and bddr and the top level's loads. In each run towrel_ctrl's
-       band search at VPRESET finds the codes nearest 800 and 1000 MHz, and
-       VREG is trimmed until the ring is within 0.1 percent of the target.
-       The speed sweep and the MC timing keep the stand-in phases on a
-       second clock chain, which has no supply in the mismatch runs. In the
-       run of ``signoff sim signoff/towrel.toml prescaler --corner slow
-       --samples 10`` on commit 2444e0e (schematic), every sample settled on
-       code 8 for 800 MHz and code 0 for 1000 MHz, with VREG 2.5 mV below
-       to 1.9 mV above VPRESET and 45.7 to 50.3 mV above it. The
-       modulation was 0.52 to 11.8 ps at 800 MHz and 0.39 to 12.4 ps at
-       1000 MHz, the CK to CKB skew 0.58 to 3.44 ps and the ring's CKP to
-       CKN crossing skew 0.10 to 2.58 ps. The second chain costs CPU time
-       (doc/failures/prescaler-bench-run-time.md).
+       itself on a VREG source (benches/prescaler_ring.spice), with the
+       mismatch of every device of ring, ckgen and the extracted bddr and
+       the top level's loads. In each run towrel_ctrl's band search at
+       VPRESET finds the codes nearest 800 and 1000 MHz, and VREG is trimmed
+       until the ring is within 0.1 percent of the target. The speed sweep
+       and the MC timing keep the stand-in phases in a deck of their own
+       (benches/prescaler.spice), and model/prescaler_bench.py runs the one
+       or the other (doc/failures/prescaler-bench-run-time.md). In the run
+       of ``signoff sim signoff/towrel.toml prescaler --corner slow
+       --samples 10`` on commit eab17ef (extracted bddr, the rest
+       schematic), every sample settled on code 8 for 800 MHz and code 0
+       for 1000 MHz, with VREG 2.0 mV below to 0.9 mV above VPRESET and
+       46.3 to 49.2 mV above it. The modulation was 1.42 to 15.43 ps at
+       800 MHz and 0.43 to 14.05 ps at 1000 MHz, the CK to CKB skew 0.55 to
+       10.25 ps and the ring's CKP to CKN crossing skew 0.30 to 2.90 ps.
+       Sample 4's CK to CKB skew misses ring_ck_skew and is listed in
+       signoff/pending.
      - Rows period_modulation, ring_ck_skew (at most 8 ps) and
        ring_phase_skew (at most 4 ps) of the prescaler bench at slow, ten
        fixed-seed samples, the larger of the two codes in each.
