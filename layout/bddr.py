@@ -183,6 +183,21 @@ class Sheet:
 
 # ---------------------------------------------------------------- half
 
+def strap(sheet, column, bottom, top):
+    """met1 column between the rows, with an mcon at each end."""
+    sheet.mcon(column, bottom)
+    sheet.mcon(column, top)
+    sheet.rise("met1", column, bottom, top, 0.14)
+
+
+def gate_to_strap(sheet, gate, end, pad, column):
+    """Gate poly from its far end to a li pad, and li over to a strap."""
+    sheet.rise("poly", gate, end, pad, GATE_L)
+    sheet.pad_li(gate, pad)
+    sheet.span("li1", gate, column, pad, CUT)
+    sheet.mcon(column, pad)
+
+
 def draw_half(sheet, names):
     """One register and its merge path; names maps local nets to block nets."""
     for start, items in N_CHAINS:
@@ -220,26 +235,13 @@ def draw_half(sheet, names):
         sheet.drop(column, N_PAD, TRACK[names[net]])
 
     # Y: met1 at column 4 between the rows, li out to the gates of N3B and P3
-    sheet.mcon(4, N_BOTTOM + 1.3)
-    sheet.mcon(4, P_TOP - 0.5)
-    sheet.rise("met1", 4, N_BOTTOM + 1.3, P_TOP - 0.5, 0.14)
-    sheet.rise("poly", 1.5, N_BOTTOM + 1.6, N_PAD, GATE_L)
-    sheet.pad_li(1.5, N_PAD)
-    sheet.span("li1", 1.5, 4, N_PAD, CUT)
-    sheet.mcon(4, N_PAD)
-    sheet.rise("poly", 7.5, Y_BAND, P_TOP - 2, GATE_L)
-    sheet.pad_li(7.5, Y_BAND)
-    sheet.span("li1", 4, 7.5, Y_BAND, CUT)
-    sheet.mcon(4, Y_BAND)
+    strap(sheet, 4, N_BOTTOM + 1.3, P_TOP - 0.5)
+    gate_to_strap(sheet, 1.5, N_BOTTOM + 1.6, N_PAD, 4)
+    gate_to_strap(sheet, 7.5, P_TOP - 2, Y_BAND, 4)
 
     # X: met1 at column 6, li over to the gate of N2A
-    sheet.mcon(6, N_BOTTOM + 1.7)
-    sheet.mcon(6, P_TOP - 0.5)
-    sheet.rise("met1", 6, N_BOTTOM + 1.7, P_TOP - 0.5, 0.14)
-    sheet.rise("poly", 3.5, N_BOTTOM + 1.6, X_BAND, GATE_L)
-    sheet.pad_li(3.5, X_BAND)
-    sheet.span("li1", 3.5, 6, X_BAND, CUT)
-    sheet.mcon(6, X_BAND)
+    strap(sheet, 6, N_BOTTOM + 1.7, P_TOP - 0.5)
+    gate_to_strap(sheet, 3.5, N_BOTTOM + 1.6, X_BAND, 6)
 
     # Q: li from N3A's drain to the PD/ND gate, met1 down from P3's drain.
     # The mcon on column 7 sits 0.5 above the li to clear the via of the
