@@ -7,6 +7,7 @@
 each corner, and the model and loop benches' own figures."""
 
 import csv
+import json
 import re
 import sys
 import tomllib
@@ -57,6 +58,23 @@ MODEL = [("bw_min_mhz", "least bandwidth (MHz)", "{:.2f}"),
          ("band_settle_ps", "band switch settling to 0.1 % (ps)", "{:.0f}"),
          ("modulation_ps", "prescaler period modulation, retimed (ps)", "{:.2f}"),
          ("cpu_min", "CPU of the bench (min)", "{:.1f}")]
+
+
+def drawn_benches():
+    """Benches whose runs hold a drawn block, which signoff simulates from its extraction."""
+    config = tomllib.loads((ROOT / "signoff" / "towrel.toml").read_text())
+    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+    names = set()
+    for bench in config.get("bench", []):
+        if "deck" in bench:
+            text = (ROOT / bench["deck"]).read_text()
+            cells = set(re.findall(r"^x\S*\s.*\s(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE))
+        else:
+            cells = bench.get("cell", [])
+            cells = {cells} if isinstance(cells, str) else set(cells)
+        if cells & drawn:
+            names.add(bench["name"])
+    return names, drawn
 
 
 def limits():
@@ -136,10 +154,13 @@ def rows_section(spec):
     with open(spec / "values.csv") as handle:
         for record in csv.DictReader(handle):
             found.setdefault(record["row"], []).append((record["where"], float(record["value"])))
+    with_drawn, drawn = drawn_benches()
     lines = []
     for row in limits():
         bench = row["figure"].split(".")[0]
         source = SOURCES.get(bench, "schematic")
+        if bench in with_drawn and bench not in SOURCES:
+            source = f"schematic, {' and '.join(sorted(drawn))} extracted"
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         if row["name"] not in found:
             lines.append([name, limit_text(row), "", "", "", f"{bench}, not run"])
@@ -189,6 +210,25 @@ def jitter_section(spec):
     return table(["Source", "N = 16 (ps)", "N = 20 (ps)"], lines)
 
 
+def drawn_section(spec):
+    """The drawn prescaler's own sign-off run, beside towrel's."""
+    folder = spec.parent.parent / "prescaler"
+    if not (folder / "spec" / "values.csv").exists() or not (folder / "report.json").exists():
+        return ["The prescaler's configuration (signoff/prescaler.toml) was not run with this run.", ""]
+    report = json.loads((folder / "report.json").read_text())
+    checks = report["checks"]
+    lines = [[name, checks[name]["status"]] for name in ("drc", "lvs", "pex", "faults") if name in checks]
+    for name in ("bddr.area_um2", "bddr.wiring_fF"):
+        if name in report["figures"]:
+            lines.append([name, f"{report['figures'][name]:.2f}"])
+    with open(folder / "spec" / "values.csv") as handle:
+        for record in csv.DictReader(handle):
+            lines.append([f"{record['row']} ({record['where']}, {record['netlist']})",
+                          f"{float(record['value']):.4g} {record['unit']}".rstrip()])
+    lines.append(["verdict", report["verdict"]])
+    return table(["Check or figure", "Result"], lines)
+
+
 def main():
     if len(sys.argv) not in (3, 4):
         sys.exit("usage: report.py SPEC_FOLDER OUTPUT [RUN_DESCRIPTION]")
@@ -202,8 +242,13 @@ def main():
             "Each cell gives the figure furthest toward its limit at the corner, with where it was taken when",
             "the row runs at both temperature ends or over mismatch samples. Rows of the model bench come from",
             "the phase-domain model on block runs at that corner, and those of the logic and ramp benches from",
-            "the RTL around the model's plant; all other figures are schematic simulations.",
+            "the RTL around the model's plant; all other figures are simulations of the schematics, with the",
+            "extracted netlist of each drawn block (bddr) wherever a bench holds it.",
             "", *rows_section(spec),
+            "Drawn prescaler", "~~~~~~~~~~~~~~~", "",
+            "The sign-off run of signoff/prescaler.toml beside it: DRC, LVS and extraction of bddr's layout,",
+            "and its row on the extracted netlist at each corner and temperature end.",
+            "", *drawn_section(spec),
             "Band search", "~~~~~~~~~~~", "",
             "The band code that the model's search picks and the VCTRL offset from VPRESET in mV (model bench).",
             "", *search_section(spec),
