@@ -5,8 +5,9 @@ makes the 800 to 1000 MHz clock of a DRAM interface PHY from a 50 MHz
 reference. Its feedback divider is built around a balanced double-data-rate
 (B-DDR) divide-by-1.5/2 prescaler, so N = 1.5 P + 0.5 S steps in halves from
 16.0 to 20.0 and the output moves in 25 MHz steps. Every analog and divider
-block is a hand-written SPICE subcircuit on the kit's devices, the whole
-loop is closed in ngspice at every corner, and a phase-domain model in
+block is a hand-written SPICE subcircuit on the kit's devices, the B-DDR
+prescaler is drawn by a klayout.db script and simulated from its
+extraction everywhere, the whole loop is closed in ngspice at every corner, and a phase-domain model in
 NumPy and SciPy, fed by block simulations at the same corner, judges the
 loop's dynamics, its calibration and its jitter.
 
@@ -118,20 +119,24 @@ The project needs these tools on the machine:
 
 | Tool | Use |
 |---|---|
-| `signoff` | the project's sign-off command; it runs every bench at every corner and judges the figures against the specification's limits. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is listed in signoff/pending |
+| `signoff` | the project's sign-off command; it runs every bench at every corner and judges the figures against the specification's limits, and for the drawn prescaler it also runs DRC, LVS and extraction. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is listed in signoff/pending |
 | ngspice 45 | every bench |
-| sky130A under `$PDK_ROOT` | device models (libs.tech/combined) |
+| sky130A under `$PDK_ROOT` | device models (libs.tech/combined) and the KLayout and Magic rules that signoff's DRC and LVS use |
 | Python 3.11 with `venv` | benches, model and tests, with the pinned packages of requirements.txt (cocotb among them) |
 | Icarus Verilog (`iverilog`, `vvp`) | the logic bench, the ramp bench and the reset test of towrel_ctrl |
+| the klayout module of `$PYTHON_EXE` | layout/bddr.py, which draws the prescaler's GDS, and layout/plot.py |
+| Magic, Netgen and KLayout | signoff's extraction, LVS and DRC of the prescaler |
 
 On a fresh clone, from the project's root:
 
 ```
 make loop      # main job: the whole transistor loop at tt
-make test      # pytest, then signoff run on signoff/towrel.toml
+make test      # pytest beside signoff run on signoff/towrel.toml and signoff/prescaler.toml
 ```
 
-Both make the virtual environment in .venv first. `make model CORNER=slow`
+Both make the virtual environment in .venv first, and bddr's GDS in
+build/layout/ (`make layout`), since every bench simulates its extraction.
+`make layout-plot` redraws doc/bddr_layout.png from it. `make model CORNER=slow`
 runs the model bench at one corner, `make logic` the logic bench, `make ramp` the ramp bench, `make bench BENCH=ring CORNER=slow` one
 block bench, `make crossings` the block benches at the crossings of the
 ranges, and `make report`, `make plots` and `make cases` write
@@ -161,10 +166,11 @@ fault reruns it.
 | Folder | Holds |
 |---|---|
 | circuits/ | one subcircuit a block, and circuits/towrel.spice, the top level |
-| benches/ | one ngspice deck a block, benches/divider.spice for the whole divider and benches/prescaler.spice for bddr with ckgen and the counters |
-| model/ | the phase-domain model (plant, control sequence, loop equations, noise), its block runs, and the command benches model, loop, vco, spur and ripple |
+| benches/ | one ngspice deck a block, benches/divider.spice for the whole divider, and benches/prescaler.spice and benches/prescaler_ring.spice for bddr with ckgen and the counters, clocked from stand-in phases and from the ring |
+| model/ | the phase-domain model (plant, control sequence, loop equations, noise), its block runs, and the command benches model, loop, vco, spur, ripple and prescaler |
 | rtl/ | towrel_ctrl in SystemVerilog, one module a file |
 | tb/ | the logic bench (the reset test in Icarus and the cocotb cases around the model's plant) and the ramp bench (the temperature ramps with the RTL around the plant) |
-| signoff/ | the configuration, the copied limits and the pending list |
+| layout/ | bddr.py, the klayout.db script of the prescaler's layout, and plot.py, which draws doc/bddr_layout.png |
+| signoff/ | the configurations of towrel and of the drawn prescaler, the copied limits and the pending list |
 | tests/ | pytest of the model and the measurement code, the plants of each corner in tests/cases/, and the fault patches in tests/faults/ |
 | doc/ | datasheet, results tables, design review, design failure notes and plots |
