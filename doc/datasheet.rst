@@ -15,10 +15,12 @@ the ring's two phases into full-swing CK and CKB. A balanced double-data-rate
 double-edge retimer divide by N = 1.5 P + 0.5 S (P = 10, S = 2 to 10), so a
 50 MHz reference gives 800 to 1000 MHz in 25 MHz steps.
 
-Every figure below is from a schematic simulation in ngspice with the kit's
-models, junction areas and estimated wire loads, from the phase-domain
-model of model/ on block simulations made at the same corner, or from the
-control logic's RTL in Icarus Verilog around that model, and says which. Nothing is extracted yet. The corners are tt (tt, 1.8 V, 27 C),
+Every figure below is from a simulation in ngspice with the kit's models,
+in which bddr is its extracted layout and every other block its schematic
+with junction areas and estimated wire loads, from the phase-domain model
+of model/ on block simulations made at the same corner, or from the
+control logic's RTL in Icarus Verilog around that model, and says which.
+The corners are tt (tt, 1.8 V, 27 C),
 slow (ss, 1.71 V, 105 C, high R and C) and fast (ff, 1.89 V, -40 C, low R
 and C). Rows marked for both temperature ends also run at -40 and 105 C at
 each corner.
@@ -601,13 +603,20 @@ clocked from the inverted REF through a kit inverter as in the loop, finds the F
 net charge per cycle is zero, as in lock, and turns VCTRL's ripple at
 50 MHz and 100 MHz into sidebands with the KVCO that it measures on the
 regulated ring at the searched band. The prescaler bench
-(benches/prescaler.spice) drives ckgen from two inverter chains with the
-ring's swing and edges and clocks bddr and the counters with their real
-loads; it finds the top speed at both moduli and both temperature ends in
-steps of 0.4 GHz from 1.2 GHz, the divide-by-1.5 period modulation with
-fixed-seed mismatch in both blocks at slow, untrimmed, and the latest MC
-change that bddr still accepts. The ripple bench (model/ripple_bench.py)
-works at N = 20, where an earlier whole-macro transient found the ripple's
+(model/prescaler_bench.py) runs one of two decks. On a nominal run,
+benches/prescaler.spice drives ckgen from two inverter chains with the
+ring's swing and edges, clocks bddr and the counters with their real loads,
+and finds the top speed at both moduli and both temperature ends in steps
+of 0.4 GHz from 1.2 GHz and the latest MC change that bddr still accepts.
+On a mismatch run, benches/prescaler_ring.spice clocks ckgen from the ring
+itself, repeats towrel_ctrl's band search at VPRESET for the codes nearest
+800 and 1000 MHz, trims VREG until the ring is within 0.1 percent of each,
+and takes the divide-by-1.5 period modulation untrimmed, the CK to CKB skew
+and the ring's own crossing skew, with mismatch in ring, ckgen and bddr.
+The two chains sit in separate decks because ngspice evaluates an idle
+chain at every time step (doc/failures/prescaler-bench-run-time.md).
+
+The ripple bench (model/ripple_bench.py) works at N = 20, where an earlier whole-macro transient found the ripple's
 jitter largest at tt and slow. An AC run gives the regulator's transfer
 from VDD to VREG and to VCTRL at 1 MHz, with the pump and filter on VCTRL
 and the ring's current as load, and two short transients of the regulated
@@ -673,11 +682,13 @@ the top level, at every corner and at -40 and 105 C. The pfd bench reads
 the reset pulse on UP and DN at zero phase error, the width of UP less DN
 for REF leading or lagging FB by 10 and 50 ps and leading by 200 ps, and
 all four outputs while EN is low and REF and FB toggle 2 ns apart. The
-bddr bench sets its two registers to each of their four states by initial
+bddr bench loads PCK, CK and CKB with the swallow and program counters and
+the retimer, sets its two registers to each of their four states by initial
 conditions on the nodes that hold them, since the operating point leaves
 those dynamic nodes near mid-rail, and runs bddr at 1 GHz at each modulus
-for nine PCK periods after eight CK periods of settling. Its top speed and
-latest MC change are judged on the prescaler bench. The counters bench runs
+for nine PCK periods after eight CK periods of settling, and once across a
+change of modulus. Its top speed and latest MC change are judged on the
+prescaler bench. The counters bench runs
 program and swallow from PCK at 667 and 800 MHz for every S from 2 to 10,
 from pseudo-random start states, and checks that TC rises on every tenth
 PCK cycle for one cycle and that MC is high for exactly S cycles after it.
@@ -761,6 +772,93 @@ BENCH`` at tt, slow and fast (schematic).
      - 0.34
      - 0.56
      - 0.22
+
+4.7 The drawn prescaler
+-----------------------
+
+bddr is the one block drawn so far. layout/bddr.py draws it with the klayout
+module, and ``make layout`` writes the GDS to build/layout/bddr.gds. The two
+halves, register A with merge path A and register B with merge path B, are
+mirror images about the output driver, which sits on the axis with each of
+its devices as two fingers around PCK. The NMOS devices stand in one row on
+the VSS rail and the PMOS devices hang from the VDD rail, with substrate
+and n-well taps along both rails. MC, CK, A, B and CKB cross the block on
+met2 tracks in an order that the mirror maps onto itself, so CK couples to
+A as CKB does to B. The contact pitch is 0.70 um rather than the minimum
+0.48 um, so that li and met1 can run both on a contact column and on the
+gate beside it. The diffusion between stacked devices is therefore about
+0.57 um long, where the schematic's junction areas assumed 0.29 um, and the
+extraction carries the drawn values. The schematic has lost its estimated
+wire loads, so every bench and the whole loop simulate the extracted
+netlist (capacitance only).
+
+.. image:: bddr_layout.png
+
+signoff/prescaler.toml signs the layout off as an analog block, with the
+specification's row prescaler_speed_drawn on the extracted netlist at every
+corner and both temperature ends. Its results in @@RUN@@ are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30
+
+   * - Check or figure
+     - Result
+   * - DRC (the kit's KLayout deck and Magic's full rules)
+     - @@DRC@@
+   * - LVS (Magic's extraction against circuits/bddr.spice in Netgen)
+     - @@LVS@@
+   * - size (bddr.area_um2)
+     - 18.36 um by 10.12 um, 185.7 um2
+   * - wiring capacitance (bddr.wiring_fF)
+     - @@WIRING@@ fF
+   * - layout fault tests/faults/bddr_y_branch_shifted.patch
+     - @@FAULT@@
+   * - prescaler_speed_drawn, least over corners and temperature ends
+     - @@FMAXDRAWN@@
+
+The extracted netlist of that run puts the following capacitance on each
+net, to ground and to other nets. The halves match within 0.1 fF, against
+the schematic's estimates of 3 fF on A, B, CK, CKB and MC, 2 fF on PCKB and
+PCK, and 1 fF on each register's X and Y.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 15
+
+   * - Nets
+     - Half A (fF)
+     - Half B (fF)
+   * - A, B
+     - 4.17
+     - 4.25
+   * - CK, CKB
+     - 3.73
+     - 3.68
+   * - register X
+     - 2.07
+     - 2.01
+   * - register Y
+     - 2.10
+     - 2.10
+
+PCKB carries 3.77 fF, MC 1.94 fF, PCK 1.29 fF and VDD 14.43 fF. The
+extracted figures against the schematic's, both from clean-clone runs of
+``bash .ci/run``, are in the following table. The schematic's figures are
+those of commit e76faca (top speed) and of ``signoff sim signoff/towrel.toml
+prescaler --corner slow --samples 10`` on commit 2444e0e (period
+modulation with the ring's clocks).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 20 20 20
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+@@COMPARE@@
 
 5. Crossings
 ============
@@ -910,6 +1008,8 @@ response from the same start (loop bench).
 .. image:: phase_noise.png
 
 Output phase noise at tt by source, N = 20, estimated (model bench).
+The layout of bddr is in section 4.7 (doc/bddr_layout.png, drawn by
+``make layout-plot``).
 
 8. Known limitations
 ====================
@@ -929,9 +1029,13 @@ Output phase noise at tt by source, N = 20, estimated (model bench).
   point gives rather than from a power-up sequence.
 - At the cold_slow crossing ckgen misses ck_skew in one mismatch sample and
   makes no CK at 3.5 GHz (section 5).
-- The period modulation row is specified on the extracted prescaler; its
-  schematic figure is in section 3, and signoff/pending keeps it open.
-- obuf and towrel_ctrl's flow are not built, and no block is drawn.
+- With ckgen clocked by the ring at slow, one of ten mismatch samples
+  gives 10.25 ps of CK to CKB skew against the 8 ps of ring_ck_skew, while
+  its period modulation stays at 15.4 ps against 20 ps (section 4.7).
+  ckgen's own mismatch sets it, and signoff/pending lists it.
+- obuf and towrel_ctrl's flow are not built, and bddr is the only block
+  drawn. Every other block is simulated from its schematic with estimated
+  wire loads.
 - The logic bench closes its loops around the model's plant, a reference
   cycle at a time, so the plant reads the logic's codes and enables at
   each REF edge; pfd_en's fall on a lost REF reaches the plant at the next

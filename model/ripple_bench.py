@@ -360,6 +360,10 @@ VCTL vctrl 0 {setting.vctrl:.6f}
 
 * Without a 100 pS shunt on every node the operating point fails at the
 * slow corner, and ngspice's transient operating point drops the kick.
+* With the extracted bddr it also fails at fast, where the transient
+* operating point then stalls, unless bddr's state nets start from one of
+* their states (doc/failures/ripple-extracted-bddr-op.md).
+.nodeset v(xbddr.a)=0 v(xbddr.b)={corner.vdd:.4f}
 .options method=trap gshunt=1e-10
 {BATCH}
 {chr(10).join(runs)}
