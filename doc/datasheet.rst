@@ -796,8 +796,8 @@ netlist (capacitance only).
 
 signoff/prescaler.toml signs the layout off as an analog block, with the
 specification's row prescaler_speed_drawn on the extracted netlist at every
-corner and both temperature ends. Its results in @@RUN@@ are given in the
-following table.
+corner and both temperature ends. Its results in the clean-clone CI run of
+commit e906520 are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -806,17 +806,17 @@ following table.
    * - Check or figure
      - Result
    * - DRC (the kit's KLayout deck and Magic's full rules)
-     - @@DRC@@
+     - 0 errors
    * - LVS (Magic's extraction against circuits/bddr.spice in Netgen)
-     - @@LVS@@
+     - match
    * - size (bddr.area_um2)
      - 18.36 um by 10.12 um, 185.7 um2
    * - wiring capacitance (bddr.wiring_fF)
-     - @@WIRING@@ fF
+     - 34.24 fF
    * - layout fault tests/faults/bddr_y_branch_shifted.patch
-     - @@FAULT@@
+     - caught by lvs
    * - prescaler_speed_drawn, least over corners and temperature ends
-     - @@FMAXDRAWN@@
+     - 1.6 GHz (at least 1.2)
 
 The extracted netlist of that run puts the following capacitance on each
 net, to ground and to other nets. The halves match within 0.1 fF, against
@@ -844,11 +844,13 @@ PCK, and 1 fF on each register's X and Y.
      - 2.10
 
 PCKB carries 3.77 fF, MC 1.94 fF, PCK 1.29 fF and VDD 14.43 fF. The
-extracted figures against the schematic's, both from clean-clone runs of
-``bash .ci/run``, are in the following table. The schematic's figures are
-those of commit e76faca (top speed) and of ``signoff sim signoff/towrel.toml
-prescaler --corner slow --samples 10`` on commit 2444e0e (period
-modulation with the ring's clocks).
+following table sets the figures with the extracted bddr, from the clean-clone CI run of commit e906520,
+against those with its schematic and estimated wire loads. The schematic's
+top speed, MC timing and lock figures are from the clean-clone CI run of
+commit e76faca, and its period modulation with the ring's clocks from
+``signoff sim signoff/towrel.toml prescaler --corner slow --samples 10`` on
+commit 2444e0e. Each cell gives the figure furthest toward its limit over
+both temperature ends or the ten mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -858,7 +860,38 @@ modulation with the ring's clocks).
      - tt
      - slow
      - fast
-@@COMPARE@@
+   * - top speed (GHz), schematic
+     - 2.4
+     - 2.0
+     - 2.8
+   * - top speed (GHz), extracted
+     - 2.0
+     - 1.6
+     - 2.4
+   * - period modulation with mismatch (ps), schematic
+     -
+     - 0.39 to 12.4
+     -
+   * - period modulation with mismatch (ps), extracted
+     -
+     - 1.42 to 15.43
+     -
+   * - mc_timing, schematic
+     - 0.2089
+     - 0.3165
+     - 0.1546
+   * - mc_timing, extracted
+     - 0.2144
+     - 0.3251
+     - 0.1591
+   * - loop lock error (ps), schematic
+     - 28.82
+     - 30.22
+     - 47.26
+   * - loop lock error (ps), extracted bddr
+     - 29.22
+     - 30.51
+     - 42.66
 
 5. Crossings
 ============

@@ -31,12 +31,14 @@ The table gives every row of the specification and of the project that a
 bench prints, with the figure furthest toward its limit at each corner.
 Rows of the model bench come from the phase-domain model on block runs made
 at that corner, and those of the logic and ramp benches from towrel_ctrl's
-RTL in Icarus Verilog around that model; every other figure is a schematic
-simulation with the kit's models, junction areas and estimated wire loads.
-Nothing is extracted yet. The figures are those of a run of `bash .ci/run`
-on a clean clone of commit e76faca on 2026-12-21. doc/results.rst holds the
-same table with the model's and the loop's own figures, and
-doc/datasheet.rst the methods, the crossings and the plots.
+RTL in Icarus Verilog around that model. Every other figure is a
+simulation with the kit's models in which bddr is its extracted layout and
+every other block its schematic with junction areas and estimated wire
+loads; "bddr extracted" marks the benches that hold bddr. The figures are
+those of a run of `bash .ci/run` on a clean clone of commit e906520 on
+2026-12-22. doc/results.rst holds the same table with the model's and the
+loop's own figures, and doc/datasheet.rst the methods, the crossings and
+the plots.
 
 | Row | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
@@ -53,13 +55,13 @@ doc/datasheet.rst the methods, the crossings and the plots.
 | jitter | at most 12 ps | 5.331 | - | - | model bench, model |
 | jitter_stretch (stretch) | at most 9 ps | 5.331 | - | - | model bench, model |
 | ref_spur | at most -35 dBc | -81.37 | -84.78 | -77.73 | spur bench, schematic |
-| period_modulation | at most 20 ps | - | 11.08 (sample 1; 10 runs) | - | prescaler bench, schematic |
-| prescaler_speed | at least 1.2 GHz | 2.4 (temp=-40; 2 runs) | 2 (temp=-40; 2 runs) | 2.8 (temp=-40; 2 runs) | prescaler bench, schematic |
-| supply_ripple | at most 40 ps | 12.27 | 23.59 | 9.581 | ripple bench, schematic |
-| lock_tt | at most 100 ps | 28.82 | - | - | loop bench, schematic |
-| lock | at most 100 ps | 28.82 | 30.22 | 47.26 | loop bench, schematic |
-| power | at most 15 mW | 4.348 | - | - | loop bench, schematic |
-| model_agreement | at most 20 % | 3.05 | 8.53 | 5.109 | loop bench, schematic |
+| period_modulation | at most 20 ps | - | 15.43 (sample 4; 10 runs) | - | prescaler bench, schematic, bddr extracted |
+| prescaler_speed | at least 1.2 GHz | 2 (temp=105; 2 runs) | 1.6 (temp=-40; 2 runs) | 2.4 (temp=105; 2 runs) | prescaler bench, schematic, bddr extracted |
+| supply_ripple | at most 40 ps | 12.3 | 26.85 | 9.562 | ripple bench, schematic, bddr extracted |
+| lock_tt | at most 100 ps | 29.22 | - | - | loop bench, schematic, bddr extracted |
+| lock | at most 100 ps | 29.22 | 30.51 | 42.66 | loop bench, schematic, bddr extracted |
+| power | at most 15 mW | 4.385 | - | - | loop bench, schematic, bddr extracted |
+| model_agreement | at most 20 % | 2.904 | 8.046 | 5.84 | loop bench, schematic, bddr extracted |
 | logic_bench | at most 0 | 0 | - | - | logic bench, RTL around the model |
 | logic_cases | at least 8 | 20 | - | - | logic bench, RTL around the model |
 | reset_test | at most 0 | 0 | - | - | logic bench, RTL around the model |
@@ -73,8 +75,8 @@ doc/datasheet.rst the methods, the crossings and the plots.
 | rtl_holdoff_match | at most 0 | 0 | - | - | ramp bench, RTL around the model |
 | rtl_holdoff_gap | at least 512 cycles | 560 | - | - | ramp bench, RTL around the model |
 | rtl_holdoff_held | at least 1 | 3 | - | - | ramp bench, RTL around the model |
-| divider_count | at most 0 | 0 | 0 | 0 | divider bench, schematic |
-| retime_margin | at least 100 ps | 217.1 | 131.4 | 211.8 | divider bench, schematic |
+| divider_count | at most 0 | 0 | 0 | 0 | divider bench, schematic, bddr extracted |
+| retime_margin | at least 100 ps | 207.9 | 117.4 | 221.5 | divider bench, schematic, bddr extracted |
 | phase_margin_cold | at least 50 deg | 59.87 | - | - | model bench, model |
 | phase_margin_hot | at least 50 deg | 60.43 | - | - | model bench, model |
 | lock_offset_800 | -100 to 100 mV | -2.263 (temp=105; 2 runs) | 2.123 (temp=-40; 2 runs) | -45.87 (temp=-40; 2 runs) | ring bench, schematic |
@@ -92,14 +94,16 @@ doc/datasheet.rst the methods, the crossings and the plots.
 | ck_low_end | at least 1 | 1 (temp=-40; 2 runs) | 1 (temp=-40; 2 runs) | 1 (temp=-40; 2 runs) | ckgen bench, schematic |
 | ck_high_end | at least 1 | 1 (temp=-40; 2 runs) | - | 1 (temp=-40; 2 runs) | ckgen bench, schematic |
 | ck_power | at most 1.5 mW | 1.407 | - | - | ckgen bench, schematic |
-| mc_timing | at most 0.5 | 0.2089 (temp=-40; 2 runs) | 0.3165 (temp=-40; 2 runs) | 0.1546 (temp=-40; 2 runs) | prescaler bench, schematic |
+| mc_timing | at most 0.5 | 0.2144 (temp=-40; 2 runs) | 0.3251 (temp=-40; 2 runs) | 0.1591 (temp=-40; 2 runs) | prescaler bench, schematic, bddr extracted |
+| ring_ck_skew | at most 8 ps | - | 10.25 (sample 4; 10 runs), missed | - | prescaler bench, schematic, bddr extracted |
+| ring_phase_skew | at most 4 ps | - | 2.904 (sample 1; 10 runs) | - | prescaler bench, schematic, bddr extracted |
 | vwin_offset | at most 15 mV | 5.075 (sample 9; 10 runs) | 5.125 (sample 7; 10 runs) | 5.583 (sample 9; 10 runs) | vwin bench, schematic |
 | vwin_offset_cold | at most 15 mV | - | 4.474 (temp=-40 sample 7; 10 runs) | - | vwin bench, schematic |
 | vwin_kickback | at most 0.1 mV | 0.006972 (temp=-40; 2 runs) | 0.004109 (temp=-40; 2 runs) | 0.01414 (temp=-40; 2 runs) | vwin bench, schematic |
 | pfd_reset | 150 to 600 ps | 352.3 (temp=105; 2 runs) | 497.3 (temp=-40; 2 runs) | 284.8 (temp=105; 2 runs) | pfd bench, schematic |
 | pfd_transfer | at most 5 % | 1.877 (temp=-40; 2 runs) | 1.473 (temp=-40; 2 runs) | 2.884 (temp=-40; 2 runs) | pfd bench, schematic |
 | pfd_hold | at most 0.1 V | 0.000112 (temp=105; 2 runs) | 0.000108 (temp=105; 2 runs) | 0.000139 (temp=105; 2 runs) | pfd bench, schematic |
-| bddr_moduli | at most 0 | 0 (temp=-40; 2 runs) | 0 (temp=-40; 2 runs) | 0 (temp=-40; 2 runs) | bddr bench, schematic |
+| bddr_moduli | at most 0 | 0 (temp=-40; 2 runs) | 0 (temp=-40; 2 runs) | 0 (temp=-40; 2 runs) | bddr bench, schematic, bddr extracted |
 | counter_counts | at most 0 | 0 (temp=-40; 2 runs) | 0 (temp=-40; 2 runs) | 0 (temp=-40; 2 runs) | counters bench, schematic |
 | retime_sample_margin | at least 100 ps | 246.4 (temp=105; 2 runs) | 213.5 (temp=105; 2 runs) | 228 (temp=105; 2 runs) | retime bench, schematic |
 | retime_interval | at most 5 ps | 0.04308 (temp=-40; 2 runs) | 0.03308 (temp=-40; 2 runs) | 0.04692 (temp=-40; 2 runs) | retime bench, schematic |
@@ -112,6 +116,25 @@ flow) print nothing and are listed in signoff/pending with
 every other open item, which `signoff run` prints. The faults of the
 design review and the runs that cover them are in doc/design_review.rst,
 and each design failure met on the way is in doc/failures/.
+
+### 1.1 The drawn prescaler
+
+bddr is drawn by layout/bddr.py (klayout.db) as two mirrored halves about
+its output driver, 18.36 um by 10.12 um (185.7 um2). In the same run,
+signoff/prescaler.toml found zero DRC errors in the kit's KLayout deck and
+Magic's full rules, an LVS match and 34.24 fF of wiring capacitance,
+and its layout fault was caught by LVS. The extracted prescaler's figures
+are in the following table, each from that run and marked extracted.
+
+| Figure | Limit | tt | slow | fast | From |
+|---|---|---|---|---|---|
+| top speed, both moduli (prescaler_speed_drawn) | at least 1.2 GHz | 2.0 | 1.6 | 2.4 | prescaler bench, extracted bddr |
+| divide-by-1.5 period modulation, ten mismatch samples, ring-clocked (period_modulation) | at most 20 ps | - | 15.43 (10 runs, 1.42 to 15.43) | - | prescaler bench, extracted bddr |
+
+![bddr layout](doc/bddr_layout.png)
+
+Its layout, its extraction against the schematic's figures and the loop's
+lock with it are in section 4.7 of doc/datasheet.rst.
 
 ## 2. Use
 
@@ -144,22 +167,19 @@ doc/results.rst, the plots of doc/ and tests/cases/ from the last sign-off
 run. `bash .ci/run` does what CI does: it installs what it uses and runs
 `make test`.
 
-The loop bench took 23.6, 22.1 and 26.2 minutes of CPU at tt, slow and
+The loop bench took 23.2, 21.6 and 25.1 minutes of CPU at tt, slow and
 fast in the run of the results table, of which the whole-loop transient
-took 15.3, 14.8 and 16.3, and its two probe runs and the run of vwin alone
-5.3, 5.0 and 6.7. signoff starts the loop's runs after those of the vco,
-model, spur, prescaler and ripple benches, in the order of the
+took 15.1, 14.6 and 15.9. signoff starts the loop's runs after those of the
+vco, model, spur, prescaler and ripple benches, in the order of the
 specification's rows, so the loop sets the length of CI's spec checks
-(doc/failures/ci-loop-dispatch.md). That run's spec checks took 2466 s,
-the faults 258 s, and the whole run 2768 s (46 minutes), against the 50
-minutes that CI is held to. In that run the ramp bench (7.3 CPU minutes in
-one process) started last and ended the spec checks 3 minutes after the
-loop, so its rows now come first of the project's own in
-signoff/towrel.toml. A run of `bash .ci/run` on a clean clone of commit
-b38fa50, with that order, gave the same figure for every row, with spec
-checks of 2175 s, faults of 251 s and 2463 s (41 minutes) in all. The
-logic bench takes about 4 CPU minutes, and its
-fault reruns it.
+(doc/failures/ci-loop-dispatch.md). The prescaler bench's ten mismatch
+samples, now clocked by the ring, take about 4 CPU minutes each and delay
+the start of the loop's runs by about 3 minutes. In that run towrel's spec
+checks took 2502 s and its faults 234 s. The prescaler's configuration ran
+beside it at a lower priority, with spec checks of 2380 s, most of them
+spent waiting for idle cores (doc/failures/ci-prescaler-priority.md). The
+whole run took 2774 s (46 minutes), against the 50 minutes that CI is held
+to. The logic bench takes about 4 CPU minutes, and its fault reruns it.
 
 ## 3. Layout
 
