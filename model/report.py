@@ -149,11 +149,15 @@ def table(header, lines, widths=None):
     return out + [""]
 
 
+def records(spec):
+    with open(spec / "values.csv") as handle:
+        yield from csv.DictReader(handle)
+
+
 def rows_section(spec):
     found = {}
-    with open(spec / "values.csv") as handle:
-        for record in csv.DictReader(handle):
-            found.setdefault(record["row"], []).append((record["where"], float(record["value"])))
+    for record in records(spec):
+        found.setdefault(record["row"], []).append((record["where"], float(record["value"])))
     with_drawn, drawn = drawn_benches()
     lines = []
     for row in limits():
@@ -221,10 +225,9 @@ def drawn_section(spec):
     for name in ("bddr.area_um2", "bddr.wiring_fF"):
         if name in report["figures"]:
             lines.append([name, f"{report['figures'][name]:.2f}"])
-    with open(folder / "spec" / "values.csv") as handle:
-        for record in csv.DictReader(handle):
-            lines.append([f"{record['row']} ({record['where']}, {record['netlist']})",
-                          f"{float(record['value']):.4g} {record['unit']}".rstrip()])
+    for record in records(folder / "spec"):
+        lines.append([f"{record['row']} ({record['where']}, {record['netlist']})",
+                      f"{float(record['value']):.4g} {record['unit']}".rstrip()])
     lines.append(["verdict", report["verdict"]])
     return table(["Check or figure", "Result"], lines)
 
