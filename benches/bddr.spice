@@ -59,16 +59,15 @@ Cpfd_fb   fb  0 5f
 .ic v(xdut.a)={vdd*starta} v(xdut.b)={vdd*startb}
 .ic v(xdut.xregb.x)={vdd*startb} v(xdut.xregb.y)={vdd*(1-startb)}
 
+.csparam vddc = {vdd}
 .options method=trap
 
 .control
 set num_threads=1
 
 * supply of this corner
-op
-let vsup = v(vdd)
+let vsup = vddc
 set vddnum = $&vsup
-destroy all
 
 * ----------------------------------------------------------------
 * both moduli at 1 GHz
@@ -100,12 +99,13 @@ foreach mode 0 1
   alterparam mclow = $&mcv
   reset
   let tset = 8*$pnow
-  let tstop = tset + (11*$rnow + 1)*$pnow
+  let tstop = tset + (10*$rnow + 0.5)*$pnow
   tran 5p $&tstop 0 10p
 
   * rising edges of PCK after settling
   * They are counted first so that no measure is asked for an edge that
-  * a failing divider never made.
+  * a failing divider never made. The tenth lies at most ten PCK periods
+  * after the settling.
   let vh = 0.5*v(vdd)[0]
   let high = v(pck) gt vh
   let nlast = length(high) - 1
@@ -311,8 +311,14 @@ end
 * ----------------------------------------------------------------
 * both moduli from every start state, 1 GHz
 * ----------------------------------------------------------------
-set errors = 0
-foreach state 0 1 2 3
+* The runs of both moduli above start from A=0 and B=0 and are judged in
+* the same way, so they stand for that state here. A 20 ps step limit
+* moved a period by 1.5 ps at ss and -40 C, so the 10 ps limit is kept.
+let bad = 2 - $ok15 - $ok2
+set errors = $&bad
+echo "start A=0 B=0 ratio 1.5 ok=$ok15"
+echo "start A=0 B=0 ratio 2 ok=$ok2"
+foreach state 1 2 3
   foreach ratio 1.5 2
     let sa = floor($state/2)
     let sb = $state - 2*sa
@@ -327,7 +333,7 @@ foreach state 0 1 2 3
     alterparam startb = $&sb
     reset
     let tset = 8e-9
-    let tstop = tset + (11*$ratio + 1)*1e-9
+    let tstop = tset + (10*$ratio + 0.5)*1e-9
     tran 5p $&tstop 0 10p
 
     let vh = 0.5*v(vdd)[0]

@@ -100,10 +100,12 @@ let vh = 0.5*vddc
 * ================================================================
 * Each frequency is run at both moduli from a cold start, and the sweep
 * stops at the first failure, so fmax is the top of an unbroken passing
-* range. Six PCK periods are checked after four input periods. Each must
-* span its modulus in input periods to within a quarter period, and PCK
-* must pass 20 and 80 percent of VDD in each. The sweep starts at the
-* row's 1.2 GHz and steps by 0.4 GHz, which keeps the bench short.
+* range. A frequency whose divide-by-1.5 run fails is not run at the
+* other modulus. Four PCK periods, two whole divide-by-1.5 patterns, are
+* checked after four input periods. Each must span its modulus in input
+* periods to within a quarter period, and PCK must pass 20 and 80 percent
+* of VDD in each. The sweep starts at the row's 1.2 GHz and steps by
+* 0.4 GHz, which keeps the bench short.
 compose freqs values 1.2 1.6 2.0 2.4 2.8 3.2
 set nfreq = 6
 set fi = 0
@@ -137,7 +139,7 @@ while $sweep > 0
     let tset = 4*$pnow
     let tmax = $pnow/50
     let tstep = tmax/4
-    let tstop = tset + (7*$rnow + 0.5)*$pnow
+    let tstop = tset + (5*$rnow + 0.5)*$pnow
     tran $&tstep $&tstop 0 $&tmax uic
 
     * PCK rising edges, counted from the samples first
@@ -149,13 +151,13 @@ while $sweep > 0
     let up = high[1,$&nlast] - high[0,$&nprev]
     let tup = time[1,$&nlast]
     let nrise = floor(mean((up gt 0.5) and (tup gt tset + tmax))*nlast + 0.5)
-    let tr = vector(7)
+    let tr = vector(5)
     let ok = 1
-    if nrise < 7
+    if nrise < 5
       let ok = 0
     else
       let k = 0
-      while k < 7
+      while k < 5
         let kk = k + 1
         let tx = -1
         meas tran tx when v(pck)=$&vh rise=$&kk td=$&tset
@@ -171,7 +173,7 @@ while $sweep > 0
     * periods and swing
     if ok > 0
       let k = 0
-      while k < 6
+      while k < 4
         if abs(tr[k+1] - tr[k] - $rnow*$pnow) > 0.25*$pnow
           let ok = 0
         end
@@ -193,6 +195,9 @@ while $sweep > 0
     echo "speed $&fghz GHz modulus $rnow pass $&ok"
 
     let next = $mode + 1
+    if ok < 1
+      let next = 2
+    end
     set mode = $&next
     destroy all
   end
@@ -213,8 +218,10 @@ end
 * PCK edges and swallow counter delay at 1 GHz, divide-by-1.5
 * ================================================================
 * Twenty PCK periods, two whole cycles of the program counter, after five
-* input periods. The swallow counter runs on the same PCK, so its MC delay
-* is taken here, and the first PCK edge starts the MC timing runs.
+* input periods, since the counter's first cycle from its initial state
+* may miss an MC edge (it does at -40 C). The swallow counter runs on the
+* same PCK, so its MC delay is taken here, and the first PCK edge starts
+* the MC timing runs, at the same 50 steps an input period as those runs.
 set pckmc = -1
 set tstart = -1
 let va = 0.585*vddc
@@ -224,7 +231,7 @@ alter @vinn[pulse] = [ $&va 0 0.5n 0.15n 0.15n 0.35n 1n ]
 alter @vmc[pulse] = [ 0 0 1u 10p 10p 1u 2u ]
 let p = 1e-9
 let tset = 5*p
-tran 2.5p 37n 0 10p uic
+tran 5p 37n 0 20p uic
 
 let high = v(pck) gt vh
 let nlast = length(high) - 1

@@ -118,10 +118,13 @@ let vh = 0.5*vddc
 * coarse units, then quarter steps toward slower codes while the ring is
 * too fast, ending on the code nearest the target. VREG is then trimmed by
 * secant steps until the ring is within 0.1 percent of the target, where
-* the closed loop would hold it. A trial runs 10 ns at steps of at most
-* 20 ps and is timed from the 4th to the last rising edge of CKP, so a code
-* timed once at VPRESET serves both targets. A ring with fewer than six
-* edges counts as too slow.
+* the closed loop would hold it. A search trial only ranks codes, so it
+* runs 7 ns at steps of at most 40 ps, timed from the 3rd to the last
+* rising edge of CKP. The chosen code is timed again at VPRESET as every
+* trim trial is, for 10 ns at steps of at most 20 ps from the 4th to the
+* last rising edge, and the trim starts from that figure. Each kind of
+* trial of a code at VPRESET is run once and serves both targets. A ring
+* with fewer than six edges counts as too slow.
 compose targets values 800e6 1000e6
 let codes     = 0*vector(2) - 1
 let vrings    = 0*vector(2)
@@ -131,6 +134,7 @@ let ckskews   = 0*vector(2) - 1
 let ringskews = 0*vector(2) - 1
 let riseskews = 0*vector(2) - 1
 let fcode     = 0*vector(64) - 1
+let ffine     = 0*vector(64) - 1
 let vpv = 0.585*vddc
 set vp = "$&vpv"
 foreach t 0 1
@@ -149,7 +153,7 @@ foreach t 0 1
   set trimmed = 0
 
   * search and trim
-  while $phase < 3
+  while $phase < 4
     let band = floor($code/4)
     let quarter = $code - 4*band
     foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
@@ -168,13 +172,24 @@ foreach t 0 1
     end
     alter @vreg[dc] = $vnow
 
-    * Codes at VPRESET are timed once.
+    * codes at VPRESET are timed once of each kind
     let fnow = -1
     if $phase < 2
       let fnow = fcode[$code]
     end
+    if $phase = 2
+      let fnow = ffine[$code]
+    end
     if fnow < 0
-      tran 5p 10n 0 20p uic
+      if $phase < 2
+        set kind = search
+        set first = 3
+        tran 10p 7n 0 40p uic
+      else
+        set kind = trial
+        set first = 4
+        tran 5p 10n 0 20p uic
+      end
       let vth = $vnow/2
       let high = v(ckp) gt vth
       let nlast = length(high) - 1
@@ -183,9 +198,9 @@ foreach t 0 1
       let nrise = floor(mean(up gt 0.5)*nlast + 0.5)
       let fv = 0
       if nrise > 5
-        meas tran ta when v(ckp)=$&vth rise=4
+        meas tran ta when v(ckp)=$&vth rise=$first
         meas tran tb when v(ckp)=$&vth rise=$&nrise
-        let fv = (nrise - 4)/(tb - ta)
+        let fv = (nrise - $first)/(tb - ta)
       end
       set fnew = "$&fv"
       destroy all
@@ -193,7 +208,10 @@ foreach t 0 1
       if $phase < 2
         let fcode[$code] = fnow
       end
-      echo "trial code $code vreg $vnow f $fnew"
+      if $phase = 2
+        let ffine[$code] = fnow
+      end
+      echo "$kind code $code vreg $vnow f $fnew"
     end
 
     * coarse units, a ring at or over the target is too fast
@@ -228,39 +246,44 @@ foreach t 0 1
         else
           set phase = 2
           set code = $best
-          let f0 = fcode[$best]
-          if f0 < 1
-            set phase = 3
-          else
-            let next = $vp + ln($ft/f0)/2.1
-            set flast = "$&f0"
-            set vnow = "$&next"
-          end
         end
 
-      * VREG trim
+      * chosen code at VPRESET, the trim's first point
       else
-        let next = $trims + 1
-        set trims = "$&next"
-        let miss = abs(fnow/$ft - 1)
-        let slope = 0
-        if fnow > 1
-          let slope = (ln(fnow) - ln($flast))/($vnow - $vlast)
-        end
-        if miss < 1e-3
-          set trimmed = 1
-          set phase = 3
-        else
-          if $trims > 5 or slope <= 0
-            set phase = 3
+        if $phase = 2
+          if fnow < 1
+            set phase = 4
           else
-            let next = $vnow + ln($ft/fnow)/slope
-            if next > vddc
-              let next = vddc
-            end
-            set vlast = $vnow
+            let next = $vp + ln($ft/fnow)/2.1
             set flast = "$&fnow"
             set vnow = "$&next"
+            set phase = 3
+          end
+
+        * VREG trim
+        else
+          let next = $trims + 1
+          set trims = "$&next"
+          let miss = abs(fnow/$ft - 1)
+          let slope = 0
+          if fnow > 1
+            let slope = (ln(fnow) - ln($flast))/($vnow - $vlast)
+          end
+          if miss < 1e-3
+            set trimmed = 1
+            set phase = 4
+          else
+            if $trims > 5 or slope <= 0
+              set phase = 4
+            else
+              let next = $vnow + ln($ft/fnow)/slope
+              if next > vddc
+                let next = vddc
+              end
+              set vlast = $vnow
+              set flast = "$&fnow"
+              set vnow = "$&next"
+            end
           end
         end
       end
@@ -268,10 +291,13 @@ foreach t 0 1
   end
 
   * modulation and skews
-  * Twenty PCK periods, two whole cycles of the program counter, after
-  * eight ring periods. The modulation is the difference of the mean odd
-  * and even periods. The ring's period is the mean over 24 of its cycles,
-  * and the skews are taken against half of it over eight cycles.
+  * Ten PCK periods, a whole cycle of the program counter, after eight
+  * ring periods. The modulation is the difference of the mean odd and even
+  * periods. The ring's period is the mean over 15 of its cycles, which
+  * span the same cycle of the program counter, and the skews are taken
+  * against half of it over eight cycles. The skews still move by a few
+  * tenths of a picosecond over the ten ring periods after the settling,
+  * so the settling must not be cut.
   if $trimmed > 0
     let codes[$t] = $code
     let vrings[$t] = $vnow
@@ -279,7 +305,7 @@ foreach t 0 1
     let tmax = tper/100
     let tstep = tmax/4
     let tset = 8*tper
-    let tstop = tset + 33*tper
+    let tstop = tset + 18*tper
     tran $&tstep $&tstop 0 $&tmax uic
 
     let vth = $vnow/2
@@ -289,13 +315,13 @@ foreach t 0 1
     let up = high[1,$&nlast] - high[0,$&nprev]
     let tup = time[1,$&nlast]
     let nrise = floor(mean((up gt 0.5) and (tup gt tset + 10e-12))*nlast + 0.5)
-    let tr = vector(21)
+    let tr = vector(11)
     let ok = 1
-    if nrise < 21
+    if nrise < 11
       let ok = 0
     else
       let k = 0
-      while k < 21
+      while k < 11
         let kk = k + 1
         let tx = -1
         meas tran tx when v(pck)=$&vh rise=$&kk td=$&tset
@@ -313,7 +339,7 @@ foreach t 0 1
       let podd = 0
       let peven = 0
       let k = 0
-      while k < 20
+      while k < 10
         if k - 2*floor(k/2) > 0.5
           let podd = podd + tr[k+1] - tr[k]
         else
@@ -321,7 +347,7 @@ foreach t 0 1
         end
         let k = k + 1
       end
-      let pms[$t] = 1e12*abs(podd - peven)/10
+      let pms[$t] = 1e12*abs(podd - peven)/5
     end
 
     * ring period and skews
@@ -339,12 +365,12 @@ foreach t 0 1
     let dup = dif gt 0
     let dstep = dup[1,$&nlast] - dup[0,$&nprev]
     let ncross = floor(mean((dstep gt 0.5) and (tup gt tset + 10e-12))*nlast + 0.5)
-    if nck > 9 and nckp > 25 and ncross > 9
+    if nck > 9 and nckp > 16 and ncross > 9
       let ta = -1
       let tb = -1
       meas tran ta when v(ckp)=$&vth rise=1 td=$&tset
-      meas tran tb when v(ckp)=$&vth rise=25 td=$&tset
-      let tring = (tb - ta)/24
+      meas tran tb when v(ckp)=$&vth rise=16 td=$&tset
+      let tring = (tb - ta)/15
       let frings[$t] = 1/tring
       let sck = 0
       let srise = 0

@@ -20,8 +20,8 @@ PROBE_STEPS = 10    # time steps a cycle in the probe, which times no figure
 SETTLED = 2e-4      # change of band 0's period over two windows once settled
 ROUNDS = 40         # windows allowed for the start-up
 NEXT_BAND = 1.12    # a band is at most this much slower than the one before
-TIMED = (3, 6)      # rising edges after a code change that bound the timed periods
-PERIODS = TIMED[1] - TIMED[0]
+TIMED = (3, 5)      # rising edges after a code change that bound the timed periods
+PERIODS = 3         # periods of a window of band 0's settling
 PACE = 0.02         # largest difference of CK's rate from the ring's
 BAND0_HIGH = (0.2e-9, 1e-9)     # band 0 period at VWH, from nothing
 BAND0_LOW = (3.0, 25.0)         # band 0 period at VWL, in periods at VWH
@@ -32,11 +32,11 @@ BAND0_LOW = (3.0, 25.0)         # band 0 period at VWL, in periods at VWH
 RING = "v(ckp)=v(ckn)"
 
 
-def report(band, end, vdd):
+def report(band, end, vdd, periods):
     """Lines that check CK over the timed periods and echo the frequency."""
     return ['set tf = "$&first"',
             f"meas tran ckfirst when v(ck)={vdd / 2:.4f} td=$tf rise=1",
-            f"meas tran cklast when v(ck)={vdd / 2:.4f} td=$tf rise={PERIODS + 1}",
+            f"meas tran cklast when v(ck)={vdd / 2:.4f} td=$tf rise={periods + 1}",
             "let pace = (cklast - ckfirst)/(last - first)",
             f"if abs(pace - 1) < {PACE}",
             "  let freq = 1/period",
@@ -103,7 +103,7 @@ def timed_end(end, ratio, vdd, bounds):
               "stop when time > $tn",
               "resume",
               "if settled > 0"]
-    lines += ["  " + line for line in report(0, end, vdd)]
+    lines += ["  " + line for line in report(0, end, vdd, PERIODS)]
     lines.append("end")
     if end == "high":
         lines.append("let fastest[0] = 1/period")
@@ -120,8 +120,8 @@ def timed_end(end, ratio, vdd, bounds):
                   "resume",
                   f"meas tran first when {RING} td=$tc rise={TIMED[0]}",
                   f"meas tran last when {RING} td=$tc rise={TIMED[1]}",
-                  f"let period = (last - first)/{PERIODS}"]
-        lines += report(band, end, vdd)
+                  f"let period = (last - first)/{TIMED[1] - TIMED[0]}"]
+        lines += report(band, end, vdd, TIMED[1] - TIMED[0])
     lines += ["delete all", "destroy all"]
     return lines
 
