@@ -1,7 +1,8 @@
-ckgen: rising-edge skew, duty and power at the preset, and toggling at both window ends
+ckgen: rising-edge skew, duty and power at the top level's load, and toggling at both window ends
 * ================================================================
 * ckgen.spice  clock generator testbench
 * ================================================================
+.include stimulus.spice
 
 * ring stand-in
 * Each phase comes through two inverters with the ring stage's devices on the
@@ -18,106 +19,121 @@ XN OUT IN VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3  ad=2.9 as=2.9 pd=20.
 * together as the ring's are, and their own mismatch alone moved the
 * spacing of the crossings by up to 9.5 ps over ten samples at the slow
 * corner, which belongs to the ring and not to this block.
-.subckt ckgen_phase IN OUT VREG VSS cload=90f
+.subckt ckgen_phase IN OUT VREG VSS
 .param MC_MM_SWITCH=0
 X1      IN  MID VREG VSS ckgen_ring_stage
 X2      MID OUT VREG VSS ckgen_ring_stage
-Cload_m MID VSS {cload}
-Cload_o OUT VSS {cload}
+Cload_m MID VSS 90f
+Cload_o OUT VSS 90f
 .ends ckgen_phase
 
-* ================================================================
-* preset, VREG 0.585 VDD at 1 GHz
-* ================================================================
-VDDP   vddp  0 {vdd}
-VREGP  vregp 0 {0.585*vdd}
-VINPP  inpp  0 pulse(0             {0.585*vdd} 0.2n 40p 40p 460p 1000p)
-VINNP  innp  0 pulse({0.585*vdd}   0           0.2n 40p 40p 460p 1000p)
-XPPP   inpp  ckpp_s vregp 0 ckgen_phase
-XPNP   innp  cknp   vregp 0 ckgen_phase
-VQP    ckpp_s ckpp  0
-XCKP   ckpp  cknp ckp ckbp vddp 0 ckgen
-Cl_ckp  ckp  0 35f
-Cl_ckbp ckbp 0 35f
+* obuf input
+* obuf is set by CK's rise and reset by CKB's and drives the PHY clock
+* tree's 1 pF. Three stages at a fanout of about 3.4 leave a first stage
+* of 6 and 14 um on each clock, which takes about 25 fF at tt, so each
+* input is that stage with four times its own gate as its load.
+.subckt ckgen_obuf_input IN VDD VSS
+XP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Cnext OUT VSS 100f
+.ends ckgen_obuf_input
 
 * ================================================================
-* low end, VREG 0.40 VDD at 100 MHz
+* ckgen and its load
 * ================================================================
-VDDL   vddl  0 {vdd}
-VREGL  vregl 0 {0.40*vdd}
-VINPL  inpl  0 pulse(0             {0.40*vdd}  0.2n 40p 40p 4960p 10000p)
-VINNL  innl  0 pulse({0.40*vdd}    0           0.2n 40p 40p 4960p 10000p)
-XPPL   inpl  ckpl vregl 0 ckgen_phase
-XPNL   innl  cknl vregl 0 ckgen_phase
-XCKL   ckpl  cknl ckl ckbl vddl 0 ckgen
-Cl_ckl  ckl  0 35f
-Cl_ckbl ckbl 0 35f
+* ckgen has a supply of its own for its power, and the load's gates are
+* charged from CK and CKB. VREG and the phases are set for each case below.
+VCKG vckg 0 {vdd}
+VDDL vddl 0 {vdd}
+VREG vreg 0 {0.585*vdd}
+VINP inp  0 pulse(0 {0.585*vdd} 0.2n 40p 40p 460p 1000p)
+VINN inn  0 pulse({0.585*vdd} 0 0.2n 40p 40p 460p 1000p)
+XPHP inp  ckp_s vreg 0 ckgen_phase
+XPHN inn  ckn   vreg 0 ckgen_phase
+VQP  ckp_s ckp  0
+XCKG ckp  ckn   ck ckb vckg 0 ckgen
 
-* ================================================================
-* high end, VREG 0.77 VDD at 3.5 GHz
-* ================================================================
-* The stand-in runs lighter here, so that it swings fully at 3.5 GHz at
-* every corner. The ring itself gets there only at the fast corner.
-VDDH   vddh  0 {vdd}
-VREGH  vregh 0 {0.77*vdd}
-VINPH  inph  0 pulse(0             {0.77*vdd}  0.2n 20p 20p 122.857p 285.714p)
-VINNH  innh  0 pulse({0.77*vdd}    0           0.2n 20p 20p 122.857p 285.714p)
-XPPH   inph  ckph vregh 0 ckgen_phase cload=20f
-XPNH   innh  cknh vregh 0 ckgen_phase cload=20f
-XCKH   ckph  cknh ckh ckbh vddh 0 ckgen
-Cl_ckh  ckh  0 35f
-Cl_ckbh ckbh 0 35f
+* divider and retimer as in the top level
+* MC comes from a driver, so bddr divides by 1.5 throughout. The swallow
+* counter hangs only on PCK, TC and MC, and with it in place a run took
+* twice as long while power and skew at tt moved by about 0.001 mW and
+* 0.03 ps.
+VMC   mc_in 0 0
+XDMC  mc_in mc vddl 0 drive
+XBDDR ck  ckb mc pck vddl 0 bddr
+XPROG pck tc  vddl 0 program
+XRET  ck  ckb pck tc fb vddl 0 retime
+XOBP  ck  vddl 0 ckgen_obuf_input
+XOBN  ckb vddl 0 ckgen_obuf_input
+
+* routes as in the top level, the swallow counter's TC input and the PFD on FB
+Cw_ckp  ckp_s 0 3f
+Cw_ckn  ckn   0 3f
+Cswl_tc tc  0 2f
+Cw_ck   ck  0 10f
+Cw_ckb  ckb 0 10f
+Cw_pck  pck 0 5f
+Cw_fb   fb  0 10f
+Cpfd_fb fb  0 5f
+
+* One of bddr's four states seeds its operating point, which the extracted
+* netlist does not find on its own at every corner.
+.nodeset v(xbddr.a)=0 v(xbddr.b)={vdd}
 
 * minbreak keeps the coincident edges of the two input sources from
 * collapsing the time step
 .options method=trap minbreak=1e-15
-.tran 5p 32n 0 5p
+.csparam vsup = {vdd}
 
 .control
 set num_threads=1
-run
-
-meas tran vsup  find v(vddp)  at=1n
-meas tran vpre  find v(vregp) at=1n
-meas tran vlow  find v(vregl) at=1n
-meas tran vhigh find v(vregh) at=1n
 let vhalf = vsup/2
-let n = length(time)
+let vpre  = 0.585*vsup
+let vlow  = 0.40*vsup
+let vhigh = 0.77*vsup
+echo "vsup = $&vsup"
+echo "vpre = $&vpre"
+echo "vlow = $&vlow"
+echo "vhigh = $&vhigh"
 
-* ---------------------------------------------------------------- preset
+* ================================================================
+* preset, VREG 0.585 VDD at 1 GHz
+* ================================================================
 * Edges are counted on sampled waveforms before any edge is measured, and a
 * figure is printed only when every edge that it needs is there. The skew
 * is the mean deviation of CKB's rise from half a period after CK's over
 * eight cycles, since the prescaler and the output buffer take both clocks
 * on their rising edges.
+tran 5p 16.2n 0 5p
+let n = length(time)
 let per = 1e-9
 let cycles = 8
 let vin = vpre/2
 let settled = (time ge 6n) and (time le 6n + (cycles + 1.5)*per)
 let win = settled[1,n-1]
-let d = v(ckpp) gt vin
+let d = v(ckp) gt vin
 let e = d[1,n-1] - d[0,n-2]
 let s = (e gt 0.5)*win
 let inputs = mean(s)*length(s)
-let d = v(ckp) gt vhalf
+let d = v(ck) gt vhalf
 let e = d[1,n-1] - d[0,n-2]
 let s = (e gt 0.5)*win
 let outputs = mean(s)*length(s)
-let d = v(ckbp) gt vhalf
+let d = v(ckb) gt vhalf
 let e = d[1,n-1] - d[0,n-2]
 let s = (e gt 0.5)*win
 let outputs_b = mean(s)*length(s)
-meas tran iavg avg i(VDDP) from=8n to=28n
+meas tran iavg avg i(VCKG) from=6n to=16n
 let power = -1e3*iavg*vsup
 echo "power_mw = $&power"
 if (inputs gt cycles - 0.5) & (outputs gt cycles - 0.5) & (outputs_b gt cycles - 0.5)
-  meas tran tp    when v(ckpp)=$&vin   rise=1 td=6n
-  meas tran tckr  when v(ckp)=$&vhalf  rise=1 td=$&tp
+  meas tran tp    when v(ckp)=$&vin   rise=1 td=6n
+  meas tran tckr  when v(ck)=$&vhalf  rise=1 td=$&tp
   let tbr = tckr - per/2
-  meas tran tckbf when v(ckbp)=$&vhalf fall=1 td=$&tbr
-  meas tran tckf  when v(ckp)=$&vhalf  fall=1 td=$&tckr
+  meas tran tckbf when v(ckb)=$&vhalf fall=1 td=$&tbr
+  meas tran tckf  when v(ck)=$&vhalf  fall=1 td=$&tckr
   let tbf = tckf - per/2
-  meas tran tckbr when v(ckbp)=$&vhalf rise=1 td=$&tbf
+  meas tran tckbr when v(ckb)=$&vhalf rise=1 td=$&tbf
 
   * rising-edge spacing over eight cycles
   let spacing = 0
@@ -126,9 +142,9 @@ if (inputs gt cycles - 0.5) & (outputs gt cycles - 0.5) & (outputs_b gt cycles -
   while k le cycles
     let ta = -1
     let tb = -1
-    meas tran ta when v(ckp)=$&vhalf rise=$&k td=$&tp
+    meas tran ta when v(ck)=$&vhalf rise=$&k td=$&tp
     if ta gt 0
-      meas tran tb when v(ckbp)=$&vhalf rise=1 td=$&ta
+      meas tran tb when v(ckb)=$&vhalf rise=1 td=$&ta
     end
     if (ta gt 0) & (tb gt ta)
       let spacing = spacing + tb - ta - per/2
@@ -153,32 +169,39 @@ if (inputs gt cycles - 0.5) & (outputs gt cycles - 0.5) & (outputs_b gt cycles -
   echo "cin_ff = $&cin"
 end
 
-* ---------------------------------------------------------------- low end
+* ================================================================
+* low end, VREG 0.40 VDD at 100 MHz
+* ================================================================
 * A window of two periods, starting a quarter period before the first CK
 * rise past 2 ns, must hold two rises and two falls on each output.
+alter @vreg[dc] = $&vlow
+alter @vinp[pulse] = [ 0 $&vlow 0.2n 40p 40p 4960p 10000p ]
+alter @vinn[pulse] = [ $&vlow 0 0.2n 40p 40p 4960p 10000p ]
+tran 5p 30n 0 20p
+let n = length(time)
 let per = 10e-9
 let cycles = 2
 let toggles = 0
 let late = (time ge 2n)
 let win = late[1,n-1]
-let d = v(ckl) gt vhalf
+let d = v(ck) gt vhalf
 let e = d[1,n-1] - d[0,n-2]
 let s = (e gt 0.5)*win
 let first = mean(s)*length(s)
 if first gt 0.5
-  meas tran tfirst when v(ckl)=$&vhalf rise=1 td=2n
+  meas tran tfirst when v(ck)=$&vhalf rise=1 td=2n
   let ta = tfirst - per/4
   let tb = ta + cycles*per
   let span = (time ge ta) and (time le tb)
   let win = span[1,n-1]
   let count = 0
-  let d = v(ckl) gt vhalf
+  let d = v(ck) gt vhalf
   let e = d[1,n-1] - d[0,n-2]
   let s = (e gt 0.5)*win
   let count = count + abs(mean(s)*length(s) - cycles)
   let s = (e lt -0.5)*win
   let count = count + abs(mean(s)*length(s) - cycles)
-  let d = v(ckbl) gt vhalf
+  let d = v(ckb) gt vhalf
   let e = d[1,n-1] - d[0,n-2]
   let s = (e gt 0.5)*win
   let count = count + abs(mean(s)*length(s) - cycles)
@@ -190,29 +213,42 @@ if first gt 0.5
 end
 echo "toggles_low = $&toggles"
 if toggles gt 0.5
-  meas tran tlr  when v(ckl)=$&vhalf  rise=1 td=$&ta
-  meas tran tlf  when v(ckl)=$&vhalf  fall=1 td=$&tlr
+  meas tran tlr  when v(ck)=$&vhalf  rise=1 td=$&ta
+  meas tran tlf  when v(ck)=$&vhalf  fall=1 td=$&tlr
   let tbr = tlr - per/2
-  meas tran tlbf when v(ckbl)=$&vhalf fall=1 td=$&tbr
+  meas tran tlbf when v(ckb)=$&vhalf fall=1 td=$&tbr
   let duty_low = 100*(tlf - tlr)/per
   let skew_low = 1e12*abs(tlr - tlbf)
   echo "duty_low_pct = $&duty_low"
   echo "skew_low_ps = $&skew_low"
 end
 
-* ---------------------------------------------------------------- high end
+* ================================================================
+* high end, VREG 0.77 VDD at 3.5 GHz
+* ================================================================
+* The stand-in runs lighter here, so that it swings fully at 3.5 GHz at
+* every corner. The ring itself gets there only at the fast corner.
 * The same count over 40 periods starts past 6 ns, after the start-up.
+alter @vreg[dc] = $&vhigh
+alter @vinp[pulse] = [ 0 $&vhigh 0.2n 20p 20p 122.857p 285.714p ]
+alter @vinn[pulse] = [ $&vhigh 0 0.2n 20p 20p 122.857p 285.714p ]
+alter @c.xphp.cload_m[capacitance] = 20e-15
+alter @c.xphp.cload_o[capacitance] = 20e-15
+alter @c.xphn.cload_m[capacitance] = 20e-15
+alter @c.xphn.cload_o[capacitance] = 20e-15
+tran 5p 18n 0 5p
+let n = length(time)
 let per = 285.714e-12
 let cycles = 40
 let toggles = 0
 let later = (time ge 6n)
-let d = v(ckh) gt vhalf
+let d = v(ck) gt vhalf
 let e = d[1,n-1] - d[0,n-2]
 let win = later[1,n-1]
 let s = (e gt 0.5)*win
 let first = mean(s)*length(s)
 if first gt 0.5
-  meas tran tfirsth when v(ckh)=$&vhalf rise=1 td=6n
+  meas tran tfirsth when v(ck)=$&vhalf rise=1 td=6n
   let ta = tfirsth - per/4
   let tb = ta + cycles*per
   let span = (time ge ta) and (time le tb)
@@ -222,7 +258,7 @@ if first gt 0.5
   let count = count + abs(mean(s)*length(s) - cycles)
   let s = (e lt -0.5)*win
   let count = count + abs(mean(s)*length(s) - cycles)
-  let d = v(ckbh) gt vhalf
+  let d = v(ckb) gt vhalf
   let e = d[1,n-1] - d[0,n-2]
   let s = (e gt 0.5)*win
   let count = count + abs(mean(s)*length(s) - cycles)
@@ -234,10 +270,10 @@ if first gt 0.5
 end
 echo "toggles_high = $&toggles"
 if toggles gt 0.5
-  meas tran thr  when v(ckh)=$&vhalf  rise=1 td=$&ta
-  meas tran thf  when v(ckh)=$&vhalf  fall=1 td=$&thr
+  meas tran thr  when v(ck)=$&vhalf  rise=1 td=$&ta
+  meas tran thf  when v(ck)=$&vhalf  fall=1 td=$&thr
   let tbr = thr - per/2
-  meas tran thbf when v(ckbh)=$&vhalf fall=1 td=$&tbr
+  meas tran thbf when v(ckb)=$&vhalf fall=1 td=$&tbr
   let duty_high = 100*(thf - thr)/per
   let skew_high = 1e12*abs(thr - thbf)
   echo "duty_high_pct = $&duty_high"
