@@ -322,8 +322,32 @@ signoff/pending under its number.
      - ckgen's bench loads CK and CKB with 35 fF, about half of what bddr,
        the retimer, the routes and obuf present.
      - moderate
-     - Not built yet. The ckgen bench is to carry the top level's load.
-     - signoff/pending (review-20).
+     - benches/ckgen.spice hangs the extracted bddr, the retimer with the
+       program counter that gives its TC, the top level's routes and a
+       stand-in of obuf's first stage (a 6 and 14 um kit inverter, about
+       25 fF at tt) on CK and CKB, about 60 fF on each. With ckgen as it
+       was, ``signoff sim signoff/towrel.toml ckgen`` on commit f32b180
+       gave 1.54 mW at tt and a rising-edge skew of 0.10 to 7.29 ps over ten
+       samples at slow. ckgen's tails now carry twelve times the reference,
+       its input devices are 7 um and its interpolating, latch and
+       predriver inverters 1.5 times wider
+       (doc/failures/ckgen-ring-skew.md). The same bench then gave 1.84 mW
+       at tt and 0.03 to 5.07 ps at slow, and 0.04 to 5.83 ps at the
+       cold_slow crossing (``signoff sim signoff/crossings.toml ckgen
+       --corner cold_slow``). Clocked by the ring at slow, ten samples gave
+       0.22 to 6.18 ps of CK to CKB skew and 0.64 to 9.68 ps of period
+       modulation, against 0.55 to 10.25 ps and 1.42 to 15.43 ps before
+       (``signoff sim signoff/towrel.toml prescaler --corner slow
+       --samples 10``, extracted bddr). Every figure is from the schematic.
+       The plan's ckgen budget is revised from 1.5 to 2.0 mW, because the
+       real load alone took the block past 1.5 mW and the skew needs the
+       faster comparators. The specification binds only the total of
+       15 mW, of which the loop bench measured 4.38 mW at tt before this
+       change.
+     - Rows ck_skew and ck_cross_skew (ten samples at slow), ck_low_end
+       and ck_high_end (both temperature ends) and ck_power (at most
+       2.0 mW at tt) of the ckgen bench, and ring_ck_skew of the prescaler
+       bench at slow with ten samples.
    * - 21
      - The jitter estimate leaves out ckgen, the retimer and the PFD's
        delay.
