@@ -306,8 +306,9 @@ signoff/pending under its number.
        46.3 to 49.2 mV above it. The modulation was 1.42 to 15.43 ps at
        800 MHz and 0.43 to 14.05 ps at 1000 MHz, the CK to CKB skew 0.55 to
        10.25 ps and the ring's CKP to CKN crossing skew 0.30 to 2.90 ps.
-       Sample 4's CK to CKB skew misses ring_ck_skew and is listed in
-       signoff/pending.
+       Sample 4's CK to CKB skew missed ring_ck_skew until ckgen was
+       mended under finding 20, after which the same command gave 0.22 to
+       6.18 ps.
      - Rows period_modulation, ring_ck_skew (at most 8 ps) and
        ring_phase_skew (at most 4 ps) of the prescaler bench at slow, ten
        fixed-seed samples, the larger of the two codes in each.
