@@ -54,13 +54,13 @@ VBF2   bf2_in   0 pwl(0 0 1 0)
 XDBF2  bf2_in   bf2   vdd 0 drive
 
 * ----------------------------------------------------------------
-* ring and ckgen input loads
+* ring and ckgen input loads (ckgen's input is about 16 fF, cin_ff of its bench)
 * ----------------------------------------------------------------
 XRING vreg bt0 bt1 bt2 bt3 bt4 bt5 bt6 bt7 bt8 bt9 bt10 bt11 bt12 bt13 bt14
 + bf0 bf1 bf2 ckp ckn vdd 0 ring
-Cw_ckp_gate ckp 0 8f
+Cw_ckp_gate ckp 0 16f
 Cw_ckp_wire ckp 0 3f
-Cw_ckn_gate ckn 0 8f
+Cw_ckn_gate ckn 0 16f
 Cw_ckn_wire ckn 0 3f
 
 * The kick starts the ring in its antiphase mode instead of leaving

@@ -99,9 +99,10 @@ XCKG  ckp ckn ck ckb vdd 0 ckgen
 Cw_vreg  vreg 0 20f
 Cw_ckp   ckp  0 3f
 Cw_ckn   ckn  0 3f
-* divider, retimer and obuf inputs with their routes
-Cload_ck  ck  0 35f
-Cload_ckb ckb 0 35f"""
+* divider, retimer and obuf inputs with their routes, about 60 fF on
+* ckgen's bench
+Cload_ck  ck  0 60f
+Cload_ckb ckb 0 60f"""
 
 
 def divider():

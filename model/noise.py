@@ -344,8 +344,8 @@ def ring_circuit(corner, vreg, code, loaded=True):
                   "XCKG      ckp ckn ck ckb vdd 0 ckgen",
                   "Cw_ckp    ckp 0 3f",
                   "Cw_ckn    ckn 0 3f",
-                  "Cload_ck  ck  0 35f",
-                  "Cload_ckb ckb 0 35f",
+                  "Cload_ck  ck  0 60f",
+                  "Cload_ckb ckb 0 60f",
                   "",
                   "* start in the antiphase mode",
                   f".ic v(ckp)=0 v(ckn)={0.66 * vreg:.4f}"]
