@@ -25,13 +25,19 @@ Cw_qb QB VSS 1f
 * ---------------------------------------------------------------- ring-edge latch
 * Static latch, transparent while EN is high (ENB low), output Y is the
 * inverted data. Clock gates are split so each latch loads EN and ENB alike.
+* The input gates and the storage inverter are twice their first size,
+* and Q1's driver with them. With ckgen's clocks at 1 GHz, ss and -40 C,
+* the first sizes left the latch's output near half VDD when Q1 changed
+* 150 to 180 ps before the closing edge, and FB's edge then moved by
+* hundreds of picoseconds from one reference cycle to the next
+* (doc/failures/retime-latch-aperture.md).
 .subckt retime_latch D EN ENB Y VDD VSS
 * input gate
-XNI D   EN  X   VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58 ps=1.58
-XPI D   ENB X   VDD sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58 ps=1.58
+XNI D   EN  X   VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+XPI D   ENB X   VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 * storage inverter
-XPS Y   X   VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ drives the mux and the output inverter
-XNS Y   X   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58 ps=1.58
+XPS Y   X   VDD VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ drives the mux and the output inverter
+XNS Y   X   VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 * clocked feedback
 XPF Z   Y   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds X only
 XNF Z   Y   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -47,8 +53,8 @@ Cw_z Z VSS 1f
 
 * PCK stage
 Xflop TC PCK Q1B VDD VSS retime_tspc
-XPQ Q1  Q1B VDD VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ drives both latch inputs
-XNQ Q1  Q1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPQ Q1  Q1B VDD VDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ drives both latch inputs, sized with them
+XNQ Q1  Q1B VSS VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 
 * double-edge stage
 * Latch A closes on the CK rise, latch B on the CKB rise, and the mux
