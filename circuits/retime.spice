@@ -3,20 +3,22 @@
 * ================================================================
 
 * ---------------------------------------------------------------- PCK flop
-* TSPC positive-edge flop, output QB is the inverted data.
+* TSPC positive-edge flop, output QB is the inverted data. Its output
+* drives both ring-edge latches, and the slower QB rise takes two stages
+* after PCK, so the evaluate and output stages are wide.
 .subckt retime_tspc D CLK QB VDD VSS
 * precharged p stage
-XP1 A1  D   VDD VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ TC input, light load on program
+XP1 A1  D   VDD VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XP2 X   CLK A1  VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XN3 X   D   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * evaluate stage
 XP4 Y   CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XN5 Y   X   B2  VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fast fall of Y keeps the QB dip small
-XN6 B2  CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XN5 Y   X   B2  VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ fast fall of Y keeps the QB dip small
+XN6 B2  CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * output stage
-XP7 QB  Y   VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XN8 QB  Y   B3  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XN9 B3  CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP7 QB  Y   VDD VDD sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
+XN8 QB  Y   B3  VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XN9 B3  CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Cw_x  X  VSS 1f
 Cw_y  Y  VSS 1f
 Cw_qb QB VSS 1f
@@ -25,12 +27,11 @@ Cw_qb QB VSS 1f
 * ---------------------------------------------------------------- ring-edge latch
 * Static latch, transparent while EN is high (ENB low), output Y is the
 * inverted data. Clock gates are split so each latch loads EN and ENB alike.
-* The input gates and the storage inverter are twice their first size,
-* and Q1's driver with them. With ckgen's clocks at 1 GHz, ss and -40 C,
-* the first sizes left the latch's output near half VDD when Q1 changed
-* 150 to 180 ps before the closing edge, and FB's edge then moved by
-* hundreds of picoseconds from one reference cycle to the next
-* (doc/failures/retime-latch-aperture.md).
+* The input gates and the storage inverter are twice their first size.
+* With ckgen's clocks at 1 GHz, ss and -40 C, the first sizes left the
+* latch's output near half VDD when Q1 changed 150 to 180 ps before the
+* closing edge, and FB's edge then moved by hundreds of picoseconds from
+* one reference cycle to the next (doc/failures/retime-latch-aperture.md).
 .subckt retime_latch D EN ENB Y VDD VSS
 * input gate
 XNI D   EN  X   VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
@@ -52,9 +53,11 @@ Cw_z Z VSS 1f
 .subckt retime CK CKB PCK TC FB VDD VSS
 
 * PCK stage
-Xflop TC PCK Q1B VDD VSS retime_tspc
-XPQ Q1  Q1B VDD VDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ drives both latch inputs, sized with them
-XNQ Q1  Q1B VSS VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+* TC is inverted ahead of the flop rather than after it, so that no gate
+* stands between PCK's edge and the latches.
+XPT TCB TC  VDD VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ light load on program
+XNT TCB TC  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xflop TCB PCK Q1 VDD VSS retime_tspc
 
 * double-edge stage
 * Latch A closes on the CK rise, latch B on the CKB rise, and the mux
@@ -75,6 +78,7 @@ Cw_ck  CK  VSS 3f
 Cw_ckb CKB VSS 3f
 Cw_pck PCK VSS 2f
 Cw_tc  TC  VSS 2f
+Cw_tcb TCB VSS 1f
 Cw_q1  Q1  VSS 2f
 Cw_m   M   VSS 1f
 Cw_fb  FB  VSS 3f
