@@ -18,10 +18,10 @@ divider testbench: prescaler, counters and retimer for S = 2 to 10 on stand-in c
 Vdd vdd 0 {vdd}
 
 * ----------------------------------------------------------------
-* clocks and swallow count, set per run
+* clocks and swallow count, set per count
 * ----------------------------------------------------------------
-Vck  ckin  0 pulse(0 {vdd} 1n    20p 20p 480p 1n)
-Vckb ckbin 0 pulse({vdd} 0 1n   20p 20p 480p 1n)
+Vck  ckin  0 pulse(0     {vdd} 1n 20p 20p 480p 1n)
+Vckb ckbin 0 pulse({vdd} 0     1n 20p 20p 480p 1n)
 Xdck  ckin  ck  vdd 0 drive
 Xdckb ckbin ckb vdd 0 drive
 

@@ -320,10 +320,11 @@ foreach t 0 1 2
   * ================================================================
   * S changes before the target's first trial. The count starts at the
   * first FB rise 4 ns after the last change of code or VREG, so the TC
-  * behind it loaded the new S and found the ring settled. Each interval is held against N times the mean of
-  * the floor(N) CK periods that follow its first FB rise, so the ring's
-  * own frequency error does not enter. For odd S, FB alternates between
-  * CK and CKB edges, so S = 9 counts two intervals, one of each kind.
+  * behind it loaded the new S and found the ring settled. Each interval
+  * is held against N times the mean of the floor(N) CK periods that
+  * follow its first FB rise, so the ring's own frequency error does not
+  * enter. For odd S, FB alternates between CK and CKB edges, so S = 9
+  * counts two intervals, one of each kind.
   let nspan = spans[$t]
   let wrong = nspan
   if $trimmed > 0
@@ -437,6 +438,10 @@ foreach t 0 1 2
   end
   let errors = $errors + wrong
   set errors = "$&errors"
+
+  * A count that found no FB edge still moves the next trial past it.
+  let tend = time[length(time) - 1]
+  set tnow = "$&tend"
 end
 
 * ================================================================

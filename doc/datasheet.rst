@@ -693,7 +693,8 @@ program and swallow from PCK at 667 and 800 MHz for every S from 2 to 10,
 from pseudo-random start states, and checks that TC rises on every tenth
 PCK cycle for one cycle and that MC is high for exactly S cycles after it.
 The retime bench clocks the retimer at 975 MHz with PCK dividing by 1.5
-and TC every 11 PCK periods. The bias bench ramps the supply over 10 us
+and TC every 11 PCK periods, with fixed delays from its clocks to PCK and
+TC. The bias bench ramps the supply over 10 us
 with EN high, reads the sinks and the ladder taps from 35 to 40 us, holds
 EN low from 40 to 60 us, and times the sinks' settling after the ramp and
 after EN rises again.
@@ -712,7 +713,8 @@ sequence waits for the filter to reach VPRESET.
 
 The table gives each row's figure at each corner, the worst of -40 and
 105 C (both ends for pfd_reset), from ``signoff sim signoff/towrel.toml
-BENCH`` at tt, slow and fast (schematic).
+BENCH`` at tt, slow and fast (schematic). The retime bench's rows are
+from its runs on commit 920b896, with the mended retimer described below.
 
 .. list-table::
    :header-rows: 1
@@ -749,14 +751,14 @@ BENCH`` at tt, slow and fast (schematic).
      - 0
    * - retime_sample_margin (ps)
      - at least 100
-     - 246
-     - 214
-     - 228
+     - 196
+     - 211
+     - 185
    * - retime_interval (ps)
      - at most 5
      - 0.04
      - 0.03
-     - 0.05
+     - 0.03
    * - bias_ladder (% of VDD)
      - at most 0.5
      - 0.060
@@ -772,6 +774,105 @@ BENCH`` at tt, slow and fast (schematic).
      - 0.34
      - 0.56
      - 0.22
+
+The divider bench (model/divider_bench.py) runs bddr, the counters and
+the retimer together in two decks, each with one clock chain.
+benches/divider.spice clocks them from pulse sources through kit drivers
+with 20 fF on CK and CKB, and runs every S from 2 to 10 at its own output
+frequency in one transient. Its first count starts after 22 CK periods,
+by which the counters have entered their cycle from any state. For each
+later S the clock's period changes at a rising edge, and the count starts
+at the first FB rise 4 ns after the change. benches/divider_ring.spice
+clocks the same blocks from ckgen and the ring without mismatch, with the
+top level's routes, 25 fF for obuf's input on CK and CKB and the PFD on
+FB. For S = 2, 9 and 10 its control script runs towrel_ctrl's band search
+at VPRESET for 800, 975 and 1000 MHz, trims VREG until the ring is within
+0.2 percent of the target, and counts one FB interval, two at S = 9, where
+FB alternates between CK and CKB edges. Each interval is held against N
+times the mean CK period measured over it, so ckgen's rising-edge spacing
+enters the 5 ps tolerance at odd S. divider_count counts the intervals of
+both decks that miss by more than 5 ps, and retime_margin is the least
+time in both decks between a change of the retimed TC (Q1) and a ring edge,
+at every corner and at -40 and 105 C.
+
+At slow and -40 C the ring's clocks first showed the retimer's first latch
+resolving slowly, with FB's edge moving by hundreds of picoseconds between
+reference cycles while the margin read 165 ps. After a first mend the
+stand-in clocks showed the same at a margin of 108.5 ps. The retimer now
+has wider latches and a PCK flop that drives them directly
+(doc/failures/retime-latch-aperture.md).
+
+The following table gives the figures of ``signoff sim
+signoff/towrel.toml divider --corner CORNER`` on commit 920b896 at each
+corner and temperature end (schematic, bddr extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt, -40 C
+     - tt, 105 C
+     - slow, -40 C
+     - slow, 105 C
+     - fast, -40 C
+     - fast, 105 C
+   * - divider_count (missed intervals of 13)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - retime_margin (ps)
+     - at least 100
+     - 206.3
+     - 217.5
+     - 150.5
+     - 169.4
+     - 167.5
+     - 179.5
+   * - stand-in clocks, least margin (ps)
+     -
+     - 230.8
+     - 236.3
+     - 150.5
+     - 169.4
+     - 183.4
+     - 192.2
+   * - ring's clocks, margin at S = 2, 9, 10 (ps)
+     -
+     - 206, 206, 208
+     - 218, 218, 218
+     - 271, 212, 193
+     - 275, 221, 197
+     - 168, 168, 168
+     - 180, 180, 180
+   * - ring's clocks, largest interval error (ps)
+     - at most 5
+     - 1.2
+     - 0.8
+     - 1.4
+     - 1.2
+     - 0.5
+     - 1.6
+   * - codes at S = 2, 9, 10
+     -
+     - 38, 23, 21
+     - 29, 13, 11
+     - 9, 0, 0
+     - 8, 0, 0
+     - 63, 52, 51
+     - 55, 35, 32
+   * - VREG from VPRESET at S = 2, 9, 10 (mV)
+     -
+     - -2.1, -2.6, -2.5
+     - -1.0, 1.7, 1.4
+     - -2.3, 3.9, 11.2
+     - -0.5, 34.8, 48.7
+     - -45.9, -0.1, 1.4
+     - -7.3, -3.5, -0.3
 
 4.7 The drawn prescaler
 -----------------------
@@ -905,6 +1006,16 @@ the pfd, bddr, counters, retime and bias benches come from ``signoff sim
 signoff/crossings.toml BENCH --corner cold_slow,hot_fast`` with the rows of
 section 4.6, at each crossing's own temperature (schematic).
 
+The retimer's margin at a crossing is the divider bench's retime_margin,
+which times the retimed TC against ckgen's edges from the ring and against
+the stand-in clocks at every S. Its figures come from ``signoff sim
+signoff/crossings.toml divider --corner cold_slow --at temp=-40`` and
+``signoff sim signoff/crossings.toml divider --corner hot_fast --at
+temp=105`` on commit 920b896 (schematic, bddr extracted), and the retime
+bench's rows from its runs at the same crossings and commit. The retime
+bench's retime_sample_margin takes fixed delays from its clocks to PCK and
+TC, so it shows the retimer alone and not its margin in the divider.
+
 .. list-table::
    :header-rows: 1
 
@@ -980,14 +1091,22 @@ section 4.6, at each crossing's own temperature (schematic).
      - 
      - 200
      - 125
-   * - retime_sample_margin (ps)
+   * - retime_margin, divider bench (ps)
      - at least 100
-     - 223
-     - 239
+     - 150.5
+     - 207.5
+   * - divider_count, divider bench (missed intervals of 13)
+     - 0
+     - 0
+     - 0
+   * - retime_sample_margin, fixed delays (ps)
+     - at least 100
+     - 211
+     - 197
    * - retime_interval (ps)
      - at most 5
      - 0.03
-     - 0.03
+     - 0.04
    * - pfd_reset (ps)
      - 150 to 600
      - 497

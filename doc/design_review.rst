@@ -315,9 +315,32 @@ signoff/pending under its number.
      - retime_margin is judged with CK and CKB from pulse sources at one
        temperature, where bddr and the counters are slowest at -40 C.
      - serious
-     - Not built yet. The divider bench is to take CK and CKB from ckgen
-       and the ring at S = 2, 9 and 10, at both temperature ends.
-     - signoff/pending (review-19).
+     - The divider bench (model/divider_bench.py) keeps its sweep of every
+       S on stand-in clocks (benches/divider.spice) and adds
+       benches/divider_ring.spice, where ckgen and the ring clock the
+       divider at S = 2, 9 and 10 with the top level's loads, at the codes
+       that towrel_ctrl's band search at VPRESET finds for 800, 975 and
+       1000 MHz in the deck's own control script, with VREG trimmed onto
+       them. Each FB interval there is held against N measured CK
+       periods. Before, retime_margin was 117.4 ps at slow and 105 C (the
+       clean-clone CI run of e906520, stand-in clocks only). At slow and
+       -40 C the first ring-edge latch then resolved slowly, and
+       divider_count missed by one interval, in scratch runs of the ring's
+       deck and, after a first mend, in ``signoff sim signoff/towrel.toml
+       divider --corner slow`` on commit b3179f7 on the stand-in clocks,
+       where retime_margin was 108.5 ps. The retimer was mended
+       (doc/failures/retime-latch-aperture.md). After, in ``signoff sim
+       signoff/towrel.toml divider --corner CORNER`` on commit 920b896
+       (schematic, bddr extracted), divider_count was 0 at every corner
+       and both temperature ends, and retime_margin was at least 150.5 ps
+       (slow, -40 C, stand-in clocks), and at least 167.5 ps on the
+       ring's clocks (fast, -40 C).
+       At the crossings (``signoff sim signoff/crossings.toml divider``
+       at cold_slow and -40 C and at hot_fast and 105 C, same commit)
+       divider_count was 0 and retime_margin 150.5 and 207.5 ps.
+     - Rows divider_count and retime_margin of the divider bench at every
+       corner and at -40 and 105 C, and the divider bench in ``make
+       crossings``.
    * - 20
      - ckgen's bench loads CK and CKB with 35 fF, about half of what bddr,
        the retimer, the routes and obuf present.
