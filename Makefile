@@ -65,7 +65,7 @@ signoff-prescaler: $(VENV)/ready $(GDS)
 	nice -n 10 $(SIGNOFF) run $(PRESCALER)
 
 # each block's shortest bench at the crossings of the ranges, outside CI
-CROSSING_BENCHES := pfd cp lf ldo ring ckgen bddr counters retime divider bias
+CROSSING_BENCHES := pfd cp lf ldo ring ckgen bddr counters retime divider bias prescaler vwin
 CROSSING_CORNERS := cold_slow hot_fast
 crossings: $(VENV)/ready $(GDS)
 	mkdir -p build/crossings

@@ -186,8 +186,8 @@ to. The logic bench takes about 4 CPU minutes, and its fault reruns it.
 | Folder | Holds |
 |---|---|
 | circuits/ | one subcircuit a block, and circuits/towrel.spice, the top level |
-| benches/ | one ngspice deck a block, benches/divider.spice for the whole divider, and benches/prescaler.spice and benches/prescaler_ring.spice for bddr with ckgen and the counters, clocked from stand-in phases and from the ring |
-| model/ | the phase-domain model (plant, control sequence, loop equations, noise), its block runs, and the command benches model, loop, vco, spur, ripple and prescaler |
+| benches/ | one ngspice deck a block; benches/divider.spice and benches/divider_ring.spice for the whole divider, and benches/prescaler.spice and benches/prescaler_ring.spice for bddr with ckgen and the counters, each pair clocked from stand-in phases and from the ring |
+| model/ | the phase-domain model (plant, control sequence, loop equations, noise), its block runs, and the command benches model, loop, vco, spur, ripple, prescaler and divider |
 | rtl/ | towrel_ctrl in SystemVerilog, one module a file |
 | tb/ | the logic bench (the reset test in Icarus and the cocotb cases around the model's plant) and the ramp bench (the temperature ramps with the RTL around the plant) |
 | layout/ | bddr.py, the klayout.db script of the prescaler's layout, and plot.py, which draws doc/bddr_layout.png |
