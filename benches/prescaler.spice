@@ -29,7 +29,7 @@ Cnode OUT VSS 110f
 .subckt bddr_mc_load MC VSS
 XN1 VSS MC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ MC device of register A
 XN2 VSS MC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ MC device of register B
-Cw_mc MC VSS 3f
+Cw_mc MC VSS 2f $ MC's wiring in the extracted bddr, 1.94 fF
 .ends bddr_mc_load
 
 * ----------------------------------------------------------------
