@@ -10,3 +10,5 @@ Tails of 12 um, which cost 0.065 mW at tt, let tt follow 3.5 GHz again at every 
 
 The ring's band 0 reaches 3 to 3.5 GHz only at the fast corner, where the block follows 3.5 GHz at both temperature ends, and at tt it follows 3.5 GHz at -40, 27 and 105 C.
 More tail current was not tried, since the ring at the slow corner stays well below 3 GHz.
+
+The later mend for skew with mismatch (ckgen-ring-skew.md) raised the tails to 24 um and widened the inverters, and with it ckgen follows 3.5 GHz at VWH at the slow corner and at the cold_slow crossing, at both temperature ends (`signoff sim signoff/towrel.toml ckgen --corner slow` and `signoff sim signoff/crossings.toml ckgen --corner cold_slow`, schematic, extracted bddr).
