@@ -3,6 +3,7 @@ bddr prescaler: moduli from every start state, period modulation, modulus change
 * bddr.spice  prescaler testbench with real clock and output loads
 * ================================================================
 .include stimulus.spice
+.include loads.spice
 
 * ----------------------------------------------------------------
 * stimulus
@@ -41,13 +42,7 @@ XPROG pck tc vdd 0 program
 XRET  ck ckb pck tc fb vdd 0 retime
 
 * routes as in the top level, obuf's inputs and the PFD on FB
-Cw_ck     ck  0 10f
-Cw_ckb    ckb 0 10f
-Cw_pck    pck 0 5f
-Cw_fb     fb  0 10f
-Cobuf_ck  ck  0 25f
-Cobuf_ckb ckb 0 25f
-Cpfd_fb   fb  0 5f
+XLOAD     ck ckb pck fb vdd 0 top_loads
 
 * ----------------------------------------------------------------
 * start state

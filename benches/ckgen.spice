@@ -3,6 +3,7 @@ ckgen: rising-edge skew, duty and power at the top level's load, and toggling at
 * ckgen.spice  clock generator testbench
 * ================================================================
 .include stimulus.spice
+.include loads.spice
 
 * ring stand-in
 * Each phase comes through two inverters with the ring stage's devices on the
@@ -26,17 +27,6 @@ X2      MID OUT VREG VSS ckgen_ring_stage
 Cload_m MID VSS 90f
 Cload_o OUT VSS 90f
 .ends ckgen_phase
-
-* obuf input
-* obuf is set by CK's rise and reset by CKB's and drives the PHY clock
-* tree's 1 pF. Three stages at a fanout of about 3.4 leave a first stage
-* of 6 and 14 um on each clock, which takes about 25 fF at tt, so each
-* input is that stage with four times its own gate as its load.
-.subckt ckgen_obuf_input IN VDD VSS
-XP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Cnext OUT VSS 100f
-.ends ckgen_obuf_input
 
 * ================================================================
 * ckgen and its load
@@ -63,18 +53,13 @@ XDMC  mc_in mc vddl 0 drive
 XBDDR ck  ckb mc pck vddl 0 bddr
 XPROG pck tc  vddl 0 program
 XRET  ck  ckb pck tc fb vddl 0 retime
-XOBP  ck  vddl 0 ckgen_obuf_input
-XOBN  ckb vddl 0 ckgen_obuf_input
 
-* routes as in the top level, the swallow counter's TC input and the PFD on FB
+* routes as in the top level, obuf's inputs, the swallow counter's TC input
+* and the PFD on FB
+XLOAD   ck ckb pck fb vddl 0 top_loads
 Cw_ckp  ckp_s 0 3f
 Cw_ckn  ckn   0 3f
 Cswl_tc tc  0 2f
-Cw_ck   ck  0 10f
-Cw_ckb  ckb 0 10f
-Cw_pck  pck 0 5f
-Cw_fb   fb  0 10f
-Cpfd_fb fb  0 5f
 
 * One of bddr's four states seeds its operating point, which the extracted
 * netlist does not find on its own at every corner.

@@ -3,6 +3,7 @@ divider_ring: whole divider clocked by ckgen from the ring at its searched codes
 * divider_ring.spice  divider counts and retimer margin on ring clocks
 * ================================================================
 .include stimulus.spice
+.include loads.spice
 .include ../circuits/ring.spice
 .include ../circuits/ckgen.spice
 .include ../circuits/swallow.spice
@@ -84,13 +85,7 @@ XRET  ck ckb pck tc fb vdd 0 retime
 * routes as in the top level, obuf inputs and the PFD on FB
 Cw_ckp    ckp 0 3f
 Cw_ckn    ckn 0 3f
-Cw_ck     ck  0 10f
-Cw_ckb    ckb 0 10f
-Cw_pck    pck 0 5f
-Cw_fb     fb  0 10f
-Cobuf_ck  ck  0 25f
-Cobuf_ckb ckb 0 25f
-Cpfd_fb   fb  0 5f
+XLOAD     ck ckb pck fb vdd 0 top_loads
 
 * The kick starts the ring in its antiphase mode instead of leaving it at
 * the point where all six nodes rise together.

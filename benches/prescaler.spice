@@ -3,6 +3,7 @@ prescaler: bddr clocked by ckgen from stand-in ring phases, top speed and MC tim
 * prescaler.spice  prescaler top speed and MC timing
 * ================================================================
 .include stimulus.spice
+.include loads.spice
 .include ../circuits/ckgen.spice
 .include ../circuits/swallow.spice
 .include ../circuits/program.spice
@@ -24,13 +25,6 @@ XP2 OUT MID VREG VREG sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8  as=5.8  pd
 XN2 OUT MID VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3  ad=2.9  as=2.9  pd=20.58 ps=20.58
 Cnode OUT VSS 110f
 .ends ring_phase
-
-* MC input of bddr as a load
-.subckt bddr_mc_load MC VSS
-XN1 VSS MC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ MC device of register A
-XN2 VSS MC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ MC device of register B
-Cw_mc MC VSS 2f $ MC's wiring in the extracted bddr, 1.94 fF
-.ends bddr_mc_load
 
 * ----------------------------------------------------------------
 * settings
@@ -79,13 +73,7 @@ XMCL  mcs 0 bddr_mc_load
 * routes as in the top level, obuf inputs and the PFD on FB
 Cw_ckp    ckp 0 3f
 Cw_ckn    ckn 0 3f
-Cw_ck     ck  0 10f
-Cw_ckb    ckb 0 10f
-Cw_pck    pck 0 5f
-Cw_fb     fb  0 10f
-Cobuf_ck  ck  0 25f
-Cobuf_ckb ckb 0 25f
-Cpfd_fb   fb  0 5f
+XLOAD     ck ckb pck fb vdd 0 top_loads
 
 * minbreak keeps the coincident edges of the two phase sources from
 * collapsing the time step

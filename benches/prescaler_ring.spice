@@ -3,18 +3,12 @@ prescaler_ring: bddr clocked by ckgen from the ring at its searched codes, perio
 * prescaler_ring.spice  prescaler modulation clocked by the ring
 * ================================================================
 .include stimulus.spice
+.include loads.spice
 .include ../circuits/ring.spice
 .include ../circuits/ckgen.spice
 .include ../circuits/swallow.spice
 .include ../circuits/program.spice
 .include ../circuits/retime.spice
-
-* MC input of bddr as a load
-.subckt bddr_mc_load MC VSS
-XN1 VSS MC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ MC device of register A
-XN2 VSS MC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ MC device of register B
-Cw_mc MC VSS 2f $ MC's wiring in the extracted bddr, 1.94 fF
-.ends bddr_mc_load
 
 * ----------------------------------------------------------------
 * settings
@@ -93,13 +87,7 @@ XMCL  mcs 0 bddr_mc_load
 * routes as in the top level, obuf inputs and the PFD on FB
 Cw_ckp    ckp 0 3f
 Cw_ckn    ckn 0 3f
-Cw_ck     ck  0 10f
-Cw_ckb    ckb 0 10f
-Cw_pck    pck 0 5f
-Cw_fb     fb  0 10f
-Cobuf_ck  ck  0 25f
-Cobuf_ckb ckb 0 25f
-Cpfd_fb   fb  0 5f
+XLOAD     ck ckb pck fb vdd 0 top_loads
 
 * The kick starts the ring in its antiphase mode instead of leaving it at
 * the point where all six nodes rise together.
