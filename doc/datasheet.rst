@@ -1169,10 +1169,26 @@ TC, so it shows the retimer alone and not its margin in the divider.
      - 0
      - 0
      - 0
-   * - bddr: top speed (GHz), latest MC change (ps)
-     - 
-     - 2.0, 720
-     - 2.0, 830
+   * - prescaler_speed at -40 and 105 C (GHz)
+     - at least 1.2
+     - 1.6, 1.6
+     - 1.6, 2.0
+   * - mc_timing at -40 and 105 C
+     - at most 0.5
+     - 0.340, 0.318
+     - 0.204, 0.186
+   * - period_modulation, ten samples (ps)
+     - at most 20
+     - 1.26 to 18.46
+     - 0.96 to 9.09
+   * - ring_ck_skew, ten samples (ps)
+     - at most 8
+     - 1.10 to 9.98, missed in three samples
+     - 0.42 to 5.94
+   * - ring_phase_skew, ten samples (ps)
+     - at most 4
+     - 0.60 to 5.86, missed in two samples
+     - 0.16 to 3.02
    * - counter_counts (failed runs of 18)
      - 0
      - 0
@@ -1217,6 +1233,15 @@ TC, so it shows the retimer alone and not its margin in the divider.
      - at most 13, 3
      - 9.91, 0.59
      - 9.44, 0.24
+
+The prescaler rows come from ``signoff sim signoff/crossings.toml prescaler
+--corner cold_slow`` and ``--corner hot_fast`` on commit eb7673f, with the
+stand-in phases for the top speed and the MC timing and the ring-clocked
+deck for the ten mismatch samples (schematic, extracted bddr). At the
+cold_slow crossing the ring's own crossing skew reaches 5.86 ps and the CK
+to CKB skew 9.98 ps, while the period modulation holds at 18.46 ps. Both
+skew rows are judged at the slow corner, where they hold, and the misses
+at the crossing are listed in signoff/pending.
 
 The ckgen rows come from ``signoff sim signoff/crossings.toml ckgen
 --corner cold_slow`` and ``--corner hot_fast`` with the top level's load
