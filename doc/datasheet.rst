@@ -784,8 +784,8 @@ by which the counters have entered their cycle from any state. For each
 later S the clock's period changes at a rising edge, and the count starts
 at the first FB rise 4 ns after the change. benches/divider_ring.spice
 clocks the same blocks from ckgen and the ring without mismatch, with the
-top level's routes, 25 fF for obuf's input on CK and CKB and the PFD on
-FB. For S = 2, 9 and 10 its control script runs towrel_ctrl's band search
+top level's routes, obuf's input stage on CK and CKB and the PFD on FB
+(benches/loads.spice). For S = 2, 9 and 10 its control script runs towrel_ctrl's band search
 at VPRESET for 800, 975 and 1000 MHz, trims VREG until the ring is within
 0.2 percent of the target, and counts one FB interval, two at S = 9, where
 FB alternates between CK and CKB edges. Each interval is held against N
@@ -1004,7 +1004,9 @@ two inverter chains with the ring stage's devices on VREG and loads CK and
 CKB as the top level does. Each clock carries the extracted bddr, the
 retimer, the 10 fF route and a stand-in of obuf's first stage, a kit
 inverter of 6 and 14 um (about 25 fF at tt) with four times its own gate as
-its load, since obuf is not built yet. The retimer's TC comes from the
+its load, since obuf is not built yet. The same loads
+(benches/loads.spice) hang on CK and CKB in the bddr, prescaler and
+ring-clocked divider decks. The retimer's TC comes from the
 program counter, and bddr divides by 1.5 from a driven MC. The load on each
 clock is about 60 fF. The same ckgen runs at VPRESET and 1 GHz for the
 skew, duty and power, at VWL and 100 MHz and at VWH and 3.5 GHz for the
@@ -1300,8 +1302,9 @@ The layout of bddr is in section 4.7 (doc/bddr_layout.png, drawn by
   every transistor run starts the divider from the state that the operating
   point gives rather than from a power-up sequence.
 - obuf's input on CK and CKB is a stand-in of its first stage in the
-  ckgen bench (section 4.8), and bddr there divides by 1.5 from a driven
-  MC, without the swallow counter.
+  benches (section 4.8), and is not in the loop bench's top level. In
+  the ckgen bench bddr divides by 1.5 from a driven MC, without the
+  swallow counter.
 - obuf and towrel_ctrl's flow are not built, and bddr is the only block
   drawn. Every other block is simulated from its schematic with estimated
   wire loads.
