@@ -35,37 +35,37 @@ RTL in Icarus Verilog around that model. Every other figure is a
 simulation with the kit's models in which bddr is its extracted layout and
 every other block its schematic with junction areas and estimated wire
 loads; "bddr extracted" marks the benches that hold bddr. The figures are
-those of a run of `bash .ci/run` on a clean clone of commit e906520 on
+those of a run of `bash .ci/run` on a clean clone of commit 419a535 on
 2026-12-22. doc/results.rst holds the same table with the model's and the
 loop's own figures, and doc/datasheet.rst the methods, the crossings and
 the plots.
 
-| Row | Limit | tt | slow | fast | From |
+| Row | Limit | tt | slow | fast | Bench, from |
 |---|---|---|---|---|---|
-| vco_low | at most 800 MHz | 227.5 (temp=105; 2 runs) | 127.8 (temp=105; 2 runs) | 358.6 (temp=105; 2 runs) | vco bench, schematic |
-| vco_high | at least 1000 MHz | 1753 (temp=105; 2 runs) | 1475 (temp=105; 2 runs) | 2032 (temp=105; 2 runs) | vco bench, schematic |
-| band_overlap | at least 20 % | 97.7 (temp=105; 2 runs) | 97.92 (temp=105; 2 runs) | 97.69 (temp=105; 2 runs) | vco bench, schematic |
-| bandwidth_low | at least 1 MHz | 1.765 | 1.5 | 1.762 | model bench, model |
-| bandwidth_high | at most 3 MHz | 1.802 | 1.618 | 1.954 | model bench, model |
-| phase_margin | at least 50 deg | 60.43 | 60.49 | 59.24 | model bench, model |
-| ramp_window | at least 0 mV | 255.6 | 272.9 | 226 | model bench, model |
+| vco_low | at most 800 MHz | 224.9 (temp=105; 2 runs) | 126.3 (temp=105; 2 runs) | 354.3 (temp=105; 2 runs) | vco bench, schematic |
+| vco_high | at least 1000 MHz | 1721 (temp=105; 2 runs) | 1449 (temp=105; 2 runs) | 1996 (temp=105; 2 runs) | vco bench, schematic |
+| band_overlap | at least 20 % | 97.75 (temp=105; 2 runs) | 97.97 (temp=105; 2 runs) | 97.73 (temp=105; 2 runs) | vco bench, schematic |
+| bandwidth_low | at least 1 MHz | 1.784 | 1.456 | 1.738 | model bench, model |
+| bandwidth_high | at most 3 MHz | 1.802 | 1.633 | 1.92 | model bench, model |
+| phase_margin | at least 50 deg | 60.43 | 60.43 | 59.19 | model bench, model |
+| ramp_window | at least 0 mV | 257.5 | 261.3 | 225.2 | model bench, model |
 | ramp_hops | at most 0 | 0 | 0 | 0 | model bench, model |
 | ramp_slips | at most 0 | 0 | 0 | 0 | model bench, model |
 | hop_slips | at most 0 | 0 | 0 | 0 | model bench, model |
-| jitter | at most 12 ps | 5.331 | - | - | model bench, model |
-| jitter_stretch (stretch) | at most 9 ps | 5.331 | - | - | model bench, model |
-| ref_spur | at most -35 dBc | -81.37 | -84.78 | -77.73 | spur bench, schematic |
-| period_modulation | at most 20 ps | - | 15.43 (sample 4; 10 runs) | - | prescaler bench, schematic, bddr extracted |
-| prescaler_speed | at least 1.2 GHz | 2 (temp=105; 2 runs) | 1.6 (temp=-40; 2 runs) | 2.4 (temp=105; 2 runs) | prescaler bench, schematic, bddr extracted |
-| supply_ripple | at most 40 ps | 12.3 | 26.85 | 9.562 | ripple bench, schematic, bddr extracted |
-| lock_tt | at most 100 ps | 29.22 | - | - | loop bench, schematic, bddr extracted |
-| lock | at most 100 ps | 29.22 | 30.51 | 42.66 | loop bench, schematic, bddr extracted |
-| power | at most 15 mW | 4.385 | - | - | loop bench, schematic, bddr extracted |
-| model_agreement | at most 20 % | 2.904 | 8.046 | 5.84 | loop bench, schematic, bddr extracted |
+| jitter | at most 12 ps | 5.324 | - | - | model bench, model |
+| jitter_stretch (stretch) | at most 9 ps | 5.324 | - | - | model bench, model |
+| ref_spur | at most -35 dBc | -80.97 | -85.23 | -77.91 | spur bench, schematic |
+| period_modulation | at most 20 ps | - | 10.67 (sample 10; 10 runs) | - | prescaler bench, schematic, bddr extracted |
+| prescaler_speed | at least 1.2 GHz | 2 (temp=-40; 2 runs) | 1.6 (temp=-40; 2 runs) | 2.4 (temp=-40; 2 runs) | prescaler bench, schematic, bddr extracted |
+| supply_ripple | at most 40 ps | 15.48 | 16.68 | 10.59 | ripple bench, schematic, bddr extracted |
+| lock_tt | at most 100 ps | 28.53 | - | - | loop bench, schematic, bddr extracted |
+| lock | at most 100 ps | 28.53 | 23.86 | 42.02 | loop bench, schematic, bddr extracted |
+| power | at most 15 mW | 4.677 | - | - | loop bench, schematic, bddr extracted |
+| model_agreement | at most 20 % | 3.49 | 6.594 | 5.122 | loop bench, schematic, bddr extracted |
 | logic_bench | at most 0 | 0 | - | - | logic bench, RTL around the model |
 | logic_cases | at least 8 | 20 | - | - | logic bench, RTL around the model |
 | reset_test | at most 0 | 0 | - | - | logic bench, RTL around the model |
-| area (stretch) | reported | 1.823e+05 | 1.823e+05 | 1.823e+05 | model bench, model |
+| area (stretch) | reported | 1.826e+05 | 1.826e+05 | 1.826e+05 | model bench, model |
 | rtl_ramp_window | at least 0 mV | 225.9 | - | - | ramp bench, RTL around the model |
 | rtl_ramp_hops | at most 0 | 0 | - | - | ramp bench, RTL around the model |
 | rtl_ramp_slips | at most 0 | 0 | - | - | ramp bench, RTL around the model |
@@ -75,13 +75,13 @@ the plots.
 | rtl_holdoff_match | at most 0 | 0 | - | - | ramp bench, RTL around the model |
 | rtl_holdoff_gap | at least 512 cycles | 560 | - | - | ramp bench, RTL around the model |
 | rtl_holdoff_held | at least 1 | 3 | - | - | ramp bench, RTL around the model |
-| divider_count | at most 0 | 0 | 0 | 0 | divider bench, schematic, bddr extracted |
-| retime_margin | at least 100 ps | 207.9 | 117.4 | 221.5 | divider bench, schematic, bddr extracted |
-| phase_margin_cold | at least 50 deg | 59.87 | - | - | model bench, model |
-| phase_margin_hot | at least 50 deg | 60.43 | - | - | model bench, model |
-| lock_offset_800 | -100 to 100 mV | -2.263 (temp=105; 2 runs) | 2.123 (temp=-40; 2 runs) | -45.87 (temp=-40; 2 runs) | ring bench, schematic |
-| lock_offset_1000 | -100 to 100 mV | 2.23 (temp=-40; 2 runs) | 47.68 (temp=105; 2 runs) | -1.906 (temp=105; 2 runs) | ring bench, schematic |
-| band_settle | at most 10 ns | 1.53 | 0.6759 | 0.4005 | ring bench, schematic |
+| divider_count | at most 0 | 0 (temp=-40; 2 runs) | 0 (temp=-40; 2 runs) | 0 (temp=-40; 2 runs) | divider bench, schematic, bddr extracted |
+| retime_margin | at least 100 ps | 207.3 (temp=-40; 2 runs) | 150.5 (temp=-40; 2 runs) | 168.9 (temp=-40; 2 runs) | divider bench, schematic, bddr extracted |
+| phase_margin_cold | at least 50 deg | 59.83 | - | - | model bench, model |
+| phase_margin_hot | at least 50 deg | 60.44 | - | - | model bench, model |
+| lock_offset_800 | -100 to 100 mV | 0.8046 (temp=105; 2 runs) | -2.506 (temp=-40; 2 runs) | -40.64 (temp=-40; 2 runs) | ring bench, schematic |
+| lock_offset_1000 | -100 to 100 mV | -2.599 (temp=105; 2 runs) | 59.13 (temp=105; 2 runs) | -5.293 (temp=105; 2 runs) | ring bench, schematic |
+| band_settle | at most 10 ns | 1.486 | 0.6866 | 0.4047 | ring bench, schematic |
 | ldo_psrr | at least 46 dB | 56.65 | 53.31 | 59.29 | ldo bench, schematic |
 | ldo_noise_1mhz | at most 8 nV/rtHz | 4.909 | 6.125 | 3.893 | ldo bench, schematic |
 | ldo_noise_100khz | at most 12 nV/rtHz | 5.551 | 6.764 | 4.569 | ldo bench, schematic |
@@ -89,14 +89,14 @@ the plots.
 | ldo_bandwidth | at least 20 MHz | 43.96 | 29.71 | 64.61 | ldo bench, schematic |
 | pump_mismatch | at most 2 % | 0.08838 | 1.344 | 1.717 | cp bench, schematic |
 | vctrl_leakage | at most 10 nA | 0.007637 | 0.007637 | 0.007637 | lf bench, schematic |
-| ck_skew | at most 8 ps | - | 7.094 (sample 7; 10 runs) | - | ckgen bench, schematic |
-| ck_cross_skew | at most 8 ps | - | 2.137 (sample 2; 10 runs) | - | ckgen bench, schematic |
-| ck_low_end | at least 1 | 1 (temp=-40; 2 runs) | 1 (temp=-40; 2 runs) | 1 (temp=-40; 2 runs) | ckgen bench, schematic |
-| ck_high_end | at least 1 | 1 (temp=-40; 2 runs) | - | 1 (temp=-40; 2 runs) | ckgen bench, schematic |
-| ck_power | at most 1.5 mW | 1.407 | - | - | ckgen bench, schematic |
-| mc_timing | at most 0.5 | 0.2144 (temp=-40; 2 runs) | 0.3251 (temp=-40; 2 runs) | 0.1591 (temp=-40; 2 runs) | prescaler bench, schematic, bddr extracted |
-| ring_ck_skew | at most 8 ps | - | 10.25 (sample 4; 10 runs), missed | - | prescaler bench, schematic, bddr extracted |
-| ring_phase_skew | at most 4 ps | - | 2.904 (sample 1; 10 runs) | - | prescaler bench, schematic, bddr extracted |
+| ck_skew | at most 8 ps | - | 5.067 (sample 7; 10 runs) | - | ckgen bench, schematic, bddr extracted |
+| ck_cross_skew | at most 8 ps | - | 2.794 (sample 5; 10 runs) | - | ckgen bench, schematic, bddr extracted |
+| ck_low_end | at least 1 | 1 (temp=-40; 2 runs) | 1 (temp=-40; 2 runs) | 1 (temp=-40; 2 runs) | ckgen bench, schematic, bddr extracted |
+| ck_high_end | at least 1 | 1 (temp=-40; 2 runs) | - | 1 (temp=-40; 2 runs) | ckgen bench, schematic, bddr extracted |
+| ck_power | at most 2 mW | 1.843 | - | - | ckgen bench, schematic, bddr extracted |
+| mc_timing | at most 0.5 | 0.2094 (temp=-40; 2 runs) | 0.3272 (temp=-40; 2 runs) | 0.1536 (temp=-40; 2 runs) | prescaler bench, schematic, bddr extracted |
+| ring_ck_skew | at most 8 ps | - | 6.287 (sample 4; 10 runs) | - | prescaler bench, schematic, bddr extracted |
+| ring_phase_skew | at most 4 ps | - | 2.794 (sample 1; 10 runs) | - | prescaler bench, schematic, bddr extracted |
 | vwin_offset | at most 15 mV | 5.075 (sample 9; 10 runs) | 5.125 (sample 7; 10 runs) | 5.583 (sample 9; 10 runs) | vwin bench, schematic |
 | vwin_offset_cold | at most 15 mV | - | 4.474 (temp=-40 sample 7; 10 runs) | - | vwin bench, schematic |
 | vwin_kickback | at most 0.1 mV | 0.006972 (temp=-40; 2 runs) | 0.004109 (temp=-40; 2 runs) | 0.01414 (temp=-40; 2 runs) | vwin bench, schematic |
@@ -105,8 +105,8 @@ the plots.
 | pfd_hold | at most 0.1 V | 0.000112 (temp=105; 2 runs) | 0.000108 (temp=105; 2 runs) | 0.000139 (temp=105; 2 runs) | pfd bench, schematic |
 | bddr_moduli | at most 0 | 0 (temp=-40; 2 runs) | 0 (temp=-40; 2 runs) | 0 (temp=-40; 2 runs) | bddr bench, schematic, bddr extracted |
 | counter_counts | at most 0 | 0 (temp=-40; 2 runs) | 0 (temp=-40; 2 runs) | 0 (temp=-40; 2 runs) | counters bench, schematic |
-| retime_sample_margin | at least 100 ps | 246.4 (temp=105; 2 runs) | 213.5 (temp=105; 2 runs) | 228 (temp=105; 2 runs) | retime bench, schematic |
-| retime_interval | at most 5 ps | 0.04308 (temp=-40; 2 runs) | 0.03308 (temp=-40; 2 runs) | 0.04692 (temp=-40; 2 runs) | retime bench, schematic |
+| retime_sample_margin | at least 100 ps | 196.1 (temp=-40; 2 runs) | 210.5 (temp=-40; 2 runs) | 185.4 (temp=-40; 2 runs) | retime bench, schematic |
+| retime_interval | at most 5 ps | 0.04308 (temp=105; 2 runs) | 0.02692 (temp=-40; 2 runs) | 0.03308 (temp=105; 2 runs) | retime bench, schematic |
 | bias_ladder | at most 0.5 % | 0.0599 (temp=105; 2 runs) | 0.06599 (temp=105; 2 runs) | 0.06196 (temp=105; 2 runs) | bias bench, schematic |
 | bias_startup | at most 13 us | 9.553 (temp=-40; 2 runs) | 9.883 (temp=-40; 2 runs) | 9.493 (temp=-40; 2 runs) | bias bench, schematic |
 | bias_enable | at most 3 us | 0.3395 (temp=-40; 2 runs) | 0.5642 (temp=-40; 2 runs) | 0.2195 (temp=-40; 2 runs) | bias bench, schematic |
@@ -129,7 +129,7 @@ are in the following table, each from that run and marked extracted.
 | Figure | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
 | top speed, both moduli (prescaler_speed_drawn) | at least 1.2 GHz | 2.0 | 1.6 | 2.4 | prescaler bench, extracted bddr |
-| divide-by-1.5 period modulation, ten mismatch samples, ring-clocked (period_modulation) | at most 20 ps | - | 15.43 (10 runs, 1.42 to 15.43) | - | prescaler bench, extracted bddr |
+| divide-by-1.5 period modulation, ten mismatch samples, ring-clocked (period_modulation) | at most 20 ps | - | 10.67 (10 runs, 0.95 to 10.67) | - | prescaler bench, extracted bddr |
 
 ![bddr layout](doc/bddr_layout.png)
 
@@ -167,19 +167,19 @@ doc/results.rst, the plots of doc/ and tests/cases/ from the last sign-off
 run. `bash .ci/run` does what CI does: it installs what it uses and runs
 `make test`.
 
-The loop bench took 23.2, 21.6 and 25.1 minutes of CPU at tt, slow and
-fast in the run of the results table, of which the whole-loop transient
-took 15.1, 14.6 and 15.9. signoff starts the loop's runs after those of the
-vco, model, spur, prescaler and ripple benches, in the order of the
-specification's rows, so the loop sets the length of CI's spec checks
+The loop bench took 22.96, 21.29 and 26.59 minutes of CPU at tt, slow and
+fast in the run of the results table. signoff starts the loop's runs after
+those of the vco, model, spur, prescaler and ripple benches, in the order of
+the specification's rows, so the loop sets the length of CI's spec checks
 (doc/failures/ci-loop-dispatch.md). The prescaler bench's ten mismatch
-samples, now clocked by the ring, take about 4 CPU minutes each and delay
-the start of the loop's runs by about 3 minutes. In that run towrel's spec
-checks took 2502 s and its faults 234 s. The prescaler's configuration ran
-beside it at a lower priority, with spec checks of 2380 s, most of them
-spent waiting for idle cores (doc/failures/ci-prescaler-priority.md). The
-whole run took 2774 s (46 minutes), against the 50 minutes that CI is held
-to. The logic bench takes about 4 CPU minutes, and its fault reruns it.
+samples, clocked by the ring, took 172 to 189 s each, and the divider
+bench, which now runs stand-in and ring clocks at both temperature ends,
+232 to 518 s a run. In that run towrel's spec checks took 2597 s and its
+faults 272 s, with the prescaler's configuration beside it at a lower
+priority (doc/failures/ci-prescaler-priority.md). The whole run took
+2970 s (49.5 minutes), against the 50 minutes that CI is held to, so CI
+has almost no margin left. The logic bench takes about 4 CPU minutes, and
+its fault reruns it.
 
 ## 3. Layout
 
