@@ -35,8 +35,8 @@ RTL in Icarus Verilog around that model. Every other figure is a
 simulation with the kit's models in which bddr is its extracted layout and
 every other block its schematic with junction areas and estimated wire
 loads; "bddr extracted" marks the benches that hold bddr. The figures are
-those of a run of `bash .ci/run` on a clean clone of commit 419a535 on
-2026-12-22. doc/results.rst holds the same table with the model's and the
+those of a run of `bash .ci/run` on a clean clone of commit 55d3619 on
+2026-12-22, equal to those of the run of 419a535 before it. doc/results.rst holds the same table with the model's and the
 loop's own figures, and doc/datasheet.rst the methods, the crossings and
 the plots.
 
@@ -167,19 +167,22 @@ doc/results.rst, the plots of doc/ and tests/cases/ from the last sign-off
 run. `bash .ci/run` does what CI does: it installs what it uses and runs
 `make test`.
 
-The loop bench took 22.96, 21.29 and 26.59 minutes of CPU at tt, slow and
-fast in the run of the results table. signoff starts the loop's runs after
-those of the vco, model, spur, prescaler and ripple benches, in the order of
-the specification's rows, so the loop sets the length of CI's spec checks
-(doc/failures/ci-loop-dispatch.md). The prescaler bench's ten mismatch
-samples, clocked by the ring, took 172 to 189 s each, and the divider
-bench, which now runs stand-in and ring clocks at both temperature ends,
-232 to 518 s a run. In that run towrel's spec checks took 2597 s and its
-faults 272 s, with the prescaler's configuration beside it at a lower
-priority (doc/failures/ci-prescaler-priority.md). The whole run took
-2970 s (49.5 minutes), against the 50 minutes that CI is held to, so CI
-has almost no margin left. The logic bench takes about 4 CPU minutes, and
-its fault reruns it.
+The loop bench took 7.8, 6.8 and 9.1 minutes of CPU at tt, slow and fast
+in the run of the results table (bash .ci/run on a clean clone of 55d3619,
+1078 s in all). signoff starts the loop's runs after those of the vco,
+model, spur, prescaler and ripple benches, in the order of the
+specification's rows, so the loop sets the length of CI's spec checks
+(doc/failures/ci-loop-dispatch.md). In that run the prescaler bench's ten
+mismatch samples, clocked by the ring, took 53 to 70 s each, and the
+divider bench, which runs stand-in and ring clocks at both temperature
+ends, 102 to 137 s a run; towrel's spec checks took 947 s and its faults
+112 s, with the prescaler's configuration beside it at a lower priority
+(doc/failures/ci-prescaler-priority.md). Its figures equal, to the last
+digit, those of a run of 419a535 (55d3619 changes only the docs) on this
+machine before a restart, which took 2970 s because every ngspice run took
+about three times as long (the loop bench 22.96, 21.29 and 26.59 CPU
+minutes); on such a machine CI's 50 minutes leave little margin. The logic
+bench took about 4 CPU minutes in that run, and its fault reruns it.
 
 ## 3. Layout
 
