@@ -36,9 +36,9 @@ simulation with the kit's models in which bddr is its extracted layout and
 every other block its schematic with junction areas and estimated wire
 loads; "bddr extracted" marks the benches that hold bddr. The figures are
 those of a run of `bash .ci/run` on a clean clone of commit 55d3619 on
-2026-12-22, equal to those of the run of 419a535 before it. doc/results.rst holds the same table with the model's and the
-loop's own figures, and doc/datasheet.rst the methods, the crossings and
-the plots.
+2026-12-22, equal to those of the run of 419a535 before it. doc/results.rst
+holds the same table with the model's and the loop's own figures, and
+doc/datasheet.rst the methods, the crossings and the plots.
 
 | Row | Limit | tt | slow | fast | Bench, from |
 |---|---|---|---|---|---|
@@ -182,7 +182,8 @@ digit, those of a run of 419a535 (55d3619 changes only the docs) on this
 machine before a restart, which took 2970 s because every ngspice run took
 about three times as long (the loop bench 22.96, 21.29 and 26.59 CPU
 minutes); on such a machine CI's 50 minutes leave little margin. The logic
-bench took about 4 CPU minutes in that run, and its fault reruns it.
+bench took 102 s of wall time in a second run, on 8775ab7, and its fault reruns
+it.
 
 ## 3. Layout
 
