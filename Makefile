@@ -65,17 +65,35 @@ signoff-prescaler: $(VENV)/ready $(GDS)
 	nice -n 10 $(SIGNOFF) run $(PRESCALER)
 
 # each block's shortest bench at the crossings of the ranges, outside CI
+# Every bench runs at both crossings before the target fails, naming each run
+# that failed and each row that was not met.
 CROSSING_BENCHES := pfd cp lf ldo ring ckgen bddr counters retime divider bias prescaler vwin
 CROSSING_CORNERS := cold_slow hot_fast
 crossings: $(VENV)/ready $(GDS)
 	mkdir -p build/crossings
+	@rm -f build/crossings/misses.txt; \
 	for corner in $(CROSSING_CORNERS); do \
 	  for bench in $(CROSSING_BENCHES); do \
-	    $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner \
-	      > build/crossings/$$bench.$$corner.txt 2>&1 || echo "$$bench at $$corner failed"; \
+	    log=build/crossings/$$bench.$$corner.txt; \
+	    echo "$$bench at $$corner"; \
+	    $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner > $$log 2>&1; \
+	    status=$$?; \
+	    cat $$log; \
+	    if [ $$status -ne 0 ]; then \
+	      echo "crossings: $$bench at $$corner exited $$status" >> build/crossings/misses.txt; \
+	    fi; \
+	    if ! grep -q '^row ' $$log; then \
+	      echo "crossings: $$bench at $$corner printed no row" >> build/crossings/misses.txt; \
+	    fi; \
+	    grep '^row ' $$log | grep -v '^row [^,]*, met ' \
+	      | sed "s|^|crossings: $$bench at $$corner: |" >> build/crossings/misses.txt; \
 	  done; \
-	done
-	cat build/crossings/*.txt
+	done; \
+	touch build/crossings/misses.txt; \
+	if [ -s build/crossings/misses.txt ]; then \
+	  cat build/crossings/misses.txt; exit 1; \
+	fi; \
+	echo "crossings: every run finished and every row was met"
 
 # plots of doc/ from the last signoff run's folders
 plots: $(VENV)/ready

@@ -30,7 +30,7 @@ XDOF  off_in  off  vdd 0 drive
 VCA  vctrl_a 0 {0.585*vdd} ac 1
 IBA  ibn_a   0 10u
 XA   vctrl_a en_a ibn_a vreg_a vdda 0 ldo
-RSA  vreg_a  0      700
+RSA  vreg_a  0      350
 RRA  vreg_a  ring_a 1e12
 VRA  ring_a  0      {0.69*0.585*vdd}
 CLA  vreg_a  0      2p
@@ -38,7 +38,7 @@ CLA  vreg_a  0      2p
 VCC  vctrl_c 0 {0.40*vdd} ac 1
 IBC  ibn_c   0 10u
 XC   vctrl_c en ibn_c vreg_c vdd 0 ldo
-RSC  vreg_c  0      1.44k
+RSC  vreg_c  0      720
 RRC  vreg_c  ring_c 1e12
 VRC  ring_c  0      {0.69*0.40*vdd}
 CLC  vreg_c  0      2p
@@ -46,7 +46,7 @@ CLC  vreg_c  0      2p
 VCD  vctrl_d 0 {0.77*vdd} ac 1
 IBD  ibn_d   0 10u
 XD   vctrl_d en ibn_d vreg_d vdd 0 ldo
-RSD  vreg_d  0      700
+RSD  vreg_d  0      350
 RRD  vreg_d  ring_d 1e12
 VRD  ring_d  0      {0.69*0.77*vdd}
 CLD  vreg_d  0      2p
@@ -57,21 +57,21 @@ CLD  vreg_d  0      2p
 VCB  vctrl_b 0 {0.77*vdd}
 IBB  ibn_b   0 10u
 XB   vctrl_b en ibn_b vreg_b vddb 0 ldo
-RSB  vreg_b  0 700
+RSB  vreg_b  0 350
 CLB  vreg_b  0 2p
 
 * ----------------------------------------------------------------
-* tracking at 1.5 mA and dropout at 3 mA
+* tracking at 3 mA, and dropout at 6.5 mA, the ring's current at VWH at fast and -40 C
 * ----------------------------------------------------------------
 VCE  vctrl_e 0 {0.585*vdd}
 IBE  ibn_e   0 10u
 XE   vctrl_e en ibn_e vreg_e vdd 0 ldo
-ILE  vreg_e  0 1.5m
+ILE  vreg_e  0 3m
 CLE  vreg_e  0 2p
 VCF  vctrl_f 0 {0.77*vdd}
 IBF  ibn_f   0 10u
 XF   vctrl_f en ibn_f vreg_f vdd 0 ldo
-ILF  vreg_f  0 3m
+ILF  vreg_f  0 6.5m
 CLF  vreg_f  0 2p
 
 * ----------------------------------------------------------------
@@ -109,11 +109,11 @@ let keep = 0*vector(16)
 setplot op1
 
 * own current at the window centre
-let keep[1] = -i(VDDA) - v(vreg_a)/700
+let keep[1] = -i(VDDA) - v(vreg_a)/350
 let power_uw = 1e6*$vs*keep[1]
 echo "power_uw = $&power_uw"
 
-* tracking at five points of the window, 1.5 mA
+* tracking at five points of the window, 3 mA
 foreach ratio 0.40 0.4925 0.585 0.6775 0.77
   let vc = $ratio*$vs
   alter VCE dc = $&vc
@@ -123,7 +123,7 @@ end
 let track_mv = 1000*keep[0]
 echo "track_mv = $&track_mv"
 
-* dropout at 3 mA: the VCTRL at which the error has grown by 10 mV over
+* dropout at 6.5 mA: the VCTRL at which the error has grown by 10 mV over
 * its value at the window centre, by bisection above the window top
 alter VCF dc = $vmid
 op
@@ -147,7 +147,7 @@ op
 let dropout_mv = 1000*($vs - v(vreg_f))
 echo "dropout_mv = $&dropout_mv"
 
-* transfer with the resistors, 1.5 mA at the centre and top and 0.5 mA
+* transfer with the resistors, 3 mA at the centre and top and 1 mA
 * at the bottom, and supply rejection
 ac dec 40 10k 1g
 let ga = db(v(vreg_a))
@@ -164,16 +164,16 @@ meas ac psrr find rej at=1meg
 let psrr_1mhz_db = psrr
 echo "psrr_1mhz_db = $&psrr_1mhz_db"
 
-* transfer with the ring, 1 mA at the centre, 3 mA at the top and
-* 0.3 mA at the bottom
+* transfer with the ring, 2 mA at the centre, 6.5 mA at the top and
+* 0.6 mA at the bottom
 alter RSA = 1e12
 alter RSC = 1e12
 alter RSD = 1e12
-let rr = $vmid/(3.2*1e-3)
+let rr = $vmid/(3.2*2e-3)
 alter RRA = $&rr
-let rr = $vlo/(3.2*0.3e-3)
+let rr = $vlo/(3.2*0.6e-3)
 alter RRC = $&rr
-let rr = $vhi/(3.2*3e-3)
+let rr = $vhi/(3.2*6.5e-3)
 alter RRD = $&rr
 ac dec 40 10k 1g
 let ga = db(v(vreg_a))
@@ -182,24 +182,24 @@ let gd = db(v(vreg_d))
 let lim_a = ga[0] - 3
 let lim_c = gc[0] - 3
 let lim_d = gd[0] - 3
-meas ac f3_1ma when ga=$&lim_a fall=1
+meas ac f3_2ma when ga=$&lim_a fall=1
 meas ac f3_bottom when gc=$&lim_c fall=1
 meas ac f3_top when gd=$&lim_d fall=1
-let keep[7] = min(f3_1ma, f3_top)
+let keep[7] = min(f3_2ma, f3_top)
 let keep[8] = f3_bottom
 let keep[9] = max(max(vecmax(ga) - ga[0], vecmax(gc) - gc[0]), vecmax(gd) - gd[0])
 
-* transfer with the ring, 3 mA at the centre and 0.1 mA at the bottom
-let rr = $vmid/(3.2*3e-3)
+* transfer with the ring, 6.5 mA at the centre and 0.2 mA at the bottom
+let rr = $vmid/(3.2*6.5e-3)
 alter RRA = $&rr
-let rr = $vlo/(3.2*0.1e-3)
+let rr = $vlo/(3.2*0.2e-3)
 alter RRC = $&rr
 ac dec 40 10k 1g
 let ga = db(v(vreg_a))
 let gc = db(v(vreg_c))
 let lim_a = ga[0] - 3
-meas ac f3_3ma when ga=$&lim_a fall=1
-let bw_ring_mhz = min(keep[7], f3_3ma)/1e6
+meas ac f3_heavy when ga=$&lim_a fall=1
+let bw_ring_mhz = min(keep[7], f3_heavy)/1e6
 let bw_mhz = min(keep[5]/1e6, bw_ring_mhz)
 let bw_bottom_mhz = keep[8]/1e6
 let peaking_db = max(max(keep[6], keep[9]), vecmax(ga) - ga[0])
@@ -210,9 +210,9 @@ echo "bw_bottom_mhz = $&bw_bottom_mhz"
 echo "peaking_db = $&peaking_db"
 echo "peaking_light_db = $&peaking_light_db"
 
-* output noise at the centre, 700 Ohm, 0.1 to 25 MHz
+* output noise at the centre, 350 Ohm, 0.1 to 25 MHz
 alter RRA = 1e12
-alter RSA = 700
+alter RSA = 350
 noise v(vreg_a) VCA dec 20 100k 25meg
 setplot previous
 let nv = 1e9*onoise_spectrum

@@ -48,7 +48,7 @@ VAMLDO vct4   vldo4  0
 XCP4   up4 upb4 dn4 dnb4 ibcp4 c04 c14 c24 vcp4 vdd 0 cp
 XLF4   vlf4 vpreset4 preset4 vdd 0 lf
 XLDO4  vldo4 en4 ibldo4 vreg4 vdd 0 ldo
-RRING4 vreg4  0      700  $ ring stand-in, 1.5 mA
+RRING4 vreg4  0      350  $ ring stand-in, 3 mA
 
 .options method=trap
 
