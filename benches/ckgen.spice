@@ -10,8 +10,8 @@ ckgen: rising-edge skew, duty and power at the top level's load, and toggling at
 * same VREG, so swing, edges and mismatch follow VREG and the corner as the
 * ring's do.
 .subckt ckgen_ring_stage IN OUT VREG VSS
-XP OUT IN VREG VREG sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XN OUT IN VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3  ad=2.9 as=2.9 pd=20.58 ps=20.58
+XP OUT IN VREG VREG sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XN OUT IN VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3  ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends ckgen_ring_stage
 
 * The load of a ring node gives the ring's edges at 1 GHz (about 110 to
@@ -24,8 +24,8 @@ XN OUT IN VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3  ad=2.9 as=2.9 pd=20.
 .param MC_MM_SWITCH=0
 X1      IN  MID VREG VSS ckgen_ring_stage
 X2      MID OUT VREG VSS ckgen_ring_stage
-Cload_m MID VSS 90f
-Cload_o OUT VSS 90f
+Cload_m MID VSS 180f
+Cload_o OUT VSS 180f
 .ends ckgen_phase
 
 * ================================================================
@@ -217,10 +217,10 @@ end
 alter @vreg[dc] = $&vhigh
 alter @vinp[pulse] = [ 0 $&vhigh 0.2n 20p 20p 122.857p 285.714p ]
 alter @vinn[pulse] = [ $&vhigh 0 0.2n 20p 20p 122.857p 285.714p ]
-alter @c.xphp.cload_m[capacitance] = 20e-15
-alter @c.xphp.cload_o[capacitance] = 20e-15
-alter @c.xphn.cload_m[capacitance] = 20e-15
-alter @c.xphn.cload_o[capacitance] = 20e-15
+alter @c.xphp.cload_m[capacitance] = 40e-15
+alter @c.xphp.cload_o[capacitance] = 40e-15
+alter @c.xphn.cload_m[capacitance] = 40e-15
+alter @c.xphn.cload_o[capacitance] = 40e-15
 tran 5p 18n 0 5p
 let n = length(time)
 let per = 285.714e-12

@@ -11,19 +11,19 @@ prescaler: bddr clocked by ckgen from stand-in ring phases, top speed and MC tim
 
 * ring phase stand-in
 * Two ring inverters on VREG give CKP and CKN the ring's source impedance.
-* The 110 fF node load stands for the ring node's own, and sets the 20 to
-* 80 percent edges to 134 ps rising and 103 ps falling at 1 GHz, VPRESET
-* and tt (the ring's phases: 135 and 111 ps).
+* The 240 fF node load stands for the ring node's own, and sets the 20 to
+* 80 percent edges to 135 ps rising and 100 ps falling at 1 GHz, VPRESET
+* and tt (the ring's phases: 134 and 114 ps).
 * The stand-in's devices carry no mismatch, because its two chains are not
 * tied together as the ring's are and their own mismatch moved the CKP to
 * CKN crossings by up to 5 ps.
 .subckt ring_phase IN OUT VREG VSS
 .param MC_MM_SWITCH=0
-XP1 MID IN  VREG VREG sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8  as=5.8  pd=40.58 ps=40.58
-XN1 MID IN  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3  ad=2.9  as=2.9  pd=20.58 ps=20.58
-XP2 OUT MID VREG VREG sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8  as=5.8  pd=40.58 ps=40.58
-XN2 OUT MID VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3  ad=2.9  as=2.9  pd=20.58 ps=20.58
-Cnode OUT VSS 110f
+XP1 MID IN  VREG VREG sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XN1 MID IN  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3  ad=5.8  as=5.8  pd=40.58 ps=40.58
+XP2 OUT MID VREG VREG sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XN2 OUT MID VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3  ad=5.8  as=5.8  pd=40.58 ps=40.58
+Cnode OUT VSS 240f
 .ends ring_phase
 
 * ----------------------------------------------------------------

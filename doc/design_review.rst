@@ -272,7 +272,9 @@ doc/datasheet.rst.
 The model landing was read against the plan, its clean-clone CI run was
 repeated, and its figures were checked against a loop calculation and
 signals with known answers. Findings 18 to 25 concern the benches, the model
-and the logic. A finding whose repair is not built yet stands in
+and the logic, and findings 26 to 29, from later readings of the same work,
+the prescaler path's temperatures, the logic's plants, the crossings run and
+the output clock's period. A finding whose repair is not built yet stands in
 signoff/pending under its number.
 
 .. list-table::
@@ -438,3 +440,90 @@ signoff/pending under its number.
        rejected_writes_searching (datasheet, section 2.3), which write every
        out-of-range value of each register in lock and during the search,
        and tests/test_plant.py for the model's sequencer.
+
+   * - 26
+     - period_modulation, ring_ck_skew and ring_phase_skew sample mismatch
+       at slow and 105 C alone. At slow and -40 C the ten ring-clocked
+       samples gave up to 17.73 ps of modulation, 9.59 ps of CK to CKB skew
+       (three samples over 8 ps) and 5.66 ps of ring crossing skew (two
+       over 4 ps), against 10.67, 6.29 and 2.79 ps at 105 C.
+     - serious
+     - The three rows sample the same twenty ring-clocked runs at slow, ten
+       at -40 C and ten at 105 C, and ck_skew and ck_cross_skew take the
+       same temperatures on ckgen's bench. The cold skew came from the
+       ring inverters' threshold mismatch, whose effect on a stage delay
+       nearly doubles as the low-threshold devices lose overdrive at
+       -40 C. The ring's inverters are now twice as wide, its keepers a
+       fifth of the inverter and its band units twice the area
+       (doc/failures/ring-phase-skew-cold.md, two attempts). With that
+       ring, ``signoff sim signoff/towrel.toml prescaler --corner slow``
+       gave at most 11.94 ps of modulation, 7.11 ps of CK to CKB skew and
+       3.48 ps of ring crossing skew over both ends (extracted bddr, the
+       rest schematic), and the cold_slow crossing at most 11.97, 7.29
+       and 3.35 ps.
+     - Rows period_modulation, ring_ck_skew and ring_phase_skew of the
+       prescaler bench at slow, ten fixed-seed samples at -40 C and ten at
+       105 C, and rows ck_skew and ck_cross_skew of the ckgen bench at the
+       same temperatures.
+   * - 27
+     - The logic and ramp benches run towrel_ctrl around plants committed
+       before the ckgen mend and the extracted bddr, whose codes and band
+       time constant differ from the model's of the same run.
+     - moderate
+     - Not built yet.
+     - signoff/pending (review-27).
+   * - 28
+     - ``make crossings`` ends each bench with an echo on failure and
+       always exits 0.
+     - minor
+     - The target still runs every bench at both crossings, then prints
+       each run that exited non-zero, printed no row or left a row not met,
+       and exits non-zero if there was one. On commit da60091 (before the
+       ring mend), ``make crossings CROSSING_BENCHES=prescaler
+       CROSSING_CORNERS=cold_slow`` named ring_ck_skew (9.83 ps) and
+       ring_phase_skew (5.85 ps) and exited non-zero.
+     - ``make crossings`` on the finished tree, whose figures are in the
+       datasheet's crossings section with their commit.
+   * - 29
+     - CK's consecutive periods alternate by about 1 ps in lock where the
+       swallow counter changes the modulus, from bddr's load on ckgen, and
+       obuf will take CK from the same nodes.
+     - minor
+     - Not built yet; it comes with obuf.
+     - signoff/pending (review-29).
+
+6. Findings on the later steps of the plan
+==========================================
+
+Findings 30 to 34 concern the steps that follow the specification (the
+ring and ckgen drawn, half the oscillator gain, and the strobe DLL). None of
+those steps is built, so each finding stands in signoff/pending under its
+number until its step is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 60 36
+
+   * - No.
+     - Failing case
+     - Covered by
+   * - 30
+     - With VREG = (VCTRL + VPRESET)/2 from a bare ladder tap, VDD reaches
+       VREG at 0.29 and the tap's noise adds 11 nV/rtHz on VREG.
+     - signoff/pending (review-30).
+   * - 31
+     - At slow and 105 C band 0 already needs VREG 59 mV above VPRESET for
+       1000 MHz (75 mV since the ring mend of finding 26), so half the gain
+       or an extraction factor below about 0.7 loses 1000 MHz.
+     - signoff/pending (review-31).
+   * - 32
+     - Two DLL regulators put their offset difference into the quarter
+       cycle.
+     - signoff/pending (review-32).
+   * - 33
+     - A one-sided DLL load on CK moves ckgen's skew and the period
+       modulation.
+     - signoff/pending (review-33).
+   * - 34
+     - The DLL locks at zero delay at the fast corner.
+     - signoff/pending (review-34).
