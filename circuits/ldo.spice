@@ -14,14 +14,14 @@ XNB1 NBIAS ENB   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15   ad=0.29 as=0.29 pd
 * ---------------------------------------------------------------- error amplifier
 * The feedback input sits on the diode side of the mirror, so that a
 * rising VREG lifts the pass gate.
-XNT TAIL NBIAS VSS  VSS sky130_fd_pr__nfet_01v8     w=100 l=1 nf=10 ad=29   as=29   pd=200.58 ps=200.58 $ 250 uA, 12.5 times XNB0
-XN1 D1   VREG  TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=400 l=1 nf=40 ad=116  as=116  pd=800.58 ps=800.58 $ weak inversion, 2.7 mS sets the thermal floor
+XNT TAIL NBIAS VSS  VSS sky130_fd_pr__nfet_01v8     w=160 l=1 nf=16 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 400 uA, 20 times XNB0, for the crossover with a 6.5 mA ring
+XN1 D1   VREG  TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=400 l=1 nf=40 ad=116  as=116  pd=800.58 ps=800.58 $ weak inversion, 4.0 mS sets the thermal floor
 XN2 GATE VCTRL TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=400 l=1 nf=40 ad=116  as=116  pd=800.58 ps=800.58 $ low-threshold NMOS, far less flicker than the standard device
 * The mirror runs at about the pass device's current density, so D1 sits
 * near the gate and XN1 and XN2 see nearly the same drain voltage at the
 * top of the window, where supply ripple would otherwise turn into offset.
-XP1 D1   D1    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=29   as=29   pd=200.58 ps=200.58 $ 100 um2 each for flicker
-XP2 GATE D1    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=29   as=29   pd=200.58 ps=200.58
+XP1 D1   D1    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=32 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ the pass device's density at 3 mA
+XP2 GATE D1    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=32 ad=92.8 as=92.8 pd=640.58 ps=640.58
 
 * ---------------------------------------------------------------- compensation
 * The gate is the dominant pole and is loaded to VDD, not to ground, so
@@ -29,22 +29,29 @@ XP2 GATE D1    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=29   as=2
 XRZ GATE GZ  VSS sky130_fd_pr__res_high_po w=9 l=1 $ 83 Ohm, zero near the output pole at light load
 XCC1 GZ  VDD ldo_cap4
 XCC2 GZ  VDD ldo_cap4
+XCC3 GZ  VDD sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85 $ 16.2 pF in all, for the peaking of the wider pass device
 
 * ---------------------------------------------------------------- pass device
+* Five units keep the gate high enough at 6.5 mA that XN2 stays out of
+* triode near VDD. Half the length would do it with less gate capacitance,
+* but it lost 2 to 3 dB of rejection at full dropout.
 XPP0 VREG GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=960 l=1 nf=96 ad=278.4 as=278.4 pd=1920.58 ps=1920.58 $ low Vsg for the dropout
 XPP1 VREG GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=960 l=1 nf=96 ad=278.4 as=278.4 pd=1920.58 ps=1920.58 $ l=1 for output resistance
-XPP2 VREG GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=960 l=1 nf=96 ad=278.4 as=278.4 pd=1920.58 ps=1920.58 $ third unit for the rejection at full dropout
+XPP2 VREG GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=960 l=1 nf=96 ad=278.4 as=278.4 pd=1920.58 ps=1920.58
+XPP3 VREG GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=960 l=1 nf=96 ad=278.4 as=278.4 pd=1920.58 ps=1920.58
+XPP4 VREG GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=960 l=1 nf=96 ad=278.4 as=278.4 pd=1920.58 ps=1920.58
 
 * ---------------------------------------------------------------- output damping
-* Above a few MHz this network holds the output resistance near 400 Ohm,
+* Above a few MHz this network holds the output resistance near 350 Ohm,
 * so a light ring cannot pull the output pole below crossover. A plain
 * capacitor would move that pole down instead.
-XRS  VREG SN VSS sky130_fd_pr__res_high_po w=2 l=1.2 $ 395 Ohm
+XRS  VREG SN VSS sky130_fd_pr__res_high_po w=2 l=0.9 $ 347 Ohm, with 43 pF for the wider pass device's drain
 XCS1 SN   VSS ldo_cap4
 XCS2 SN   VSS ldo_cap4
 XCS3 SN   VSS ldo_cap4
 XCS4 SN   VSS ldo_cap4
 XCS5 SN   VSS ldo_cap4
+XCS6 SN   VSS ldo_cap4
 
 * ---------------------------------------------------------------- enable
 XPI ENB  EN  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15   ad=0.29  as=0.29  pd=2.58 ps=2.58
@@ -53,8 +60,8 @@ XPE GATE EN  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15   ad=0.58  as=0.58  pd=4
 XNE VREG ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15   ad=0.58  as=0.58  pd=4.58 ps=4.58 $ VREG pull-down
 
 * ---------------------------------------------------------------- wire loads
-Cw_gate  GATE  VSS 15f $ spans the pass array
-Cw_vreg  VREG  VSS 15f
+Cw_gate  GATE  VSS 25f $ spans the five pass units
+Cw_vreg  VREG  VSS 25f
 Cw_sn    SN    VSS 5f
 Cw_d1    D1    VSS 3f
 Cw_tail  TAIL  VSS 3f
