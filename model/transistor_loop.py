@@ -224,11 +224,17 @@ XTOP ref en pfden preset vwclk {bt} bf0 bf1 bf2
 Cl_whi whi 0 5f
 Cl_wlo wlo 0 5f
 .ic v(xtop.vctrl)={setting.vctrl:.6f} v(xtop.xlf.vz)={setting.vctrl:.6f}
+* VREG follows VCTRL, so the operating point is seeded there. Gmin and source
+* stepping alone failed at fast with the wider regulator.
+.nodeset v(xtop.vreg)={setting.vctrl:.6f}
 {starts}
 {KICK}
 
 .options {options}
 {BATCH}
+* Near REF's edges the time step falls to a few 1e-17 s at fast, which ten
+* digits print as repeated times, so the waveforms are written with fifteen.
+set numdgt=15
 save v(ref) v(fb) i(VDD) v(vdd) v(xtop.vctrl) {vwin_saves}
 tran {timing.step} {timing.stop} 0 {timing.step}
 let vctrl = v(xtop.vctrl)
