@@ -1017,10 +1017,14 @@ The comparators' tails carry twelve times the reference, and their 7 um
 input devices load CKP and CKN with about 16 fF at tt. Mismatch in the
 input devices and the mirrors moves the rising and the falling crossing in
 opposite directions, so it appears as CK to CKB skew
-(doc/failures/ckgen-ring-skew.md). The table gives the figures of
-``signoff sim signoff/towrel.toml ckgen --corner CORNER`` with ten
-mismatch samples at slow (schematic, extracted bddr), after the mend, and
-the figures of the same testbench with the earlier ckgen.
+(doc/failures/ckgen-ring-skew.md). The table gives the figures of the
+ckgen bench in ``bash .ci/run`` on a clean clone of commit e5d28cc, with
+ten mismatch samples at slow at each temperature end (schematic, extracted
+bddr), and the figures of the same testbench with the earlier ckgen at slow
+and 105 C. Power, delay and input load at slow and fast are taken at each
+corner's own temperature (105 and -40 C). The testbench's stand-in phases
+took the wider ring's devices with twice their node load along with the
+ring's mend of section 4.9.
 
 .. list-table::
    :header-rows: 1
@@ -1031,16 +1035,28 @@ the figures of the same testbench with the earlier ckgen.
      - slow
      - fast
      - slow, earlier ckgen
-   * - ck_skew, ten samples (ps)
+   * - ck_skew, ten samples at -40 C (ps)
      - at most 8
      -
-     - 0.03 to 5.07
+     - 0.07 to 5.92
+     -
+     -
+   * - ck_skew, ten samples at 105 C (ps)
+     - at most 8
+     -
+     - 0.07 to 4.93
      -
      - 0.10 to 7.29
-   * - ck_cross_skew, ten samples (ps)
+   * - ck_cross_skew, ten samples at -40 C (ps)
      - at most 8
      -
-     - 0.57 to 2.92
+     - 2.56 to 4.89
+     -
+     -
+   * - ck_cross_skew, ten samples at 105 C (ps)
+     - at most 8
+     -
+     - 0.62 to 2.69
      -
      - 0.90 to 4.00
    * - ck_low_end at -40 and 105 C
@@ -1058,33 +1074,76 @@ the figures of the same testbench with the earlier ckgen.
    * - ck_power (mW)
      - at most 2.0
      - 1.84
-     - 1.63
-     - 2.09
+     - 1.64
+     - 2.10
      - 1.38 (1.54 at tt)
    * - delay from CKP to CK (ps)
      - reported
-     - 282
-     - 361
-     - 219
+     - 283
+     - 359
+     - 220
      - 408
    * - input load on CKP (fF)
      - reported
-     - 16.1
-     - 14.2
-     - 17.1
+     - 16.3
+     - 14.6
+     - 17.2
      - 7.4
 
-Clocked by the ring at slow with ten mismatch samples, ``signoff sim
-signoff/towrel.toml prescaler --corner slow --samples 10`` gave 0.22 to
-6.18 ps of CK to CKB skew (row ring_ck_skew), 0.33 to 2.83 ps of the
-ring's own crossing skew and 0.64 to 9.68 ps of period modulation, against
-0.55 to 10.25 ps, 0.30 to 2.90 ps and 1.42 to 15.43 ps with the earlier
-ckgen (extracted bddr, the rest schematic). The heavier input moved the
-ring's code for 800 MHz from 8 to 6 or 7, and VREG at 1000 MHz (code 0)
-from 46.3 to 49.2 mV above VPRESET to 57.5 to 60.4 mV. In ``signoff sim
-signoff/towrel.toml vco --corner slow`` the ring with ckgen reached
-1449 MHz at 105 C and 1870 MHz at -40 C, against 1475 and 1902 MHz
-before, with its bands overlapping by at least 97.97 percent.
+The skew of CK and CKB with ckgen clocked by the ring itself is in section
+4.9.
+
+4.9 The ring's phase skew
+-------------------------
+
+A divide-by-1.5 output takes alternate edges from CK and CKB, so its period
+modulation is about twice the spacing error of their rising edges. Part of
+that error is the ring's own: the threshold mismatch of its inverters
+changes the two rings' duty cycles, and the rising and falling crossings of
+CKP and CKN move apart by their difference. The low-threshold devices lose
+overdrive at the slow corner in the cold (at VREG 1.0 V, about 0.4 V for
+both types at -40 C against 0.7 V for the PMOS and 0.5 V for the NMOS at
+105 C), so the same mismatch gives nearly twice the skew at -40 C. The ring's
+inverters are therefore 40 and 20 um wide, its keepers a fifth of them, and
+its band units twice the capacitor area of the first ring, which had skews
+of up to 5.66 ps at the ring and 9.59 ps at CK at slow and -40 C
+(doc/failures/ring-phase-skew-cold.md). The wider ring draws about 1.9 mA
+at tt and VPRESET, and the regulator was mended for its current
+(doc/failures/ldo-ring-current-doubled.md).
+
+The prescaler bench's mismatch runs (benches/prescaler_ring.spice) clock
+ckgen from the ring at the codes that towrel_ctrl's search finds for 800
+and 1000 MHz, with VREG trimmed onto each, and take ten fixed-seed samples
+at slow at -40 C and ten at 105 C. The table gives the range over the ten
+samples at each end, the larger of the two codes in each, from ``bash
+.ci/run`` on a clean clone of commit e5d28cc (extracted bddr, the rest
+schematic), with the same figures before the ring's mend from ``signoff
+sim signoff/towrel.toml prescaler --corner slow --at temp=-40`` on commit
+d447417. Each sample took 0.84 to 1.12 minutes of CPU in that CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - -40 C
+     - 105 C
+     - -40 C, earlier ring
+   * - period_modulation (ps)
+     - at most 20
+     - 1.13 to 11.94
+     - 1.15 to 8.71
+     - 1.71 to 17.73
+   * - ring_ck_skew, CK to CKB (ps)
+     - at most 8
+     - 0.62 to 7.11
+     - 0.15 to 6.23
+     - 0.53 to 9.59
+   * - ring_phase_skew, CKP to CKN crossings (ps)
+     - at most 4
+     - 0.20 to 3.48
+     - 0.24 to 1.85
+     - 0.41 to 5.66
 
 5. Crossings
 ============
@@ -1092,21 +1151,21 @@ before, with its bands overlapping by at least 97.97 percent.
 ``make crossings`` runs each block's shortest bench once, outside CI, at
 the crossings that the specification's ranges allow: cold_slow (ss,
 1.71 V, -40 C, low R and C) and hot_fast (ff, 1.71 V, 105 C, high R and C).
-The table gives each row's figure there, from the run recorded in
-build/crossings at the end of the model's work (schematic). The figures of
-the pfd, bddr, counters, retime and bias benches come from ``signoff sim
-signoff/crossings.toml BENCH --corner cold_slow,hot_fast`` with the rows of
-section 4.6, at each crossing's own temperature (schematic).
+A row that names its temperatures keeps them there, so the rows sampled at
+-40 and 105 C take ten samples at each end of each crossing, and
+vctrl_leakage stays at 105 C. The target runs every bench at both crossings
+and then exits non-zero, naming each, if a run failed, printed no row or
+left a row unmet.
 
-The retimer's margin at a crossing is the divider bench's retime_margin,
-which times the retimed TC against ckgen's edges from the ring and against
-the stand-in clocks at every S. Its figures come from ``signoff sim
-signoff/crossings.toml divider --corner cold_slow --at temp=-40`` and
-``signoff sim signoff/crossings.toml divider --corner hot_fast --at
-temp=105`` on commit 920b896 (schematic, bddr extracted), and the retime
-bench's rows from its runs at the same crossings and commit. The retime
-bench's retime_sample_margin takes fixed delays from its clocks to PCK and
-TC, so it shows the retimer alone and not its margin in the divider.
+The table gives each row's figure at the two crossings from ``make
+crossings`` on a clean clone of commit 8a1f5af, which finished every run
+with every row met in 22 minutes (schematic, with the extracted bddr in the
+ckgen, bddr, divider and prescaler benches). The retimer's margin at a
+crossing is the divider bench's retime_margin, which times the retimed TC
+against ckgen's edges from the ring and against the stand-in clocks at
+every S. The retime bench's retime_sample_margin takes fixed delays from
+its clocks to PCK and TC, so it shows the retimer alone and not its margin
+in the divider.
 
 .. list-table::
    :header-rows: 1
@@ -1117,20 +1176,20 @@ TC, so it shows the retimer alone and not its margin in the divider.
      - hot_fast
    * - ldo_psrr (dB)
      - at least 46
-     - 55.3
-     - 52.5
+     - 56.1
+     - 52.2
    * - ldo_noise_1mhz, ldo_noise_100khz (nV/rtHz)
      - at most 8, 12
-     - 3.96, 4.76
-     - 6.09, 6.74
+     - 3.40, 4.00
+     - 5.21, 5.69
    * - ldo_dropout (mV)
      - at most 300
-     - 160
-     - 95
+     - 226
+     - 116
    * - ldo_bandwidth (MHz)
      - at least 20
-     - 64.6
-     - 27.6
+     - 66.8
+     - 29.1
    * - pump_mismatch (%)
      - at most 2
      - 1.72
@@ -1139,14 +1198,14 @@ TC, so it shows the retimer alone and not its margin in the divider.
      - at most 10
      - 0.0076
      - 0.0076
-   * - ck_skew, ten samples (ps)
+   * - ck_skew, ten samples at -40 C and ten at 105 C (ps)
      - at most 8
-     - 0.04 to 5.83
-     - 0.15 to 3.81
-   * - ck_cross_skew, ten samples (ps)
+     - 0.02 to 5.68, 0.00 to 4.98
+     - 0.23 to 4.48, 0.17 to 3.73
+   * - ck_cross_skew, ten samples at -40 C and ten at 105 C (ps)
      - at most 8
-     - 2.69 to 5.00
-     - 1.05 to 2.39
+     - 2.66 to 4.99, 0.49 to 2.57
+     - 0.90 to 2.51, 1.18 to 2.54
    * - ck_low_end at -40 and 105 C
      - CK toggles
      - yes
@@ -1157,16 +1216,16 @@ TC, so it shows the retimer alone and not its margin in the divider.
      - yes
    * - ck_power (mW)
      - at most 2.0
-     - 1.41
+     - 1.42
      - 1.81
-   * - lock_offset_800, lock_offset_1000 (mV)
+   * - lock_offset_800, lock_offset_1000, worse of -40 and 105 C (mV)
      - within 100
-     - -0.6, 42.4
-     - -3.3, 3.6
+     - -1.2, 71.8
+     - -0.6, 1.5
    * - band_settle (ns)
      - at most 10
-     - 2.76
-     - 1.50
+     - 5.07
+     - 0.47
    * - bddr_moduli (failed runs of 8)
      - 0
      - 0
@@ -1177,40 +1236,40 @@ TC, so it shows the retimer alone and not its margin in the divider.
      - 1.6, 2.0
    * - mc_timing at -40 and 105 C
      - at most 0.5
-     - 0.340, 0.318
-     - 0.204, 0.186
-   * - period_modulation, ten samples (ps)
+     - 0.327, 0.298
+     - 0.195, 0.179
+   * - period_modulation, ten samples at -40 C and ten at 105 C (ps)
      - at most 20
-     - 1.26 to 18.46
-     - 0.96 to 9.09
-   * - ring_ck_skew, ten samples (ps)
+     - 0.80 to 11.97, 0.81 to 8.86
+     - 0.93 to 9.26, 1.15 to 8.56
+   * - ring_ck_skew, the same samples (ps)
      - at most 8
-     - 1.10 to 9.98, missed in three samples
-     - 0.42 to 5.94
-   * - ring_phase_skew, ten samples (ps)
+     - 0.21 to 7.29, 0.20 to 5.95
+     - 1.04 to 6.20, 0.35 to 5.99
+   * - ring_phase_skew, the same samples (ps)
      - at most 4
-     - 0.60 to 5.86, missed in two samples
-     - 0.16 to 3.02
+     - 0.22 to 3.35, 0.10 to 2.00
+     - 0.12 to 2.29, 0.08 to 2.05
    * - counter_counts (failed runs of 18)
      - 0
      - 0
      - 0
    * - counters: PCK to MC (ps)
-     - 
+     -
      - 200
-     - 125
+     - 132
    * - retime_margin, divider bench (ps)
      - at least 100
      - 150.5
-     - 207.5
+     - 202.1
    * - divider_count, divider bench (missed intervals of 13)
      - 0
      - 0
      - 0
    * - retime_sample_margin, fixed delays (ps)
      - at least 100
-     - 211
-     - 197
+     - 210.5
+     - 192.3
    * - retime_interval (ps)
      - at most 5
      - 0.03
@@ -1222,35 +1281,36 @@ TC, so it shows the retimer alone and not its margin in the divider.
    * - pfd_transfer (%)
      - at most 5
      - 1.47
-     - 0.67
+     - 2.79
    * - pfd_hold (mV)
      - at most 100
-     - 0.10
+     - 0.11
      - 0.12
    * - bias_ladder (% of VDD)
      - at most 0.5
-     - 0.062
+     - 0.102
      - 0.042
    * - bias_startup, bias_enable (us)
      - at most 13, 3
      - 9.91, 0.59
-     - 9.44, 0.24
+     - 9.96, 0.59
+   * - vwin_offset, ten samples (mV)
+     - at most 15
+     - 4.89
+     - 5.51
+   * - vwin_kickback at -40 and 105 C (mV)
+     - at most 0.1
+     - 0.013
+     - 0.0036
 
-The prescaler rows come from ``signoff sim signoff/crossings.toml prescaler
---corner cold_slow`` and ``--corner hot_fast`` on commit eb7673f, with the
-stand-in phases for the top speed and the MC timing and the ring-clocked
-deck for the ten mismatch samples (schematic, extracted bddr). At the
-cold_slow crossing the ring's own crossing skew reaches 5.86 ps and the CK
-to CKB skew 9.98 ps, while the period modulation holds at 18.46 ps. Both
-skew rows are judged at the slow corner, where they hold, and the misses
-at the crossing are listed in signoff/pending.
-
-The ckgen rows come from ``signoff sim signoff/crossings.toml ckgen
---corner cold_slow`` and ``--corner hot_fast`` with the top level's load
-and the ckgen of section 4.8 (schematic, extracted bddr). Before that
-mend, one of ten samples at cold_slow put CK's and CKB's rising edges
-8.61 ps apart against 8 ps, and ckgen made no CK at 3.5 GHz at -40 C.
-Every row now holds at both crossings.
+At commit eb7673f, before the ring's mend of section 4.9, ``signoff sim
+signoff/crossings.toml prescaler --corner cold_slow`` had given up to
+9.98 ps of CK to CKB skew and 5.86 ps of ring crossing skew in its ten
+samples. With the present target on the tree of commit da60091, ``make
+crossings CROSSING_BENCHES=prescaler CROSSING_CORNERS=cold_slow`` (twenty
+samples) named ring_ck_skew at 9.83 ps and ring_phase_skew at 5.85 ps and
+exited non-zero. The wider ring's bank settles more slowly after a code
+change, 5.07 ns at cold_slow against the row's 10 ns.
 
 6. Power
 ========
@@ -1260,10 +1320,17 @@ at N = 19.5 is in section 3 (row power). It includes every block of the
 macro with vwin (whose bench gives 29 to 46 uW for one of its two
 comparators at 50 MHz), but not obuf, which is not built, nor towrel_ctrl,
 whose share comes from the flow's power report when the flow is built.
-ckgen's power at 1 GHz with the top level's load on CK and CKB is the
-project's row ck_power, 1.84 mW at tt against its budget of 2.0 mW
-(section 4.8). The loop bench's figure predates the mend of ckgen, which
-added about 0.3 mW to the block at its load.
+In ``bash .ci/run`` on a clean clone of commit e5d28cc it was 6.78 mW
+(schematic, bddr extracted), against 4.68 mW in the CI run of commit
+55d3619. The difference is the ring of section 4.9 at twice its width,
+which draws 3.49 mW from VDD through the regulator at 1000 MHz at tt (ring
+bench), and the regulator's larger tail, which adds about 0.25 mW
+(doc/failures/ldo-ring-current-doubled.md). The ring and regulator
+together take about 4.2 mW against the 3.2 mW first budgeted for them,
+now 4.5 mW, and the total stays well inside the specification's 15 mW with
+obuf's 5 mW budget added. ckgen's power at 1 GHz with the top level's load on CK and
+CKB is the project's row ck_power, 1.84 mW at tt against its budget of
+2.0 mW (section 4.8).
 
 7. Plots
 ========
@@ -1288,11 +1355,13 @@ The layout of bddr is in section 4.7 (doc/bddr_layout.png, drawn by
 8. Known limitations
 ====================
 
-- The ring's KVCO at the codes nearest 800 and 1000 MHz spans 1.21 to
-  3.07 GHz/V over the corners and temperature ends (ring bench), wider than
-  the plan's 1.6 to 3.0 GHz/V. The band bank still places 800 and 1000 MHz
-  within 50 mV of VPRESET, and the model's bandwidth and phase margin hold
-  at both temperature ends (section 3).
+- The ring's KVCO at the codes nearest 800 and 1000 MHz spans 1.20 to
+  2.90 GHz/V over the corners and temperature ends (ring bench in ``bash
+  .ci/run`` on a clean clone of commit e5d28cc), below the plan's 1.6 to
+  3.0 GHz/V at its low end (1.20 GHz/V at fast, 105 C and 800 MHz). The
+  band bank places 800 and 1000 MHz within 76 mV of VPRESET (75.3 mV at
+  slow, 105 C and 1000 MHz, row lock_offset_1000), and the model's
+  bandwidth and phase margin hold at both temperature ends (section 3).
 - The model's static phase offset comes from the pump deck with FB from
   the retimer; the transistor loop still settles 10 to 20 ps below it at
   fast and slow (loop bench), which sets most of model_agreement there.

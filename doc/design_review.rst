@@ -456,11 +456,16 @@ signoff/pending under its number.
        -40 C. The ring's inverters are now twice as wide, its keepers a
        fifth of the inverter and its band units twice the area
        (doc/failures/ring-phase-skew-cold.md, two attempts). With that
-       ring, ``signoff sim signoff/towrel.toml prescaler --corner slow``
-       gave at most 11.94 ps of modulation, 7.11 ps of CK to CKB skew and
-       3.48 ps of ring crossing skew over both ends (extracted bddr, the
-       rest schematic), and the cold_slow crossing at most 11.97, 7.29
-       and 3.35 ps.
+       ring, ``bash .ci/run`` on a clean clone of commit e5d28cc gave at
+       most 11.94 ps of modulation, 7.11 ps of CK to CKB skew and 3.48 ps
+       of ring crossing skew over both ends (extracted bddr, the rest
+       schematic), and ``make crossings`` on commit 8a1f5af at most 11.97,
+       7.29 and 3.35 ps at cold_slow. The wider ring draws twice the
+       current, so the regulator was mended for it
+       (doc/failures/ldo-ring-current-doubled.md), and the ring and
+       regulator take about 4.2 mW at tt against the plan's 3.2 mW, which
+       is revised to 4.5 mW. The loop bench measured 6.78 mW at tt in the
+       same CI run, against the specification's 15 mW.
      - Rows period_modulation, ring_ck_skew and ring_phase_skew of the
        prescaler bench at slow, ten fixed-seed samples at -40 C and ten at
        105 C, and rows ck_skew and ck_cross_skew of the ckgen bench at the

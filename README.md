@@ -35,37 +35,37 @@ RTL in Icarus Verilog around that model. Every other figure is a
 simulation with the kit's models in which bddr is its extracted layout and
 every other block its schematic with junction areas and estimated wire
 loads; "bddr extracted" marks the benches that hold bddr. The figures are
-those of a run of `bash .ci/run` on a clean clone of commit 55d3619 on
-2026-12-22, equal to those of the run of 419a535 before it. doc/results.rst
+those of a run of `bash .ci/run` on a clean clone of commit e5d28cc on
+2026-12-22. doc/results.rst
 holds the same table with the model's and the loop's own figures, and
 doc/datasheet.rst the methods, the crossings and the plots.
 
 | Row | Limit | tt | slow | fast | Bench, from |
 |---|---|---|---|---|---|
-| vco_low | at most 800 MHz | 224.9 (temp=105; 2 runs) | 126.3 (temp=105; 2 runs) | 354.3 (temp=105; 2 runs) | vco bench, schematic |
-| vco_high | at least 1000 MHz | 1721 (temp=105; 2 runs) | 1449 (temp=105; 2 runs) | 1996 (temp=105; 2 runs) | vco bench, schematic |
-| band_overlap | at least 20 % | 97.75 (temp=105; 2 runs) | 97.97 (temp=105; 2 runs) | 97.73 (temp=105; 2 runs) | vco bench, schematic |
-| bandwidth_low | at least 1 MHz | 1.784 | 1.456 | 1.738 | model bench, model |
-| bandwidth_high | at most 3 MHz | 1.802 | 1.633 | 1.92 | model bench, model |
-| phase_margin | at least 50 deg | 60.43 | 60.43 | 59.19 | model bench, model |
-| ramp_window | at least 0 mV | 257.5 | 261.3 | 225.2 | model bench, model |
+| vco_low | at most 800 MHz | 221.8 (temp=105; 2 runs) | 127.6 (temp=105; 2 runs) | 341.3 (temp=105; 2 runs) | vco bench, schematic |
+| vco_high | at least 1000 MHz | 1651 (temp=105; 2 runs) | 1399 (temp=105; 2 runs) | 1903 (temp=105; 2 runs) | vco bench, schematic |
+| band_overlap | at least 20 % | 97.84 (temp=105; 2 runs) | 98.06 (temp=105; 2 runs) | 97.82 (temp=105; 2 runs) | vco bench, schematic |
+| bandwidth_low | at least 1 MHz | 1.731 | 1.348 | 1.705 | model bench, model |
+| bandwidth_high | at most 3 MHz | 1.749 | 1.591 | 1.826 | model bench, model |
+| phase_margin | at least 50 deg | 60.81 | 61.07 | 59.27 | model bench, model |
+| ramp_window | at least 0 mV | 245.2 | 243.5 | 211.2 | model bench, model |
 | ramp_hops | at most 0 | 0 | 0 | 0 | model bench, model |
 | ramp_slips | at most 0 | 0 | 0 | 0 | model bench, model |
 | hop_slips | at most 0 | 0 | 0 | 0 | model bench, model |
-| jitter | at most 12 ps | 5.324 | - | - | model bench, model |
-| jitter_stretch (stretch) | at most 9 ps | 5.324 | - | - | model bench, model |
-| ref_spur | at most -35 dBc | -80.97 | -85.23 | -77.91 | spur bench, schematic |
-| period_modulation | at most 20 ps | - | 10.67 (sample 10; 10 runs) | - | prescaler bench, schematic, bddr extracted |
+| jitter | at most 12 ps | 4.892 | - | - | model bench, model |
+| jitter_stretch (stretch) | at most 9 ps | 4.892 | - | - | model bench, model |
+| ref_spur | at most -35 dBc | -80.91 | -85.67 | -77.84 | spur bench, schematic |
+| period_modulation | at most 20 ps | - | 11.94 (temp=-40 sample 9; 20 runs) | - | prescaler bench, schematic, bddr extracted |
 | prescaler_speed | at least 1.2 GHz | 2 (temp=-40; 2 runs) | 1.6 (temp=-40; 2 runs) | 2.4 (temp=-40; 2 runs) | prescaler bench, schematic, bddr extracted |
-| supply_ripple | at most 40 ps | 15.48 | 16.68 | 10.59 | ripple bench, schematic, bddr extracted |
-| lock_tt | at most 100 ps | 28.53 | - | - | loop bench, schematic, bddr extracted |
-| lock | at most 100 ps | 28.53 | 23.86 | 42.02 | loop bench, schematic, bddr extracted |
-| power | at most 15 mW | 4.677 | - | - | loop bench, schematic, bddr extracted |
-| model_agreement | at most 20 % | 3.49 | 6.594 | 5.122 | loop bench, schematic, bddr extracted |
+| supply_ripple | at most 40 ps | 11.72 | 14.3 | 8.207 | ripple bench, schematic, bddr extracted |
+| lock_tt | at most 100 ps | 29.1 | - | - | loop bench, schematic, bddr extracted |
+| lock | at most 100 ps | 29.1 | 24.33 | 41.84 | loop bench, schematic, bddr extracted |
+| power | at most 15 mW | 6.776 | - | - | loop bench, schematic, bddr extracted |
+| model_agreement | at most 20 % | 3.244 | 5.17 | 5.496 | loop bench, schematic, bddr extracted |
 | logic_bench | at most 0 | 0 | - | - | logic bench, RTL around the model |
 | logic_cases | at least 8 | 20 | - | - | logic bench, RTL around the model |
 | reset_test | at most 0 | 0 | - | - | logic bench, RTL around the model |
-| area (stretch) | reported | 1.826e+05 | 1.826e+05 | 1.826e+05 | model bench, model |
+| area (stretch) | reported | 2.089e+05 | 2.089e+05 | 2.089e+05 | model bench, model |
 | rtl_ramp_window | at least 0 mV | 225.9 | - | - | ramp bench, RTL around the model |
 | rtl_ramp_hops | at most 0 | 0 | - | - | ramp bench, RTL around the model |
 | rtl_ramp_slips | at most 0 | 0 | - | - | ramp bench, RTL around the model |
@@ -76,27 +76,27 @@ doc/datasheet.rst the methods, the crossings and the plots.
 | rtl_holdoff_gap | at least 512 cycles | 560 | - | - | ramp bench, RTL around the model |
 | rtl_holdoff_held | at least 1 | 3 | - | - | ramp bench, RTL around the model |
 | divider_count | at most 0 | 0 (temp=-40; 2 runs) | 0 (temp=-40; 2 runs) | 0 (temp=-40; 2 runs) | divider bench, schematic, bddr extracted |
-| retime_margin | at least 100 ps | 207.3 (temp=-40; 2 runs) | 150.5 (temp=-40; 2 runs) | 168.9 (temp=-40; 2 runs) | divider bench, schematic, bddr extracted |
-| phase_margin_cold | at least 50 deg | 59.83 | - | - | model bench, model |
-| phase_margin_hot | at least 50 deg | 60.44 | - | - | model bench, model |
-| lock_offset_800 | -100 to 100 mV | 0.8046 (temp=105; 2 runs) | -2.506 (temp=-40; 2 runs) | -40.64 (temp=-40; 2 runs) | ring bench, schematic |
-| lock_offset_1000 | -100 to 100 mV | -2.599 (temp=105; 2 runs) | 59.13 (temp=105; 2 runs) | -5.293 (temp=105; 2 runs) | ring bench, schematic |
-| band_settle | at most 10 ns | 1.486 | 0.6866 | 0.4047 | ring bench, schematic |
-| ldo_psrr | at least 46 dB | 56.65 | 53.31 | 59.29 | ldo bench, schematic |
-| ldo_noise_1mhz | at most 8 nV/rtHz | 4.909 | 6.125 | 3.893 | ldo bench, schematic |
-| ldo_noise_100khz | at most 12 nV/rtHz | 5.551 | 6.764 | 4.569 | ldo bench, schematic |
-| ldo_dropout | at most 300 mV | 118 | 133.7 | 97.82 | ldo bench, schematic |
-| ldo_bandwidth | at least 20 MHz | 43.96 | 29.71 | 64.61 | ldo bench, schematic |
+| retime_margin | at least 100 ps | 206.9 (temp=-40; 2 runs) | 150.5 (temp=-40; 2 runs) | 168.7 (temp=-40; 2 runs) | divider bench, schematic, bddr extracted |
+| phase_margin_cold | at least 50 deg | 60.33 | - | - | model bench, model |
+| phase_margin_hot | at least 50 deg | 60.68 | - | - | model bench, model |
+| lock_offset_800 | -100 to 100 mV | 0.2528 (temp=105; 2 runs) | -2.759 (temp=105; 2 runs) | -30.84 (temp=-40; 2 runs) | ring bench, schematic |
+| lock_offset_1000 | -100 to 100 mV | 2.068 (temp=105; 2 runs) | 75.26 (temp=105; 2 runs) | -3.352 (temp=105; 2 runs) | ring bench, schematic |
+| band_settle | at most 10 ns | 0.4772 | 4.275 | 1.395 | ring bench, schematic |
+| ldo_psrr | at least 46 dB | 55.89 | 52.95 | 58.27 | ldo bench, schematic |
+| ldo_noise_1mhz | at most 8 nV/rtHz | 4.212 | 5.251 | 3.346 | ldo bench, schematic |
+| ldo_noise_100khz | at most 12 nV/rtHz | 4.718 | 5.745 | 3.88 | ldo bench, schematic |
+| ldo_dropout | at most 300 mV | 145.4 | 165.3 | 118.3 | ldo bench, schematic |
+| ldo_bandwidth | at least 20 MHz | 45.98 | 31.26 | 67.25 | ldo bench, schematic |
 | pump_mismatch | at most 2 % | 0.08838 | 1.344 | 1.717 | cp bench, schematic |
 | vctrl_leakage | at most 10 nA | 0.007637 | 0.007637 | 0.007637 | lf bench, schematic |
-| ck_skew | at most 8 ps | - | 5.067 (sample 7; 10 runs) | - | ckgen bench, schematic, bddr extracted |
-| ck_cross_skew | at most 8 ps | - | 2.794 (sample 5; 10 runs) | - | ckgen bench, schematic, bddr extracted |
+| ck_skew | at most 8 ps | - | 5.921 (temp=-40 sample 7; 20 runs) | - | ckgen bench, schematic, bddr extracted |
+| ck_cross_skew | at most 8 ps | - | 4.894 (temp=-40 sample 2; 20 runs) | - | ckgen bench, schematic, bddr extracted |
 | ck_low_end | at least 1 | 1 (temp=-40; 2 runs) | 1 (temp=-40; 2 runs) | 1 (temp=-40; 2 runs) | ckgen bench, schematic, bddr extracted |
 | ck_high_end | at least 1 | 1 (temp=-40; 2 runs) | - | 1 (temp=-40; 2 runs) | ckgen bench, schematic, bddr extracted |
-| ck_power | at most 2 mW | 1.843 | - | - | ckgen bench, schematic, bddr extracted |
-| mc_timing | at most 0.5 | 0.2094 (temp=-40; 2 runs) | 0.3272 (temp=-40; 2 runs) | 0.1536 (temp=-40; 2 runs) | prescaler bench, schematic, bddr extracted |
-| ring_ck_skew | at most 8 ps | - | 6.287 (sample 4; 10 runs) | - | prescaler bench, schematic, bddr extracted |
-| ring_phase_skew | at most 4 ps | - | 2.794 (sample 1; 10 runs) | - | prescaler bench, schematic, bddr extracted |
+| ck_power | at most 2 mW | 1.841 | - | - | ckgen bench, schematic, bddr extracted |
+| mc_timing | at most 0.5 | 0.2095 (temp=-40; 2 runs) | 0.3271 (temp=-40; 2 runs) | 0.1536 (temp=-40; 2 runs) | prescaler bench, schematic, bddr extracted |
+| ring_ck_skew | at most 8 ps | - | 7.108 (temp=-40 sample 4; 20 runs) | - | prescaler bench, schematic, bddr extracted |
+| ring_phase_skew | at most 4 ps | - | 3.478 (temp=-40 sample 1; 20 runs) | - | prescaler bench, schematic, bddr extracted |
 | vwin_offset | at most 15 mV | 5.075 (sample 9; 10 runs) | 5.125 (sample 7; 10 runs) | 5.583 (sample 9; 10 runs) | vwin bench, schematic |
 | vwin_offset_cold | at most 15 mV | - | 4.474 (temp=-40 sample 7; 10 runs) | - | vwin bench, schematic |
 | vwin_kickback | at most 0.1 mV | 0.006972 (temp=-40; 2 runs) | 0.004109 (temp=-40; 2 runs) | 0.01414 (temp=-40; 2 runs) | vwin bench, schematic |
@@ -129,7 +129,7 @@ are in the following table, each from that run and marked extracted.
 | Figure | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
 | top speed, both moduli (prescaler_speed_drawn) | at least 1.2 GHz | 2.0 | 1.6 | 2.4 | prescaler bench, extracted bddr |
-| divide-by-1.5 period modulation, ten mismatch samples, ring-clocked (period_modulation) | at most 20 ps | - | 10.67 (10 runs, 0.95 to 10.67) | - | prescaler bench, extracted bddr |
+| divide-by-1.5 period modulation, ten mismatch samples at -40 C and ten at 105 C, ring-clocked (period_modulation) | at most 20 ps | - | 11.94 (20 runs, 1.13 to 11.94) | - | prescaler bench, extracted bddr |
 
 ![bddr layout](doc/bddr_layout.png)
 
@@ -162,28 +162,24 @@ build/layout/ (`make layout`), since every bench simulates its extraction.
 `make layout-plot` redraws doc/bddr_layout.png from it. `make model CORNER=slow`
 runs the model bench at one corner, `make logic` the logic bench, `make ramp` the ramp bench, `make bench BENCH=ring CORNER=slow` one
 block bench, `make crossings` the block benches at the crossings of the
-ranges, and `make report`, `make plots` and `make cases` write
+ranges (it fails, naming each, on a run that failed or a row not met), and `make report`, `make plots` and `make cases` write
 doc/results.rst, the plots of doc/ and tests/cases/ from the last sign-off
 run. `bash .ci/run` does what CI does: it installs what it uses and runs
 `make test`.
 
-The loop bench took 7.8, 6.8 and 9.1 minutes of CPU at tt, slow and fast
-in the run of the results table (bash .ci/run on a clean clone of 55d3619,
-1078 s in all). signoff starts the loop's runs after those of the vco,
+The loop bench took 8.4, 7.6 and 10.3 minutes of CPU at tt, slow and fast
+in the run of the results table (bash .ci/run on a clean clone of e5d28cc,
+1288 s in all). signoff starts the loop's runs after those of the vco,
 model, spur, prescaler and ripple benches, in the order of the
 specification's rows, so the loop sets the length of CI's spec checks
-(doc/failures/ci-loop-dispatch.md). In that run the prescaler bench's ten
-mismatch samples, clocked by the ring, took 53 to 70 s each, and the
+(doc/failures/ci-loop-dispatch.md). In that run the prescaler bench's
+twenty mismatch samples, clocked by the ring at slow at -40 and 105 C, took
+0.84 to 1.12 minutes of CPU each and the whole bench 23.7 minutes, and the
 divider bench, which runs stand-in and ring clocks at both temperature
-ends, 102 to 137 s a run; towrel's spec checks took 947 s and its faults
-112 s, with the prescaler's configuration beside it at a lower priority
-(doc/failures/ci-prescaler-priority.md). Its figures equal, to the last
-digit, those of a run of 419a535 (55d3619 changes only the docs) on this
-machine before a restart, which took 2970 s because every ngspice run took
-about three times as long (the loop bench 22.96, 21.29 and 26.59 CPU
-minutes); on such a machine CI's 50 minutes leave little margin. The logic
-bench took 102 s of wall time in a second run, on 8775ab7, and its fault reruns
-it.
+ends, 1.8 to 2.7 minutes a run. towrel's spec checks took 1140 s and its
+faults 130 s, with the prescaler's configuration beside it at a lower
+priority (doc/failures/ci-prescaler-priority.md). `make crossings` took
+22 minutes on 8 cores on a clean clone of 8a1f5af.
 
 ## 3. Layout
 

@@ -50,8 +50,8 @@ Attempt 2 is kept.
 | ring_ck_skew (ps) | at most 8 | 0.53 to 9.59 | 0.62 to 7.11 | 0.15 to 6.23 |
 | ring_phase_skew (ps) | at most 4 | 0.41 to 5.66 | 0.20 to 3.48 | 0.24 to 1.85 |
 
-At the cold_slow crossing, `signoff sim signoff/crossings.toml prescaler --corner cold_slow` on the same commit gave at most 11.97, 7.29 and 3.35 ps over its twenty samples.
+`bash .ci/run` on a clean clone of e5d28cc, which holds the regulator's mend as well, gave the same figures to the last digit. At the cold_slow crossing, `signoff sim signoff/crossings.toml prescaler --corner cold_slow` on 1d53f3c and `make crossings` on 8a1f5af gave at most 11.97, 7.29 and 3.35 ps over the twenty samples.
 
-The wider ring draws twice the current, 1.93 mA at tt, VPRESET and the fastest band, and 6.4 mA at VWH at fast and -40 C, so the regulator's testbench now loads VREG with twice its earlier currents and the loop bench's power at tt rose from 4.68 to 6.52 mW (`signoff sim signoff/towrel.toml loop --corner tt` on 1d53f3c).
+The wider ring draws twice the current, 1.93 mA at tt, VPRESET and the fastest band, and 6.4 mA at VWH at fast and -40 C, so the regulator's testbench now loads VREG with twice its earlier currents and the loop bench's power at tt rose from 4.68 to 6.52 mW (`signoff sim signoff/towrel.toml loop --corner tt` on 1d53f3c), and to 6.78 mW with the regulator's mend (CI of e5d28cc).
 The fixed loads of each ring node (ckgen's input, the keepers, the open band units and the wire) now weigh a little more against the stage, so VREG at 1000 MHz sits 75.3 mV above VPRESET at slow and 105 C against 59.1 mV before (row lock_offset_1000, ring bench, same commit), within the 100 mV that the window takes.
 The ring's phases keep their edges (134 ps rising and 114 ps falling at 1 GHz, VPRESET and tt), so the stand-in phases of the ckgen and prescaler testbenches take the wider devices with twice their node load.
