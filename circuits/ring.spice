@@ -17,7 +17,7 @@ XN OUT IN VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.
 * ----------------------------------------------------------------
 .subckt ring_keeper IN OUT VREG VSS
 XP OUT IN VREG VREG sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ a fifth of the ring inverter
-XN OUT IN VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ holds the two rings' duty together, costs about 3 percent of speed
+XN OUT IN VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ holds the two rings' duty cycles together
 .ends ring_keeper
 
 * ----------------------------------------------------------------
