@@ -594,6 +594,33 @@ root sum of squares from 10 kHz to 25 MHz. The pump's line takes its noise
 at the conducting fraction of the cycle for every offset, which overstates
 its slow part and is kept as margin.
 
+ckgen, the retimer and the PFD are driven blocks, whose device noise moves
+an edge without piling up from cycle to cycle (model/edge_noise.py). For
+each, kicked transients give the shift of its timing quantity per charge
+into each node at points about the edge and over the rest of the event
+(every node and point kicked with +q and -q, q half a percent of the
+node's C VDD, one kick every other event, the event after each showing
+what the kick left behind), and .noise of the block frozen at the same
+points gives each node's noise current. White noise makes each event's
+error independent, so its variance spreads evenly from 0 to half the event
+rate; flicker is taken as one slow process a device, as for the ring.
+ckgen's quantity is CK's rising edge after the ring's CKP rise, with ckgen
+clocked by the ring at the searched code; its bias node, whose kicks
+outlast a cycle, is taken by a steady current instead. ckgen's edges are
+the clock and clock the divider, so the loop treats its noise as the
+ring's. The retimer's quantity is FB's rise after CK's (CK and CKB through
+kit drivers at the ring's period), the PFD's UP's width less DN's with REF
+and FB together (the DN half is the UP half's mirror and counts twice; the
+reset path ends both pulses alike and is not kicked). Both come once a
+reference cycle, so their whole band folds below 25 MHz, and the loop
+follows them in band as it follows the reference. bddr's and the counters'
+timing reaches FB only through the retimer, which takes FB from a ring
+edge with the retimed TC settled at least retime_margin before it; a
+charge on the retimer's Q1 moves FB at most 1.3 percent as far as the same
+charge on FB (44 against 3578 s/C at N = 20, model bench at tt). The
+reference's own noise is outside the estimate, and obuf's is not built yet
+(signoff/pending, jitter-obuf).
+
 4.4 Block benches for the loop's rows
 -------------------------------------
 

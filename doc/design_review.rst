@@ -378,8 +378,21 @@ signoff/pending under its number.
      - The jitter estimate leaves out ckgen, the retimer and the PFD's
        delay.
      - moderate
-     - Not built yet. They are to be added as sources of the estimate.
-     - signoff/pending (review-21).
+     - ckgen, the retimer and the PFD are sources of the estimate, each
+       from kicked transients of the block and .noise of it frozen at the
+       same points (model/edge_noise.py, datasheet section 4.3): ckgen's
+       noise passes the loop as the ring's, the retimer's and the PFD's,
+       sampled once a reference cycle and folded below 25 MHz, as the
+       reference's. In ``signoff sim signoff/towrel.toml model --corner tt``
+       on the tree of this change (schematic) they gave 0.045, 0.045 and
+       0.20 ps at N = 20 (162, 112 and 503 fs rms an event), and the
+       estimate went from 4.892 to 4.897 ps. bddr's and the counters'
+       timing reaches FB only through the retimer's latch: a charge on
+       its Q1 moves FB at most 1.3 percent as far as the same charge on
+       FB. The reference's noise
+       is outside the estimate; obuf's line comes with obuf.
+     - jitter at tt (model bench), with the jitter by source in
+       doc/results.rst and the phase-noise plot.
    * - 22
      - The ramp rows run the model's Python sequencer and never the RTL.
      - moderate

@@ -21,7 +21,7 @@ from pathlib import Path  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import blocks, measure, noise, pll, scenarios, transistor_loop  # noqa: E402
+from model import blocks, edge_noise, measure, noise, pll, scenarios, transistor_loop  # noqa: E402
 from model.measure import MeasurementError  # noqa: E402
 from model.plant import T_REF, Controls, Plant, PlantParameters, tables_from_tuning  # noqa: E402
 from model.spice import JOBS, ROOT, children_cpu, idle_cores, ngspice_cpu, signoff_corner, together  # noqa: E402
@@ -217,21 +217,38 @@ JITTER_GRID = np.logspace(np.log10(JITTER_BAND[0]), np.log10(JITTER_BAND[1]), 12
 JITTER_RATIOS = (16.0, 20.0)
 
 
-def jitter_by_source(corner, params, ratio):
+def jitter_by_source(corner, params, ratio, pfd):
     """Output phase noise of each source through its loop transfer, at the
     searched code and lock point of N; every spectrum is an estimate from
-    .noise and the ring's impulse sensitivity."""
+    .noise and simulated sensitivities.
+
+    ckgen's edges are the clock itself and clock the divider, so the loop
+    treats its noise as the ring's. The retimer's and the PFD's edge noise
+    enters at FB and REF, which the loop follows in band; each is one event
+    a reference cycle, so its whole band folds below 25 MHz. bddr's and the
+    counters' timing reaches FB only through the retimer, which takes FB
+    from a ring edge with TC settled before it (retime_margin). The
+    reference's own noise is outside the estimate. pfd is a future of the
+    PFD's timing noise, which is the same at every N.
+    """
     search = scenarios.searched(params, ratio, corner.temp)
     oscillator = Plant(params, ratio, corner.temp, params.vpreset, search.code).oscillator
     kvco = oscillator.evaluate(search.code, search.vctrl, corner.temp)[1]
     loop = linear_loop(params, kvco, ratio)
     folder = corner.folder / f"noise_n{ratio:g}"
     grid = JITTER_GRID
+    carrier = ratio / T_REF
+    code = noise.code_of(search.code)
 
-    ring, (pump, fraction) = together(
-        partial(noise.ring_noise, corner, search.vctrl, noise.code_of(search.code), grid, folder),
-        partial(noise.pump_noise, corner, search.vctrl, grid, folder))
+    ring, (pump, fraction), ckgen, retimer = together(
+        partial(noise.ring_noise, corner, search.vctrl, code, grid, folder),
+        partial(noise.pump_noise, corner, search.vctrl, grid, folder),
+        partial(edge_noise.edge_noise, edge_noise.ckgen_block(corner, search.vctrl, code, 1 / carrier), grid,
+                folder / "ckgen"),
+        partial(edge_noise.edge_noise, edge_noise.retime_block(corner, 1 / carrier, 1 / T_REF), grid,
+                folder / "retime"))
     regulator = noise.regulator_noise(corner, search.vctrl, search.vctrl / ring.supply_current, grid, folder)
+    pfd = pfd.result()
     # The pump's noise reaches the filter only while it conducts. Taking
     # the fraction once, as for noise fast against the reference, overstates
     # its slow part by one over the fraction, which is kept as a margin.
@@ -240,23 +257,32 @@ def jitter_by_source(corner, params, ratio):
         "regulator": regulator * pll.vreg_noise_transfer(loop, grid),
         "resistor": noise.resistor_noise(params.r, corner.temp, grid) * pll.vctrl_noise_transfer(loop, grid),
         "pump": fraction * pump * pll.pump_noise_transfer(loop, grid),
+        "ckgen": edge_noise.phase_noise(ckgen, carrier) * pll.vco_noise_transfer(loop, grid),
+        "retimer": edge_noise.phase_noise(retimer, carrier) * pll.edge_noise_transfer(loop, grid),
+        "pfd": edge_noise.phase_noise(pfd, carrier) * pll.edge_noise_transfer(loop, grid),
     }
-    carrier = ratio / T_REF
     jitter = {name: noise.integrated_jitter(grid, spectrum, carrier, *JITTER_BAND) for name, spectrum in spectra.items()}
     table = np.column_stack([grid, ring.s_phi] + list(spectra.values()))
     np.savetxt(folder / "phase_noise.txt", table,
                header="offset_hz ring_free_running " + " ".join(spectra) + "   (rad^2/Hz, single-sided)")
-    return jitter
+    edges = {f"{block.name}_sigma_fs": block.sigma_white * 1e15 for block in (ckgen, retimer)}
+    return jitter, edges
 
 
 def jitter_figures(corner, params):
     figures, worst = {}, None
-    found = together(*(partial(jitter_by_source, corner, params, ratio) for ratio in JITTER_RATIOS))
-    for ratio, lines in zip(JITTER_RATIOS, found):
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        block = edge_noise.pfd_block(corner, params.vpreset, 1 / T_REF, noise.bias_lines, noise.LDO_DIODE)
+        pfd = pool.submit(edge_noise.edge_noise, block, JITTER_GRID, corner.folder / "noise_pfd")
+        found = together(*(partial(jitter_by_source, corner, params, ratio, pfd) for ratio in JITTER_RATIOS))
+        figures["edge_pfd_sigma_fs"] = pfd.result().sigma_white * 1e15
+    for ratio, (lines, edges) in zip(JITTER_RATIOS, found):
         total = float(np.sqrt(sum(value ** 2 for value in lines.values())))
         for name, value in lines.items():
             figures[f"jitter_n{ratio:g}_{name}_ps"] = value * 1e12
         figures[f"jitter_n{ratio:g}_ps"] = total * 1e12
+        for name, value in edges.items():
+            figures[f"edge_n{ratio:g}_{name}"] = value
         worst = total if worst is None else max(worst, total)
     figures["jitter_ps"] = worst * 1e12
     return figures

@@ -405,24 +405,66 @@ def kick_plan(first_edge, period, charge=KICK_CHARGE, phases=KICK_PHASES, nodes=
     return KickPlan([node for node, _, _ in entries], np.array(times), np.array([q for _, _, q in entries]))
 
 
+def kick_pwl(label, node, kicks, flat=KICK_FLAT):
+    """A current source of ideal pulses into a node, one (time, charge) a kick."""
+    points = ["0 0"]
+    for time, charge in kicks:
+        peak = charge / (flat + KICK_EDGE)
+        start = time - flat / 2 - KICK_EDGE
+        points += [f"{start:.6e} 0", f"{start + KICK_EDGE:.6e} {peak:.6e}",
+                   f"{start + KICK_EDGE + flat:.6e} {peak:.6e}",
+                   f"{start + 2 * KICK_EDGE + flat:.6e} 0"]
+    return ([f"IK{label} 0 {node} pwl("]
+            + [f"+ {'  '.join(points[first:first + 4])}" for first in range(0, len(points), 4)]
+            + ["+ )"])
+
+
 def kick_sources(plan):
     """One current source a kicked node, charge into the node."""
     lines = ["", "* kicks, ideal current pulses for the sensitivity only"]
     for node in dict.fromkeys(plan.nodes):
-        points = ["0 0"]
-        for kicked, time, charge in zip(plan.nodes, plan.times, plan.charges):
-            if kicked != node:
-                continue
-            peak = charge / (KICK_FLAT + KICK_EDGE)
-            start = time - KICK_FLAT / 2 - KICK_EDGE
-            points += [f"{start:.6e} 0", f"{start + KICK_EDGE:.6e} {peak:.6e}",
-                       f"{start + KICK_EDGE + KICK_FLAT:.6e} {peak:.6e}",
-                       f"{start + 2 * KICK_EDGE + KICK_FLAT:.6e} 0"]
-        label = NODE_NAMES[node]
-        lines.append(f"IK{label} 0 {node} pwl(")
-        lines += [f"+ {'  '.join(points[first:first + 4])}" for first in range(0, len(points), 4)]
-        lines.append("+ )")
+        kicks = [(time, charge) for kicked, time, charge in zip(plan.nodes, plan.times, plan.charges)
+                 if kicked == node]
+        lines += kick_pwl(NODE_NAMES[node], node, kicks)
     return lines
+
+
+def hold_lines(node, label, voltage):
+    """A node held at a voltage through a noiseless resistor."""
+    return [f"RH{label} {node} h{label} {HOLD_OHM} noisy=0",
+            f"VH{label} h{label} 0 dc {voltage:.6f} ac 0"]
+
+
+def frozen_points(lines, points, held, analysed, span, names, frequency, discover=False, width=1):
+    """The rest of a frozen deck: at each bias point the holds (node, label)
+    move to the point's voltages and each analysed node is swept; with
+    discover, the deck ends at the first sweep's noise listing."""
+    for point, voltages in enumerate(points):
+        lines.append(f"* bias point {point}")
+        lines += [f"alter VH{label} dc={voltages[node]:.6f}" for node, label in held]
+        for number, (node, label) in enumerate(analysed):
+            lines += held_node_noise(node, label, span, names, f"noise_{point:02d}_{number:0{width}d}.txt",
+                                     f"cap{number:0{width}d}", point, frequency, discover)
+            if discover:
+                return "\n".join(lines + [QUIT, ""])
+    return "\n".join(lines + [QUIT, ""])
+
+
+def held_node_noise(node, label, span, names, table, tag, point, frequency, discover=False):
+    """.noise of one held node's short-circuit current and its capacitance
+    at the bias point in force; with discover, the noise listing instead."""
+    lines = [f"alter @vh{label}[acmag]=1",
+             f"noise v({node},h{label}) VH{label} {span} 1",
+             "setplot noise1"]
+    if discover:
+        return lines + ["display"]
+    return lines + [f"wrdata {table} onoise_spectrum {' '.join(names)}",
+                    "destroy all",
+                    f"ac lin 1 {frequency:.6g} {frequency:.6g}",
+                    f"let cnode = abs(imag(i(vh{label})))/(2*pi*{frequency:.6g})",
+                    f'echo "{tag} {point} $&cnode"',
+                    "destroy all",
+                    f"alter @vh{label}[acmag]=0"]
 
 
 def frozen_deck(corner, vreg, code, voltages, names, frequency, carrier, discover=False):
@@ -440,30 +482,12 @@ def frozen_deck(corner, vreg, code, voltages, names, frequency, carrier, discove
              "",
              "* node holds"]
     for node in nodes:
-        label = NODE_NAMES[node]
-        lines += [f"RH{label} {node} h{label} {HOLD_OHM} noisy=0",
-                  f"VH{label} h{label} 0 dc {voltages[0][node]:.6f} ac 0"]
+        lines += hold_lines(node, NODE_NAMES[node], voltages[0][node])
     lines += ["", BATCH]
 
     span = sweep(frequency, 1.2 * carrier, points=5)
-    for point, held in enumerate(voltages):
-        lines.append(f"* bias point {point}")
-        lines += [f"alter VH{NODE_NAMES[node]} dc={held[node]:.6f}" for node in nodes]
-        for number, node in enumerate(RING_NODES):
-            label = NODE_NAMES[node]
-            lines += [f"alter @vh{label}[acmag]=1",
-                      f"noise v({node},h{label}) VH{label} {span} 1",
-                      "setplot noise1"]
-            if discover:
-                return "\n".join(lines + ["display", QUIT, ""])
-            lines += [f"wrdata noise_{point:02d}_{number}.txt onoise_spectrum {' '.join(names)}",
-                      "destroy all",
-                      f"ac lin 1 {carrier:.6g} {carrier:.6g}",
-                      f"let cnode = abs(imag(i(vh{label})))/(2*pi*{carrier:.6g})",
-                      f'echo "cap{number} {point} $&cnode"',
-                      "destroy all",
-                      f"alter @vh{label}[acmag]=0"]
-    return "\n".join(lines + [QUIT, ""])
+    return frozen_points(lines, voltages, [(node, NODE_NAMES[node]) for node in nodes],
+                         [(node, NODE_NAMES[node]) for node in RING_NODES], span, names, carrier, discover)
 
 
 class RingNoise(NamedTuple):

@@ -103,6 +103,15 @@ def vreg_noise_transfer(loop, frequency):
     return np.abs(2 * np.pi * loop.kvco / s / (1 + open_loop(loop, frequency))) ** 2
 
 
+def edge_noise_transfer(loop, frequency):
+    """|H|^2, the share of timing noise at REF or FB that the output follows.
+
+    An edge of FB late by dt makes the loop advance the output by dt in
+    band, so the output's phase in rad is 2 pi f0 dt H.
+    """
+    return np.abs(closed_loop(loop, frequency)) ** 2
+
+
 def pump_noise_transfer(loop, frequency):
     """Output phase in rad per ampere of noise current into VCTRL."""
     gain = open_loop(loop, frequency)

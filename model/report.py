@@ -204,7 +204,7 @@ def bench_section(spec, bench, names):
 def jitter_section(spec):
     figures = bench_figures(spec, "model", "tt")
     lines = []
-    for source in ("ring", "regulator", "resistor", "pump"):
+    for source in ("ring", "regulator", "resistor", "pump", "ckgen", "retimer", "pfd"):
         keys = [f"jitter_n{ratio}_{source}_ps" for ratio in (16, 20)]
         if all(key in figures for key in keys):
             lines.append([source, *(f"{figures[key]:.2f}" for key in keys)])
@@ -257,8 +257,9 @@ def main():
             "", *search_section(spec),
             "Model bench", "~~~~~~~~~~~", "", *bench_section(spec, "model", MODEL),
             "Jitter by source", "~~~~~~~~~~~~~~~~", "",
-            "Integrated from 10 kHz to 25 MHz at tt, estimates from .noise and the ring's impulse sensitivity",
-            "(model bench).", "", *jitter_section(spec),
+            "Integrated from 10 kHz to 25 MHz at tt, estimates from .noise and simulated sensitivities: the ring's",
+            "impulse sensitivity, and kicked transients of ckgen, the retimer and the PFD (model bench). The",
+            "reference's own noise is outside the estimate.", "", *jitter_section(spec),
             "Loop bench", "~~~~~~~~~~", "",
             "The whole transistor loop at N = 19.5 from the model's search, REF placed 0.3 ns ahead of FB "
             "beyond the model's static phase offset.",

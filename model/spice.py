@@ -97,7 +97,8 @@ def run_ngspice(deck_text, folder, name):
     deck_path.write_text(deck_text)
     log_path = folder / f"{name}.log"
     with _slot(), open(log_path, "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
+        # line-buffered, so that a message on stderr never lands inside an echoed line
+        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
                                    stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
