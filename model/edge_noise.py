@@ -106,10 +106,7 @@ def grid_offsets(block):
 def periodic_weights(offsets, period):
     """Trapezoid weights of points that repeat with the period."""
     padded = np.concatenate([[offsets[-1] - period], offsets, [offsets[0] + period]])
-    weights = (padded[2:] - padded[:-2]) / 2
-    if abs(weights.sum() - period) > 1e-6 * period:
-        raise MeasurementError("the offsets do not span one event period")
-    return weights
+    return (padded[2:] - padded[:-2]) / 2
 
 
 def transient_deck(block, stop, name, extra=()):
@@ -120,10 +117,12 @@ def transient_deck(block, stop, name, extra=()):
                       QUIT, ""])
 
 
-def free_run(block, folder):
+def free_run(block, folder, name="free", extra=()):
+    """Waveforms, settled event edges and timing quantities, and the event
+    period of an unkicked run; extra lines go into its deck."""
     stop = block.settle + 8 * block.period
-    run_ngspice(transient_deck(block, stop, "free"), folder, "free")
-    table = measure.read_wrdata(folder / "free.txt")
+    run_ngspice(transient_deck(block, stop, name, extra), folder, name)
+    table = measure.read_wrdata(folder / f"{name}.txt")
     edges, quantity = block.events(table)
     keep = edges > block.settle
     if np.count_nonzero(keep) < 5:
@@ -236,14 +235,8 @@ def kicked_run(block, folder, name, kicks, first_edge, period):
 def steady_shift(block, folder, node, current):
     """Mean settled timing quantity with a steady current into a node, s."""
     name = f"steady_{label(node)}_{'plus' if current > 0 else 'minus'}"
-    stop = block.settle + 8 * block.period
     extra = ["", "* a steady current for the sensitivity only", f"IDC{label(node)} 0 {node} dc {current:.6g}"]
-    run_ngspice(transient_deck(block, stop, name, extra), folder, name)
-    edges, quantity = block.events(measure.read_wrdata(folder / f"{name}.txt"))
-    settled = quantity[edges > block.settle]
-    if len(settled) < 5:
-        raise MeasurementError(f"{block.name} {name}: {len(settled)} settled events, 5 needed")
-    return float(np.mean(settled))
+    return float(np.mean(free_run(block, folder, name, extra)[2]))
 
 
 def edge_noise(block, frequency, folder):
@@ -294,6 +287,7 @@ def edge_noise(block, frequency, folder):
         scale = round(abs(kick.charge) / charges[kick.node])
         entry = table_of.setdefault((kick.node, kick.offset, scale), {})
         entry[1 if kick.charge > 0 else -1] = row
+
     def difference(node, offset, scale=1):
         plus, minus = table_of[(node, offset, scale)][1], table_of[(node, offset, scale)][-1]
         charge = scale * charges[node]
