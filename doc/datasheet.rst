@@ -617,7 +617,8 @@ follows them in band as it follows the reference. bddr's and the counters'
 timing reaches FB only through the retimer, which takes FB from a ring
 edge with the retimed TC settled at least retime_margin before it; a
 charge on the retimer's Q1 moves FB at most 1.3 percent as far as the same
-charge on FB (44 against 3578 s/C at N = 20, model bench at tt). The
+charge on FB (44 against 3578 s/C at N = 20, model bench at tt in
+``bash .ci/run`` on a clean clone of commit c941dce). The
 reference's own noise is outside the estimate, and obuf's is not built yet
 (signoff/pending, jitter-obuf).
 

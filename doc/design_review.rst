@@ -383,10 +383,10 @@ signoff/pending under its number.
        same points (model/edge_noise.py, datasheet section 4.3): ckgen's
        noise passes the loop as the ring's, the retimer's and the PFD's,
        sampled once a reference cycle and folded below 25 MHz, as the
-       reference's. In ``signoff sim signoff/towrel.toml model --corner tt``
-       on the tree of this change (schematic) they gave 0.045, 0.045 and
-       0.20 ps at N = 20 (162, 112 and 503 fs rms an event), and the
-       estimate went from 4.892 to 4.897 ps. bddr's and the counters'
+       reference's. In ``bash .ci/run`` on a clean clone of commit c941dce
+       (model bench at tt, schematic) they gave 0.045, 0.045 and 0.20 ps at
+       N = 20 (162, 112 and 503 fs rms an event), and the estimate went
+       from 4.892 ps (run of e5d28cc) to 4.897 ps. bddr's and the counters'
        timing reaches FB only through the retimer's latch: a charge on
        its Q1 moves FB at most 1.3 percent as far as the same charge on
        FB. The reference's noise

@@ -35,7 +35,7 @@ RTL in Icarus Verilog around that model. Every other figure is a
 simulation with the kit's models in which bddr is its extracted layout and
 every other block its schematic with junction areas and estimated wire
 loads; "bddr extracted" marks the benches that hold bddr. The figures are
-those of a run of `bash .ci/run` on a clean clone of commit e5d28cc on
+those of a run of `bash .ci/run` on a clean clone of commit c941dce on
 2026-12-22. doc/results.rst
 holds the same table with the model's and the loop's own figures, and
 doc/datasheet.rst the methods, the crossings and the plots.
@@ -52,8 +52,8 @@ doc/datasheet.rst the methods, the crossings and the plots.
 | ramp_hops | at most 0 | 0 | 0 | 0 | model bench, model |
 | ramp_slips | at most 0 | 0 | 0 | 0 | model bench, model |
 | hop_slips | at most 0 | 0 | 0 | 0 | model bench, model |
-| jitter | at most 12 ps | 4.892 | - | - | model bench, model |
-| jitter_stretch (stretch) | at most 9 ps | 4.892 | - | - | model bench, model |
+| jitter | at most 12 ps | 4.897 | - | - | model bench, model |
+| jitter_stretch (stretch) | at most 9 ps | 4.897 | - | - | model bench, model |
 | ref_spur | at most -35 dBc | -80.91 | -85.67 | -77.84 | spur bench, schematic |
 | period_modulation | at most 20 ps | - | 11.94 (temp=-40 sample 9; 20 runs) | - | prescaler bench, schematic, bddr extracted |
 | prescaler_speed | at least 1.2 GHz | 2 (temp=-40; 2 runs) | 1.6 (temp=-40; 2 runs) | 2.4 (temp=-40; 2 runs) | prescaler bench, schematic, bddr extracted |
@@ -167,17 +167,21 @@ doc/results.rst, the plots of doc/ and tests/cases/ from the last sign-off
 run. `bash .ci/run` does what CI does: it installs what it uses and runs
 `make test`.
 
-The loop bench took 8.4, 7.6 and 10.3 minutes of CPU at tt, slow and fast
-in the run of the results table (bash .ci/run on a clean clone of e5d28cc,
-1288 s in all). signoff starts the loop's runs after those of the vco,
+The loop bench took 8.7, 7.8 and 10.3 minutes of CPU at tt, slow and fast
+in the run of the results table (bash .ci/run on a clean clone of c941dce,
+1668 s in all), and the model bench 30.4, 3.6 and 4.4 minutes, of which
+25.4 at tt went to the jitter estimate's noise runs (8.8 minutes in all at
+tt before ckgen, the retimer and the PFD joined the estimate, in the run of
+e5d28cc, 1288 s). signoff starts the loop's runs after those of the vco,
 model, spur, prescaler and ripple benches, in the order of the
 specification's rows, so the loop sets the length of CI's spec checks
 (doc/failures/ci-loop-dispatch.md). In that run the prescaler bench's
 twenty mismatch samples, clocked by the ring at slow at -40 and 105 C, took
-0.84 to 1.12 minutes of CPU each and the whole bench 23.7 minutes, and the
+0.87 to 1.14 minutes of CPU each and the whole bench 24.6 minutes, and the
 divider bench, which runs stand-in and ring clocks at both temperature
-ends, 1.8 to 2.7 minutes a run. towrel's spec checks took 1140 s and its
-faults 130 s, with the prescaler's configuration beside it at a lower
+ends, 1.6 to 2.5 minutes a run. towrel's spec checks took 1336 s and its
+faults 313 s, the zero-resistor fault rerunning the model bench at tt with
+its noise runs, with the prescaler's configuration beside it at a lower
 priority (doc/failures/ci-prescaler-priority.md). `make crossings` took
 22 minutes on 8 cores on a clean clone of 8a1f5af.
 
