@@ -41,8 +41,8 @@ import numpy as np
 
 from model import measure
 from model.measure import MeasurementError
-from model.noise import (HOLD_OHM, STIMULUS, TINY, echoed, flicker_names, frozen_points, hold_lines, kick_pwl,
-                         log_interpolate, read_noise_table, ring_circuit, sweep)
+from model.noise import (CKGEN_LOADS, HOLD_OHM, LDO_DIODE, STIMULUS, TINY, bias_lines, echoed, flicker_names,
+                         frozen_points, hold_lines, kick_pwl, log_interpolate, read_noise_table, ring_circuit, sweep)
 from model.spice import BATCH, QUIT, run_ngspice, together
 
 KICK_SHARE = 0.005              # a kick's charge over the node's C VDD; at 1.5 percent a kick on CK
@@ -50,7 +50,7 @@ KICK_SHARE = 0.005              # a kick's charge over the node's C VDD; at 1.5 
 KICK_FLAT = 2e-12
 CAP_FREQUENCY = 1e9             # Hz, where the nodes' capacitance is read
 CHUNKS = 6                      # kicked runs of a block, side by side where cores are idle
-LEAK_LIMIT = 0.25               # largest next-event share of a kick's effect on the observed node
+LEAK_LIMIT = 0.25               # largest next-event share of a kick's effect, on any kicked node
 
 
 @dataclass(frozen=True)
@@ -84,7 +84,7 @@ class EdgeNoise(NamedTuple):
     s_t_white: np.ndarray       # its part from white sources
     sigma_white: float          # s, rms of one event from white sources
     doubling_ratio: float       # shift at twice the charge over the shift at the charge
-    leak: float                 # next event's share of the observed node's effect, largest
+    leak: float                 # next event's share of a kick's effect, largest over the kicked nodes
     floor: float                # s, rms event-to-event scatter of the unkicked run
 
 
@@ -406,8 +406,7 @@ def ckgen_block(corner, vreg, code, period):
     frozen = (f".include {corner.header}", f".include {corner.netlist}", "",
               "VDD vdd 0 {vdd}",
               "XCKG      ckp ckn ck ckb vdd 0 ckgen",
-              "Cload_ck  ck  0 60f",
-              "Cload_ckb ckb 0 60f")
+              *CKGEN_LOADS)
     saved = ("v(ckp)", "v(ckn)", *(f"v({node})" for node in nodes))
     return EdgeBlock(name="ckgen", circuit=tuple(ring_circuit(corner, vreg, code)), frozen=frozen,
                      inputs=("ckp", "ckn"), nodes=nodes, saved=saved,
@@ -496,20 +495,20 @@ def pfd_events(table, vdd):
     return up_rise, up_width - dn_width[nearest]
 
 
-def pfd_block(corner, vctrl, f_ref, bias_lines, diode):
+def pfd_block(corner, vctrl, f_ref):
     """The PFD driving the pump, REF and FB together through kit drivers.
 
     The events come every 2 ns, against 20 ns in the chip, because the
     flops and the reset are back at rest long before. The DN half is the
-    UP half's mirror under the same drive, so only the UP half and the
-    reset path are kicked, and the UP half's noise is counted twice.
+    UP half's mirror under the same drive, so only the UP half is kicked
+    and its noise is counted twice.
     """
     edge, start = 50e-12, 2e-9
     high = PFD_PERIOD / 2 - edge
     enable = ("VON   on_in  0 {vdd}", "VOFF  off_in 0 0",
               "XDON  on_in  on  vdd 0 drive", "XDOFF off_in off vdd 0 drive",
               "XPFD  ref fb on up upb dn dnb vdd 0 pfd")
-    circuit = (*bias_lines(corner, diode), "", *enable,
+    circuit = (*bias_lines(corner, LDO_DIODE), "", *enable,
                "XCP   up upb dn dnb ibcp on off off vctrl vdd 0 cp",
                f"VCTL  vctrl 0 {vctrl:.6g}",
                f"VREF  ref_in 0 pulse(0 {{vdd}} {start:.6g} {edge:.6g} {edge:.6g} {high:.6g} {PFD_PERIOD:.6g})",

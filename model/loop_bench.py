@@ -272,7 +272,7 @@ def jitter_by_source(corner, params, ratio, pfd):
 def jitter_figures(corner, params):
     figures, worst = {}, None
     with ThreadPoolExecutor(max_workers=1) as pool:
-        block = edge_noise.pfd_block(corner, params.vpreset, 1 / T_REF, noise.bias_lines, noise.LDO_DIODE)
+        block = edge_noise.pfd_block(corner, params.vpreset, 1 / T_REF)
         pfd = pool.submit(edge_noise.edge_noise, block, JITTER_GRID, corner.folder / "noise_pfd")
         found = together(*(partial(jitter_by_source, corner, params, ratio, pfd) for ratio in JITTER_RATIOS))
         figures["edge_pfd_sigma_fs"] = pfd.result().sigma_white * 1e15

@@ -322,6 +322,11 @@ def band_pins(code):
     return " ".join(pins)
 
 
+# divider, retimer, obuf and routes on each of ckgen's outputs
+CKGEN_LOADS = ("Cload_ck  ck  0 60f",
+               "Cload_ckb ckb 0 60f")
+
+
 def ring_circuit(corner, vreg, code, loaded=True):
     lines = [f".include {corner.header}",
              f".include {corner.netlist}",
@@ -344,8 +349,7 @@ def ring_circuit(corner, vreg, code, loaded=True):
                   "XCKG      ckp ckn ck ckb vdd 0 ckgen",
                   "Cw_ckp    ckp 0 3f",
                   "Cw_ckn    ckn 0 3f",
-                  "Cload_ck  ck  0 60f",
-                  "Cload_ckb ckb 0 60f",
+                  *CKGEN_LOADS,
                   "",
                   "* start in the antiphase mode",
                   f".ic v(ckp)=0 v(ckn)={0.66 * vreg:.4f}"]
