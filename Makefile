@@ -14,7 +14,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # benches run "python3 model/...", which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: loop model logic ramp bench test pytest signoff signoff-towrel signoff-prescaler crossings plots cases report layout layout-plot clean
+.PHONY: loop model logic ramp flow bench test pytest signoff signoff-towrel signoff-prescaler crossings plots cases report layout layout-plot clean
 
 # ---------------------------------------------------------------- environment
 
@@ -33,13 +33,17 @@ loop: $(VENV)/ready $(GDS)
 model: $(VENV)/ready $(GDS)
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
-# the reset test and the cases of towrel_ctrl around the model's plant
+# the reset test and the cases of towrel_ctrl around the committed plants
 logic: $(VENV)/ready $(GDS)
 	$(SIGNOFF) sim $(CONFIG) logic
 
-# the temperature ramps of towrel_ctrl around the model's plant
+# the temperature ramps of towrel_ctrl around the committed plants
 ramp: $(VENV)/ready $(GDS)
 	$(SIGNOFF) sim $(CONFIG) ramp
+
+# towrel_ctrl through the stock OpenROAD flow, timed at slow and fast
+flow: $(VENV)/ready $(GDS)
+	$(SIGNOFF) sim $(CONFIG) flow
 
 # one bench at one corner, e.g. make bench BENCH=ring CORNER=slow
 bench: $(VENV)/ready $(GDS)
@@ -67,7 +71,7 @@ signoff-prescaler: $(VENV)/ready $(GDS)
 # each block's shortest bench at the crossings of the ranges, outside CI
 # Every bench runs at both crossings before the target fails, naming each run
 # that failed and each row that was not met.
-CROSSING_BENCHES := pfd cp lf ldo ring ckgen bddr counters retime divider bias prescaler vwin
+CROSSING_BENCHES := pfd cp lf ldo ring ckgen bddr counters retime divider bias prescaler vwin buffer
 CROSSING_CORNERS := cold_slow hot_fast
 crossings: $(VENV)/ready $(GDS)
 	mkdir -p build/crossings

@@ -35,14 +35,12 @@ module towrel_ctrl_lock #(
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             gray_meta <= '0;
-            gray_sync <= '0;
             whi_meta  <= 2'b00;
             wlo_meta  <= 2'b00;
             lost_meta <= 2'b00;
             ref_mark  <= 1'b0;
         end else begin
             gray_meta <= gray;
-            gray_sync <= gray_meta;
             whi_meta  <= {whi_meta[0], whi};
             wlo_meta  <= {wlo_meta[0], wlo};
             lost_meta <= {lost_meta[0], lost};
@@ -51,6 +49,16 @@ module towrel_ctrl_lock #(
     end
     assign whi_sync = whi_meta[1];
     assign wlo_sync = wlo_meta[1];
+
+    // The count's second stage takes REF's rising edge, half a period after
+    // the first, so that the Gray decode and the search's arithmetic behind
+    // it get a whole period.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            gray_sync <= '0;
+        else
+            gray_sync <= gray_meta;
+    end
 
     // Gray to binary
     for (genvar bit_index = 0; bit_index < WIDTH; bit_index++) begin : binary
