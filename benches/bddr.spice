@@ -41,7 +41,7 @@ XSWAL pck tc s0 s1 s2 s3 mcs vdd 0 swallow
 XPROG pck tc vdd 0 program
 XRET  ck ckb pck tc fb vdd 0 retime
 
-* routes as in the top level, obuf's inputs and the PFD on FB
+* routes as in the top level, obuf and the PFD on FB
 XLOAD     ck ckb pck fb vdd 0 top_loads
 
 * ----------------------------------------------------------------

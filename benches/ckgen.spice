@@ -54,7 +54,7 @@ XBDDR ck  ckb mc pck vddl 0 bddr
 XPROG pck tc  vddl 0 program
 XRET  ck  ckb pck tc fb vddl 0 retime
 
-* routes as in the top level, obuf's inputs, the swallow counter's TC input
+* routes as in the top level, obuf, the swallow counter's TC input
 * and the PFD on FB
 XLOAD   ck ckb pck fb vddl 0 top_loads
 Cw_ckp  ckp_s 0 3f

@@ -9,6 +9,7 @@ divider_ring: whole divider clocked by ckgen from the ring at its searched codes
 .include ../circuits/swallow.spice
 .include ../circuits/program.spice
 .include ../circuits/retime.spice
+.include ../circuits/obuf.spice
 
 * ----------------------------------------------------------------
 * settings
@@ -82,7 +83,7 @@ XSWAL pck tc s0 s1 s2 s3 mc vdd 0 swallow
 XPROG pck tc vdd 0 program
 XRET  ck ckb pck tc fb vdd 0 retime
 
-* routes as in the top level, obuf inputs and the PFD on FB
+* routes as in the top level, obuf and the PFD on FB
 Cw_ckp    ckp 0 3f
 Cw_ckn    ckn 0 3f
 XLOAD     ck ckb pck fb vdd 0 top_loads

@@ -2,26 +2,20 @@
 * loads.spice  the top level's loads on the divider path
 * ================================================================
 
-* obuf input
-* obuf is set by CK's rise and reset by CKB's and drives the PHY clock
-* tree's 1 pF. Three stages at a fanout of about 3.4 leave a first stage
-* of 6 and 14 um on each clock, which takes about 25 fF at tt, so each
-* input is that stage with four times its own gate as its load.
-.subckt obuf_input IN VDD VSS
-XP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Cnext OUT VSS 100f
-.ends obuf_input
-
-* routes as in the top level, obuf's inputs and the PFD on FB
+* routes as in the top level, obuf on CK and CKB and the PFD on FB
+* obuf takes its supply through VOBUF, so that a bench can read its power,
+* and drives the PHY clock tree's input, its route and 1 pF.
 .subckt top_loads CK CKB PCK FB VDD VSS
-Cw_ck   CK  VSS 10f
-Cw_ckb  CKB VSS 10f
-Cw_pck  PCK VSS 5f
-Cw_fb   FB  VSS 10f
-XOBP    CK  VDD VSS obuf_input
-XOBN    CKB VDD VSS obuf_input
-Cpfd_fb FB  VSS 5f
+Cw_ck     CK     VSS 10f
+Cw_ckb    CKB    VSS 10f
+Cw_pck    PCK    VSS 5f
+Cw_fb     FB     VSS 10f
+VOBUF     VDD    VDDO 0
+XDEN      VDD    EN   VDD VSS drive
+XOBUF     CK     CKB  EN  CLKOUT VDDO VSS obuf
+Cw_clkout CLKOUT VSS 50f
+Ctree     CLKOUT VSS 1p
+Cpfd_fb   FB     VSS 5f
 .ends top_loads
 
 * bddr's MC input

@@ -8,6 +8,7 @@ prescaler: bddr clocked by ckgen from stand-in ring phases, top speed and MC tim
 .include ../circuits/swallow.spice
 .include ../circuits/program.spice
 .include ../circuits/retime.spice
+.include ../circuits/obuf.spice
 
 * ring phase stand-in
 * Two ring inverters on VREG give CKP and CKN the ring's source impedance.
@@ -70,7 +71,7 @@ XPROG pck tc vdd 0 program
 XRET  ck ckb pck tc fb vdd 0 retime
 XMCL  mcs 0 bddr_mc_load
 
-* routes as in the top level, obuf inputs and the PFD on FB
+* routes as in the top level, obuf and the PFD on FB
 Cw_ckp    ckp 0 3f
 Cw_ckn    ckn 0 3f
 XLOAD     ck ckb pck fb vdd 0 top_loads

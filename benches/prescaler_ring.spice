@@ -1,6 +1,6 @@
-prescaler_ring: bddr clocked by ckgen from the ring at its searched codes, period modulation and skews
+prescaler_ring: bddr and obuf clocked by ckgen from the ring at its searched codes, period modulation, skews, duty and slew
 * ================================================================
-* prescaler_ring.spice  prescaler modulation clocked by the ring
+* prescaler_ring.spice  prescaler and obuf clocked by the ring
 * ================================================================
 .include stimulus.spice
 .include loads.spice
@@ -9,6 +9,7 @@ prescaler_ring: bddr clocked by ckgen from the ring at its searched codes, perio
 .include ../circuits/swallow.spice
 .include ../circuits/program.spice
 .include ../circuits/retime.spice
+.include ../circuits/obuf.spice
 
 * ----------------------------------------------------------------
 * settings
@@ -84,7 +85,7 @@ XPROG pck tc vdd 0 program
 XRET  ck ckb pck tc fb vdd 0 retime
 XMCL  mcs 0 bddr_mc_load
 
-* routes as in the top level, obuf inputs and the PFD on FB
+* routes as in the top level, obuf and the PFD on FB
 Cw_ckp    ckp 0 3f
 Cw_ckn    ckn 0 3f
 XLOAD     ck ckb pck fb vdd 0 top_loads
@@ -121,6 +122,10 @@ let pms       = 0*vector(2) - 1
 let ckskews   = 0*vector(2) - 1
 let ringskews = 0*vector(2) - 1
 let riseskews = 0*vector(2) - 1
+let duties    = 0*vector(2) - 1
+let rises     = 0*vector(2) - 1
+let falls     = 0*vector(2) - 1
+let powers    = 0*vector(2) - 1
 let fcode     = 0*vector(64) - 1
 let ffine     = 0*vector(64) - 1
 let vpv = 0.585*vddc
@@ -395,6 +400,67 @@ foreach t 0 1
         let riseskews[$t] = 1e12*abs(srise)/8
       end
     end
+
+    * obuf's duty, slew and power
+    * Over the same eight cycles of CLKOUT, each high time at half VDD over
+    * its period, and the slowest 20 to 80 percent rise and fall.
+    let v20 = 0.2*vddc
+    let v80 = 0.8*vddc
+    let oup = v(xload.clkout) gt vh
+    let ostep = oup[1,$&nlast] - oup[0,$&nprev]
+    let nout = floor(mean((ostep gt 0.5) and (tup gt tset + 10e-12))*nlast + 0.5)
+    if nout > 9
+      let sduty = 0
+      let slowrise = 0
+      let slowfall = 0
+      let nob = 0
+      let k = 0
+      while k < 8
+        let kk = k + 1
+        let kn = k + 2
+        let ta = -1
+        let tb = -1
+        let tc = -1
+        let r20 = -1
+        let r80 = -1
+        let f80 = -1
+        let f20 = -1
+        meas tran ta when v(xload.clkout)=$&vh rise=$&kk td=$&tset
+        meas tran tc when v(xload.clkout)=$&vh rise=$&kn td=$&tset
+        if ta > 0 and tc > ta
+          meas tran tb when v(xload.clkout)=$&vh fall=1 td=$&ta
+          let tr = ta - 0.4*tper
+          meas tran r20 when v(xload.clkout)=$&v20 rise=1 td=$&tr
+        end
+        if tb > ta and tb < tc and r20 > 0
+          meas tran r80 when v(xload.clkout)=$&v80 rise=1 td=$&r20
+          let tf = tb - 0.4*tper
+          meas tran f80 when v(xload.clkout)=$&v80 fall=1 td=$&tf
+        end
+        if r80 > r20 and f80 > ta
+          meas tran f20 when v(xload.clkout)=$&v20 fall=1 td=$&f80
+        end
+        if f20 > f80 and f20 < tc
+          let sduty = sduty + (tb - ta)/(tc - ta)
+          let slowrise = max(slowrise, r80 - r20)
+          let slowfall = max(slowfall, f20 - f80)
+          let nob = nob + 1
+        end
+        let k = k + 1
+      end
+      if nob = 8
+        let tp0 = -1
+        let tp1 = -1
+        meas tran tp0 when v(xload.clkout)=$&vh rise=1 td=$&tset
+        meas tran tp1 when v(xload.clkout)=$&vh rise=9 td=$&tset
+        let iob = 0
+        meas tran iob avg i(v.xload.vobuf) from=$&tp0 to=$&tp1
+        let duties[$t] = 100*sduty/8
+        let rises[$t] = 1e12*slowrise
+        let falls[$t] = 1e12*slowfall
+        let powers[$t] = 1e3*iob*vddc
+      end
+    end
     destroy all
   end
 end
@@ -402,14 +468,17 @@ end
 * ================================================================
 * figures
 * ================================================================
-* The row figures are the larger of the two targets, printed only when
-* both have every figure.
+* The row figures are the worse of the two targets, printed only when
+* both have every figure of their kind. obuf's figures carry the prefix
+* buffer_, which the bench script takes off for the buffer bench.
 set whole = 1
+set buffered = 1
 set t = 0
 foreach target 800 1000
   if codes[$t] < 0
     echo "no trimmed code for $target MHz"
     set whole = 0
+    set buffered = 0
   else
     let code = codes[$t]
     let offset = 1000*(vrings[$t] - $vp)
@@ -435,6 +504,18 @@ foreach target 800 1000
     else
       set whole = 0
     end
+    if duties[$t] >= 0
+      let value = duties[$t]
+      echo "buffer_duty_{$target}_pct = $&value"
+      let value = rises[$t]
+      echo "buffer_rise_{$target}_ps = $&value"
+      let value = falls[$t]
+      echo "buffer_fall_{$target}_ps = $&value"
+      let value = powers[$t]
+      echo "buffer_power_{$target}_mw = $&value"
+    else
+      set buffered = 0
+    end
   end
   set t = 1
 end
@@ -445,6 +526,16 @@ if $whole > 0
   echo "ck_skew_ps = $&value"
   let value = vecmax(ringskews)
   echo "ring_skew_ps = $&value"
+end
+if $buffered > 0
+  let value = max(vecmax(rises), vecmax(falls))
+  echo "buffer_slew_ps = $&value"
+  let spread = abs(duties - 50)
+  let value = duties[0]
+  if spread[1] > spread[0]
+    let value = duties[1]
+  end
+  echo "buffer_duty_pct = $&value"
 end
 .endc
 .end

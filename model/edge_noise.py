@@ -1,7 +1,7 @@
 # ================================================================
 # edge_noise.py  timing noise of the driven blocks
 # ================================================================
-"""Timing noise of ckgen, the retimer and the PFD, as estimates.
+"""Timing noise of ckgen, the retimer, the PFD and obuf, as estimates.
 
 A driven block's device noise moves its output edges but, unlike the
 ring's, does not pile up from cycle to cycle: the timing error of one
@@ -426,6 +426,15 @@ def retime_events(table, vdd):
     return first_after(ck, fb)
 
 
+def kit_clocks(period, edge, start):
+    """CK and CKB in antiphase through kit drivers, CK rising at start."""
+    high = period / 2 - edge
+    return (f"Vck  ckin  0 pulse(0 {{vdd}} {start:.6g} {edge:.6g} {edge:.6g} {high:.6g} {period:.6g})",
+            f"Vckb ckbin 0 pulse(0 {{vdd}} {start + period / 2:.6g} {edge:.6g} {edge:.6g} {high:.6g} {period:.6g})",
+            "Xdck  ckin  ck  vdd 0 drive",
+            "Xdckb ckbin ckb vdd 0 drive")
+
+
 def retime_block(corner, ring_period, f_ref):
     """The retimer with CK and CKB through kit drivers at the ring's period.
 
@@ -438,11 +447,7 @@ def retime_block(corner, ring_period, f_ref):
     edge, start, tpck, ttc = 20e-12, 1e-9, 160e-12, 150e-12
     circuit = (f".include {corner.header}", f".include {corner.netlist}", f".include {STIMULUS}", "",
                "Vdd vdd 0 {vdd}",
-               f"Vck  ckin  0 pulse(0 {{vdd}} {start:.6g} {edge:.6g} {edge:.6g} {tck / 2 - edge:.6g} {tck:.6g})",
-               f"Vckb ckbin 0 pulse(0 {{vdd}} {start + tck / 2:.6g} {edge:.6g} {edge:.6g} {tck / 2 - edge:.6g} "
-               f"{tck:.6g})",
-               "Xdck  ckin  ck  vdd 0 drive",
-               "Xdckb ckbin ckb vdd 0 drive",
+               *kit_clocks(tck, edge, start),
                f"Vpck pckin 0 pulse(0 {{vdd}} {start + tpck:.6g} {edge:.6g} {edge:.6g} {tck / 2 - edge:.6g} "
                f"{1.5 * tck:.6g})",
                "Xdpck pckin pck vdd 0 drive",
@@ -525,3 +530,43 @@ def pfd_block(corner, vctrl, f_ref):
                      nodes=PFD_NODES, saved=saved, events=partial(pfd_events, vdd=corner.vdd),
                      period=PFD_PERIOD, settle=start + PFD_PERIOD / 2, window=(200e-12, 600e-12, 25e-12),
                      coarse=5, rate=f_ref, prefix="xpfd", vdd=corner.vdd, twice=PFD_NODES, step=20e-12)
+
+
+OBUF_NODES = ("clkout", "xob.d2", "xob.d1", "xob.g", "xob.gk", "xob.sb", "xob.s", "xob.xsp.x", "xob.sdb",
+              "xob.sd2", "xob.sd1", "xob.cki")
+
+
+def obuf_events(table, vdd):
+    """CLKOUT's rising edges, timed from the CK rise before each."""
+    clkout = measure.edges(table["time"], table["v(clkout)"], vdd / 2, "rise")
+    ck = measure.edges(table["time"], table["v(ck)"], vdd / 2, "rise")
+    return first_after(ck, clkout)
+
+
+def obuf_block(corner, ring_period):
+    """obuf driving the PHY clock tree, CK and CKB through kit drivers.
+
+    CLKOUT's rise is set by CK's rise through the set path, so the set
+    path's nodes and the driver are kicked. The reset path times the fall,
+    which the rising edges do not see.
+    """
+    tck = ring_period
+    edge, start = 20e-12, 1e-9
+    load = ("Cw_clkout clkout 0 50f",
+            "Ctree     clkout 0 1p")
+    circuit = (f".include {corner.header}", f".include {corner.netlist}", f".include {STIMULUS}", "",
+               "Vdd vdd 0 {vdd}",
+               *kit_clocks(tck, edge, start),
+               "Von  onin  0 {vdd}",
+               "Xden  onin  en  vdd 0 drive",
+               "Xob ck ckb en clkout vdd 0 obuf",
+               *load)
+    frozen = (f".include {corner.header}", f".include {corner.netlist}", "",
+              "Vdd vdd 0 {vdd}",
+              "Xob ck ckb en clkout vdd 0 obuf",
+              *load)
+    saved = tuple(f"v({node})" for node in ("ck", "ckb", "en", *OBUF_NODES))
+    return EdgeBlock(name="obuf", circuit=circuit, frozen=frozen, inputs=("ck", "ckb", "en"),
+                     nodes=OBUF_NODES, saved=saved, events=partial(obuf_events, vdd=corner.vdd),
+                     period=tck, settle=4e-9, window=(400e-12, 40e-12, 20e-12), coarse=4,
+                     rate=1 / tck, prefix="xob", vdd=corner.vdd)

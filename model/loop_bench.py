@@ -227,7 +227,8 @@ def jitter_by_source(corner, params, ratio, pfd):
     enters at FB and REF, which the loop follows in band; each is one event
     a reference cycle, so its whole band folds below 25 MHz. bddr's and the
     counters' timing reaches FB only through the retimer, which takes FB
-    from a ring edge with TC settled before it (retime_margin). The
+    from a ring edge with TC settled before it (retime_margin). obuf is
+    outside the loop, so its edge noise reaches CLKOUT unshaped. The
     reference's own noise is outside the estimate. pfd is a future of the
     PFD's timing noise, which is the same at every N.
     """
@@ -240,13 +241,14 @@ def jitter_by_source(corner, params, ratio, pfd):
     carrier = ratio / T_REF
     code = noise.code_of(search.code)
 
-    ring, (pump, fraction), ckgen, retimer = together(
+    ring, (pump, fraction), ckgen, retimer, obuf = together(
         partial(noise.ring_noise, corner, search.vctrl, code, grid, folder),
         partial(noise.pump_noise, corner, search.vctrl, grid, folder),
         partial(edge_noise.edge_noise, edge_noise.ckgen_block(corner, search.vctrl, code, 1 / carrier), grid,
                 folder / "ckgen"),
         partial(edge_noise.edge_noise, edge_noise.retime_block(corner, 1 / carrier, 1 / T_REF), grid,
-                folder / "retime"))
+                folder / "retime"),
+        partial(edge_noise.edge_noise, edge_noise.obuf_block(corner, 1 / carrier), grid, folder / "obuf"))
     regulator = noise.regulator_noise(corner, search.vctrl, search.vctrl / ring.supply_current, grid, folder)
     pfd = pfd.result()
     # The pump's noise reaches the filter only while it conducts. Taking
@@ -260,12 +262,13 @@ def jitter_by_source(corner, params, ratio, pfd):
         "ckgen": edge_noise.phase_noise(ckgen, carrier) * pll.vco_noise_transfer(loop, grid),
         "retimer": edge_noise.phase_noise(retimer, carrier) * pll.edge_noise_transfer(loop, grid),
         "pfd": edge_noise.phase_noise(pfd, carrier) * pll.edge_noise_transfer(loop, grid),
+        "obuf": edge_noise.phase_noise(obuf, carrier),
     }
     jitter = {name: noise.integrated_jitter(grid, spectrum, carrier, *JITTER_BAND) for name, spectrum in spectra.items()}
     table = np.column_stack([grid, ring.s_phi] + list(spectra.values()))
     np.savetxt(folder / "phase_noise.txt", table,
                header="offset_hz ring_free_running " + " ".join(spectra) + "   (rad^2/Hz, single-sided)")
-    edges = {f"{block.name}_sigma_fs": block.sigma_white * 1e15 for block in (ckgen, retimer)}
+    edges = {f"{block.name}_sigma_fs": block.sigma_white * 1e15 for block in (ckgen, retimer, obuf)}
     return jitter, edges
 
 

@@ -1,7 +1,7 @@
 # ================================================================
-# prescaler_bench.py  prescaler bench on its stand-in or ring deck
+# prescaler_bench.py  prescaler and buffer benches on their decks
 # ================================================================
-"""Prescaler bench as a sign-off command bench.
+"""Prescaler and buffer benches as sign-off command benches.
 
 A nominal run takes the top speed and the MC timing from
 benches/prescaler.spice, whose stand-in phases reach frequencies that the
@@ -9,6 +9,9 @@ ring cannot. A mismatch run takes the period modulation and the skews
 from benches/prescaler_ring.spice, clocked by the ring itself. Each deck
 holds one clock chain, because ngspice evaluates an idle chain at every
 time step (doc/failures/prescaler-bench-run-time.md).
+
+As the buffer bench (argument "buffer") it always runs the ring deck and
+prints obuf's figures from the same transient, without their prefix.
 """
 
 import re
@@ -28,6 +31,9 @@ SWITCH = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)", re.IGNORECASE | re.M
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 FIGURE = re.compile(r"^[A-Za-z_]\w* = [-+0-9.eE]+$")
+BUFFER_PREFIX = "buffer_"
+MODES = ("prescaler", "buffer")
+BUFFER_ROWS = ("slew_ps", "duty_pct")
 
 
 def has_mismatch(header_text):
@@ -59,16 +65,46 @@ def run_deck(bench, header, netlist):
     return "\n".join(lines) + "\n"
 
 
+def bench_mode(arguments):
+    """The bench that the command line names, the prescaler by default."""
+    if len(arguments) > 1:
+        sys.exit(f"prescaler_bench: one argument at most, got {' '.join(arguments)}")
+    mode = arguments[0] if arguments else "prescaler"
+    if mode not in MODES:
+        sys.exit(f"prescaler_bench: unknown bench '{mode}', expected one of {', '.join(MODES)}")
+    return mode
+
+
+def figures(log, mode):
+    """The figure lines of one bench from a ring or stand-in deck's log."""
+    lines = []
+    for line in log.splitlines():
+        line = line.strip()
+        if not FIGURE.match(line):
+            continue
+        if line.startswith(BUFFER_PREFIX):
+            if mode == "buffer":
+                lines.append(line[len(BUFFER_PREFIX):])
+        elif mode == "prescaler":
+            lines.append(line)
+    return lines
+
+
 def main():
+    mode = bench_mode(sys.argv[1:])
     corner = signoff_corner("prescaler_bench")
     mismatch = has_mismatch(Path(corner.header).read_text())
-    bench = RING_DECK if mismatch else NOMINAL_DECK
+    bench = RING_DECK if mismatch or mode == "buffer" else NOMINAL_DECK
     deck = run_deck(bench, corner.header, corner.netlist)
     cpu, log = run_ngspice(deck, corner.folder, bench.stem)
-    for line in log.splitlines():
-        if FIGURE.match(line.strip()):
-            print(line.strip())
+    lines = figures(log, mode)
+    for line in lines:
+        print(line)
     print(f"cpu_min = {cpu / 60:.3f}")
+    if mode == "buffer":
+        missing = [name for name in BUFFER_ROWS if not any(line.startswith(f"{name} = ") for line in lines)]
+        if missing:
+            sys.exit(f"prescaler_bench: the ring deck printed no {', '.join(missing)}")
 
 
 if __name__ == "__main__":

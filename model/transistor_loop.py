@@ -13,6 +13,7 @@ from model.spice import BATCH, QUIT, ROOT, run_ngspice
 F_REF = 50e6
 T_REF = 1 / F_REF
 ICODE_RESET = 1
+PHY_LOAD = "1p"                 # the PHY clock tree's input on CLKOUT
 FREE_START = 30e-9              # the ring and divider have started
 VWIN_FILTERS = ("fhc", "shc", "fhr", "shr", "flc", "slc", "flr", "slr")
 VWIN_ON_VCTRL = ("fhc", "shc", "flc", "slc")
@@ -203,6 +204,8 @@ VWCIN  wcin 0 {window_clock(first_ref)}
 XDWC   wcin vwclk vdrv 0 drive
 VENIN  enin 0 {{vdd}}
 XDEN   enin en vdrv 0 drive
+VOEIN  oein 0 {{vdd}}
+XDOE   oein outen vdrv 0 drive
 VPFIN  pfin 0 pwl(0 0 {timing.enable} 0 {timing.enable + 50e-12} {{vdd}})
 XDPF   pfin pfden vdrv 0 drive
 * VCTRL and the filter start from an initial condition at the preset value,
@@ -219,10 +222,12 @@ XDCLO  cloin clo vdrv 0 drive
 {codes}
 
 XTOP ref en pfden preset vwclk {bt} bf0 bf1 bf2
-+ s0 s1 s2 s3 icode0 icode1 icode2 fb whi wlo ck ckb vdd 0 towrel
++ s0 s1 s2 s3 icode0 icode1 icode2 fb whi wlo ck ckb outen clkout vdd 0 towrel
 * flop inputs of the logic
 Cl_whi whi 0 5f
 Cl_wlo wlo 0 5f
+* the PHY clock tree's input
+Cl_clkout clkout 0 {PHY_LOAD}
 .ic v(xtop.vctrl)={setting.vctrl:.6f} v(xtop.xlf.vz)={setting.vctrl:.6f}
 * VREG follows VCTRL, so the operating point is seeded there. Gmin and source
 * stepping alone failed at fast with the wider regulator.

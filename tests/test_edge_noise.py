@@ -52,6 +52,17 @@ def test_each_time_is_timed_from_the_reference_before_it():
     assert np.allclose(delays, [0.25, 0.5, 0.75])
 
 
+def test_obuf_events_time_clkout_rises_from_the_ck_rise_before_each():
+    time = np.arange(0, 4e-9, 1e-12)
+    vdd = 1.8
+    ck = vdd * ((time % 1e-9) < 0.5e-9)
+    # CLKOUT rises 200 ps after each CK rise and falls 150 ps after CKB's
+    clkout = vdd * (((time - 0.2e-9) % 1e-9) < 0.45e-9) * (time > 0.2e-9)
+    edges, delays = edge_noise.obuf_events({"time": time, "v(ck)": ck, "v(clkout)": clkout}, vdd)
+    assert np.allclose(edges, [1.2e-9, 2.2e-9, 3.2e-9], atol=2e-12)
+    assert np.allclose(delays, 0.2e-9, atol=2e-12)
+
+
 def test_pfd_events_give_width_differences():
     time = np.arange(0, 10e-9, 1e-12)
     vdd = 1.8

@@ -31,6 +31,7 @@ def test_listed_blocks_come_from_the_netlist(tmp_path):
     assert includes[:2] == [str(header), str(netlist)]
     assert str(ROOT / "circuits" / "ckgen.spice") not in includes
     assert str(ROOT / "circuits" / "ring.spice") in includes
+    assert str(ROOT / "circuits" / "obuf.spice") in includes
     assert str(ROOT / "benches" / "stimulus.spice") in includes
     assert deck.splitlines()[0] == prescaler_bench.RING_DECK.read_text().splitlines()[0]
 
@@ -42,3 +43,55 @@ def test_both_decks_print_their_rows_figures():
         assert f'echo "{figure} = ' in nominal
     for figure in ("pm_ps", "ck_skew_ps", "ring_skew_ps"):
         assert f'echo "{figure} = ' in ring
+
+
+def test_ring_deck_prints_the_buffer_rows_figures():
+    ring = prescaler_bench.RING_DECK.read_text()
+    for figure in ("buffer_slew_ps", "buffer_duty_pct"):
+        assert f'echo "{figure} = ' in ring
+
+
+LOG = """Circuit: prescaler_ring
+pm_800_ps = 3.5
+buffer_duty_800_pct = 49.1
+ta                  =  8.732407e-09
+pm_ps = 4.25
+buffer_slew_ps = 120.5
+buffer_duty_pct = 48.7
+ck_skew_ps = 2
+"""
+
+
+def test_prescaler_takes_no_buffer_figure():
+    assert prescaler_bench.figures(LOG, "prescaler") == ["pm_800_ps = 3.5", "pm_ps = 4.25", "ck_skew_ps = 2"]
+
+
+def test_buffer_takes_its_own_figures_without_prefix():
+    assert prescaler_bench.figures(LOG, "buffer") == ["duty_800_pct = 49.1", "slew_ps = 120.5",
+                                                       "duty_pct = 48.7"]
+
+
+def test_bench_mode_defaults_to_the_prescaler():
+    assert prescaler_bench.bench_mode([]) == "prescaler"
+    assert prescaler_bench.bench_mode(["buffer"]) == "buffer"
+
+
+@pytest.mark.parametrize("arguments", [["buffers"], ["buffer", "prescaler"]])
+def test_unknown_or_extra_mode_stops_the_bench(arguments):
+    with pytest.raises(SystemExit):
+        prescaler_bench.bench_mode(arguments)
+
+
+def test_buffer_run_without_its_rows_fails(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".param MC_MM_SWITCH=0\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_DIR", tmp_path),
+                        ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_TEMP", "27")):
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.setattr(prescaler_bench, "run_ngspice", lambda deck, folder, name: (6.0, "buffer_slew_ps = 120\n"))
+    monkeypatch.setattr(prescaler_bench.sys, "argv", ["prescaler_bench.py", "buffer"])
+    with pytest.raises(SystemExit) as stop:
+        prescaler_bench.main()
+    assert "duty_pct" in str(stop.value)
