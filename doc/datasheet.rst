@@ -13,24 +13,52 @@ capacitor band bank of 15 coarse and 3 quarter-band units, and ckgen turns
 the ring's two phases into full-swing CK and CKB. A balanced double-data-rate
 (B-DDR) divide-by-1.5/2 prescaler, TSPC swallow and program counters and a
 double-edge retimer divide by N = 1.5 P + 0.5 S (P = 10, S = 2 to 10), so a
-50 MHz reference gives 800 to 1000 MHz in 25 MHz steps.
+50 MHz reference gives 800 to 1000 MHz in 25 MHz steps. The output buffer
+obuf is set by CK's rising edge and reset by CKB's, and drives the PHY
+clock tree's input of 1 pF on CLKOUT. towrel_ctrl, the control logic on
+sky130_fd_sc_hd, powers the loop up, searches the band, declares lock,
+tracks drift over temperature and holds the registers.
 
 Every figure below is from a simulation in ngspice with the kit's models,
 in which bddr is its extracted layout and every other block its schematic
 with junction areas and estimated wire loads, from the phase-domain model
 of model/ on block simulations made at the same corner, or from the
-control logic's RTL in Icarus Verilog around that model, and says which.
+control logic's RTL in Icarus Verilog around the model's plants committed
+in tests/cases, or from the OpenROAD flow of the logic, and says which.
 The corners are tt (tt, 1.8 V, 27 C),
 slow (ss, 1.71 V, 105 C, high R and C) and fast (ff, 1.89 V, -40 C, low R
 and C). Rows marked for both temperature ends also run at -40 and 105 C at
 each corner.
 
-1.1 Ports
----------
+1.1 Block diagram
+-----------------
 
-The macro (circuits/towrel.spice) has the ports below. Every control input
-comes from a flop of towrel_ctrl on the reference clock, and WHI, WLO and
-FB go back to it.
+The blocks and their main signals are shown below. Every block is one
+subcircuit in circuits/, and circuits/towrel.spice connects them.
+
+::
+
+           +-----+  UP, DN  +----+ VCTRL +-----+ VREG +------------+ CKP, CKN +-------+  CK, CKB  +------+
+   REF --->| pfd |--------->| cp |---+-->| ldo |----->| ring+bands |--------->| ckgen |----+----->| obuf |---> CLKOUT
+           +-----+          +----+   |   +-----+      +------------+          +-------+    |      +------+
+              ^ FB                +----+                                                   |         ^ OUTEN
+              |                   | lf |     bias: IBCP, IBLDO, VPRESET, VWH, VWL          |
+           +--------+   TC   +---------+   PCK   +------+                                  |
+           | retime |<-------| program |<---+----| bddr |<---------------------------------+
+           +--------+        +---------+    |    +------+
+               ^ CK, CKB     +---------+    |       ^ MC
+               +-------------| swallow |<---+-------+
+                             +---------+
+
+     VCTRL --> vwin --> WHI, WLO --> towrel_ctrl (on REF, FB counted) --> EN, PFDEN, PRESET, VWCLK,
+                                                                         BT, BF, S, ICODE
+
+1.2 Pins
+--------
+
+The macro (circuits/towrel.spice) has the pins below. Every control input
+but OUTEN comes from a flop of towrel_ctrl on the reference clock, and
+WHI, WLO and FB go back to it.
 
 .. list-table::
    :header-rows: 1
@@ -74,9 +102,58 @@ FB go back to it.
    * - CK, CKB
      - out
      - full-swing complementary clock, 800 to 1000 MHz in lock
+   * - OUTEN
+     - in
+     - output enable; low holds CLKOUT low
+   * - CLKOUT
+     - out
+     - output clock to the PHY clock tree (1 pF), set by CK's rise and reset by CKB's
    * - VDD, VSS
      - supply
      - 1.8 V plus or minus 5 percent
+
+1.3 Operating conditions
+------------------------
+
+The design is simulated over the conditions below. The corners combine
+them as given in section 1, and rows marked for both temperature ends run
+at -40 and 105 C at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - supply VDD (V)
+     - 1.71
+     - 1.8
+     - 1.89
+   * - junction temperature (C)
+     - -40
+     - 27
+     - 105
+   * - reference frequency (MHz)
+     -
+     - 50
+     -
+   * - output frequency in lock (MHz)
+     - 800
+     -
+     - 1000
+   * - divide ratio N = 15 + S/2
+     - 16.0
+     -
+     - 20.0
+   * - load on CLKOUT, the PHY clock tree's input (pF)
+     -
+     - 1
+     -
+   * - supply ripple at 1 MHz, peak-to-peak (mV)
+     -
+     -
+     - 10
 
 2. Operation
 ============
@@ -145,8 +222,11 @@ every quarter unit together, on one REF edge.
      -
 
 FB is counted in its own domain in 10-bit Gray code. The Gray count and
-the comparators' WHI and WLO are sampled on REF's falling edge through two
-flops, because in lock FB's rising edge falls within picoseconds of REF's.
+the comparators' WHI and WLO are sampled on REF's falling edge, because in
+lock FB's rising edge falls within picoseconds of REF's. WHI and WLO pass a
+second flop on the falling edge, and the count a second flop on the rising
+edge, so that its decode and the search's arithmetic have a whole period
+(doc/failures/ctrl-fb-count-half-period.md).
 vwin_clk is REF inverted, so vwin decides on REF's falling edge and the
 logic reads its decision a cycle later. The reset (rst_n) is asynchronous
 and released on two REF edges, and on two FB edges in the FB domain.
@@ -262,8 +342,10 @@ first runs the reset test in Icarus Verilog (tb/reset_tb.sv). It holds
 rst_n low with unknown and then random inputs, releases it for 4000 random
 cycles with register traffic, and asserts it again with unknown inputs,
 and counts the output bits that were ever unknown. Then cocotb runs
-towrel_ctrl (through tb/ctrl_top.sv) around the model's plant of each
-corner from tests/cases/, a reference cycle at a time. The plant reads the
+towrel_ctrl (through tb/ctrl_top.sv) around the plant of each corner
+committed in tests/cases/, a reference cycle at a time. The plants were
+written from the model bench of the CI run of commit 3a329af, before the
+ring and ckgen mends, so they trail the design that the other rows judge. The plant reads the
 band code, pfd_en, preset, S and ICODE from the logic at each REF edge,
 and gives back FB edges and the comparators' decisions at REF's falling
 edge. Power-up starts from VCTRL at 0 V, so the preset's settling through the
@@ -272,7 +354,7 @@ search. In the long loss of REF the
 plant advances a microsecond at a time and FB comes from a clock of the
 plant's rate. Each case saves its checks, and the bench prints the failed
 checks and the cases that ran. Every figure below is from the logic bench
-run on the RTL and the model's plant.
+run on the RTL and the committed plants.
 
 In the logic bench of the clean-clone CI run of commit e76faca (bench
 logic of ``signoff run``), the reset test found no unknown output bit, and
@@ -384,7 +466,7 @@ checks fail.
 
 The ramp bench (``python3 -m tb.ramp_bench``, bench ramp, ``make ramp``)
 runs the specification's temperature ramps with towrel_ctrl's RTL in
-Icarus Verilog around the model's plant, through the logic bench's harness
+Icarus Verilog around the committed plants of tests/cases/, through the logic bench's harness
 (tb/harness.py) and top level (tb/ctrl_top.sv). Each ramp starts from
 power-up at its start temperature, where the RTL searches and locks. From
 the cycle in which locked is set, the plant's temperature moves linearly
@@ -441,7 +523,7 @@ second, third and fourth hops by one, two and three cycles, and the last
 two beyond the one-cycle tolerance.
 
 In the run of ``signoff sim signoff/towrel.toml ramp`` on commit 9653114
-(RTL around the model's plant), the eight ramps gave the results of the
+(RTL around the committed plants), the eight ramps gave the results of the
 following table. Rows rtl_ramp_window, rtl_ramp_hops and rtl_ramp_slips
 read 225.9 mV, 0 and 0, rows rtl_drift_match, rtl_drift_hops and
 rtl_drift_slips read 0, 8 and 0, and rows rtl_holdoff_match,
@@ -510,9 +592,7 @@ sequencer.
 .. include:: results.rst
 
 The tables above are generated from the run folders of the sign-off run by
-``make report``. The rows whose bench is not built yet (obuf's buffer
-bench and the flow) print nothing, and signoff/pending
-lists them with every other open item.
+``make report``. signoff/pending lists every open item.
 
 4. Method
 =========
@@ -618,9 +698,15 @@ timing reaches FB only through the retimer, which takes FB from a ring
 edge with the retimed TC settled at least retime_margin before it; a
 charge on the retimer's Q1 moves FB at most 1.3 percent as far as the same
 charge on FB (44 against 3578 s/C at N = 20, model bench at tt in
-``bash .ci/run`` on a clean clone of commit c941dce). The
-reference's own noise is outside the estimate, and obuf's is not built yet
-(signoff/pending, jitter-obuf).
+``bash .ci/run`` on a clean clone of commit c941dce).
+
+obuf's quantity is CLKOUT's rise after CK's, with CK and CKB through kit
+drivers at the carrier's period, EN high and the PHY tree's 1 pF and route
+on CLKOUT. Its set path and driver are kicked, and the reset path, which
+times CLKOUT's fall, is not. obuf is outside the loop, so its line is its
+edge noise at CLKOUT with no loop transfer, one event a carrier period, and
+its white part folds below half the carrier. The reference's own noise is
+outside the estimate.
 
 4.4 Block benches for the loop's rows
 -------------------------------------
@@ -812,7 +898,7 @@ by which the counters have entered their cycle from any state. For each
 later S the clock's period changes at a rising edge, and the count starts
 at the first FB rise 4 ns after the change. benches/divider_ring.spice
 clocks the same blocks from ckgen and the ring without mismatch, with the
-top level's routes, obuf's input stage on CK and CKB and the PFD on FB
+top level's routes, obuf on CK and CKB and the PFD on FB
 (benches/loads.spice). For S = 2, 9 and 10 its control script runs towrel_ctrl's band search
 at VPRESET for 800, 975 and 1000 MHz, trims VREG until the ring is within
 0.2 percent of the target, and counts one FB interval, two at S = 9, where
@@ -1030,9 +1116,9 @@ merges their outputs, so that a rise and a fall of the comparators meet in
 every edge of CK and CKB. Its testbench (benches/ckgen.spice) feeds it from
 two inverter chains with the ring stage's devices on VREG and loads CK and
 CKB as the top level does. Each clock carries the extracted bddr, the
-retimer, the 10 fF route and a stand-in of obuf's first stage, a kit
-inverter of 6 and 14 um (about 25 fF at tt) with four times its own gate as
-its load, since obuf is not built yet. The same loads
+retimer, the 10 fF route and obuf, whose input stage on each clock is a
+kit inverter of 6 and 14 um (about 25 fF at tt), driving the PHY tree's
+1 pF and route (section 4.10). The same loads
 (benches/loads.spice) hang on CK and CKB in the bddr, prescaler and
 ring-clocked divider decks. The retimer's TC comes from the
 program counter, and bddr divides by 1.5 from a driven MC. The load on each
@@ -1172,6 +1258,541 @@ d447417. Each sample took 0.84 to 1.12 minutes of CPU in that CI run.
      - 0.20 to 3.48
      - 0.24 to 1.85
      - 0.41 to 5.66
+
+4.10 The output buffer
+----------------------
+
+4.10.1 Operation
+~~~~~~~~~~~~~~~~
+
+obuf drives the PHY clock tree's input from CK and CKB. CLKOUT rises a fixed
+delay after each rise of CK and falls a matching delay after each rise of
+CKB, so its duty cycle follows the spacing of the two rising edges, as the
+prescaler does, and never a falling edge.
+
+Each clock enters through the same inverter of 6 and 14 um, so CK and CKB
+carry equal loads, close to the first stage that ckgen's output drivers were
+sized for. Behind each input an edge detector makes a pulse of three gate
+delays on the clock's rise, S from CK and R from CKB, which lasts 100 to 260
+ps over the corners. S pulls the node G low through XMS into the output of
+S's own inverter, and R's inverter pulls G high through XMR. Each edge of G
+therefore comes one inverter after its pulse, and a weak keeper holds G
+between the pulses. Three inverters drive CLKOUT from G, and the last of
+them has a low-threshold NMOS.
+
+A rise of CLKOUT takes an even number of inversions after the rise of CK and
+a fall an odd number after the rise of CKB, so the two paths cannot be
+copies of each other. They are kept the same length instead. Past the
+identical pulses, the set path takes its PMOS edges in XD1 and XD3 and the
+reset path in XMR and XD2, so both slow alike when the PMOS weakens against
+the NMOS at cold and slow corners. The ratio of XD1 trims the remainder.
+
+The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - CK
+     - in
+     - sets CLKOUT on its rising edge
+   * - CKB
+     - in
+     - resets CLKOUT on its rising edge
+   * - EN
+     - in
+     - high enables the set pulses, low holds CLKOUT low
+   * - CLKOUT
+     - out
+     - the PHY clock tree's input, 1 pF with its route
+   * - VDD, VSS
+     - supply
+     - 1.8 V
+
+
+4.10.2 Enable
+~~~~~~~~~~~~~
+
+EN gates the set pulses only. When EN falls, the high phase in progress ends
+at CKB's next rise and CLKOUT stays low, with no device of the driver
+fighting another. When EN rises, the first high phase starts at the next
+rise of CK. EN must not change from a rise of CK until 0.4 ns after it,
+because it would then cut a set pulse short. CLKOUT is held low by the reset
+pulses, so the clocks must run for a cycle after EN falls.
+
+4.10.3 Sizes
+~~~~~~~~~~~~
+
+The devices and their reasons are given in the table. Every length is 0.15
+um except in the keeper.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - NMOS, PMOS (um)
+     - Reason
+   * - XIS, XIR
+     - 6, 14
+     - equal loads on CK and CKB, near the stage that ckgen's drivers were sized for
+   * - XSD1, XSD2, XRD1, XRD2
+     - 0.42, 0.84
+     - minimum, the pulse width is three gate delays
+   * - XSDN, XRDN
+     - 0.84, 0.84
+     - the enable gate and its copy on the reset side, held open
+   * - XSP, XRP
+     - 1.2, 4.8
+     - NOR with four to one for the series PMOS
+   * - XSI, XRI
+     - 3, 2.4
+     - wide NMOS that sinks G's charge through XMS, copied on R so that both pulses carry the same load
+   * - XMS, XMR
+     - 2.2, 3.5
+     - set against each other for equal set and reset delays
+   * - XKA, XKB
+     - 0.42, 0.42 at 0.3 um
+     - keeper, weak against XMS and XMR
+   * - XD1
+     - 2.2, 5
+     - its ratio trims the duty cycle to 50 percent at slow
+   * - XD2
+     - 7.5, 19
+     - fanout of about five into XD3
+   * - XD3
+     - 28 (low threshold), 100
+     - 1 pF and its route in 120 ps at slow, within 5 mW at tt
+
+
+4.10.4 Figures
+~~~~~~~~~~~~~~
+
+The buffer bench runs benches/prescaler_ring.spice, in which ckgen is
+clocked by the ring at the band codes nearest 800 and 1000 MHz with VREG
+trimmed onto the target, and the top level's loads include obuf with 50 fF
+of route and 1 pF on CLKOUT. After eight ring periods it takes eight cycles
+of CLKOUT. The duty cycle is the mean of each high time at half VDD over its
+period, the rise and fall are the slowest 20 to 80 percent edges, and the
+power is obuf's own supply current over the same cycles.
+
+The figures below are from the schematic (bddr extracted) at commit a5e716b,
+from ``signoff sim signoff/towrel.toml buffer --corner tt``, ``--corner slow
+--samples 10`` and ``--corner fast``.
+``bash .ci/run`` on a clean clone of commit 702d7f2 gave the same slew,
+duty and power at each corner and in each sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - ring frequency at the 800 MHz code (MHz)
+     - 800.9
+     - 801.5
+     - 800.3
+   * - ring frequency at the 1000 MHz code (MHz)
+     - 1001.7
+     - 1001.3
+     - 1001.0
+   * - rise, 20 to 80 percent, 800 / 1000 MHz (ps)
+     - 91.2 / 91.0
+     - 106.9 / 106.8
+     - 76.2 / 75.8
+   * - fall, 20 to 80 percent, 800 / 1000 MHz (ps)
+     - 92.0 / 91.9
+     - 120.0 / 119.9
+     - 72.9 / 72.5
+   * - slew_ps, limit 150
+     - 92.0
+     - 120.0
+     - 76.2
+   * - duty cycle, 800 / 1000 MHz (%)
+     - 50.09 / 50.05
+     - 50.24 / 50.20
+     - 50.69 / 50.84
+   * - duty_pct
+     - 50.09
+     - 50.24
+     - 50.84
+   * - power at 800 / 1000 MHz (mW)
+     - 3.97 / 4.98
+     - 3.64 / 4.54
+     - 4.33 / 5.42
+
+
+The 1 pF and its route alone take 3.40 mW at 1.8 V and 1 GHz. The duty cycle
+with device mismatch at slow, untrimmed, is given for each of the ten
+fixed-seed samples below. The row figure is the target farther from 50
+percent.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - 800 MHz (%)
+     - 1000 MHz (%)
+     - duty_pct
+     - slew_ps
+   * - 1
+     - 49.76
+     - 49.64
+     - 49.64
+     - 119.5
+   * - 2
+     - 50.09
+     - 49.95
+     - 50.09
+     - 120.7
+   * - 3
+     - 50.65
+     - 50.65
+     - 50.65
+     - 120.2
+   * - 4
+     - 50.64
+     - 50.63
+     - 50.64
+     - 119.8
+   * - 5
+     - 50.15
+     - 50.07
+     - 50.15
+     - 120.2
+   * - 6
+     - 50.34
+     - 50.28
+     - 50.34
+     - 119.8
+   * - 7
+     - 50.47
+     - 50.52
+     - 50.52
+     - 120.3
+   * - 8
+     - 50.03
+     - 49.99
+     - 50.03
+     - 120.1
+   * - 9
+     - 50.47
+     - 50.39
+     - 50.47
+     - 120.2
+   * - 10
+     - 50.38
+     - 50.34
+     - 50.38
+     - 120.4
+
+
+The duty cycle therefore stays within 49.64 and 50.65 percent against the
+stretch row's 48 to 52, and the transition time within 120.7 ps against 150.
+One buffer run takes 1.1 to 1.6 CPU minutes.
+
+4.10.5 Crossings
+~~~~~~~~~~~~~~~~
+
+The buffer bench was also run once, without mismatch, at the crossings of
+the ranges (``signoff sim signoff/crossings.toml buffer --corner cold_slow``
+and ``--corner hot_fast``, schematic, bddr extracted, commit a5e716b). The
+results are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - cold_slow (ss, 1.71 V, -40 C)
+     - hot_fast (ff, 1.71 V, 105 C)
+   * - rise, 800 / 1000 MHz (ps)
+     - 117.0 / 116.9
+     - 91.3 / 91.1
+   * - fall, 800 / 1000 MHz (ps)
+     - 95.3 / 95.3
+     - 99.0 / 98.7
+   * - duty cycle, 800 / 1000 MHz (%)
+     - 49.58 / 49.41
+     - 50.20 / 50.22
+   * - power at 1000 MHz (mW)
+     - 4.43
+     - 4.58
+
+
+4.10.6 Load on CK and CKB
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+obuf replaces the stand-in of its first stage in the top level's loads
+(benches/loads.spice), so the ckgen, bddr, prescaler and divider decks all
+carry it. Its input stages are the stand-in's inverter, so the load on each
+clock is nearly unchanged. ckgen's rows with obuf in place, from the ckgen
+bench at commit a5e716b (schematic, bddr extracted), are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+   * - ck_skew, slow, ten samples at -40 and at 105 C
+     - at most 8 ps
+     - 5.91 ps (-40 C, sample 7)
+   * - ck_cross_skew, slow, ten samples at -40 and at 105 C
+     - at most 8 ps
+     - 4.48 ps (-40 C, sample 2)
+   * - ck_low_end, slow and tt, -40 and 105 C
+     - at least 1
+     - 1
+   * - ck_high_end, slow and tt, -40 and 105 C
+     - at least 1
+     - 1
+   * - ck_power, tt
+     - at most 2 mW
+     - 1.84 mW
+
+
+The prescaler bench's rows at slow, from the same commit with obuf in the
+ring deck's loads, are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+   * - period_modulation, ten samples at -40 and at 105 C
+     - at most 20 ps
+     - 11.83 ps (-40 C, sample 9)
+   * - ring_ck_skew, same runs
+     - at most 8 ps
+     - 7.18 ps (-40 C, sample 4)
+   * - ring_phase_skew, same runs
+     - at most 4 ps
+     - 3.45 ps (-40 C, sample 1)
+   * - prescaler_speed, -40 and 105 C
+     - at least 1.2 GHz
+     - 1.6 GHz
+   * - mc_timing, -40 and 105 C
+     - at most 0.5
+     - 0.327
+
+
+4.10.7 Jitter and the loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+obuf's own device noise is a line of the jitter estimate (section 4.3). obuf
+is outside the loop, so its edge noise reaches CLKOUT unshaped. The
+transistor loop's top level holds obuf with the PHY tree's 1 pF on CLKOUT,
+so row power includes it (section 6). obuf is not drawn.
+
+4.11 The control logic in the OpenROAD flow
+--------------------------------------------
+
+4.11.1 Configuration
+~~~~~~~~~~~~~~~~~~~~
+
+towrel_ctrl is taken from its RTL to GDS by the OpenROAD flow scripts under
+``$FLOW_HOME``, on the platform sky130hd, with no change to the flow or the
+platform. flow/config.mk and flow/towrel_ctrl.sdc hold the design's
+settings, and flow/run_flow.py runs ``make -f $FLOW_HOME/Makefile
+DESIGN_CONFIG=flow/config.mk finish drc``, times the result and prints
+``setup_slack_ns``, ``hold_slack_ns`` and ``violations``. It works in
+``$SIGNOFF_DIR`` when signoff runs it as the bench ``flow`` (``make flow``),
+else in build/flow. The table gives the settings that differ from the
+platform's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - SYNTH_HDL_FRONTEND
+     - slang
+     - the RTL is SystemVerilog
+   * - SYNTH_ARGS
+     - -noabc
+     - abc maps adders on sky130hd to slow ripple chains
+   * - CORNERS
+     - slow fast
+     - the flow repairs timing at both corners
+   * - SLOW_LIB_FILES
+     - sky130_fd_sc_hd__ss_n40C_1v60
+     - the ss view nearest below the supply's 1.71 V; at 1.60 V the -40 C view is slower than the 100 C one
+   * - FAST_LIB_FILES
+     - sky130_fd_sc_hd__ff_n40C_1v95
+     - the ff view at the highest supply, above the supply's 1.89 V, and -40 C
+   * - CORE_UTILIZATION, PLACE_DENSITY
+     - 40 %, 0.60
+     -
+   * - SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN
+     - 0.1 ns, 0.1 ns
+     -
+   * - TNS_END_PERCENT
+     - 100
+     - repair works on every failing endpoint
+   * - OR_SEED
+     - 20261221
+     - fixed, so a run repeats
+   * - NUM_CORES, TMPDIR
+     - 2, /tmp
+     - set by the script; Yosys's abc hangs on a long TMPDIR
+
+
+4.11.2 Constraints
+~~~~~~~~~~~~~~~~~~
+
+Cell and net delays are derated by 0.95 on early paths and 1.05 on late
+paths. Every input is driven by a sky130_fd_sc_hd__buf_2 and every output
+carries 20 fF. The table gives the clocks and port delays of
+flow/towrel_ctrl.sdc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Constraint
+     - Reason
+   * - clk
+     - clock, 20 ns
+     - the 50 MHz reference
+   * - fb
+     - clock, 4.5 ns
+     - the ring's band 0 reaches 3.5 GHz at the fast corner, and the least N is 16, so FB runs at 219 MHz at most
+   * - vwin_clk
+     - clock generated from clk, inverted
+     - REF inverted for the window comparators, so it carries no output delay
+   * - reg_sel, reg_write, reg_addr, reg_wdata
+     - input, 0 to 4 ns after clk rises
+     - the SoC's register port, 20 % of the period
+   * - whi, wlo
+     - input, 0 to 4 ns after clk falls
+     - the comparators decide as vwin_clk rises, and two flops sample them on REF's falling edge
+   * - rst_n
+     - false path
+     - cleared at once and released through a synchroniser in each clock domain
+   * - en, pfd_en, preset, bt, bf, s, icode, locked, lol, cal_fail, reg_rdata
+     - output, 0 to 4 ns before clk rises
+     - registered outputs to the macro and the SoC
+
+
+FB and REF are asynchronous. Every path between them is held to one FB
+period (4.5 ns) by ``set_max_delay -ignore_clock_latency``, with no hold
+check, so that the bits of the Gray count reach the REF sampler within one
+count of each other and each handshake toggle is seen before the next. A
+lost reference clears pfd_en and locked and sets lol from the FB domain
+while REF is missing, so these three ports get 24 ns from the FB register,
+one REF period beside their output delay.
+
+4.11.3 How the result is judged
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the flow, the script opens the final database three times in OpenROAD,
+each time with one Liberty view, the SDC, propagated clocks and the flow's
+OpenRCX extraction of the routed design (6_final.spef, from the platform's
+one nominal rule set). The slow and fast sessions give the worst setup and
+hold slack, with recovery and removal checks and the crossings' bounds
+included, and the figures are the worst of the two corners. The typical
+session gives the power, vectorless at OpenSTA's default activity, with FB
+redefined at REF's rate because the loop runs locked.
+
+The violations are the detailed router's DRC count and the final antenna
+check's violating nets, both from the flow's metrics (5_2_route.json), and
+the items of KLayout's DRC of the final GDS (6_drc.lyrdb). The platform's
+deck checks li, mcon, the metals and vias up to met5 and the manufacturing
+grid. Its front-end rules are switched off in the deck, so diffusion, poly
+and the wells are not checked there. A missing or unreadable report, or a
+slack with no constrained path behind it, makes the script exit non-zero.
+LVS of the logic is not run and not claimed, because the flow's ``make lvs``
+fails as installed.
+
+4.11.4 Results
+~~~~~~~~~~~~~~
+
+The figures below come from the run of commit 0d23a00 (``signoff sim
+signoff/towrel.toml flow``, 2 cores), on the routed and extracted layout.
+``bash .ci/run`` on a clean clone of commit 702d7f2 gave the same slack,
+violations, size and power, in 329 s of wall time.
+The table gives the worst slack at each corner with the path that sets it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setup slack (ns)
+     - Worst setup path
+     - Hold slack (ns)
+     - Worst hold path
+   * - slow (ss, 1.60 V, -40 C)
+     - 0.695
+     - fbcount.lost to reg_rdata[1], held to 4.5 ns
+     - 0.086
+     - removal, REF's reset synchroniser to search.best_magnitude[8]
+   * - fast (ff, 1.95 V, -40 C)
+     - 3.434
+     - FB's counter to its Gray register, in 4.5 ns
+     - 0.096
+     - the same removal path
+
+
+Within the REF domain the worst setup slack is 1.66 ns at the slow corner,
+from the count's second stage through the Gray decode to the search's best
+magnitude, and within the FB domain it is 0.89 ns. The table gives the
+violations by kind.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Count
+   * - detailed routing DRC
+     - 0
+   * - KLayout DRC of the final GDS
+     - 0
+   * - antenna (violating nets, and pins)
+     - 0
+   * - total, ``violations``
+     - 0
+
+
+The table gives the size, the power and the run time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - cells, without taps and fill
+     - 1771, 283 of them flops
+   * - area of those cells
+     - 18055 um2
+   * - die
+     - 199.9 by 199.9 um, 40 % utilisation
+   * - power at typical (tt, 1.80 V, 25 C), FB at 50 MHz
+     - 1.35 mW, of which 0.68 mW in the clock tree
+   * - power in the flow's own report, FB at 219 MHz
+     - 1.66 mW at slow, 2.47 mW at fast
+   * - flow run (make), wall and CPU
+     - 292 s and 459 s
+   * - whole bench, wall
+     - 296 s
+
+
+The power budget of the design's architecture (section 4) gives towrel_ctrl
+0.5 mW. The vectorless estimate of 1.35 mW is over that line, mostly in the
+clock tree and the flops' internal power at 50 MHz. With it and obuf's 5 mW
+budget, the total at typical stays under the specification's 15 mW.
+
+The first run failed setup at the slow corner by 4.54 ns, because the FB
+count was decoded in half a REF period
+(doc/failures/ctrl-fb-count-half-period.md). The count's second flop now
+takes REF's rising edge.
+
+The read port's STATUS bits take ``lost`` from the FB domain into reg_rdata
+through no second flop. That path is held only by the 4.5 ns bound of the
+crossings, and it sets the worst setup slack at the slow corner.
 
 5. Crossings
 ============
@@ -1344,21 +1965,42 @@ change, 5.07 ns at cold_slow against the row's 10 ns.
 ========
 
 The specification bounds power at tt. The loop bench's supply power in lock
-at N = 19.5 is in section 3 (row power). It includes every block of the
-macro with vwin (whose bench gives 29 to 46 uW for one of its two
-comparators at 50 MHz), but not obuf, which is not built, nor towrel_ctrl,
-whose share comes from the flow's power report when the flow is built.
-In ``bash .ci/run`` on a clean clone of commit e5d28cc it was 6.78 mW
-(schematic, bddr extracted), against 4.68 mW in the CI run of commit
-55d3619. The difference is the ring of section 4.9 at twice its width,
-which draws 3.49 mW from VDD through the regulator at 1000 MHz at tt (ring
-bench), and the regulator's larger tail, which adds about 0.25 mW
-(doc/failures/ldo-ring-current-doubled.md). The ring and regulator
-together take about 4.2 mW against the 3.2 mW first budgeted for them,
-now 4.5 mW, and the total stays well inside the specification's 15 mW with
-obuf's 5 mW budget added. ckgen's power at 1 GHz with the top level's load on CK and
-CKB is the project's row ck_power, 1.84 mW at tt against its budget of
-2.0 mW (section 4.8).
+at N = 19.5 (975 MHz) is row power in section 3. It covers every block of
+the macro, obuf driving the PHY tree's 1 pF and its 50 fF route included.
+towrel_ctrl is outside the transistor loop, so its share comes from the
+flow's vectorless estimate. The table gives the total and the shares that
+the block benches and the flow measure at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Power (mW)
+     - Source
+   * - macro in lock at 975 MHz, obuf included (row power)
+     - 11.81
+     - loop bench in ``bash .ci/run`` on a clean clone of commit 702d7f2 (schematic, bddr extracted)
+   * - of which obuf into 1 pF and its route at 1000 MHz
+     - 4.98
+     - buffer bench at tt, same run (schematic, bddr extracted)
+   * - of which ckgen at 1 GHz with the top level's load (row ck_power)
+     - 1.84
+     - ckgen bench, same run (schematic, bddr extracted)
+   * - towrel_ctrl at 50 MHz, FB at 50 MHz
+     - 1.35
+     - flow bench, same run, OpenSTA's vectorless estimate on the routed layout
+   * - macro and towrel_ctrl together
+     - 13.16
+     - sum of the first and last lines
+
+Without obuf the loop drew 6.78 mW in ``bash .ci/run`` on a clean clone of
+commit c941dce, so obuf's share in the loop is about 5.0 mW, its budget in
+the design's architecture. Its 1 pF and route at 1.8 V and 975 MHz alone
+take 3.32 mW. The ring and regulator take about 4.2 mW of the rest
+(doc/failures/ldo-ring-current-doubled.md). towrel_ctrl's estimate is over
+the 0.5 mW that the architecture first gave it, mostly in its clock tree
+and the flops' internal power, and the total stays under the
+specification's 15 mW.
 
 7. Plots
 ========
@@ -1376,7 +2018,9 @@ response from the same start (loop bench).
 
 .. image:: phase_noise.png
 
-Output phase noise at tt by source, N = 20, estimated (model bench).
+Output phase noise at tt by source, N = 20, estimated (model bench), obuf's
+unshaped line included. This plot and the lock transients are from
+``bash .ci/run`` on a clean clone of commit 702d7f2.
 The layout of bddr is in section 4.7 (doc/bddr_layout.png, drawn by
 ``make layout-plot``).
 
@@ -1398,17 +2042,28 @@ The layout of bddr is in section 4.7 (doc/bddr_layout.png, drawn by
 - The divider's counters hold their state through an operating point, so
   every transistor run starts the divider from the state that the operating
   point gives rather than from a power-up sequence.
-- obuf's input on CK and CKB is a stand-in of its first stage in the
-  benches (section 4.8), and is not in the loop bench's top level. In
-  the ckgen bench bddr divides by 1.5 from a driven MC, without the
+- In the ckgen bench bddr divides by 1.5 from a driven MC, without the
   swallow counter.
-- obuf and towrel_ctrl's flow are not built, and bddr is the only block
-  drawn. Every other block is simulated from its schematic with estimated
-  wire loads.
-- The logic bench closes its loops around the model's plant, a reference
+- bddr is the only block drawn. Every other block is simulated from its
+  schematic with estimated wire loads, and towrel_ctrl is placed and routed
+  by the flow but its LVS is not run (section 4.11).
+- OUTEN is a static enable. A change within 0.4 ns after a rise of CK can
+  cut one set pulse short, and CLKOUT is brought low by CKB's rise, so the
+  clocks must run for a cycle after OUTEN falls (section 4.10.2).
+- The logic bench closes its loops around the committed plants, a reference
   cycle at a time, so the plant reads the logic's codes and enables at
   each REF edge; pfd_en's fall on a lost REF reaches the plant at the next
   cycle boundary. vwin's isolating filters load VCTRL by about 3 pF
   below 0.5 MHz, which the model's filter, taken from lf alone, leaves
   out, and they make WHI and WLO lag VCTRL by about 0.5 us, which the
   model's sequencer and plant treat as instant.
+
+9. Design review
+================
+
+The plan was reviewed before design work, and each later step that changed
+the architecture was reviewed again. Each finding below gives its failing
+case, its severity, the fix and the test or run that covers it.
+
+.. include:: design_review.rst
+   :start-line: 7

@@ -2,11 +2,14 @@
 towrel design review
 =====================================
 
-1. Faults found in the plan
-===========================
+The review's tables are section 9 of the datasheet (doc/datasheet.rst),
+which includes this file.
+
+9.1 Faults found in the plan
+----------------------------
 
 The plan was reviewed before design work by reading it against the
-specification and working concrete cases by hand. The table below gives each
+specification and working concrete cases through it step by step. The table below gives each
 fault with its failing case, its severity, the fix that the plan now carries,
 and the test or run that covers it. A run that comes with a later part is named
 with that part, and the part stands in signoff/pending until it is built.
@@ -83,8 +86,11 @@ with that part, and the part stands in signoff/pending until it is built.
      - moderate
      - obuf is set by CK's rising edge and reset by CKB's, and loads both
        alike. ckgen makes CK and CKB on matched paths.
-     - The buffer bench's duty_cycle row (pending, obuf not built). The
-       ckgen bench prints the CK to CKB skew.
+     - The buffer bench's duty_cycle row at slow over ten mismatch samples
+       (49.64 to 50.65 percent in ``signoff sim signoff/towrel.toml buffer
+       --corner slow --samples 10`` on commit a5e716b, schematic, bddr
+       extracted), and the prescaler bench's period modulation with obuf
+       in the ring deck's loads. The ckgen bench prints the CK to CKB skew.
    * - 8
      - 40 dB of regulator PSRR leaves 0.1 mV of ripple on VREG, about 22 to
        27 ps after the loop against a plan figure of 12 ps.
@@ -111,8 +117,8 @@ with that part, and the part stands in signoff/pending until it is built.
      - The spur bench with vwin in place, clocked as in the loop, and the
        project's row vwin_kickback (vwin bench).
 
-2. Cases from the second review
-===============================
+9.2 Cases from the second review
+--------------------------------
 
 Two more cases came from a second reading of the plan. They are entered here
 in the project's own words, with the run that shows each.
@@ -145,8 +151,8 @@ in the project's own words, with the run that shows each.
        fast (-40 C), judged by the project's rows divider_count and
        retime_margin: no wrong interval, least margin 131 ps at slow.
 
-3. Findings of the review of the first loop
-===========================================
+9.3 Findings of the review of the first loop
+--------------------------------------------
 
 The first transistor loop was read against the plan and its benches were
 rerun in part. The table gives each finding with the repair and the run that
@@ -231,8 +237,8 @@ doc/datasheet.rst.
      - Row mc_timing at every corner and both temperature ends (prescaler
        bench).
 
-4. Other repairs of the first loop
-==================================
+9.4 Other repairs of the first loop
+-----------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -266,8 +272,8 @@ doc/datasheet.rst.
      - The loop bench at tt, slow and fast.
 
 
-5. Findings of the review of the model landing
-==============================================
+9.5 Findings of the review of the model landing
+-----------------------------------------------
 
 The model landing was read against the plan, its clean-clone CI run was
 repeated, and its figures were checked against a loop calculation and
@@ -351,7 +357,10 @@ signoff/pending under its number.
      - benches/ckgen.spice hangs the extracted bddr, the retimer with the
        program counter that gives its TC, the top level's routes and a
        stand-in of obuf's first stage (a 6 and 14 um kit inverter, about
-       25 fF at tt) on CK and CKB, about 60 fF on each. With ckgen as it
+       25 fF at tt) on CK and CKB, about 60 fF on each. obuf itself, whose
+       input stages are that inverter, has since replaced the stand-in
+       (benches/loads.spice), with ck_skew at 5.91 ps and ck_power at
+       1.84 mW (ckgen bench on commit a5e716b). With ckgen as it
        was, ``signoff sim signoff/towrel.toml ckgen`` on commit f32b180
        gave 1.54 mW at tt and a rising-edge skew of 0.10 to 7.29 ps over ten
        samples at slow. ckgen's tails now carry twelve times the reference,
@@ -390,7 +399,8 @@ signoff/pending under its number.
        timing reaches FB only through the retimer's latch: a charge on
        its Q1 moves FB at most 1.3 percent as far as the same charge on
        FB. The reference's noise
-       is outside the estimate; obuf's line comes with obuf.
+       is outside the estimate. obuf's line, its own edge noise at CLKOUT
+       outside the loop, joined with obuf (datasheet section 4.3).
      - jitter at tt (model bench), with the jitter by source in
        doc/results.rst and the phase-noise plot.
    * - 22
@@ -404,7 +414,7 @@ signoff/pending under its number.
        take VCTRL past each edge again within the 512-cycle hold-off after
        a hop, so that the hold-off holds hops back. In the run of
        ``signoff sim signoff/towrel.toml ramp`` on commit 9653114 (RTL
-       around the model's plant) no hop differed from the sequencer's, the
+       around the committed plants) no hop differed from the sequencer's, the
        least gap between hops was 560 cycles and each hold-off ramp had
        three hops held back.
      - Rows rtl_ramp_window, rtl_ramp_hops, rtl_ramp_slips,
@@ -507,11 +517,12 @@ signoff/pending under its number.
        swallow counter changes the modulus, from bddr's load on ckgen, and
        obuf will take CK from the same nodes.
      - minor
-     - Not built yet; it comes with obuf.
+     - Not built yet. obuf now takes CK from the same nodes, and the
+       loop bench is to print the period figures of CK and CLKOUT.
      - signoff/pending (review-29).
 
-6. Findings on the later steps of the plan
-==========================================
+9.6 Findings on the later steps of the plan
+-------------------------------------------
 
 Findings 30 to 34 concern the steps that follow the specification (the
 ring and ckgen drawn, half the oscillator gain, and the strobe DLL). None of

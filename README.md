@@ -12,10 +12,10 @@ NumPy and SciPy, fed by block simulations at the same corner, judges the
 loop's dynamics, its calibration and its jitter.
 
 ```
-        +-----+  UP, DN  +----+ VCTRL +-----+ VREG +------------+ CKP, CKN +-------+  CK, CKB
-REF --->| pfd |--------->| cp |---+-->| ldo |----->| ring+bands |--------->| ckgen |----+----> (obuf)
-        +-----+          +----+   |   +-----+      +------------+          +-------+    |
-           ^ FB                +----+                                                   |
+        +-----+  UP, DN  +----+ VCTRL +-----+ VREG +------------+ CKP, CKN +-------+  CK, CKB  +------+
+REF --->| pfd |--------->| cp |---+-->| ldo |----->| ring+bands |--------->| ckgen |----+----->| obuf |---> CLKOUT
+        +-----+          +----+   |   +-----+      +------------+          +-------+    |      +------+
+           ^ FB                +----+                                                   |         ^ OUTEN
            |                   | lf |     bias: IBCP, IBLDO, VPRESET, VWH, VWL          |
         +--------+   TC   +---------+   PCK   +------+                                  |
         | retime |<-------| program |<---+----| bddr |<---------------------------------+
@@ -23,6 +23,9 @@ REF --->| pfd |--------->| cp |---+-->| ldo |----->| ring+bands |--------->| ckg
             ^ CK, CKB     +---------+    |       ^ MC
             +-------------| swallow |<---+-------+
                           +---------+
+
+  VCTRL --> vwin --> WHI, WLO --> towrel_ctrl (on REF, FB counted) --> EN, PFDEN, PRESET, VWCLK,
+                                                                      BT, BF, S, ICODE
 ```
 
 ## 1. Results
@@ -31,12 +34,16 @@ The table gives every row of the specification and of the project that a
 bench prints, with the figure furthest toward its limit at each corner.
 Rows of the model bench come from the phase-domain model on block runs made
 at that corner, and those of the logic and ramp benches from towrel_ctrl's
-RTL in Icarus Verilog around that model. Every other figure is a
-simulation with the kit's models in which bddr is its extracted layout and
-every other block its schematic with junction areas and estimated wire
-loads; "bddr extracted" marks the benches that hold bddr. The figures are
-those of a run of `bash .ci/run` on a clean clone of commit c941dce on
-2026-12-22. doc/results.rst
+RTL in Icarus Verilog around the plants committed in tests/cases, which
+were written from the model bench of the CI run of commit 3a329af and not
+from the model of the run below. The flow's rows are static timing of
+towrel_ctrl's routed layout with its extracted parasitics. Every other
+figure is a simulation with the kit's models in which bddr is its extracted
+layout and every other block its schematic with junction areas and
+estimated wire loads; "bddr extracted" marks the benches that hold bddr.
+The figures are those of a run of `bash .ci/run` on a clean clone of
+commit 702d7f2 on 2026-12-23, which ended SIGNOFF PASS for both
+configurations. doc/results.rst
 holds the same table with the model's and the loop's own figures, and
 doc/datasheet.rst the methods, the crossings and the plots.
 
@@ -55,28 +62,33 @@ doc/datasheet.rst the methods, the crossings and the plots.
 | jitter | at most 12 ps | 4.897 | - | - | model bench, model |
 | jitter_stretch (stretch) | at most 9 ps | 4.897 | - | - | model bench, model |
 | ref_spur | at most -35 dBc | -80.91 | -85.67 | -77.84 | spur bench, schematic |
-| period_modulation | at most 20 ps | - | 11.94 (temp=-40 sample 9; 20 runs) | - | prescaler bench, schematic, bddr extracted |
+| period_modulation | at most 20 ps | - | 11.83 (temp=-40 sample 9; 20 runs) | - | prescaler bench, schematic, bddr extracted |
 | prescaler_speed | at least 1.2 GHz | 2 (temp=-40; 2 runs) | 1.6 (temp=-40; 2 runs) | 2.4 (temp=-40; 2 runs) | prescaler bench, schematic, bddr extracted |
 | supply_ripple | at most 40 ps | 11.72 | 14.3 | 8.207 | ripple bench, schematic, bddr extracted |
-| lock_tt | at most 100 ps | 29.1 | - | - | loop bench, schematic, bddr extracted |
-| lock | at most 100 ps | 29.1 | 24.33 | 41.84 | loop bench, schematic, bddr extracted |
-| power | at most 15 mW | 6.776 | - | - | loop bench, schematic, bddr extracted |
-| model_agreement | at most 20 % | 3.244 | 5.17 | 5.496 | loop bench, schematic, bddr extracted |
-| logic_bench | at most 0 | 0 | - | - | logic bench, RTL around the model |
-| logic_cases | at least 8 | 20 | - | - | logic bench, RTL around the model |
-| reset_test | at most 0 | 0 | - | - | logic bench, RTL around the model |
-| area (stretch) | reported | 2.089e+05 | 2.089e+05 | 2.089e+05 | model bench, model |
-| rtl_ramp_window | at least 0 mV | 225.9 | - | - | ramp bench, RTL around the model |
-| rtl_ramp_hops | at most 0 | 0 | - | - | ramp bench, RTL around the model |
-| rtl_ramp_slips | at most 0 | 0 | - | - | ramp bench, RTL around the model |
-| rtl_drift_match | at most 0 | 0 | - | - | ramp bench, RTL around the model |
-| rtl_drift_hops | at least 1 | 8 | - | - | ramp bench, RTL around the model |
-| rtl_drift_slips | at most 0 | 0 | - | - | ramp bench, RTL around the model |
-| rtl_holdoff_match | at most 0 | 0 | - | - | ramp bench, RTL around the model |
-| rtl_holdoff_gap | at least 512 cycles | 560 | - | - | ramp bench, RTL around the model |
-| rtl_holdoff_held | at least 1 | 3 | - | - | ramp bench, RTL around the model |
+| buffer_slew | at most 150 ps | 92.01 | 120 | 76.23 | buffer bench, schematic, bddr extracted |
+| duty_cycle (stretch) | 48 to 52 % | - | 50.65 (sample 3; 10 runs) | - | buffer bench, schematic, bddr extracted |
+| lock_tt | at most 100 ps | 30.77 | - | - | loop bench, schematic, bddr extracted |
+| lock | at most 100 ps | 30.77 | 25.59 | 41.26 | loop bench, schematic, bddr extracted |
+| power | at most 15 mW | 11.81 | - | - | loop bench, schematic, bddr extracted |
+| model_agreement | at most 20 % | 2.939 | 5.362 | 6.236 | loop bench, schematic, bddr extracted |
+| logic_bench | at most 0 | 0 | - | - | logic bench, RTL around committed plants |
+| logic_cases | at least 8 | 20 | - | - | logic bench, RTL around committed plants |
+| reset_test | at most 0 | 0 | - | - | logic bench, RTL around committed plants |
+| setup_slack | at least 0 ns | 0.6954 | - | - | flow bench, routed logic, extracted |
+| hold_slack | at least 0 ns | 0.0857 | - | - | flow bench, routed logic, extracted |
+| route_violations | at most 0 | 0 | - | - | flow bench, routed logic, extracted |
+| area (stretch) | reported | 2.101e+05 | 2.101e+05 | 2.101e+05 | model bench, model |
+| rtl_ramp_window | at least 0 mV | 225.9 | - | - | ramp bench, RTL around committed plants |
+| rtl_ramp_hops | at most 0 | 0 | - | - | ramp bench, RTL around committed plants |
+| rtl_ramp_slips | at most 0 | 0 | - | - | ramp bench, RTL around committed plants |
+| rtl_drift_match | at most 0 | 0 | - | - | ramp bench, RTL around committed plants |
+| rtl_drift_hops | at least 1 | 8 | - | - | ramp bench, RTL around committed plants |
+| rtl_drift_slips | at most 0 | 0 | - | - | ramp bench, RTL around committed plants |
+| rtl_holdoff_match | at most 0 | 0 | - | - | ramp bench, RTL around committed plants |
+| rtl_holdoff_gap | at least 512 cycles | 560 | - | - | ramp bench, RTL around committed plants |
+| rtl_holdoff_held | at least 1 | 3 | - | - | ramp bench, RTL around committed plants |
 | divider_count | at most 0 | 0 (temp=-40; 2 runs) | 0 (temp=-40; 2 runs) | 0 (temp=-40; 2 runs) | divider bench, schematic, bddr extracted |
-| retime_margin | at least 100 ps | 206.9 (temp=-40; 2 runs) | 150.5 (temp=-40; 2 runs) | 168.7 (temp=-40; 2 runs) | divider bench, schematic, bddr extracted |
+| retime_margin | at least 100 ps | 207.3 (temp=-40; 2 runs) | 150.5 (temp=-40; 2 runs) | 168.9 (temp=-40; 2 runs) | divider bench, schematic, bddr extracted |
 | phase_margin_cold | at least 50 deg | 60.33 | - | - | model bench, model |
 | phase_margin_hot | at least 50 deg | 60.68 | - | - | model bench, model |
 | lock_offset_800 | -100 to 100 mV | 0.2528 (temp=105; 2 runs) | -2.759 (temp=105; 2 runs) | -30.84 (temp=-40; 2 runs) | ring bench, schematic |
@@ -89,14 +101,14 @@ doc/datasheet.rst the methods, the crossings and the plots.
 | ldo_bandwidth | at least 20 MHz | 45.98 | 31.26 | 67.25 | ldo bench, schematic |
 | pump_mismatch | at most 2 % | 0.08838 | 1.344 | 1.717 | cp bench, schematic |
 | vctrl_leakage | at most 10 nA | 0.007637 | 0.007637 | 0.007637 | lf bench, schematic |
-| ck_skew | at most 8 ps | - | 5.921 (temp=-40 sample 7; 20 runs) | - | ckgen bench, schematic, bddr extracted |
-| ck_cross_skew | at most 8 ps | - | 4.894 (temp=-40 sample 2; 20 runs) | - | ckgen bench, schematic, bddr extracted |
+| ck_skew | at most 8 ps | - | 5.908 (temp=-40 sample 7; 20 runs) | - | ckgen bench, schematic, bddr extracted |
+| ck_cross_skew | at most 8 ps | - | 4.476 (temp=-40 sample 2; 20 runs) | - | ckgen bench, schematic, bddr extracted |
 | ck_low_end | at least 1 | 1 (temp=-40; 2 runs) | 1 (temp=-40; 2 runs) | 1 (temp=-40; 2 runs) | ckgen bench, schematic, bddr extracted |
 | ck_high_end | at least 1 | 1 (temp=-40; 2 runs) | - | 1 (temp=-40; 2 runs) | ckgen bench, schematic, bddr extracted |
 | ck_power | at most 2 mW | 1.841 | - | - | ckgen bench, schematic, bddr extracted |
-| mc_timing | at most 0.5 | 0.2095 (temp=-40; 2 runs) | 0.3271 (temp=-40; 2 runs) | 0.1536 (temp=-40; 2 runs) | prescaler bench, schematic, bddr extracted |
-| ring_ck_skew | at most 8 ps | - | 7.108 (temp=-40 sample 4; 20 runs) | - | prescaler bench, schematic, bddr extracted |
-| ring_phase_skew | at most 4 ps | - | 3.478 (temp=-40 sample 1; 20 runs) | - | prescaler bench, schematic, bddr extracted |
+| mc_timing | at most 0.5 | 0.2091 (temp=-40; 2 runs) | 0.3272 (temp=-40; 2 runs) | 0.1532 (temp=-40; 2 runs) | prescaler bench, schematic, bddr extracted |
+| ring_ck_skew | at most 8 ps | - | 7.179 (temp=-40 sample 4; 20 runs) | - | prescaler bench, schematic, bddr extracted |
+| ring_phase_skew | at most 4 ps | - | 3.449 (temp=-40 sample 1; 20 runs) | - | prescaler bench, schematic, bddr extracted |
 | vwin_offset | at most 15 mV | 5.075 (sample 9; 10 runs) | 5.125 (sample 7; 10 runs) | 5.583 (sample 9; 10 runs) | vwin bench, schematic |
 | vwin_offset_cold | at most 15 mV | - | 4.474 (temp=-40 sample 7; 10 runs) | - | vwin bench, schematic |
 | vwin_kickback | at most 0.1 mV | 0.006972 (temp=-40; 2 runs) | 0.004109 (temp=-40; 2 runs) | 0.01414 (temp=-40; 2 runs) | vwin bench, schematic |
@@ -111,9 +123,10 @@ doc/datasheet.rst the methods, the crossings and the plots.
 | bias_startup | at most 13 us | 9.553 (temp=-40; 2 runs) | 9.883 (temp=-40; 2 runs) | 9.493 (temp=-40; 2 runs) | bias bench, schematic |
 | bias_enable | at most 3 us | 0.3395 (temp=-40; 2 runs) | 0.5642 (temp=-40; 2 runs) | 0.2195 (temp=-40; 2 runs) | bias bench, schematic |
 
-Rows whose part is not built yet (obuf's buffer bench and towrel_ctrl's
-flow) print nothing and are listed in signoff/pending with
-every other open item, which `signoff run` prints. The faults of the
+In that run both configurations ended SIGNOFF PASS, with every row of the
+specification met. Every open item of the project's own (budgets of the
+design's architecture, findings whose repair comes later) is listed in
+signoff/pending, which `signoff run` prints. The faults of the
 design review and the runs that cover them are in doc/design_review.rst,
 and each design failure met on the way is in doc/failures/.
 
@@ -129,7 +142,7 @@ are in the following table, each from that run and marked extracted.
 | Figure | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
 | top speed, both moduli (prescaler_speed_drawn) | at least 1.2 GHz | 2.0 | 1.6 | 2.4 | prescaler bench, extracted bddr |
-| divide-by-1.5 period modulation, ten mismatch samples at -40 C and ten at 105 C, ring-clocked (period_modulation) | at most 20 ps | - | 11.94 (20 runs, 1.13 to 11.94) | - | prescaler bench, extracted bddr |
+| divide-by-1.5 period modulation, ten mismatch samples at -40 C and ten at 105 C, ring-clocked (period_modulation) | at most 20 ps | - | 11.83 (20 runs, 1.23 to 11.83) | - | prescaler bench, extracted bddr |
 
 ![bddr layout](doc/bddr_layout.png)
 
@@ -149,6 +162,7 @@ The project needs these tools on the machine:
 | Icarus Verilog (`iverilog`, `vvp`) | the logic bench, the ramp bench and the reset test of towrel_ctrl |
 | the klayout module of `$PYTHON_EXE` | layout/bddr.py, which draws the prescaler's GDS, and layout/plot.py |
 | Magic, Netgen and KLayout | signoff's extraction, LVS and DRC of the prescaler |
+| OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD, Yosys and KLayout | the flow bench, towrel_ctrl from RTL to GDS on sky130hd (section 4.11 of doc/datasheet.rst) |
 
 On a fresh clone, from the project's root:
 
@@ -160,30 +174,32 @@ make test      # pytest beside signoff run on signoff/towrel.toml and signoff/pr
 Both make the virtual environment in .venv first, and bddr's GDS in
 build/layout/ (`make layout`), since every bench simulates its extraction.
 `make layout-plot` redraws doc/bddr_layout.png from it. `make model CORNER=slow`
-runs the model bench at one corner, `make logic` the logic bench, `make ramp` the ramp bench, `make bench BENCH=ring CORNER=slow` one
+runs the model bench at one corner, `make logic` the logic bench, `make ramp` the ramp bench, `make flow` the flow bench, `make bench BENCH=ring CORNER=slow` one
 block bench, `make crossings` the block benches at the crossings of the
 ranges (it fails, naming each, on a run that failed or a row not met), and `make report`, `make plots` and `make cases` write
 doc/results.rst, the plots of doc/ and tests/cases/ from the last sign-off
 run. `bash .ci/run` does what CI does: it installs what it uses and runs
 `make test`.
 
-The loop bench took 8.7, 7.8 and 10.3 minutes of CPU at tt, slow and fast
-in the run of the results table (bash .ci/run on a clean clone of c941dce,
-1668 s in all), and the model bench 30.4, 3.6 and 4.4 minutes, of which
-25.4 at tt went to the jitter estimate's noise runs (8.8 minutes in all at
-tt before ckgen, the retimer and the PFD joined the estimate, in the run of
-e5d28cc, 1288 s). signoff starts the loop's runs after those of the vco,
-model, spur, prescaler and ripple benches, in the order of the
-specification's rows, so the loop sets the length of CI's spec checks
+The loop bench took 11.6, 9.7 and 14.6 minutes of CPU at tt, slow and fast
+in the run of the results table (bash .ci/run on a clean clone of 702d7f2,
+2174 s in all), against 8.7, 7.8 and 10.3 before obuf and the PHY tree's
+1 pF joined the loop (run of c941dce, 1668 s). The model bench took 35.8,
+4.4 and 4.9 minutes, of which 29.5 at tt went to the jitter estimate's
+noise runs. signoff starts the loop's runs after those of the vco, model,
+spur, prescaler and ripple benches, in the order of the specification's
+rows, so the loop sets the length of CI's spec checks
 (doc/failures/ci-loop-dispatch.md). In that run the prescaler bench's
 twenty mismatch samples, clocked by the ring at slow at -40 and 105 C, took
-0.87 to 1.14 minutes of CPU each and the whole bench 24.6 minutes, and the
-divider bench, which runs stand-in and ring clocks at both temperature
-ends, 1.6 to 2.5 minutes a run. towrel's spec checks took 1336 s and its
-faults 313 s, the zero-resistor fault rerunning the model bench at tt with
-its noise runs, with the prescaler's configuration beside it at a lower
-priority (doc/failures/ci-prescaler-priority.md). `make crossings` took
-22 minutes on 8 cores on a clean clone of 8a1f5af.
+1.03 to 1.86 minutes of CPU each and the whole bench 33.0 minutes, the
+buffer bench 14.1 minutes over its three corners and ten samples, and the
+divider bench 2.2 to 3.9 minutes a run. The flow bench took 329 s of wall
+time on 2 cores. towrel's spec checks took 1784 s and its faults 357 s,
+the zero-resistor fault rerunning the model bench at tt with its noise
+runs, with the prescaler's configuration beside it at a lower priority
+(doc/failures/ci-prescaler-priority.md). `make crossings` took 22 minutes
+on 8 cores on a clean clone of 8a1f5af, before obuf and the buffer bench
+joined it.
 
 ## 3. Layout
 
@@ -193,7 +209,8 @@ priority (doc/failures/ci-prescaler-priority.md). `make crossings` took
 | benches/ | one ngspice deck a block; benches/divider.spice and benches/divider_ring.spice for the whole divider, and benches/prescaler.spice and benches/prescaler_ring.spice for bddr with ckgen and the counters, each pair clocked from stand-in phases and from the ring |
 | model/ | the phase-domain model (plant, control sequence, loop equations, noise), its block runs, and the command benches model, loop, vco, spur, ripple, prescaler and divider |
 | rtl/ | towrel_ctrl in SystemVerilog, one module a file |
-| tb/ | the logic bench (the reset test in Icarus and the cocotb cases around the model's plant) and the ramp bench (the temperature ramps with the RTL around the plant) |
+| flow/ | towrel_ctrl's configuration and constraints for the stock OpenROAD flow, and run_flow.py, which runs the flow and reads its reports |
+| tb/ | the logic bench (the reset test in Icarus and the cocotb cases around the plants committed in tests/cases) and the ramp bench (the temperature ramps with the RTL around the same plants) |
 | layout/ | bddr.py, the klayout.db script of the prescaler's layout, and plot.py, which draws doc/bddr_layout.png |
 | signoff/ | the configurations of towrel and of the drawn prescaler, the copied limits and the pending list |
 | tests/ | pytest of the model and the measurement code, the plants of each corner in tests/cases/, and the fault patches in tests/faults/ |
