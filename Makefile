@@ -25,9 +25,11 @@ $(VENV)/ready: requirements.txt
 
 # ---------------------------------------------------------------- runs
 
-# main job: the transistor loop at the typical corner
+# main job: the transistor loop at the typical corner, showing each stage's
+# line from the run's command.log as the bench writes it, then its figures
+LOOP_LOG := build/signoff/towrel.sim.loop/spec/loop/tt/command.log
 loop: $(VENV)/ready $(GDS)
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	python3 model/follow.py $(LOOP_LOG) -- $(SIGNOFF) sim $(CONFIG) loop --corner tt
 
 # the phase-domain model at one corner, e.g. make model CORNER=slow
 model: $(VENV)/ready $(GDS)
@@ -103,8 +105,13 @@ crossings: $(VENV)/ready $(GDS)
 plots: $(VENV)/ready
 	python3 model/plots.py build/signoff doc
 
-# the model's plant at each corner as test inputs, from the last model runs
-cases: $(VENV)/ready
+# the logic's and ramps' test plants from the plant bench of this tree at
+# each corner, each naming the commit and the digests of the files it read
+CASE_CORNERS := tt slow fast
+cases: $(VENV)/ready $(GDS)
+	for corner in $(CASE_CORNERS); do \
+	  $(SIGNOFF) sim signoff/cases.toml plant --corner $$corner || exit 1; \
+	done
 	python3 model/cases.py build/signoff tests/cases
 
 # the datasheet's results tables from the last signoff run

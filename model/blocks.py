@@ -24,6 +24,7 @@ COARSE_UNITS = 15
 QUARTER_UNITS = 3
 BANDS = COARSE_UNITS + 1
 TEMPERATURE_ENDS = (-40.0, 105.0)
+ICODE_RESET = 1                 # the pump's current code out of reset (towrel_ctrl_regs.sv)
 
 # window references as fractions of VDD, for decks that run before the
 # bias block's own values are known

@@ -11,7 +11,6 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import argparse  # noqa: E402
 import json  # noqa: E402
-import resource  # noqa: E402
 import sys  # noqa: E402
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor  # noqa: E402
 from dataclasses import replace  # noqa: E402
@@ -23,102 +22,20 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import blocks, edge_noise, measure, noise, pll, scenarios, transistor_loop  # noqa: E402
 from model.measure import MeasurementError  # noqa: E402
-from model.plant import T_REF, Controls, Plant, PlantParameters, tables_from_tuning  # noqa: E402
-from model.spice import JOBS, ROOT, children_cpu, idle_cores, ngspice_cpu, signoff_corner, together  # noqa: E402
+from model.characterise import RATIOS, Books, characterise, model_plant  # noqa: E402
+from model.plant import T_REF, Controls, Plant  # noqa: E402
+from model.spice import JOBS, ROOT, idle_cores, signoff_corner, together  # noqa: E402
 
-RATIOS = tuple(16 + 0.5 * step for step in range(9))
 LOOP_SWALLOW = 9                 # N = 19.5, both moduli every reference cycle
 STEP = 0.3e-9                    # phase step from the model's static offset at the first compared edge
 # the loop starts within a few mV of VPRESET, so its tuning needs the
 # bands near the target and the curve's shape near the preset only
 LOOP_SHAPE_RATIOS = (0.54, 0.585, 0.63)
-VOLTAGE_GRID = 2.5e-3
 # A 100 pS shunt on every node lets the operating point converge under KLU
 # at every corner; without it ngspice falls back to a transient operating
 # point that drops the initial conditions. It leaks 100 pA from VCTRL,
 # which moves the static phase offset by about 0.1 ps.
 DECK_OPTIONS = "method=trap klu gshunt=1e-10"
-
-
-# ---------------------------------------------------------------- characterisation
-
-class Books:
-    """CPU seconds of every simulation, by what it measured."""
-
-    def __init__(self):
-        self.cpu = {}
-
-    def add(self, name, seconds):
-        self.cpu[name] = self.cpu.get(name, 0.0) + seconds
-
-    def figures(self):
-        """Each part's ngspice CPU, the noise runs', the model's own Python
-        with its worker processes, and their sum."""
-        own = {f"cpu_{name}_min": seconds / 60 for name, seconds in self.cpu.items()}
-        simulated = ngspice_cpu()
-        if simulated - sum(self.cpu.values()) > 1.0:
-            own["cpu_noise_min"] = (simulated - sum(self.cpu.values())) / 60
-        usage = resource.getrusage(resource.RUSAGE_SELF)
-        python = usage.ru_utime + usage.ru_stime + children_cpu() - simulated
-        own["cpu_python_min"] = python / 60
-        own["cpu_min"] = (simulated + python) / 60
-        return own
-
-
-def characterise(corner, temps, books, settling=True, modulation=True, tuning=None):
-    """Block runs at the corner, side by side, and the plant built from them."""
-    vpreset = blocks.VPRESET_RATIO * corner.vdd
-    targets = (RATIOS[0] / T_REF, RATIOS[-1] / T_REF)
-    calls = {"tuning": tuning or partial(blocks.measure_tuning_bank, corner, temps, targets),
-             "pump": partial(blocks.measure_pump, corner, transistor_loop.ICODE_RESET, vpreset),
-             "filter": partial(blocks.measure_filter, corner)}
-    if settling:
-        calls["settling"] = partial(blocks.measure_settling, corner)
-    if modulation:
-        calls["modulation"] = partial(blocks.measure_modulation, corner)
-    results = dict(zip(calls, together(*calls.values())))
-    for name, result in results.items():
-        books.add(name, result[-1])
-    tuning, pump, loop_filter = results["tuning"][0], results["pump"][0], results["filter"][0]
-
-    nearest = min(tuning.temps, key=lambda temp: abs(temp - corner.temp))
-    regulator, cpu = blocks.measure_regulator(corner, vpreset, tuning.ring_current[nearest])
-    books.add("regulator", cpu)
-
-    # Left unmeasured, a band settles in 0.5 ns, far inside the search's
-    # 160-cycle hold, and the prescaler has no period modulation.
-    band_tau, band_step, pm = 0.5e-9, None, 0.0
-    if settling:
-        settle, band_step, _ = results["settling"]
-        band_tau = max(settle / np.log(10), 1e-12)
-    if modulation:
-        pm = results["modulation"][0]
-
-    voltages = np.arange(0.0, corner.vdd + VOLTAGE_GRID / 2, VOLTAGE_GRID)
-    params = PlantParameters(
-        vdd=corner.vdd, temps=[float(temp) for temp in tuning.temps], voltages=voltages.tolist(),
-        log_frequency=tables_from_tuning(tuning, voltages, tuning.temps),
-        pump_up=pump.up, pump_down=pump.down, pump_offset_charge=pump.offset_charge, pump_reset=pump.reset,
-        r=loop_filter.r, c1=loop_filter.c1, c2=loop_filter.c2,
-        preset_resistance=loop_filter.preset_resistance, vpreset=loop_filter.vpreset,
-        vwh=loop_filter.vwh, vwl=loop_filter.vwl, regulator_pole=regulator.pole,
-        band_tau=band_tau, modulation=pm,
-        notes={"corner": corner.name, "vdd": corner.vdd, "icode": pump.icode,
-               "measured_bands": list(tuning.measured_bands),
-               "ring_current_a": {str(temp): value for temp, value in tuning.ring_current.items()}})
-    measured = {
-        "icp_up_ua": pump.up * 1e6, "icp_down_ua": pump.down * 1e6, "pump_mismatch_pct": pump.mismatch_pct,
-        "pump_reset_ps": pump.reset * 1e12, "pump_offset_fc": pump.offset_charge * 1e15,
-        "r_kohm": loop_filter.r / 1e3, "c1_pf": loop_filter.c1 * 1e12, "c2_pf": loop_filter.c2 * 1e12,
-        "preset_kohm": loop_filter.preset_resistance / 1e3, "vpreset_v": loop_filter.vpreset,
-        "regulator_pole_mhz": regulator.pole / 1e6,
-    }
-    if settling:
-        measured["band_settle_ps"] = band_tau * np.log(10) * 1e12
-        measured["band_step_pct"] = band_step * 100
-    if modulation:
-        measured["modulation_ps"] = pm * 1e12
-    return params, measured
 
 
 def linear_loop(params, kvco, ratio):
@@ -300,8 +217,7 @@ def area_figures(corner):
 
 def model_bench(corner):
     books = Books()
-    temps = sorted(set(blocks.TEMPERATURE_ENDS))
-    params, measured = characterise(corner, temps, books)
+    params, measured = model_plant(corner, books)
     (corner.folder / "plant.json").write_text(json.dumps(params.to_dict()))
     # the noise runs go on beside the model's own scenarios
     with ThreadPoolExecutor(max_workers=1) as pool:
@@ -354,8 +270,15 @@ def probe_run(corner, setting, timing, cycle, name, books):
     return fb, transistor_loop.free_running(fb, transistor_loop.FREE_START, probe.stop, setting.ratio)
 
 
+def stage(corner, text):
+    """A line of the loop bench's progress, which signoff writes to the
+    run's command.log at once (make loop shows it)."""
+    print(f"loop at {corner.name}: {text}", flush=True)
+
+
 def loop_bench(corner):
     books = Books()
+    stage(corner, "tuning near N = 19.5, the pump, the filter and the regulator: block runs")
     ratio = 15 + 0.5 * LOOP_SWALLOW
     near = partial(blocks.measure_tuning_near, corner, corner.temp, ratio / T_REF, LOOP_SHAPE_RATIOS)
     params, measured = characterise(corner, (corner.temp,), books, settling=False, modulation=False, tuning=near)
@@ -364,6 +287,11 @@ def loop_bench(corner):
         raise MeasurementError(f"the search ended in band {search.code // 4}, which was not measured")
     figures = {"search_code": search.code, "search_vctrl_v": search.vctrl,
                "search_offset_mv": search.offset * 1e3, **measured}
+    stage(corner, f"tuning: bands {params.notes['measured_bands']} measured; the model's search ends at code "
+          f"{search.code}, VCTRL {search.vctrl:.4f} V ({search.offset * 1e3:+.1f} mV from VPRESET)")
+    stage(corner, f"pump: up {measured['icp_up_ua']:.2f} uA, down {measured['icp_down_ua']:.2f} uA, offset charge "
+          f"{measured['pump_offset_fc']:+.3f} fC; filter {measured['r_kohm']:.2f} kOhm, {measured['c1_pf']:.1f} "
+          f"and {measured['c2_pf']:.2f} pF; regulator pole {measured['regulator_pole_mhz']:.1f} MHz")
 
     setting = transistor_loop.Setting(code=search.code, vctrl=search.vctrl, swallow=LOOP_SWALLOW)
     timing = transistor_loop.Timing()
@@ -374,10 +302,13 @@ def loop_bench(corner):
     # which the block runs' stand-in loads miss by a few tenths of a percent
     cycle, cpu = transistor_loop.vwin_cycle(corner, setting.vctrl, "vwin")
     books.add("vwin", cpu)
+    stage(corner, f"probe: the whole loop on transistors up to the enable, at code {setting.code}")
     _, measured_frequency = probe_run(corner, setting, timing, cycle, "probe", books)
     figures["probe_frequency_error_pct"] = 100 * frequency_error(measured_frequency, ratio)
     setting = replace(setting, vctrl=round(setting.vctrl + (ratio / T_REF - measured_frequency) / kvco, 6))
     figures["loop_vctrl_v"] = setting.vctrl
+    stage(corner, f"probe: FB {figures['probe_frequency_error_pct']:+.3f} % off at the model's lock voltage; "
+          f"VCTRL trimmed to {setting.vctrl:.4f} V")
 
     # a second probe from the trimmed voltage times FB up to the enable, and
     # REF is placed ahead of FB's first compared edge by the model's static
@@ -390,13 +321,22 @@ def loop_bench(corner):
     offset = static_offset(params)
     figures["model_static_offset_ps"] = offset * 1e12
     first_ref = transistor_loop.ref_delay(fb[fb > transistor_loop.FREE_START], timing.enable, offset + STEP)
+    stage(corner, f"placement: FB {figures['trimmed_frequency_error_pct']:+.3f} % off from the trimmed voltage; the "
+          f"lock run starts {(offset + STEP) * 1e12:.0f} ps from the model's static offset")
 
     # the whole loop from the trimmed voltage
+    stage(corner, f"lock: the whole loop on transistors for {timing.stop * 1e6:g} us, the PFD enabled at "
+                  f"{timing.enable * 1e9:g} ns")
     run = transistor_loop.run(corner, setting, timing, first_ref, "lock", DECK_OPTIONS, cycle)
     books.add("loop", run.cpu)
     loop, compared, errors = transistor_loop.loop_figures(run.waveforms, corner.vdd, timing.window,
                                                           timing.enable)
     figures.update(loop)
+    stage(corner, f"lock: error {loop['lock_error_ps']:.2f} ps, static phase offset {loop['phase_offset_ps']:+.2f} ps "
+          f"(model {offset * 1e12:+.2f}), {loop['power_mw']:.2f} mW, over the last {timing.window} reference "
+          f"cycles; CK's period {loop['ck_period_ps']:.2f} ps, cycle to cycle {loop['ck_c2c_ps']:.2f} ps, rms "
+          f"{loop['ck_period_rms_ps']:.2f} ps; CLKOUT's {loop['clkout_c2c_ps']:.2f} and "
+          f"{loop['clkout_period_rms_ps']:.2f} ps (noiseless run)")
 
     # the model from the same start: its frequency before the enable and the first error
     data, _, fb = transistor_loop.edge_trains(run.waveforms, corner.vdd)

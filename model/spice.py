@@ -22,6 +22,8 @@ JOBS = int(os.environ.get("TOWREL_JOBS", str(CORES)))
 _running = 0
 _turn = threading.Condition()
 _ngspice_cpu = [0.0]
+# every deck that this process ran, for the plant's record of what it read
+DECKS = []
 
 # batch control of every deck
 BATCH = "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"])
@@ -95,6 +97,8 @@ def run_ngspice(deck_text, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / f"{name}.spice"
     deck_path.write_text(deck_text)
+    with _turn:
+        DECKS.append(deck_path)
     log_path = folder / f"{name}.log"
     with _slot(), open(log_path, "w") as log:
         # line-buffered, so that a message on stderr never lands inside an echoed line

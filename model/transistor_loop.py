@@ -12,7 +12,7 @@ from model.spice import BATCH, QUIT, ROOT, run_ngspice
 
 F_REF = 50e6
 T_REF = 1 / F_REF
-ICODE_RESET = 1
+ICODE_RESET = blocks.ICODE_RESET
 PHY_LOAD = "1p"                 # the PHY clock tree's input on CLKOUT
 FREE_START = 30e-9              # the ring and divider have started
 VWIN_FILTERS = ("fhc", "shc", "fhr", "shr", "flc", "slc", "flr", "slr")
@@ -240,10 +240,10 @@ Cl_clkout clkout 0 {PHY_LOAD}
 * Near REF's edges the time step falls to a few 1e-17 s at fast, which ten
 * digits print as repeated times, so the waveforms are written with fifteen.
 set numdgt=15
-save v(ref) v(fb) i(VDD) v(vdd) v(xtop.vctrl) {vwin_saves}
+save v(ref) v(fb) v(ck) v(clkout) i(VDD) v(vdd) v(xtop.vctrl) {vwin_saves}
 tran {timing.step} {timing.stop} 0 {timing.step}
 let vctrl = v(xtop.vctrl)
-wrdata {waveforms} v(ref) v(fb) i(VDD) v(vdd) vctrl {vwin_saves}
+wrdata {waveforms} v(ref) v(fb) v(ck) v(clkout) i(VDD) v(vdd) vctrl {vwin_saves}
 {QUIT}
 """
 
@@ -320,4 +320,26 @@ def loop_figures(waveforms, vdd, window, enable):
         "lock_error_ps": abs(measure.worst(tail)) * 1e12,
         "phase_offset_ps": float(np.mean(tail)) * 1e12,
         "power_mw": power * 1e3,
+        **period_figures(waveforms, vdd, last[0], last[-1]),
     }, compared, errors
+
+
+def period_figures(waveforms, vdd, start, stop):
+    """CK's and CLKOUT's periods between two REF edges in lock: the largest
+    change from one period to the next and the rms about their mean. The
+    run is noiseless, so these are the periods' deterministic pattern (the
+    prescaler's state-dependent load, the pump's correction each reference
+    cycle), not random jitter."""
+    data = measure.read_wrdata(waveforms, ["time", "v(ck)", "v(clkout)"])
+    figures = {}
+    for name, column in (("ck", "v(ck)"), ("clkout", "v(clkout)")):
+        rising = measure.edges(data["time"], data[column], vdd / 2, "rise")
+        inside = rising[(rising >= start) & (rising <= stop)]
+        periods = measure.periods(inside)
+        if len(periods) < 3:
+            raise MeasurementError(f"{len(periods)} {name} periods between {start:.3g} and {stop:.3g} s")
+        figures[f"{name}_periods"] = len(periods)
+        figures[f"{name}_period_ps"] = float(np.mean(periods)) * 1e12
+        figures[f"{name}_c2c_ps"] = float(np.max(np.abs(np.diff(periods)))) * 1e12
+        figures[f"{name}_period_rms_ps"] = float(np.std(periods)) * 1e12
+    return figures

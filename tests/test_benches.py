@@ -112,19 +112,34 @@ def pulses(rising_edges, width, vdd, ramp=10e-12):
     return points
 
 
+def clock_edges(start, stop, periods):
+    """Rising edges from start to stop whose periods repeat the given pattern."""
+    edges, k = [start], 0
+    while edges[-1] < stop:
+        edges.append(edges[-1] + periods[k % len(periods)])
+        k += 1
+    return edges
+
+
+CK_PERIODS = (1001e-12, 999e-12)                  # alternating by 2 ps: rms 1 ps
+CLKOUT_PERIODS = (1000e-12, 1000e-12, 1003e-12)   # a 3 ps step every third period
+
+
 def write_loop_waveforms(path, fb_offsets, current=-5e-3, vdd=1.8):
-    """REF at 50 MHz and FB offset per cycle, as piecewise-linear waveforms."""
+    """REF at 50 MHz and FB offset per cycle, and CK and CLKOUT with the
+    period patterns above, as piecewise-linear waveforms."""
     period = 20e-9
     ref_edges = 1e-9 + period * np.arange(len(fb_offsets))
     fb_edges = ref_edges + np.array(fb_offsets)
-    ref = np.array(pulses(ref_edges, period / 2, vdd))
-    fb = np.array(pulses(fb_edges, period / 2, vdd))
-    time = np.unique(np.concatenate([ref[:, 0], fb[:, 0], [ref_edges[-1] + period / 4]]))
-    columns = np.column_stack([time, np.interp(time, ref[:, 0], ref[:, 1]),
-                               np.interp(time, fb[:, 0], fb[:, 1]),
-                               np.full_like(time, current), np.full_like(time, vdd),
-                               np.full_like(time, 1.0)])
-    np.savetxt(path, columns, header="time v(ref) v(fb) i(VDD) v(vdd) vctrl", comments="", fmt="%.12e")
+    stop = ref_edges[-1] + period / 4
+    trains = [np.array(pulses(ref_edges, period / 2, vdd)), np.array(pulses(fb_edges, period / 2, vdd)),
+              np.array(pulses(clock_edges(0.3e-9, stop - 1e-9, CK_PERIODS), 0.5e-9, vdd)),
+              np.array(pulses(clock_edges(0.4e-9, stop - 1e-9, CLKOUT_PERIODS), 0.5e-9, vdd))]
+    time = np.unique(np.round(np.concatenate([train[:, 0] for train in trains] + [[stop]]), 15))
+    columns = np.column_stack([time] + [np.interp(time, train[:, 0], train[:, 1]) for train in trains] +
+                              [np.full_like(time, current), np.full_like(time, vdd), np.full_like(time, 1.0)])
+    np.savetxt(path, columns, header="time v(ref) v(fb) v(ck) v(clkout) i(VDD) v(vdd) vctrl", comments="",
+               fmt="%.12e")
 
 
 def test_lock_error_is_the_largest_of_the_last_cycles(tmp_path):
@@ -155,6 +170,18 @@ def test_supply_power_has_the_right_sign(tmp_path):
     write_loop_waveforms(tmp_path / "lock.wrdata", [0.0] * 25, current=-5e-3)
     figures, _, _ = transistor_loop.loop_figures(tmp_path / "lock.wrdata", 1.8, 20, 0.5e-9)
     assert figures["power_mw"] == pytest.approx(9.0, rel=1e-3)
+
+
+def test_period_figures_measure_each_clocks_pattern(tmp_path):
+    write_loop_waveforms(tmp_path / "lock.wrdata", [0.0] * 25)
+    figures, _, _ = transistor_loop.loop_figures(tmp_path / "lock.wrdata", 1.8, 20, 0.5e-9)
+    assert figures["ck_c2c_ps"] == pytest.approx(2.0, abs=0.01)
+    assert figures["ck_period_rms_ps"] == pytest.approx(1.0, abs=0.01)
+    assert figures["ck_period_ps"] == pytest.approx(1000.0, abs=0.01)
+    assert figures["clkout_c2c_ps"] == pytest.approx(3.0, abs=0.01)
+    assert figures["clkout_period_rms_ps"] == pytest.approx(np.sqrt(2.0), abs=0.01)
+    # 19 reference cycles of 20 ns between the window's first and last REF edges
+    assert figures["ck_periods"] == pytest.approx(380, abs=1)
 
 
 def test_too_few_cycles_fail(tmp_path):
