@@ -11,9 +11,15 @@ holds one clock chain, because ngspice evaluates an idle chain at every
 time step (doc/failures/prescaler-bench-run-time.md).
 
 As the buffer bench (argument "buffer") it always runs the ring deck and
-prints obuf's figures from the same transient, without their prefix.
+prints obuf's figures from the same transient, without their prefix. At
+the slow corner the buffer's mismatch samples are the prescaler's samples
+at 105 C, the same deck with the same header and cells, so within one
+sign-off run the deck runs once and the second bench reads its log
+(shared_run).
 """
 
+import fcntl
+import hashlib
 import re
 import sys
 from pathlib import Path
@@ -90,13 +96,48 @@ def figures(log, mode):
     return lines
 
 
+def run_key(deck, header, netlist):
+    """What a run's result depends on: the deck below its include lines,
+    every project file that it includes, and the header's and netlist's
+    text below their title comments, which name the bench and the run."""
+    digest = hashlib.sha256()
+    body = deck.splitlines()[3:]
+    digest.update("\n".join(body).encode())
+    for line in body:
+        match = INCLUDE.match(line)
+        if match:
+            digest.update(Path(match.group(1)).read_bytes())
+    for path in (header, netlist):
+        digest.update("\n".join(Path(path).read_text().splitlines()[1:]).encode())
+    return digest.hexdigest()
+
+
+def shared_run(deck, corner, name):
+    """ngspice's CPU seconds and log for the deck, run once within a
+    sign-off run. The runs of one sign-off run share its folder
+    (SIGNOFF_DIR's third parent), which signoff empties first, so a log is
+    never taken from another run or tree."""
+    store = corner.folder.parents[2] / "shared_runs" / run_key(deck, corner.header, corner.netlist)[:20]
+    store.mkdir(parents=True, exist_ok=True)
+    with open(store / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (store / "run.log").exists():
+            source = (store / "source").read_text()
+            print(f"prescaler_bench: the same deck, header and cells ran in {source}; its log is read")
+            return 0.0, (store / "run.log").read_text()
+        cpu, log = run_ngspice(deck, corner.folder, name)
+        (store / "run.log").write_text(log)
+        (store / "source").write_text(str(corner.folder))
+        return cpu, log
+
+
 def main():
     mode = bench_mode(sys.argv[1:])
     corner = signoff_corner("prescaler_bench")
     mismatch = has_mismatch(Path(corner.header).read_text())
     bench = RING_DECK if mismatch or mode == "buffer" else NOMINAL_DECK
     deck = run_deck(bench, corner.header, corner.netlist)
-    cpu, log = run_ngspice(deck, corner.folder, bench.stem)
+    cpu, log = shared_run(deck, corner, bench.stem) if mismatch else run_ngspice(deck, corner.folder, bench.stem)
     lines = figures(log, mode)
     for line in lines:
         print(line)

@@ -109,6 +109,8 @@ def run_ngspice(deck_text, folder, name):
     used = usage.ru_utime + usage.ru_stime
     with _turn:
         _ngspice_cpu[0] += used
+        with open(folder / "ngspice_cpu.txt", "a") as books:
+            books.write(f"{name} {used:.2f}\n")
     if process.returncode != 0:
         raise RuntimeError(f"ngspice exited {process.returncode}; see {log_path}")
     text = log_path.read_text(errors="replace")
