@@ -22,7 +22,7 @@ XPATHA A PCKB CKB CK  VDD VSS bddr_path
 XPATHB B PCKB CK  CKB VDD VSS bddr_path
 
 * output driver
-XPO PCK PCKB VDD VDD sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58 $ 20 fF of counter inputs
+XPO PCK PCKB VDD VDD sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58 $ about 50 fF on PCK
 XNO PCK PCKB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the PMOS
 
 .ends bddr
