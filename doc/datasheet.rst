@@ -155,6 +155,256 @@ at -40 and 105 C at each corner.
      -
      - 10
 
+1.4 Architecture and budgets
+----------------------------
+
+1.4.1 Loop
+~~~~~~~~~~
+
+The loop is designed from the gain of the regulated ring as simulated,
+not from a target gain. A ring of inverters on its own supply tunes by
+about 2.1 times its frequency for each volt of VREG near 1 V, and VREG
+follows VCTRL, so KVCO grows nearly in proportion to the output frequency.
+The loop gain Icp KVCO / N then changes little with N or band, and one
+pump current serves every N and band. Only the process spread of KVCO
+over frequency (2.0 to 2.5 per volt at the lock points) moves it. The
+pump current is set by a fixed fraction of VDD across a res_high_po
+resistor, so its product with the filter resistor follows the supply
+alone and the bandwidth does not move with the resistor corner. The
+design values of the third-order type II loop, with the regulator's pole
+and half a reference period of sampling delay, are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Design value
+   * - pump current
+     - 20.6 uA, (4 + ICODE) x 4.125 uA at the reset value ICODE = 1
+   * - filter
+     - R 3.3 kOhm, C1 180 pF, C2 9 pF (res_high_po and MIM)
+   * - closed-loop -3 dB bandwidth of the phase transfer
+     - 1.4 to 2.6 MHz
+   * - phase margin
+     - 55 degrees or more
+   * - spread of the loop gain over corners, bands and N
+     - within 30 percent either way
+
+The retimer takes FB from an edge of either ring phase. A retimer on one
+phase would turn N = 16.5 into periods of 16 and 17 in turn, a modulation
+of a whole ring period at half the reference rate. VWL, VPRESET and VWH are
+0.40, 0.585 and 0.77 of VDD from one ladder, so VPRESET is the centre of
+the window and the pump keeps 0.39 V of headroom above VWH at 1.71 V.
+
+1.4.2 Power
+~~~~~~~~~~~
+
+Power is budgeted at tt and 1000 MHz against the specification's 15 mW.
+The shares are listed below. Two of them were raised during the design,
+and towrel_ctrl's share is judged from the flow's power report.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 46
+
+   * - Block
+     - Budget (mW)
+     - Note
+   * - ring and regulator, error amplifier at 40 uA or more
+     - 4.5
+     - raised from 3.2 mW, because the ring was made twice as wide to hold
+       its phase skew at slow and -40 C (section 4.9) and draws twice the
+       current
+   * - ckgen
+     - 2.0
+     - raised from 1.5 mW, because the real load on CK and CKB alone took
+       the block past 1.5 mW and the skew with mismatch needs faster
+       comparators (row ck_power)
+   * - bddr
+     - 0.5
+     -
+   * - swallow, program and retime
+     - 1.0
+     -
+   * - pfd, cp, lf, bias and vwin
+     - 0.5
+     -
+   * - obuf into the PHY tree's 1 pF
+     - 5.0
+     -
+   * - towrel_ctrl
+     - 0.5
+     -
+   * - total
+     - 14.0
+     - 12.2 mW before the two raises
+
+1.4.3 Jitter
+~~~~~~~~~~~~
+
+The integrated jitter from 10 kHz to 25 MHz is budgeted at the measured
+KVCO and at the N where it is worst, against the specification's 12 ps rms
+(9 ps stretch). The lines add as a root sum of squares. Each is an
+estimate from .noise and simulated sensitivities (section 4.3), because
+ngspice has no periodic noise analysis. Noise on VREG and on VCTRL reaches
+the ring at the full KVCO, so the regulator and the filter resistor carry
+large lines. The budget by source is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Budget (ps rms)
+   * - ring devices, thermal and flicker, through the impulse sensitivity
+     - 4.0
+   * - regulator
+     - 3.6
+   * - filter resistor
+     - 3.0
+   * - charge pump and its bias
+     - 1.5
+   * - ckgen, prescaler, counters and retimer
+     - 2.0
+   * - obuf
+     - 1.0
+   * - root sum of squares
+     - 6.7
+
+The supply-ripple row is budgeted at 26 ps against its 40 ps. With 46 dB of
+rejection, 10 mV of ripple at 1 MHz leaves 0.05 mV on VREG, and the loop's
+error transfer at 1 MHz is still 0.8 to 0.97, so about 16 ps
+peak-to-peak remains at 975 MHz. The supply sensitivity of the delays in
+ckgen, the retimer, the PFD and obuf may add 10 ps more.
+
+1.4.4 Window and band bank
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The window and the band bank are sized together, so that a temperature
+ramp after a search needs no hop. Where the bank reaches the target, the
+search leaves VCTRL within a few millivolts of VPRESET. Where it runs out,
+VCTRL sits off VPRESET by the missing frequency over KVCO, and that offset
+is spent from the window's margin. At every corner and both temperature
+ends the bank and window must therefore meet two rules:
+
+- the codes nearest 800 and 1000 MHz lock within 100 mV of VPRESET (rows
+  lock_offset_800 and lock_offset_1000);
+- with that offset, the ring's drift at fixed VCTRL from -40 to 105 C and
+  15 mV of comparator offset, at least 50 mV is left to each edge of the
+  window.
+
+The tightest case is the slow corner at 1.71 V, where half the window is
+316 mV. ckgen must switch over the whole window, down to VWL at the slow
+corner and -40 C (row ck_low_end). A hop between bands is made as four
+quarter steps 32 reference cycles apart, so that no hop slips a cycle at
+N = 16 (row hop_slips).
+
+1.4.5 Block limits
+~~~~~~~~~~~~~~~~~~
+
+The remaining budgets are limits on single blocks. Each is judged by the
+row named in the table, and section 3 gives the corners and temperatures
+at which it runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 20 20 24
+
+   * - Item
+     - Limit
+     - Row
+     - Reason
+   * - regulator supply rejection at 1 MHz
+     - at least 46 dB
+     - ldo_psrr
+     - the supply-ripple row at the measured KVCO, with margin
+   * - regulator output noise on VREG
+     - at most 8 nV/rtHz at 1 MHz, 12 nV/rtHz at 100 kHz
+     - ldo_noise_1mhz, ldo_noise_100khz
+     - the regulator's jitter line of 3.6 ps
+   * - regulator bandwidth
+     - at least 20 MHz
+     - ldo_bandwidth
+     - its pole enters the loop's phase margin
+   * - regulator dropout at 1.71 V and full ring current
+     - at most 300 mV
+     - ldo_dropout
+     - VREG must reach 1.32 V at the slow corner
+   * - pump up and down mismatch over the window
+     - at most 2 percent
+     - pump_mismatch
+     - reference spur and static phase offset
+   * - leakage into VCTRL at 105 C, pump, preset gate and regulator input
+     - at most 10 nA
+     - vctrl_leakage
+     - VCTRL must hold while the PFD is off
+   * - CK to CKB skew with mismatch at the slow corner, ring and ckgen
+       together at CK's real load, at 800 and 1000 MHz
+     - at most 8 ps
+     - ring_ck_skew
+     - the divide-by-1.5 period modulation is about twice this skew
+   * - the ring's share, its CKP to CKN crossing skew, in the same runs
+     - at most 4 ps
+     - ring_phase_skew
+     -
+   * - ckgen alone on its testbench, with mismatch at the slow corner
+     - at most 8 ps
+     - ck_skew, ck_cross_skew
+     -
+   * - window comparator offset
+     - at most 15 mV
+     - vwin_offset, vwin_offset_cold
+     - the window's edges (section 1.4.4)
+   * - comparator kickback on VCTRL
+     - at most 0.1 mV
+     - vwin_kickback
+     - 1 mV at 50 MHz would give about -38 dBc of reference spur
+   * - swallow counter's PCK to MC delay over the time after PCK's rise in
+       which bddr still accepts an MC change, both temperature ends
+     - at most 0.5
+     - mc_timing
+     - the counter must settle MC well inside bddr's acceptance time
+   * - retimer data margin before and after the sampling ring edge
+     - at least 100 ps
+     - retime_margin, retime_sample_margin
+     - a TC change inside a latch's aperture moves FB by half a ring period
+   * - prescaler speed, both moduli, both temperature ends
+     - at least 1.2 GHz
+     - prescaler_speed
+     - 20 percent over the top output frequency
+   * - PFD reset delay
+     - about 300 ps
+     - pfd_reset (150 to 600 ps)
+     -
+   * - KVCO from VCTRL through the regulator, at the lock points
+     - 1.6 to 3.0 GHz/V
+     - none (ring bench figures)
+     - the loop's design range of section 1.4.1, open in signoff/pending
+       (ring-kvco)
+
+1.4.6 Later steps
+~~~~~~~~~~~~~~~~~
+
+Five steps follow once every row of the specification is built and met.
+Each must keep every row met and adds rows of its own. They come in this
+order:
+
+1. The ring with its band bank and ckgen are drawn, each with a sign-off
+   configuration of its own. An extracted ring runs at 0.45 to 0.8 of its
+   schematic's frequency, so the ring stage is first made faster until
+   band 0 of the extracted ring still puts 1000 MHz within 100 mV of
+   VPRESET at slow and 105 C.
+2. The oscillator gain is halved and the pump current doubled. The
+   regulator takes a second input pair on a filtered copy of VPRESET, so
+   that VREG follows the mean of VCTRL and VPRESET.
+3. towrel_ctrl keeps four frequency set points, each with its divider value
+   and band code, and relocks onto one without a search.
+4. A master-slave DLL makes a quarter-cycle strobe delay from CK.
+5. The loop bench runs from a package supply (1 nH and 0.5 Ohm) with
+   on-chip decoupling, and the reference spur is taken from CK's own edges.
+
+Findings 30 to 34 of the design review (section 9.6) concern steps 1, 2
+and 4.
+
 2. Operation
 ============
 
