@@ -5,14 +5,14 @@ towrel design review
 The review's tables are section 9 of the datasheet (doc/datasheet.rst),
 which includes this file.
 
-9.1 Faults found in the plan
-----------------------------
+9.1 Faults found in the architecture
+------------------------------------
 
-The plan was reviewed before design work by reading it against the
-specification and working concrete cases through it step by step. The table below gives each
-fault with its failing case, its severity, the fix that the plan now carries,
-and the test or run that covers it. A run that comes with a later part is named
-with that part, and the part stands in signoff/pending until it is built.
+The design that was reviewed is the architecture and budgets of datasheet
+section 1.4, read against the specification before the blocks were
+designed. The table below gives each fault with its failing case, its
+severity, the fix that the design now carries, and the test or run that
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -87,13 +87,13 @@ with that part, and the part stands in signoff/pending until it is built.
      - obuf is set by CK's rising edge and reset by CKB's, and loads both
        alike. ckgen makes CK and CKB on matched paths.
      - The buffer bench's duty_cycle row at slow over ten mismatch samples
-       (49.64 to 50.65 percent in ``signoff sim signoff/towrel.toml buffer
-       --corner slow --samples 10`` on commit a5e716b, schematic, bddr
-       extracted), and the prescaler bench's period modulation with obuf
-       in the ring deck's loads. The ckgen bench prints the CK to CKB skew.
+       (49.64 to 50.65 percent in ``bash .ci/run`` on a clean clone of
+       commit 8582775, schematic, bddr extracted), and the prescaler
+       bench's period modulation with obuf in the ring deck's loads. The
+       ckgen bench prints the CK to CKB skew.
    * - 8
      - 40 dB of regulator PSRR leaves 0.1 mV of ripple on VREG, about 22 to
-       27 ps after the loop against a plan figure of 12 ps.
+       27 ps after the loop against the 12 ps first budgeted for it.
      - moderate
      - Budget the row at 800 MHz and the highest KVCO; 46 dB at 1 MHz at the
        slow corner, with the pass device's gate drive referenced to VDD.
@@ -120,8 +120,8 @@ with that part, and the part stands in signoff/pending until it is built.
 9.2 Cases from the second review
 --------------------------------
 
-Two more cases came from a second reading of the plan. They are entered here
-in the project's own words, with the run that shows each.
+Two more cases came from a second reading of the architecture. They are
+entered here in the project's own words, with the run that shows each.
 
 .. list-table::
    :header-rows: 1
@@ -147,17 +147,19 @@ in the project's own words, with the run that shows each.
      - The whole divider runs at every S at its own output frequency, at
        both temperature ends, and fails on a wrong FB interval or less than
        100 ps of retimer margin.
-     - The divider bench (benches/divider.spice) at tt, slow (105 C) and
-       fast (-40 C), judged by the project's rows divider_count and
-       retime_margin: no wrong interval, least margin 131 ps at slow.
+     - The divider bench at every corner and both temperature ends, on
+       stand-in clocks (benches/divider.spice) and on the ring's
+       (benches/divider_ring.spice), judged by the project's rows
+       divider_count and retime_margin. In ``bash .ci/run`` on a clean
+       clone of commit 8582775 (schematic, bddr extracted) no interval was
+       wrong and the least margin was 150.5 ps, at slow and -40 C.
 
 9.3 Findings of the review of the first loop
 --------------------------------------------
 
-The first transistor loop was read against the plan and its benches were
-rerun in part. The table gives each finding with the repair and the run that
-shows it. The figures are schematic, from the runs named in
-doc/datasheet.rst.
+The first transistor loop was read against datasheet section 1.4 and its
+benches were rerun in part. The table gives each finding with the repair
+and the run that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -228,12 +230,12 @@ doc/datasheet.rst.
        each run for five relock times after the last closing, and the
        model's sequencer (tests/test_plant.py).
    * - 17
-     - The plan asked for MC valid 1.0 ns after PCK, but bddr accepts a
-       change only up to 0.77 ns after PCK at slow, so the budget was unmet
-       while the divider worked.
+     - The first budget asked for MC valid 1.0 ns after PCK, but bddr
+       accepts a change only up to 0.77 ns after PCK at slow, so the budget
+       was unmet while the divider worked.
      - minor
      - The budget is the swallow counter's delay at most half of bddr's
-       acceptance time.
+       acceptance time (datasheet section 1.4.5).
      - Row mc_timing at every corner and both temperature ends (prescaler
        bench).
 
@@ -255,7 +257,8 @@ doc/datasheet.rst.
      - ``make loop`` and ``make test`` on a fresh clone, and .ci/run, which
        calls ``make test`` alone.
    * - The pfd, cp, lf, ldo, ring, ckgen, bddr and counters benches ran in no
-       row, so the plan's block budgets were judged nowhere.
+       row, so the block budgets of datasheet section 1.4.5 were judged
+       nowhere.
      - The budgets are the project's own rows on their benches at every
        corner: ldo_psrr, ldo_noise_1mhz, ldo_noise_100khz, ldo_dropout and
        ldo_bandwidth (ldo), pump_mismatch (cp), vctrl_leakage (lf),
@@ -275,13 +278,12 @@ doc/datasheet.rst.
 9.5 Findings of the review of the model landing
 -----------------------------------------------
 
-The model landing was read against the plan, its clean-clone CI run was
-repeated, and its figures were checked against a loop calculation and
-signals with known answers. Findings 18 to 25 concern the benches, the model
-and the logic, and findings 26 to 29, from later readings of the same work,
-the prescaler path's temperatures, the logic's plants, the crossings run and
-the output clock's period. A finding whose repair is not built yet stands in
-signoff/pending under its number.
+The model landing was read against datasheet section 1.4, its clean-clone
+CI run was repeated, and its figures were checked against a loop
+calculation and signals with known answers. Findings 18 to 25 concern the
+benches, the model and the logic, and findings 26 to 29, from later
+readings of the same work, the prescaler path's temperatures, the logic's
+plants, the crossings run and the output clock's period.
 
 .. list-table::
    :header-rows: 1
@@ -294,9 +296,8 @@ signoff/pending under its number.
      - Covered by
    * - 18
      - The prescaler bench drives ckgen from two matched inverters with no
-       mismatch, so the ring's own CK to CKB error is left out of the period
-       modulation; one sample at slow moved from 9.1 to 21.8 ps with the
-       stand-in's mismatch alone.
+       mismatch, so neither the ring's own CK to CKB error nor the
+       stand-in's enters the period modulation.
      - serious
      - The prescaler bench's mismatch runs clock ckgen from the ring
        itself on a VREG source (benches/prescaler_ring.spice), with the
@@ -315,11 +316,15 @@ signoff/pending under its number.
        800 MHz and 0.43 to 14.05 ps at 1000 MHz, the CK to CKB skew 0.55 to
        10.25 ps and the ring's CKP to CKN crossing skew 0.30 to 2.90 ps.
        Sample 4's CK to CKB skew missed ring_ck_skew until ckgen was
-       mended under finding 20, after which the same command gave 0.22 to
-       6.18 ps.
+       mended under finding 20. With that mend, the ring mend of finding
+       26 and obuf in the loads, ``bash .ci/run`` on a clean clone of commit
+       8582775 gave at most 11.83 ps of modulation, 7.18 ps of CK to CKB
+       skew and 3.45 ps of ring crossing skew over ten samples at each
+       temperature end (schematic, bddr extracted).
      - Rows period_modulation, ring_ck_skew (at most 8 ps) and
        ring_phase_skew (at most 4 ps) of the prescaler bench at slow, ten
-       fixed-seed samples, the larger of the two codes in each.
+       fixed-seed samples at each temperature end, the larger of the two
+       codes in each.
    * - 19
      - retime_margin is judged with CK and CKB from pulse sources at one
        temperature, where bddr and the counters are slowest at -40 C.
@@ -338,14 +343,13 @@ signoff/pending under its number.
        deck and, after a first mend, in ``signoff sim signoff/towrel.toml
        divider --corner slow`` on commit b3179f7 on the stand-in clocks,
        where retime_margin was 108.5 ps. The retimer was mended
-       (doc/failures/retime-latch-aperture.md). After, in ``signoff sim
-       signoff/towrel.toml divider --corner CORNER`` on commit 920b896
-       (schematic, bddr extracted), divider_count was 0 at every corner
-       and both temperature ends, and retime_margin was at least 150.5 ps
-       (slow, -40 C, stand-in clocks), and at least 167.5 ps on the
-       ring's clocks (fast, -40 C).
-       At the crossings (``signoff sim signoff/crossings.toml divider``
-       at cold_slow and -40 C and at hot_fast and 105 C, same commit)
+       (doc/failures/retime-latch-aperture.md). After, in ``bash .ci/run``
+       on a clean clone of commit 8582775 (schematic, bddr extracted),
+       divider_count was 0 at every corner and both temperature ends, and
+       retime_margin was at least 150.5 ps (slow, -40 C, stand-in clocks)
+       and at least 168.9 ps on the ring's clocks (fast, -40 C). At the
+       crossings (``signoff sim signoff/crossings.toml divider`` at
+       cold_slow and -40 C and at hot_fast and 105 C, on commit 920b896)
        divider_count was 0 and retime_margin 150.5 and 207.5 ps.
      - Rows divider_count and retime_margin of the divider bench at every
        corner and at -40 and 105 C, and the divider bench in ``make
@@ -359,26 +363,25 @@ signoff/pending under its number.
        stand-in of obuf's first stage (a 6 and 14 um kit inverter, about
        25 fF at tt) on CK and CKB, about 60 fF on each. obuf itself, whose
        input stages are that inverter, has since replaced the stand-in
-       (benches/loads.spice), with ck_skew at 5.91 ps and ck_power at
-       1.84 mW (ckgen bench on commit a5e716b). With ckgen as it
-       was, ``signoff sim signoff/towrel.toml ckgen`` on commit f32b180
-       gave 1.54 mW at tt and a rising-edge skew of 0.10 to 7.29 ps over ten
-       samples at slow. ckgen's tails now carry twelve times the reference,
-       its input devices are 7 um and its interpolating, latch and
-       predriver inverters 1.5 times wider
-       (doc/failures/ckgen-ring-skew.md). The same bench then gave 1.84 mW
-       at tt and 0.03 to 5.07 ps at slow, and 0.04 to 5.83 ps at the
-       cold_slow crossing (``signoff sim signoff/crossings.toml ckgen
-       --corner cold_slow``). Clocked by the ring at slow, ten samples gave
-       0.22 to 6.18 ps of CK to CKB skew and 0.64 to 9.68 ps of period
-       modulation, against 0.55 to 10.25 ps and 1.42 to 15.43 ps before
-       (``signoff sim signoff/towrel.toml prescaler --corner slow
-       --samples 10``, extracted bddr). Every figure is from the schematic.
-       The plan's ckgen budget is revised from 1.5 to 2.0 mW, because the
-       real load alone took the block past 1.5 mW and the skew needs the
-       faster comparators. The specification binds only the total of
-       15 mW, of which the loop bench measured 4.38 mW at tt before this
-       change.
+       (benches/loads.spice). With ckgen as it was, ``signoff sim
+       signoff/towrel.toml ckgen`` on commit f32b180 gave 1.54 mW at tt and
+       a rising-edge skew of 0.10 to 7.29 ps over ten samples at slow and
+       105 C, and ``signoff sim signoff/towrel.toml prescaler --corner slow
+       --samples 10`` on commit eab17ef gave 0.55 to 10.25 ps of CK to CKB
+       skew with ckgen clocked by the ring (finding 18). ckgen's tails now
+       carry twelve times the reference, its input devices are 7 um and its
+       interpolating, latch and predriver inverters 1.5 times wider
+       (doc/failures/ckgen-ring-skew.md). With that ckgen, the ring of
+       finding 26 and obuf in the loads, ``bash .ci/run`` on a clean clone
+       of commit 8582775 gave ck_power 1.84 mW at tt, ck_skew 0.05 to
+       5.91 ps over ten samples at each temperature end at slow, and
+       ring_ck_skew 0.14 to 7.18 ps with ckgen clocked by the ring.
+       Every figure is from the schematic with bddr extracted. ckgen's
+       power budget is raised from 1.5 to 2.0 mW (datasheet section
+       1.4.2), because the real load alone took the block past 1.5 mW and
+       the skew needs the faster comparators. The specification binds only
+       the total of 15 mW, of which the loop bench measured 11.81 mW at tt
+       in the run of 8582775, obuf and its 1 pF included.
      - Rows ck_skew and ck_cross_skew (ten samples at slow), ck_low_end
        and ck_high_end (both temperature ends) and ck_power (at most
        2.0 mW at tt) of the ckgen bench, and ring_ck_skew of the prescaler
@@ -486,9 +489,10 @@ signoff/pending under its number.
        7.29 and 3.35 ps at cold_slow. The wider ring draws twice the
        current, so the regulator was mended for it
        (doc/failures/ldo-ring-current-doubled.md), and the ring and
-       regulator take about 4.2 mW at tt against the plan's 3.2 mW, which
-       is revised to 4.5 mW. The loop bench measured 6.78 mW at tt in the
-       same CI run, against the specification's 15 mW.
+       regulator take about 4.2 mW at tt against the 3.2 mW first budgeted,
+       which is raised to 4.5 mW (datasheet section 1.4.2). The loop bench
+       measured 6.78 mW at tt in the same CI run, against the
+       specification's 15 mW.
      - Rows period_modulation, ring_ck_skew and ring_phase_skew of the
        prescaler bench at slow, ten fixed-seed samples at -40 C and ten at
        105 C, and rows ck_skew and ck_cross_skew of the ckgen bench at the
@@ -498,8 +502,24 @@ signoff/pending under its number.
        before the ckgen mend and the extracted bddr, whose codes and band
        time constant differ from the model's of the same run.
      - moderate
-     - Not built yet.
-     - signoff/pending (review-27).
+     - ``make cases`` writes the plants of tests/cases from the plant bench
+       (signoff/cases.toml, model/characterise.py), which runs the model
+       bench's characterisation alone at tt, slow and fast. Each plant
+       names the commit that it was made from and carries the SHA-256
+       digest of every project file that its characterisation read, and
+       no plant is written while one of those files differs from its
+       committed copy. tests/test_cases.py::test_plant_is_made_from_this_design
+       fails, naming each changed file, once the tree no longer matches a
+       plant's digests. The plants were made at commit
+       FIGURE-FROM-FINAL-RUN. In ``bash .ci/run`` on a clean clone of
+       commit FIGURE-FROM-FINAL-RUN the logic bench ran
+       FIGURE-FROM-FINAL-RUN cases with FIGURE-FROM-FINAL-RUN failed
+       checks, and rtl_ramp_window read FIGURE-FROM-FINAL-RUN mV against
+       the model bench's ramp_window of FIGURE-FROM-FINAL-RUN mV at the
+       fast corner (RTL around the committed plants, and model).
+     - tests/test_cases.py::test_plant_is_made_from_this_design in
+       ``make test``, and the rows of the logic and ramp benches on plants
+       made from the tree that they judge.
    * - 28
      - ``make crossings`` ends each bench with an echo on failure and
        always exits 0.
@@ -510,24 +530,42 @@ signoff/pending under its number.
        ring mend), ``make crossings CROSSING_BENCHES=prescaler
        CROSSING_CORNERS=cold_slow`` named ring_ck_skew (9.83 ps) and
        ring_phase_skew (5.85 ps) and exited non-zero.
-     - ``make crossings`` on the finished tree, whose figures are in the
-       datasheet's crossings section with their commit.
+     - ``make crossings``, whose figures are in the datasheet's section 5
+       with the commit that they were made on.
    * - 29
-     - CK's consecutive periods alternate by about 1 ps in lock where the
-       swallow counter changes the modulus, from bddr's load on ckgen, and
-       obuf will take CK from the same nodes.
+     - CK's consecutive periods alternate in lock, in a pattern that flips
+       where the swallow counter changes the modulus, from bddr's
+       state-dependent load on ckgen. obuf takes CK from the same nodes,
+       and no row measured the periods.
      - minor
-     - Not built yet. obuf now takes CK from the same nodes, and the
-       loop bench is to print the period figures of CK and CLKOUT.
-     - signoff/pending (review-29).
+     - The loop bench times the rising edges of CK and of CLKOUT (obuf into
+       the PHY tree's 1 pF) over the last 20 reference cycles of its
+       noiseless lock run at N = 19.5, and prints the largest change from
+       one period to the next and the rms of the periods about their mean
+       (loop.ck_c2c_ps, loop.ck_period_rms_ps, loop.clkout_c2c_ps and
+       loop.clkout_period_rms_ps). The run is noiseless, so these figures
+       bound the periods' deterministic pattern, and random jitter stays
+       the jitter row's estimate. In ``bash .ci/run`` on a clean clone of
+       commit FIGURE-FROM-FINAL-RUN (schematic, bddr extracted), CK's
+       largest change was FIGURE-FROM-FINAL-RUN, FIGURE-FROM-FINAL-RUN and
+       FIGURE-FROM-FINAL-RUN ps at tt, slow and fast, with a period rms of
+       FIGURE-FROM-FINAL-RUN, FIGURE-FROM-FINAL-RUN and
+       FIGURE-FROM-FINAL-RUN ps. CLKOUT's largest change was
+       FIGURE-FROM-FINAL-RUN, FIGURE-FROM-FINAL-RUN and
+       FIGURE-FROM-FINAL-RUN ps, with a period rms of
+       FIGURE-FROM-FINAL-RUN, FIGURE-FROM-FINAL-RUN and
+       FIGURE-FROM-FINAL-RUN ps.
+     - Rows ck_c2c and clkout_c2c (at most 5 ps) and ck_period_rms and
+       clkout_period_rms (at most 2 ps) of the loop bench at tt, slow and
+       fast.
 
-9.6 Findings on the later steps of the plan
--------------------------------------------
+9.6 Findings on the later steps
+-------------------------------
 
-Findings 30 to 34 concern the steps that follow the specification (the
-ring and ckgen drawn, half the oscillator gain, and the strobe DLL). None of
-those steps is built, so each finding stands in signoff/pending under its
-number until its step is.
+Findings 30 to 34 concern the steps that follow the specification
+(datasheet section 1.4.6): the ring and ckgen drawn, half the oscillator
+gain, and the strobe DLL. None of those steps is built, so each finding
+stands in signoff/pending under its number until its step is.
 
 .. list-table::
    :header-rows: 1
@@ -541,9 +579,11 @@ number until its step is.
        VREG at 0.29 and the tap's noise adds 11 nV/rtHz on VREG.
      - signoff/pending (review-30).
    * - 31
-     - At slow and 105 C band 0 already needs VREG 59 mV above VPRESET for
-       1000 MHz (75 mV since the ring mend of finding 26), so half the gain
-       or an extraction factor below about 0.7 loses 1000 MHz.
+     - At slow and 105 C band 0 needs VREG 75.3 mV above VPRESET for
+       1000 MHz since the ring mend of finding 26 (lock_offset_1000 in
+       ``bash .ci/run`` on a clean clone of commit 8582775, schematic), so
+       half the gain or an extraction factor below about 0.7 loses
+       1000 MHz.
      - signoff/pending (review-31).
    * - 32
      - Two DLL regulators put their offset difference into the quarter
