@@ -5,7 +5,7 @@ makes the 800 to 1000 MHz clock of a DRAM interface PHY from a 50 MHz
 reference. Its feedback divider is built around a balanced double-data-rate
 (B-DDR) divide-by-1.5/2 prescaler, so N = 1.5 P + 0.5 S steps in halves from
 16.0 to 20.0 and the output moves in 25 MHz steps. Every analog and divider
-block is a hand-written SPICE subcircuit on the kit's devices, the B-DDR
+block is a SPICE subcircuit of the kit's devices, the B-DDR
 prescaler is drawn by a klayout.db script and simulated from its
 extraction everywhere, the whole loop is closed in ngspice at every corner, and a phase-domain model in
 NumPy and SciPy, fed by block simulations at the same corner, judges the
@@ -34,16 +34,18 @@ The table gives every row of the specification and of the project that a
 bench prints, with the figure furthest toward its limit at each corner.
 Rows of the model bench come from the phase-domain model on block runs made
 at that corner, and those of the logic and ramp benches from towrel_ctrl's
-RTL in Icarus Verilog around the plants committed in tests/cases, which
-were written from the model bench of the CI run of commit 3a329af and not
-from the model of the run below. The flow's rows are static timing of
+RTL in Icarus Verilog around the plants committed in tests/cases. Each
+plant is written by `make cases` from the plant bench at the commit that it
+names, so these rows come from that commit's plants and not from the model
+bench of the run below. The flow's rows are static timing of
 towrel_ctrl's routed layout with its extracted parasitics. Every other
 figure is a simulation with the kit's models in which bddr is its extracted
 layout and every other block its schematic with junction areas and
 estimated wire loads; "bddr extracted" marks the benches that hold bddr.
 The figures are those of a run of `bash .ci/run` on a clean clone of
-commit 702d7f2 on 2026-12-23, which ended SIGNOFF PASS for both
-configurations. doc/results.rst
+commit 8582775 on 2026-12-23, which ended SIGNOFF PASS for both
+configurations, with the plants written from the model bench of commit
+3a329af. doc/results.rst
 holds the same table with the model's and the loop's own figures, and
 doc/datasheet.rst the methods, the crossings and the plots.
 
@@ -124,9 +126,10 @@ doc/datasheet.rst the methods, the crossings and the plots.
 | bias_enable | at most 3 us | 0.3395 (temp=-40; 2 runs) | 0.5642 (temp=-40; 2 runs) | 0.2195 (temp=-40; 2 runs) | bias bench, schematic |
 
 In that run both configurations ended SIGNOFF PASS, with every row of the
-specification met. Every open item of the project's own (budgets of the
-design's architecture, findings whose repair comes later) is listed in
-signoff/pending, which `signoff run` prints. The faults of the
+specification met. Every open item of the project's own (the ring's KVCO
+against the budget of section 1.4 of doc/datasheet.rst, and the findings on
+the later steps of the design) is listed in signoff/pending, which
+`signoff run` prints. The faults of the
 design review and the runs that cover them are in doc/design_review.rst,
 and each design failure met on the way is in doc/failures/.
 
@@ -176,25 +179,28 @@ build/layout/ (`make layout`), since every bench simulates its extraction.
 `make layout-plot` redraws doc/bddr_layout.png from it. `make model CORNER=slow`
 runs the model bench at one corner, `make logic` the logic bench, `make ramp` the ramp bench, `make flow` the flow bench, `make bench BENCH=ring CORNER=slow` one
 block bench, `make crossings` the block benches at the crossings of the
-ranges (it fails, naming each, on a run that failed or a row not met), and `make report`, `make plots` and `make cases` write
-doc/results.rst, the plots of doc/ and tests/cases/ from the last sign-off
-run. `bash .ci/run` does what CI does: it installs what it uses and runs
-`make test`.
+ranges (it fails, naming each, on a run that failed or a row not met), and
+`make report` and `make plots` write doc/results.rst and the plots of doc/
+from the last sign-off run. `make cases` runs the plant bench
+(signoff/cases.toml) at tt, slow and fast and writes the plants of
+tests/cases/ from it, each naming the commit and the digest of every file
+that it read, so the tree must be committed first. `bash .ci/run` does
+what CI does: it installs what it uses and runs `make test`.
 
-The loop bench took 11.6, 9.7 and 14.6 minutes of CPU at tt, slow and fast
-in the run of the results table (bash .ci/run on a clean clone of 702d7f2,
-2174 s in all), against 8.7, 7.8 and 10.3 before obuf and the PHY tree's
-1 pF joined the loop (run of c941dce, 1668 s). The model bench took 35.8,
-4.4 and 4.9 minutes, of which 29.5 at tt went to the jitter estimate's
-noise runs. signoff starts the loop's runs after those of the vco, model,
-spur, prescaler and ripple benches, in the order of the specification's
+The loop bench took 12.7, 11.1 and 15.7 minutes of CPU at tt, slow and
+fast in the run of the results table (bash .ci/run on a clean clone of
+8582775, 2239 s in all), against 8.7, 7.8 and 10.3 before obuf and the PHY
+tree's 1 pF joined the loop (run of c941dce, 1668 s). The model bench took
+36.8, 3.9 and 4.8 minutes, of which 31.2 at tt went to the jitter
+estimate's noise runs. signoff starts the loop's runs after those of the
+vco, model, spur, prescaler and ripple benches, in the order of the specification's
 rows, so the loop sets the length of CI's spec checks
 (doc/failures/ci-loop-dispatch.md). In that run the prescaler bench's
 twenty mismatch samples, clocked by the ring at slow at -40 and 105 C, took
-1.03 to 1.86 minutes of CPU each and the whole bench 33.0 minutes, the
-buffer bench 14.1 minutes over its three corners and ten samples, and the
-divider bench 2.2 to 3.9 minutes a run. The flow bench took 329 s of wall
-time on 2 cores. towrel's spec checks took 1784 s and its faults 357 s,
+1.17 to 1.67 minutes of CPU each and the whole bench 32.7 minutes, the
+buffer bench 16.7 minutes over its three corners and ten samples, and the
+divider bench 2.4 to 4.0 minutes a run. The flow bench took 383 s of wall
+time on 2 cores. towrel's spec checks took 1858 s and its faults 358 s,
 the zero-resistor fault rerunning the model bench at tt with its noise
 runs, with the prescaler's configuration beside it at a lower priority
 (doc/failures/ci-prescaler-priority.md). `make crossings` took 22 minutes
