@@ -33,5 +33,5 @@ Every figure below is from the same analysis or from the testbench at slow with 
 Attempt 3 is kept.
 ck_skew, ring_ck_skew and the cold_slow crossing now hold with at least 1.8 ps to spare.
 The wider input devices load CKP and CKN with 16.1 fF at tt instead of 8.3 fF, so the ring at slow settles on code 6 or 7 for 800 MHz instead of 8, with VREG 57.5 to 60.4 mV above VPRESET at 1000 MHz instead of 46.3 to 49.2 mV.
-The tails and the wider inverters cost 0.3 mW together, and the block takes 1.84 mW at tt at its real load, against a budget revised from 1.5 to 2.0 mW.
+The tails and the wider inverters cost 0.3 mW together, and the block takes 1.84 mW at tt at its real load, against a budget raised from 1.5 to 2.0 mW (datasheet section 1.4.2).
 The faster tails also let the block follow 3.5 GHz at VWH at the slow corner and at cold_slow, at both temperature ends, where it had stopped before.
