@@ -169,8 +169,9 @@ not from a target gain. A ring of inverters on its own supply tunes by
 about 2.1 times its frequency for each volt of VREG near 1 V, and VREG
 follows VCTRL, so KVCO grows nearly in proportion to the output frequency.
 The loop gain Icp KVCO / N then changes little with N or band, and one
-pump current serves every N and band. Only the process spread of KVCO
-over frequency (2.0 to 2.5 per volt at the lock points) moves it. The
+pump current serves every N and band. Only the spread of KVCO over
+frequency moves it, which the design took as 2.0 to 2.5 per volt at the
+lock points. The simulated ring spreads further (section 8). The
 pump current is set by a fixed fraction of VDD across a res_high_po
 resistor, so its product with the filter resistor follows the supply
 alone and the bandwidth does not move with the resistor corner. The
@@ -291,9 +292,9 @@ ends the bank and window must therefore meet two rules:
 
 - the codes nearest 800 and 1000 MHz lock within 100 mV of VPRESET (rows
   lock_offset_800 and lock_offset_1000);
-- with that offset, the ring's drift at fixed VCTRL from -40 to 105 C and
-  15 mV of comparator offset, at least 50 mV is left to each edge of the
-  window.
+- after that offset, the ring's drift at fixed VCTRL from -40 to 105 C
+  and 15 mV of comparator offset, at least 50 mV must remain to each edge
+  of the window.
 
 The tightest case is the slow corner at 1.71 V, where half the window is
 316 mV. ckgen must switch over the whole window, down to VWL at the slow
@@ -381,17 +382,17 @@ at which it runs.
    * - KVCO from VCTRL through the regulator, at the lock points
      - 1.6 to 3.0 GHz/V
      - none (ring bench figures)
-     - the loop's design range of section 1.4.1, open in signoff/pending
-       (ring-kvco)
+     - the range that the loop of section 1.4.1 is designed for, listed
+       in signoff/pending (ring-kvco)
 
 1.4.6 Later steps
 ~~~~~~~~~~~~~~~~~
 
 Five steps follow once every row of the specification is built and met.
-Each must keep every row met and adds rows of its own. They come in this
+Each keeps every row met and adds rows of its own. They come in this
 order:
 
-1. The ring with its band bank and ckgen are drawn, each with a sign-off
+1. The ring, with its band bank, and ckgen are drawn, each with a sign-off
    configuration of its own. An extracted ring runs at 0.45 to 0.8 of its
    schematic's frequency, so the ring stage is first made faster until
    band 0 of the extracted ring still puts 1000 MHz within 100 mV of
