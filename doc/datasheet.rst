@@ -993,14 +993,14 @@ and the ring's own crossing skew, with mismatch in ring, ckgen and bddr.
 The two chains sit in separate decks because ngspice evaluates an idle
 chain at every time step (doc/failures/prescaler-bench-run-time.md).
 
-The ripple bench (model/ripple_bench.py) works at N = 20. An AC run gives the regulator's transfer
-from VDD to VREG and to VCTRL at 1 MHz, with the pump and filter on VCTRL
-and the ring's current as load, and two short transients of the regulated
-ring, ckgen and the divider at VDD and VDD + 5 mV give their sensitivities.
-Everything but the regulator is far faster than 1 MHz, so its static
-sensitivity holds at 1 MHz. The oscillator's part passes the loop's error
-transfer, the divider's the closed-loop transfer, and ckgen's counts in
-full; the three amplitudes add whatever their phases.
+The ripple bench (model/ripple_bench.py) works at N = 20. An AC run gives
+the regulator's transfer from VDD to VREG and to VCTRL at 1 MHz, with the
+pump and filter on VCTRL and the ring's current as load, and two short
+transients of the regulated ring, ckgen and the divider at VDD and
+VDD + 5 mV give their sensitivities. Everything but the regulator is far faster
+than 1 MHz, so its static sensitivity holds at 1 MHz. The oscillator's part
+passes the loop's error transfer, the divider's the closed-loop transfer,
+and ckgen's counts in full; the three amplitudes add whatever their phases.
 
 4.5 The window comparators
 --------------------------
@@ -1008,23 +1008,22 @@ full; the three amplitudes add whatever their phases.
 vwin (circuits/vwin.spice) holds two StrongARM comparators, each with a
 set-reset latch that keeps its decision through the precharge. They are
 clocked by vwin_clk, the inverted reference, so they decide on REF's
-falling edge. Every comparator input, VCTRL and the ladder taps VWH and
-VWL alike, passes through two RC sections of res_high_po and MIM
-capacitors (200 kOhm and 0.5 pF, then 200 kOhm and 1 pF at the gate), so
-the kick of each input pair is held at the gate and the offset of the
-filters is common to both inputs. The vwin bench (benches/vwin.spice)
-ramps VCTRL on the real loop filter through VWH at one vwin and VWL at
-another with a constant pump current of 1 mV a cycle, with VWH and VWL
-from the bias block. It reads each trip point as the mean difference of
-the two gates over the cycle before the decision flipped, with signoff's
-fixed-seed mismatch, and the peak-to-peak of VCTRL about its ramp over ten
-cycles around each trip in the nominal run (row vwin_kickback, both
-temperature ends). Row vwin_offset takes ten mismatch samples at each
-corner. The input pairs have the least overdrive with ss devices at
--40 C, which neither the slow nor the fast corner gives, so row
-vwin_offset_cold takes ten more with the slow corner's devices and supply
-at -40 C. The table gives the largest offset of the ten samples in ``bash .ci/run``
-on a clean clone of commit 8582775 (schematic).
+falling edge. Every comparator input, VCTRL and the ladder taps VWH and VWL
+alike, passes through two RC sections of res_high_po and MIM capacitors
+(200 kOhm and 0.5 pF, then 200 kOhm and 1 pF at the gate), so the kick of
+each input pair is held at the gate and the offset of the filters is common
+to both inputs. The vwin bench (benches/vwin.spice) ramps VCTRL on the real
+loop filter through VWH at one vwin and VWL at another with a constant pump
+current of 1 mV a cycle, with VWH and VWL from the bias block. It reads
+each trip point as the mean difference of the two gates over the cycle
+before the decision flipped, with signoff's fixed-seed mismatch, and the
+peak-to-peak of VCTRL about its ramp over ten cycles around each trip in
+the nominal run (row vwin_kickback, both temperature ends). Row vwin_offset
+takes ten mismatch samples at each corner. The input pairs have the least
+overdrive with ss devices at -40 C, which neither the slow nor the fast
+corner gives, so row vwin_offset_cold takes ten more with the slow corner's
+devices and supply at -40 C. The table gives the largest offset of the ten
+samples in ``bash .ci/run`` on a clean clone of commit 8582775 (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -1076,15 +1075,15 @@ after EN rises again.
 
 Where section 1.4 sets no number, the limits are the project's own. The
 reset pulse must stay within a factor of two of the 300 ps in section
-1.4.5. The transfer limit of 5 percent at a 10 ps error catches a dead
-zone or a reset path that delays one output. With EN low, all four outputs must
+1.4.5. The transfer limit of 5 percent at a 10 ps error catches a dead zone
+or a reset path that delays one output. With EN low, all four outputs must
 stay within 0.1 V of their off levels, far below the pump switches'
 thresholds. The ladder limit of 0.5 percent of VDD (9 mV at 1.8 V) keeps
-the window edges near the fractions of VDD at which the pump, regulator
-and ckgen benches are judged. The sinks must settle within 3 us of the end
-of the supply's ramp (bias_startup, counted from the start of the ramp) or
-of EN's rise (bias_enable), a tenth of the 30 us that the start-up
-sequence waits for the filter to reach VPRESET.
+the window edges near the fractions of VDD at which the pump, regulator and
+ckgen benches are judged. The sinks must settle within 3 us of the end of
+the supply's ramp (bias_startup, counted from the start of the ramp) or of
+EN's rise (bias_enable), a tenth of the 30 us that the start-up sequence
+waits for the filter to reach VPRESET.
 
 The table gives each row's figure at each corner, the worst of -40 and
 105 C (both ends for pfd_reset), from ``bash .ci/run`` on a clean clone of
@@ -1295,9 +1294,9 @@ clean-clone CI run of commit e906520 gave the same.
      - 1.6 GHz (at least 1.2)
 
 The extracted netlist of the run of 8582775 puts the following capacitance
-on each net, to ground and to other nets. The halves match within 0.1 fF, against
-the schematic's estimates of 3 fF on A, B, CK, CKB and MC, 2 fF on PCKB and
-PCK, and 1 fF on each register's X and Y.
+on each net, to ground and to other nets. The halves match within 0.1 fF,
+against the schematic's estimates of 3 fF on A, B, CK, CKB and MC, 2 fF on
+PCKB and PCK, and 1 fF on each register's X and Y.
 
 .. list-table::
    :header-rows: 1
@@ -1320,19 +1319,19 @@ PCK, and 1 fF on each register's X and Y.
      - 2.10
 
 PCKB carries 3.77 fF, MC 1.94 fF, PCK 1.29 fF and VDD 14.43 fF. The
-following table sets the figures with the extracted bddr against those
-with its schematic and estimated wire loads, as compared when the layout
-joined the benches. The extracted figures of that comparison are from the
+following table sets the figures with the extracted bddr against those with
+its schematic and estimated wire loads, as compared when the layout joined
+the benches. The extracted figures of that comparison are from the
 clean-clone CI run of commit e906520, the schematic's top speed, MC timing
 and lock figures from the clean-clone CI run of commit e76faca, and its
 period modulation with the ring's clocks from ``signoff sim
 signoff/towrel.toml prescaler --corner slow --samples 10`` on commit
-2444e0e. The modulation was then sampled at slow and 105 C alone. The last row of each
-figure is the present design in ``bash .ci/run`` on a clean clone of
-commit 8582775, after the ckgen and ring mends of sections 4.8 and 4.9,
-with the modulation over ten samples at each temperature end. Each cell
-gives the figure furthest toward its limit over both temperature ends or
-the mismatch samples.
+2444e0e. The modulation was then sampled at slow and 105 C alone. The last
+row of each figure is the present design in ``bash .ci/run`` on a clean
+clone of commit 8582775, after the ckgen and ring mends of sections 4.8 and
+4.9, with the modulation over ten samples at each temperature end. Each
+cell gives the figure furthest toward its limit over both temperature ends
+or the mismatch samples.
 
 .. list-table::
    :header-rows: 1
