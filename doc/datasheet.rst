@@ -164,19 +164,19 @@ at -40 and 105 C at each corner.
 1.4.1 Loop
 ~~~~~~~~~~
 
-The loop is designed from the gain of the regulated ring as simulated,
-not from a target gain. A ring of inverters on its own supply tunes by
-about 2.1 times its frequency for each volt of VREG near 1 V, and VREG
-follows VCTRL, so KVCO grows nearly in proportion to the output frequency.
-The loop gain Icp KVCO / N then changes little with N or band, and one
-pump current serves every N and band. Only the spread of KVCO over
-frequency moves it, which the design took as 2.0 to 2.5 per volt at the
-lock points. The simulated ring spreads further (section 8). The
-pump current is set by a fixed fraction of VDD across a res_high_po
-resistor, so its product with the filter resistor follows the supply
-alone and the bandwidth does not move with the resistor corner. The
-design values of the third-order type II loop, with the regulator's pole
-and half a reference period of sampling delay, are listed below.
+The loop's values follow from the simulated gain of the regulated ring
+rather than from a chosen gain. Near 1 V, an inverter ring that draws its
+own supply changes its frequency by about 2.1 times itself per volt of
+VREG, and VREG follows VCTRL, so KVCO rises almost in step with the output
+frequency. Icp KVCO / N is then nearly the same for every N and band, and
+a single pump current serves them all. What moves the loop gain is the
+spread of KVCO over frequency, which the design took as 2.0 to 2.5 per
+volt at the lock points. The simulated ring spreads further (section 8).
+The bias block forces 0.15 VDD across a res_high_po resistor to make the
+pump's reference current, so Icp R depends on the supply and not on the
+resistor corner, and neither does the bandwidth. The design values of the
+third-order type II loop, with the regulator's pole and half a reference
+period of sampling delay, are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -194,9 +194,9 @@ and half a reference period of sampling delay, are listed below.
    * - spread of the loop gain over corners, bands and N
      - within 30 percent either way
 
-The retimer takes FB from an edge of either ring phase. A retimer on one
-phase would turn N = 16.5 into periods of 16 and 17 in turn, a modulation
-of a whole ring period at half the reference rate. VWL, VPRESET and VWH are
+FB is retimed on an edge of either ring phase. With one phase only,
+N = 16.5 would come out as 16 and 17 ring periods in alternate reference
+cycles. VWL, VPRESET and VWH are
 0.40, 0.585 and 0.77 of VDD from one ladder, so VPRESET is the centre of
 the window and the pump keeps 0.39 V of headroom above VWH at 1.71 V.
 
@@ -214,7 +214,7 @@ and towrel_ctrl's share is judged from the flow's power report.
    * - Block
      - Budget (mW)
      - Note
-   * - ring and regulator, error amplifier at 40 uA or more
+   * - ring and regulator
      - 4.5
      - raised from 3.2 mW, because the ring was made twice as wide to hold
        its phase skew at slow and -40 C (section 4.9) and draws twice the
@@ -250,9 +250,10 @@ The integrated jitter from 10 kHz to 25 MHz is budgeted at the measured
 KVCO and at the N where it is worst, against the specification's 12 ps rms
 (9 ps stretch). The lines add as a root sum of squares. Each is an
 estimate from .noise and simulated sensitivities (section 4.3), because
-ngspice has no periodic noise analysis. Noise on VREG and on VCTRL reaches
-the ring at the full KVCO, so the regulator and the filter resistor carry
-large lines. The budget by source is given in the following table.
+ngspice has no periodic noise analysis. VREG follows VCTRL one to one, so
+noise on either node modulates the ring with the whole KVCO, and the
+regulator's and the filter resistor's lines are large. The budget by
+source is given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -274,21 +275,21 @@ large lines. The budget by source is given in the following table.
    * - root sum of squares
      - 6.7
 
-The supply-ripple row is budgeted at 26 ps against its 40 ps. With 46 dB of
-rejection, 10 mV of ripple at 1 MHz leaves 0.05 mV on VREG, and the loop's
-error transfer at 1 MHz is still 0.8 to 0.97, so about 16 ps
-peak-to-peak remains at 975 MHz. The supply sensitivity of the delays in
-ckgen, the retimer, the PFD and obuf may add 10 ps more.
+The supply-ripple row is budgeted at 26 ps against its 40 ps. A rejection
+of 46 dB turns 10 mV of 1 MHz ripple into 0.05 mV on VREG. The loop
+removes little of it, since its error transfer at 1 MHz is 0.8 to 0.97,
+and about 16 ps peak-to-peak is left at 975 MHz. The delays of ckgen, the
+retimer, the PFD and obuf move with VDD and may add 10 ps.
 
 1.4.4 Window and band bank
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The window and the band bank are sized together, so that a temperature
-ramp after a search needs no hop. Where the bank reaches the target, the
-search leaves VCTRL within a few millivolts of VPRESET. Where it runs out,
-VCTRL sits off VPRESET by the missing frequency over KVCO, and that offset
-is spent from the window's margin. At every corner and both temperature
-ends the bank and window must therefore meet two rules:
+Window and bank are dimensioned as one, so that no temperature ramp after
+a search calls for a hop. A search that finds the target inside the bank
+ends with VCTRL a few millivolts from VPRESET. At an end of the bank,
+VCTRL settles away from VPRESET by the frequency still missing divided by
+KVCO, and this offset uses up part of the window. At every corner and both
+temperature ends the bank and window must therefore meet two rules:
 
 - the codes nearest 800 and 1000 MHz lock within 100 mV of VPRESET (rows
   lock_offset_800 and lock_offset_1000);
@@ -296,9 +297,9 @@ ends the bank and window must therefore meet two rules:
   and 15 mV of comparator offset, at least 50 mV must remain to each edge
   of the window.
 
-The tightest case is the slow corner at 1.71 V, where half the window is
-316 mV. ckgen must switch over the whole window, down to VWL at the slow
-corner and -40 C (row ck_low_end). A hop between bands is made as four
+Half the window is narrowest at the slow corner and 1.71 V, 316 mV. ckgen
+must switch over the whole window, down to VWL at the slow
+corner and -40 C (row ck_low_end). A one-band hop is split into four
 quarter steps 32 reference cycles apart, so that no hop slips a cycle at
 N = 16 (row hop_slips).
 
@@ -320,7 +321,7 @@ at which it runs.
    * - regulator supply rejection at 1 MHz
      - at least 46 dB
      - ldo_psrr
-     - the supply-ripple row at the measured KVCO, with margin
+     - keeps the supply-ripple row inside its budget (section 1.4.3)
    * - regulator output noise on VREG
      - at most 8 nV/rtHz at 1 MHz, 12 nV/rtHz at 100 kHz
      - ldo_noise_1mhz, ldo_noise_100khz
@@ -328,11 +329,11 @@ at which it runs.
    * - regulator bandwidth
      - at least 20 MHz
      - ldo_bandwidth
-     - its pole enters the loop's phase margin
+     - its pole costs loop phase margin
    * - regulator dropout at 1.71 V and full ring current
      - at most 300 mV
      - ldo_dropout
-     - VREG must reach 1.32 V at the slow corner
+     - VREG must reach VWH (1.32 V) at the slow corner
    * - pump up and down mismatch over the window
      - at most 2 percent
      - pump_mismatch
@@ -361,7 +362,7 @@ at which it runs.
    * - comparator kickback on VCTRL
      - at most 0.1 mV
      - vwin_kickback
-     - 1 mV at 50 MHz would give about -38 dBc of reference spur
+     - a 1 mV kick each reference cycle is a spur near -38 dBc
    * - swallow counter's PCK to MC delay over the time after PCK's rise in
        which bddr still accepts an MC change, both temperature ends
      - at most 0.5
@@ -374,7 +375,7 @@ at which it runs.
    * - prescaler speed, both moduli, both temperature ends
      - at least 1.2 GHz
      - prescaler_speed
-     - 20 percent over the top output frequency
+     - 1.2 times the highest output frequency
    * - PFD reset delay
      - about 300 ps
      - pfd_reset (150 to 600 ps)
