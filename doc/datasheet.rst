@@ -22,9 +22,12 @@ tracks drift over temperature and holds the registers.
 Every figure below is from a simulation in ngspice with the kit's models,
 in which bddr is its extracted layout and every other block its schematic
 with junction areas and estimated wire loads, from the phase-domain model
-of model/ on block simulations made at the same corner, or from the
-control logic's RTL in Icarus Verilog around the model's plants committed
-in tests/cases, or from the OpenROAD flow of the logic, and says which.
+of model/ on block simulations made at the same corner, from the control
+logic's RTL in Icarus Verilog around the plants committed in tests/cases,
+or from the OpenROAD flow of the logic, and says which. Each committed
+plant is written by ``make cases`` at the commit that it names, so the
+logic's figures come from that commit's plants and not from the model
+bench of the run that reports them.
 The corners are tt (tt, 1.8 V, 27 C),
 slow (ss, 1.71 V, 105 C, high R and C) and fast (ff, 1.89 V, -40 C, low R
 and C). Rows marked for both temperature ends also run at -40 and 105 C at
@@ -154,6 +157,258 @@ at -40 and 105 C at each corner.
      -
      -
      - 10
+
+1.4 Architecture and budgets
+----------------------------
+
+1.4.1 Loop
+~~~~~~~~~~
+
+The loop's values follow from the simulated gain of the regulated ring
+rather than from a chosen gain. Near 1 V, an inverter ring that draws its
+own supply changes its frequency by about 2.1 times itself per volt of
+VREG, and VREG follows VCTRL, so KVCO rises almost in step with the output
+frequency. Icp KVCO / N is then nearly the same for every N and band, and
+a single pump current serves them all. What moves the loop gain is the
+spread of KVCO over frequency, which the design took as 2.0 to 2.5 per
+volt at the lock points. The simulated ring spreads further (section 8).
+The bias block forces 0.15 VDD across a res_high_po resistor to make the
+pump's reference current, so Icp R depends on the supply and not on the
+resistor corner, and neither does the bandwidth. The design values of the
+third-order type II loop, with the regulator's pole and half a reference
+period of sampling delay, are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Design value
+   * - pump current
+     - 20.6 uA, (4 + ICODE) x 4.125 uA at the reset value ICODE = 1
+   * - filter
+     - R 3.3 kOhm, C1 180 pF, C2 9 pF (res_high_po and MIM)
+   * - closed-loop -3 dB bandwidth of the phase transfer
+     - 1.4 to 2.6 MHz
+   * - phase margin
+     - 55 degrees or more
+   * - spread of the loop gain over corners, bands and N
+     - within 30 percent either way
+
+FB is retimed on an edge of either ring phase. With one phase only,
+N = 16.5 would come out as 16 and 17 ring periods in alternate reference
+cycles. VWL, VPRESET and VWH are
+0.40, 0.585 and 0.77 of VDD from one ladder, so VPRESET is the centre of
+the window and the pump keeps 0.39 V of headroom above VWH at 1.71 V.
+
+1.4.2 Power
+~~~~~~~~~~~
+
+Power is budgeted at tt and 1000 MHz against the specification's 15 mW.
+The shares are listed below. Two of them were raised during the design,
+and towrel_ctrl's share is judged from the flow's power report.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 46
+
+   * - Block
+     - Budget (mW)
+     - Note
+   * - ring and regulator
+     - 4.5
+     - raised from 3.2 mW, because the ring was made twice as wide to hold
+       its phase skew at slow and -40 C (section 4.9) and draws twice the
+       current
+   * - ckgen
+     - 2.0
+     - raised from 1.5 mW, because the real load on CK and CKB alone took
+       the block past 1.5 mW and the skew with mismatch needs faster
+       comparators (row ck_power)
+   * - bddr
+     - 0.5
+     -
+   * - swallow, program and retime
+     - 1.0
+     -
+   * - pfd, cp, lf, bias and vwin
+     - 0.5
+     -
+   * - obuf into the PHY tree's 1 pF
+     - 5.0
+     -
+   * - towrel_ctrl
+     - 0.5
+     -
+   * - total
+     - 14.0
+     - 12.2 mW before the two raises
+
+1.4.3 Jitter
+~~~~~~~~~~~~
+
+The integrated jitter from 10 kHz to 25 MHz is budgeted at the measured
+KVCO and at the N where it is worst, against the specification's 12 ps rms
+(9 ps stretch). The lines add as a root sum of squares. Each is an
+estimate from .noise and simulated sensitivities (section 4.3), because
+ngspice has no periodic noise analysis. VREG follows VCTRL one to one, so
+noise on either node modulates the ring with the whole KVCO, and the
+regulator's and the filter resistor's lines are large. The budget by
+source is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Budget (ps rms)
+   * - ring devices, thermal and flicker, through the impulse sensitivity
+     - 4.0
+   * - regulator
+     - 3.6
+   * - filter resistor
+     - 3.0
+   * - charge pump and its bias
+     - 1.5
+   * - ckgen, prescaler, counters and retimer
+     - 2.0
+   * - obuf
+     - 1.0
+   * - root sum of squares
+     - 6.7
+
+The supply-ripple row is budgeted at 26 ps against its 40 ps. A rejection
+of 46 dB turns 10 mV of 1 MHz ripple into 0.05 mV on VREG. The loop
+removes little of it, since its error transfer at 1 MHz is 0.8 to 0.97,
+and about 16 ps peak-to-peak is left at 975 MHz. The delays of ckgen, the
+retimer, the PFD and obuf move with VDD and may add 10 ps.
+
+1.4.4 Window and band bank
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Window and bank are dimensioned as one, so that no temperature ramp after
+a search calls for a hop. A search that finds the target inside the bank
+ends with VCTRL a few millivolts from VPRESET. At an end of the bank,
+VCTRL settles away from VPRESET by the frequency still missing divided by
+KVCO, and this offset uses up part of the window. At every corner and both
+temperature ends the bank and window must therefore meet two rules:
+
+- the codes nearest 800 and 1000 MHz lock within 100 mV of VPRESET (rows
+  lock_offset_800 and lock_offset_1000);
+- after that offset, the ring's drift at fixed VCTRL from -40 to 105 C
+  and 15 mV of comparator offset, at least 50 mV must remain to each edge
+  of the window.
+
+Half the window is narrowest at the slow corner and 1.71 V, 316 mV. ckgen
+must switch over the whole window, down to VWL at the slow
+corner and -40 C (row ck_low_end). A one-band hop is split into four
+quarter steps 32 reference cycles apart, so that no hop slips a cycle at
+N = 16 (row hop_slips).
+
+1.4.5 Block limits
+~~~~~~~~~~~~~~~~~~
+
+The remaining budgets are limits on single blocks. Each is judged by the
+row named in the table, and section 3 gives the corners and temperatures
+at which it runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 20 20 24
+
+   * - Item
+     - Limit
+     - Row
+     - Reason
+   * - regulator supply rejection at 1 MHz
+     - at least 46 dB
+     - ldo_psrr
+     - keeps the supply-ripple row inside its budget (section 1.4.3)
+   * - regulator output noise on VREG
+     - at most 8 nV/rtHz at 1 MHz, 12 nV/rtHz at 100 kHz
+     - ldo_noise_1mhz, ldo_noise_100khz
+     - the regulator's jitter line of 3.6 ps
+   * - regulator bandwidth
+     - at least 20 MHz
+     - ldo_bandwidth
+     - its pole costs loop phase margin
+   * - regulator dropout at 1.71 V and full ring current
+     - at most 300 mV
+     - ldo_dropout
+     - VREG must reach VWH (1.32 V) at the slow corner
+   * - pump up and down mismatch over the window
+     - at most 2 percent
+     - pump_mismatch
+     - reference spur and static phase offset
+   * - leakage into VCTRL at 105 C, pump, preset gate and regulator input
+     - at most 10 nA
+     - vctrl_leakage
+     - VCTRL must hold while the PFD is off
+   * - CK to CKB skew with mismatch at the slow corner, ring and ckgen
+       together at CK's real load, at 800 and 1000 MHz
+     - at most 8 ps
+     - ring_ck_skew
+     - the divide-by-1.5 period modulation is about twice this skew
+   * - the ring's share, its CKP to CKN crossing skew, in the same runs
+     - at most 4 ps
+     - ring_phase_skew
+     -
+   * - ckgen alone on its testbench, with mismatch at the slow corner
+     - at most 8 ps
+     - ck_skew, ck_cross_skew
+     -
+   * - window comparator offset
+     - at most 15 mV
+     - vwin_offset, vwin_offset_cold
+     - the window's edges (section 1.4.4)
+   * - comparator kickback on VCTRL
+     - at most 0.1 mV
+     - vwin_kickback
+     - a 1 mV kick each reference cycle is a spur near -38 dBc
+   * - swallow counter's PCK to MC delay over the time after PCK's rise in
+       which bddr still accepts an MC change, both temperature ends
+     - at most 0.5
+     - mc_timing
+     - the counter must settle MC well inside bddr's acceptance time
+   * - retimer data margin before and after the sampling ring edge
+     - at least 100 ps
+     - retime_margin, retime_sample_margin
+     - a TC change inside a latch's aperture moves FB by half a ring period
+   * - prescaler speed, both moduli, both temperature ends
+     - at least 1.2 GHz
+     - prescaler_speed
+     - 1.2 times the highest output frequency
+   * - PFD reset delay
+     - about 300 ps
+     - pfd_reset (150 to 600 ps)
+     -
+   * - KVCO from VCTRL through the regulator, at the lock points
+     - 1.6 to 3.0 GHz/V
+     - none (ring bench figures)
+     - the range that the loop of section 1.4.1 is designed for, listed
+       in signoff/pending (ring-kvco)
+
+1.4.6 Later steps
+~~~~~~~~~~~~~~~~~
+
+Five steps follow once every row of the specification is built and met.
+Each keeps every row met and adds rows of its own. They come in this
+order:
+
+1. The ring, with its band bank, and ckgen are drawn, each with a sign-off
+   configuration of its own. An extracted ring runs at 0.45 to 0.8 of its
+   schematic's frequency, so the ring stage is first made faster until
+   band 0 of the extracted ring still puts 1000 MHz within 100 mV of
+   VPRESET at slow and 105 C.
+2. The oscillator gain is halved and the pump current doubled. The
+   regulator takes a second input pair on a filtered copy of VPRESET, so
+   that VREG follows the mean of VCTRL and VPRESET.
+3. towrel_ctrl keeps four frequency set points, each with its divider value
+   and band code, and relocks onto one without a search.
+4. A master-slave DLL makes a quarter-cycle strobe delay from CK.
+5. The loop bench runs from a package supply (1 nH and 0.5 Ohm) with
+   on-chip decoupling, and the reference spur is taken from CK's own edges.
+
+Findings 30 to 34 of the design review (section 9.6) concern steps 1, 2
+and 4.
 
 2. Operation
 ============
@@ -343,9 +598,11 @@ rst_n low with unknown and then random inputs, releases it for 4000 random
 cycles with register traffic, and asserts it again with unknown inputs,
 and counts the output bits that were ever unknown. Then cocotb runs
 towrel_ctrl (through tb/ctrl_top.sv) around the plant of each corner
-committed in tests/cases/, a reference cycle at a time. The plants were
-written from the model bench of the CI run of commit 3a329af, before the
-ring and ckgen mends, so they trail the design that the other rows judge. The plant reads the
+committed in tests/cases/, a reference cycle at a time. ``make cases``
+writes each plant from the plant bench at its corner (section 4.1), with
+the commit that it was made from and the SHA-256 digest of every project
+file that its characterisation read, and tests/test_cases.py fails,
+naming each file, once one of them has changed. The plant reads the
 band code, pfd_en, preset, S and ICODE from the logic at each REF edge,
 and gives back FB edges and the comparators' decisions at REF's falling
 edge. Power-up starts from VCTRL at 0 V, so the preset's settling through the
@@ -356,11 +613,12 @@ plant's rate. Each case saves its checks, and the bench prints the failed
 checks and the cases that ran. Every figure below is from the logic bench
 run on the RTL and the committed plants.
 
-In the logic bench of the clean-clone CI run of commit e76faca (bench
-logic of ``signoff run``), the reset test found no unknown output bit, and
-all 20 cases passed every check (failures = 0, cases = 20, rows
-logic_bench, logic_cases and reset_test). The table gives what each case
-showed in that run.
+In the logic bench of ``bash .ci/run`` on a clean clone of commit 8582775,
+whose plants were still those written from the model bench of the CI run
+of commit 3a329af and carry no digest, the reset test found no unknown
+output bit, and all 20 cases passed every check (failures = 0, cases = 20,
+rows logic_bench, logic_cases and reset_test). The table gives what each
+case showed in that run.
 
 .. list-table::
    :header-rows: 1
@@ -528,12 +786,15 @@ following table. Rows rtl_ramp_window, rtl_ramp_hops and rtl_ramp_slips
 read 225.9 mV, 0 and 0, rows rtl_drift_match, rtl_drift_hops and
 rtl_drift_slips read 0, 8 and 0, and rows rtl_holdoff_match,
 rtl_holdoff_gap and rtl_holdoff_held read 0, 560 cycles and 3, all met.
-The window margin agrees with the model bench's ramp_window at the fast
-corner (226 mV in section 3), from the model's sequencer. The bench took
-7.9 CPU minutes in that run on a shared machine, against 7.3 in a run of
-commit 8fa0d3b, before the hold-off ramps, on the same machine. The two
-hold-off ramps alone took 0.7 CPU minutes of RTL simulation and model
-sequencer.
+The bench took 7.9 CPU minutes in that run on a shared machine, against
+7.3 in a run of commit 8fa0d3b, before the hold-off ramps, on the same
+machine. The two hold-off ramps alone took 0.7 CPU minutes of RTL
+simulation and model sequencer. ``bash .ci/run`` on a clean clone of
+commit 8582775, on the same plants, gave every figure of the table again,
+and the bench took 4.2 CPU minutes there. Those plants were written from
+the model bench of commit 3a329af, so the RTL's window margin of 225.9 mV
+is theirs. The model bench of the same run of 8582775, on the present
+design, gave ramp_window 211.2 mV at the fast corner (section 3).
 
 .. list-table::
    :header-rows: 1
@@ -620,8 +881,11 @@ cold start and the relocks. Bandwidth and phase margin
 come from the linear loop of model/pll.py (third-order type II with the
 regulator's pole and half a reference period of sampling delay) at the
 searched code and lock voltage of each N from 16 to 20 in half steps.
-Each corner's plant is kept in tests/cases/plant_CORNER.json, generated by
-``make cases``, as the input of the plant's tests and of the logic bench.
+The plant bench (signoff/cases.toml, model/characterise.py) runs the
+model bench's characterisation alone and records every project file that
+it reads. ``make cases`` runs it at tt, slow and fast outside CI and writes
+each corner's plant to tests/cases/plant_CORNER.json, the input of the
+plant's tests and of the logic and ramp benches.
 
 4.2 The whole transistor loop
 -----------------------------
@@ -730,15 +994,14 @@ and the ring's own crossing skew, with mismatch in ring, ckgen and bddr.
 The two chains sit in separate decks because ngspice evaluates an idle
 chain at every time step (doc/failures/prescaler-bench-run-time.md).
 
-The ripple bench (model/ripple_bench.py) works at N = 20, where an earlier whole-macro transient found the ripple's
-jitter largest at tt and slow. An AC run gives the regulator's transfer
-from VDD to VREG and to VCTRL at 1 MHz, with the pump and filter on VCTRL
-and the ring's current as load, and two short transients of the regulated
-ring, ckgen and the divider at VDD and VDD + 5 mV give their sensitivities.
-Everything but the regulator is far faster than 1 MHz, so its static
-sensitivity holds at 1 MHz. The oscillator's part passes the loop's error
-transfer, the divider's the closed-loop transfer, and ckgen's counts in
-full; the three amplitudes add whatever their phases.
+The ripple bench (model/ripple_bench.py) works at N = 20. An AC run gives
+the regulator's transfer from VDD to VREG and to VCTRL at 1 MHz, with the
+pump and filter on VCTRL and the ring's current as load, and two short
+transients of the regulated ring, ckgen and the divider at VDD and
+VDD + 5 mV give their sensitivities. Everything but the regulator is far faster
+than 1 MHz, so its static sensitivity holds at 1 MHz. The oscillator's part
+passes the loop's error transfer, the divider's the closed-loop transfer,
+and ckgen's counts in full; the three amplitudes add whatever their phases.
 
 4.5 The window comparators
 --------------------------
@@ -746,24 +1009,22 @@ full; the three amplitudes add whatever their phases.
 vwin (circuits/vwin.spice) holds two StrongARM comparators, each with a
 set-reset latch that keeps its decision through the precharge. They are
 clocked by vwin_clk, the inverted reference, so they decide on REF's
-falling edge. Every comparator input, VCTRL and the ladder taps VWH and
-VWL alike, passes through two RC sections of res_high_po and MIM
-capacitors (200 kOhm and 0.5 pF, then 200 kOhm and 1 pF at the gate), so
-the kick of each input pair is held at the gate and the offset of the
-filters is common to both inputs. The vwin bench (benches/vwin.spice)
-ramps VCTRL on the real loop filter through VWH at one vwin and VWL at
-another with a constant pump current of 1 mV a cycle, with VWH and VWL
-from the bias block. It reads each trip point as the mean difference of
-the two gates over the cycle before the decision flipped, with signoff's
-fixed-seed mismatch, and the peak-to-peak of VCTRL about its ramp over ten
-cycles around each trip in the nominal run (row vwin_kickback, both
-temperature ends). Row vwin_offset takes ten mismatch samples at each
-corner. The input pairs have the least overdrive with ss devices at
--40 C, which neither the slow nor the fast corner gives, so row
-vwin_offset_cold takes ten more with the slow corner's devices and supply
-at -40 C. The table gives the largest offset of the ten samples, from
-``signoff sim signoff/towrel.toml vwin --corner CORNER --samples 10``
-(schematic).
+falling edge. Every comparator input, VCTRL and the ladder taps VWH and VWL
+alike, passes through two RC sections of res_high_po and MIM capacitors
+(200 kOhm and 0.5 pF, then 200 kOhm and 1 pF at the gate), so the kick of
+each input pair is held at the gate and the offset of the filters is common
+to both inputs. The vwin bench (benches/vwin.spice) ramps VCTRL on the real
+loop filter through VWH at one vwin and VWL at another with a constant pump
+current of 1 mV a cycle, with VWH and VWL from the bias block. It reads
+each trip point as the mean difference of the two gates over the cycle
+before the decision flipped, with signoff's fixed-seed mismatch, and the
+peak-to-peak of VCTRL about its ramp over ten cycles around each trip in
+the nominal run (row vwin_kickback, both temperature ends). Row vwin_offset
+takes ten mismatch samples at each corner. The input pairs have the least
+overdrive with ss devices at -40 C, which neither the slow nor the fast
+corner gives, so row vwin_offset_cold takes ten more with the slow corner's
+devices and supply at -40 C. The table gives the largest offset of the ten
+samples in ``bash .ci/run`` on a clean clone of commit 8582775 (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -813,22 +1074,21 @@ with EN high, reads the sinks and the ladder taps from 35 to 40 us, holds
 EN low from 40 to 60 us, and times the sinks' settling after the ramp and
 after EN rises again.
 
-Where the plan sets no number, the limits are the project's own. The
-reset pulse must stay within a factor of two of the plan's 300 ps. The
-transfer limit of 5 percent at a 10 ps error catches a dead zone or a
-reset path that delays one output. With EN low, all four outputs must
+Where section 1.4 sets no number, the limits are the project's own. The
+reset pulse must stay within a factor of two of the 300 ps in section
+1.4.5. The transfer limit of 5 percent at a 10 ps error catches a dead zone
+or a reset path that delays one output. With EN low, all four outputs must
 stay within 0.1 V of their off levels, far below the pump switches'
 thresholds. The ladder limit of 0.5 percent of VDD (9 mV at 1.8 V) keeps
-the window edges near the fractions of VDD at which the pump, regulator
-and ckgen benches are judged. The sinks must settle within 3 us of the end
-of the supply's ramp (bias_startup, counted from the start of the ramp) or
-of EN's rise (bias_enable), a tenth of the 30 us that the start-up
-sequence waits for the filter to reach VPRESET.
+the window edges near the fractions of VDD at which the pump, regulator and
+ckgen benches are judged. The sinks must settle within 3 us of the end of
+the supply's ramp (bias_startup, counted from the start of the ramp) or of
+EN's rise (bias_enable), a tenth of the 30 us that the start-up sequence
+waits for the filter to reach VPRESET.
 
 The table gives each row's figure at each corner, the worst of -40 and
-105 C (both ends for pfd_reset), from ``signoff sim signoff/towrel.toml
-BENCH`` at tt, slow and fast (schematic). The retime bench's rows are
-from its runs on commit 920b896, with the mended retimer described below.
+105 C (both ends for pfd_reset), from ``bash .ci/run`` on a clean clone of
+commit 8582775 (schematic, with bddr extracted in the bddr bench).
 
 .. list-table::
    :header-rows: 1
@@ -911,14 +1171,14 @@ at every corner and at -40 and 105 C.
 
 At slow and -40 C the ring's clocks first showed the retimer's first latch
 resolving slowly, with FB's edge moving by hundreds of picoseconds between
-reference cycles while the margin read 165 ps. After a first mend the
-stand-in clocks showed the same at a margin of 108.5 ps. The retimer now
-has wider latches and a PCK flop that drives them directly
-(doc/failures/retime-latch-aperture.md).
+reference cycles. After a first mend, ``signoff sim signoff/towrel.toml
+divider --corner slow`` on commit b3179f7 showed the same on the stand-in
+clocks at a margin of 108.5 ps. The retimer now has wider latches and a
+PCK flop that drives them directly (doc/failures/retime-latch-aperture.md).
 
-The following table gives the figures of ``signoff sim
-signoff/towrel.toml divider --corner CORNER`` on commit 920b896 at each
-corner and temperature end (schematic, bddr extracted).
+The following table gives the divider bench's figures in ``bash .ci/run``
+on a clean clone of commit 8582775 at each corner and temperature end
+(schematic, bddr extracted).
 
 .. list-table::
    :header-rows: 1
@@ -941,12 +1201,12 @@ corner and temperature end (schematic, bddr extracted).
      - 0
    * - retime_margin (ps)
      - at least 100
-     - 206.3
-     - 217.5
+     - 207.3
+     - 217.7
      - 150.5
      - 169.4
-     - 167.5
-     - 179.5
+     - 168.9
+     - 179.0
    * - stand-in clocks, least margin (ps)
      -
      - 230.8
@@ -957,36 +1217,36 @@ corner and temperature end (schematic, bddr extracted).
      - 192.2
    * - ring's clocks, margin at S = 2, 9, 10 (ps)
      -
-     - 206, 206, 208
+     - 208, 207, 209
      - 218, 218, 218
-     - 271, 212, 193
-     - 275, 221, 197
-     - 168, 168, 168
-     - 180, 180, 180
+     - 273, 209, 189
+     - 276, 220, 197
+     - 169, 169, 170
+     - 180, 179, 180
    * - ring's clocks, largest interval error (ps)
      - at most 5
+     - 2.3
+     - 0.3
      - 1.2
-     - 0.8
-     - 1.4
-     - 1.2
-     - 0.5
-     - 1.6
+     - 0.9
+     - 2.3
+     - 0.3
    * - codes at S = 2, 9, 10
      -
-     - 38, 23, 21
-     - 29, 13, 11
-     - 9, 0, 0
+     - 36, 21, 19
+     - 26, 9, 7
      - 8, 0, 0
-     - 63, 52, 51
-     - 55, 35, 32
+     - 5, 0, 0
+     - 63, 49, 47
+     - 51, 30, 27
    * - VREG from VPRESET at S = 2, 9, 10 (mV)
      -
-     - -2.1, -2.6, -2.5
-     - -1.0, 1.7, 1.4
-     - -2.3, 3.9, 11.2
-     - -0.5, 34.8, 48.7
-     - -45.9, -0.1, 1.4
-     - -7.3, -3.5, -0.3
+     - 0.3, 0.4, -0.5
+     - 0.8, 2.0, 2.8
+     - 1.6, 17.8, 25.6
+     - -2.7, 61.4, 76.5
+     - -30.1, 0.4, -0.3
+     - -0.3, 1.4, -2.1
 
 4.7 The drawn prescaler
 -----------------------
@@ -1011,8 +1271,9 @@ netlist (capacitance only).
 
 signoff/prescaler.toml signs the layout off as an analog block, with the
 specification's row prescaler_speed_drawn on the extracted netlist at every
-corner and both temperature ends. Its results in the clean-clone CI run of
-commit e906520 are given in the following table.
+corner and both temperature ends. Its results in ``bash .ci/run`` on a
+clean clone of commit 8582775 are given in the following table. The
+clean-clone CI run of commit e906520 gave the same.
 
 .. list-table::
    :header-rows: 1
@@ -1033,10 +1294,10 @@ commit e906520 are given in the following table.
    * - prescaler_speed_drawn, least over corners and temperature ends
      - 1.6 GHz (at least 1.2)
 
-The extracted netlist of that run puts the following capacitance on each
-net, to ground and to other nets. The halves match within 0.1 fF, against
-the schematic's estimates of 3 fF on A, B, CK, CKB and MC, 2 fF on PCKB and
-PCK, and 1 fF on each register's X and Y.
+The extracted netlist of the run of 8582775 puts the following capacitance
+on each net, to ground and to other nets. The halves match within 0.1 fF,
+against the schematic's estimates of 3 fF on A, B, CK, CKB and MC, 2 fF on
+PCKB and PCK, and 1 fF on each register's X and Y.
 
 .. list-table::
    :header-rows: 1
@@ -1059,13 +1320,19 @@ PCK, and 1 fF on each register's X and Y.
      - 2.10
 
 PCKB carries 3.77 fF, MC 1.94 fF, PCK 1.29 fF and VDD 14.43 fF. The
-following table sets the figures with the extracted bddr, from the clean-clone CI run of commit e906520,
-against those with its schematic and estimated wire loads. The schematic's
-top speed, MC timing and lock figures are from the clean-clone CI run of
-commit e76faca, and its period modulation with the ring's clocks from
-``signoff sim signoff/towrel.toml prescaler --corner slow --samples 10`` on
-commit 2444e0e. Each cell gives the figure furthest toward its limit over
-both temperature ends or the ten mismatch samples.
+following table sets the figures with the extracted bddr against those with
+its schematic and estimated wire loads, as compared when the layout joined
+the benches. The extracted figures of that comparison are from the
+clean-clone CI run of commit e906520, the schematic's top speed, MC timing
+and lock figures from the clean-clone CI run of commit e76faca, and its
+period modulation with the ring's clocks from ``signoff sim
+signoff/towrel.toml prescaler --corner slow --samples 10`` on commit
+2444e0e. The modulation was then sampled at slow and 105 C alone. The last
+row of each figure is the present design in ``bash .ci/run`` on a clean
+clone of commit 8582775, after the ckgen and ring mends of sections 4.8 and
+4.9, with the modulation over ten samples at each temperature end. Each
+cell gives the figure furthest toward its limit over both temperature ends
+or the mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -1083,6 +1350,10 @@ both temperature ends or the ten mismatch samples.
      - 2.0
      - 1.6
      - 2.4
+   * - top speed (GHz), extracted, 8582775
+     - 2.0
+     - 1.6
+     - 2.4
    * - period modulation with mismatch (ps), schematic
      -
      - 0.39 to 12.4
@@ -1090,6 +1361,10 @@ both temperature ends or the ten mismatch samples.
    * - period modulation with mismatch (ps), extracted
      -
      - 1.42 to 15.43
+     -
+   * - period modulation with mismatch (ps), extracted, 8582775
+     -
+     - 1.23 to 11.83
      -
    * - mc_timing, schematic
      - 0.2089
@@ -1099,6 +1374,10 @@ both temperature ends or the ten mismatch samples.
      - 0.2144
      - 0.3251
      - 0.1591
+   * - mc_timing, extracted, 8582775
+     - 0.2091
+     - 0.3272
+     - 0.1532
    * - loop lock error (ps), schematic
      - 28.82
      - 30.22
@@ -1107,6 +1386,10 @@ both temperature ends or the ten mismatch samples.
      - 29.22
      - 30.51
      - 42.66
+   * - loop lock error (ps), extracted bddr, 8582775
+     - 30.77
+     - 25.59
+     - 41.26
 
 4.8 The clock generator
 -----------------------
@@ -1124,21 +1407,25 @@ ring-clocked divider decks. The retimer's TC comes from the
 program counter, and bddr divides by 1.5 from a driven MC. The load on each
 clock is about 60 fF. The same ckgen runs at VPRESET and 1 GHz for the
 skew, duty and power, at VWL and 100 MHz and at VWH and 3.5 GHz for the
-toggle counts. A run takes about 28 s of CPU at tt, against 14 s for the
-earlier testbench with 35 fF on each clock and three copies of ckgen.
+toggle counts. The earlier testbench put 35 fF on each clock and held
+three copies of ckgen.
 
 The comparators' tails carry twelve times the reference, and their 7 um
 input devices load CKP and CKN with about 16 fF at tt. Mismatch in the
 input devices and the mirrors moves the rising and the falling crossing in
 opposite directions, so it appears as CK to CKB skew
 (doc/failures/ckgen-ring-skew.md). The table gives the figures of the
-ckgen bench in ``bash .ci/run`` on a clean clone of commit e5d28cc, with
-ten mismatch samples at slow at each temperature end (schematic, extracted
-bddr), and the figures of the same testbench with the earlier ckgen at slow
-and 105 C. Power, delay and input load at slow and fast are taken at each
-corner's own temperature (105 and -40 C). The testbench's stand-in phases
-took the wider ring's devices with twice their node load along with the
-ring's mend of section 4.9.
+ckgen bench in ``bash .ci/run`` on a clean clone of commit 8582775, with
+ten mismatch samples at slow at each temperature end (schematic, bddr
+extracted), and the figures of ``signoff sim signoff/towrel.toml ckgen``
+on commit f32b180 with the earlier ckgen at slow and 105 C, before the
+ring's mend of section 4.9 and before obuf replaced its stand-in. Power,
+delay and input load at slow and fast are taken at each corner's own
+temperature (105 and -40 C). The testbench's stand-in phases took the
+wider ring's devices with twice their node load along with the ring's
+mend. ck_high_end is judged at tt and fast only, because the ring's band 0
+at VWH runs at about half of 3.5 GHz at the slow corner, but the same
+runs at slow print it too.
 
 .. list-table::
    :header-rows: 1
@@ -1152,25 +1439,25 @@ ring's mend of section 4.9.
    * - ck_skew, ten samples at -40 C (ps)
      - at most 8
      -
-     - 0.07 to 5.92
+     - 0.08 to 5.91
      -
      -
    * - ck_skew, ten samples at 105 C (ps)
      - at most 8
      -
-     - 0.07 to 4.93
+     - 0.05 to 4.93
      -
      - 0.10 to 7.29
    * - ck_cross_skew, ten samples at -40 C (ps)
      - at most 8
      -
-     - 2.56 to 4.89
+     - 2.19 to 4.48
      -
      -
    * - ck_cross_skew, ten samples at 105 C (ps)
      - at most 8
      -
-     - 0.62 to 2.69
+     - 0.42 to 2.47
      -
      - 0.90 to 4.00
    * - ck_low_end at -40 and 105 C
@@ -1182,7 +1469,7 @@ ring's mend of section 4.9.
    * - ck_high_end at -40 and 105 C
      - CK toggles at 3.5 GHz
      - yes
-     - yes (not held)
+     - yes (printed, not judged)
      - yes
      - missed at -40 C
    * - ck_power (mW)
@@ -1193,8 +1480,8 @@ ring's mend of section 4.9.
      - 1.38 (1.54 at tt)
    * - delay from CKP to CK (ps)
      - reported
-     - 283
-     - 359
+     - 282
+     - 358
      - 220
      - 408
    * - input load on CKP (fF)
@@ -1230,10 +1517,11 @@ ckgen from the ring at the codes that towrel_ctrl's search finds for 800
 and 1000 MHz, with VREG trimmed onto each, and take ten fixed-seed samples
 at slow at -40 C and ten at 105 C. The table gives the range over the ten
 samples at each end, the larger of the two codes in each, from ``bash
-.ci/run`` on a clean clone of commit e5d28cc (extracted bddr, the rest
-schematic), with the same figures before the ring's mend from ``signoff
-sim signoff/towrel.toml prescaler --corner slow --at temp=-40`` on commit
-d447417. Each sample took 0.84 to 1.12 minutes of CPU in that CI run.
+.ci/run`` on a clean clone of commit 8582775 (schematic, bddr extracted),
+with the same figures before the ring's mend from ``signoff sim
+signoff/towrel.toml prescaler --corner slow --at temp=-40`` on commit
+d447417. Each sample took 1.17 to 1.67 minutes of CPU in the run of
+8582775.
 
 .. list-table::
    :header-rows: 1
@@ -1245,17 +1533,17 @@ d447417. Each sample took 0.84 to 1.12 minutes of CPU in that CI run.
      - -40 C, earlier ring
    * - period_modulation (ps)
      - at most 20
-     - 1.13 to 11.94
-     - 1.15 to 8.71
+     - 1.32 to 11.83
+     - 1.23 to 8.79
      - 1.71 to 17.73
    * - ring_ck_skew, CK to CKB (ps)
      - at most 8
-     - 0.62 to 7.11
-     - 0.15 to 6.23
+     - 0.68 to 7.18
+     - 0.14 to 6.30
      - 0.53 to 9.59
    * - ring_phase_skew, CKP to CKN crossings (ps)
      - at most 4
-     - 0.20 to 3.48
+     - 0.21 to 3.45
      - 0.24 to 1.85
      - 0.41 to 5.66
 
@@ -1377,11 +1665,9 @@ of CLKOUT. The duty cycle is the mean of each high time at half VDD over its
 period, the rise and fall are the slowest 20 to 80 percent edges, and the
 power is obuf's own supply current over the same cycles.
 
-The figures below are from the schematic (bddr extracted) at commit a5e716b,
-from ``signoff sim signoff/towrel.toml buffer --corner tt``, ``--corner slow
---samples 10`` and ``--corner fast``.
-``bash .ci/run`` on a clean clone of commit 702d7f2 gave the same slew,
-duty and power at each corner and in each sample.
+The figures below are from the buffer bench in ``bash .ci/run`` on a
+clean clone of commit 8582775, at tt, slow and fast and in ten mismatch
+samples at slow (schematic, bddr extracted).
 
 .. list-table::
    :header-rows: 1
@@ -1491,95 +1777,18 @@ percent.
 
 The duty cycle therefore stays within 49.64 and 50.65 percent against the
 stretch row's 48 to 52, and the transition time within 120.7 ps against 150.
-One buffer run takes 1.1 to 1.6 CPU minutes.
+One buffer run took 1.1 to 2.1 CPU minutes in that run.
 
-4.10.5 Crossings
-~~~~~~~~~~~~~~~~
-
-The buffer bench was also run once, without mismatch, at the crossings of
-the ranges (``signoff sim signoff/crossings.toml buffer --corner cold_slow``
-and ``--corner hot_fast``, schematic, bddr extracted, commit a5e716b). The
-results are given below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - cold_slow (ss, 1.71 V, -40 C)
-     - hot_fast (ff, 1.71 V, 105 C)
-   * - rise, 800 / 1000 MHz (ps)
-     - 117.0 / 116.9
-     - 91.3 / 91.1
-   * - fall, 800 / 1000 MHz (ps)
-     - 95.3 / 95.3
-     - 99.0 / 98.7
-   * - duty cycle, 800 / 1000 MHz (%)
-     - 49.58 / 49.41
-     - 50.20 / 50.22
-   * - power at 1000 MHz (mW)
-     - 4.43
-     - 4.58
-
-
-4.10.6 Load on CK and CKB
+4.10.5 Load on CK and CKB
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 obuf replaces the stand-in of its first stage in the top level's loads
 (benches/loads.spice), so the ckgen, bddr, prescaler and divider decks all
 carry it. Its input stages are the stand-in's inverter, so the load on each
-clock is nearly unchanged. ckgen's rows with obuf in place, from the ckgen
-bench at commit a5e716b (schematic, bddr extracted), are given below.
+clock is nearly unchanged. Every figure of the run of commit 8582775 in
+sections 4.6 to 4.9 is taken with obuf in place.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - Figure
-   * - ck_skew, slow, ten samples at -40 and at 105 C
-     - at most 8 ps
-     - 5.91 ps (-40 C, sample 7)
-   * - ck_cross_skew, slow, ten samples at -40 and at 105 C
-     - at most 8 ps
-     - 4.48 ps (-40 C, sample 2)
-   * - ck_low_end, slow and tt, -40 and 105 C
-     - at least 1
-     - 1
-   * - ck_high_end, slow and tt, -40 and 105 C
-     - at least 1
-     - 1
-   * - ck_power, tt
-     - at most 2 mW
-     - 1.84 mW
-
-
-The prescaler bench's rows at slow, from the same commit with obuf in the
-ring deck's loads, are given below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - Figure
-   * - period_modulation, ten samples at -40 and at 105 C
-     - at most 20 ps
-     - 11.83 ps (-40 C, sample 9)
-   * - ring_ck_skew, same runs
-     - at most 8 ps
-     - 7.18 ps (-40 C, sample 4)
-   * - ring_phase_skew, same runs
-     - at most 4 ps
-     - 3.45 ps (-40 C, sample 1)
-   * - prescaler_speed, -40 and 105 C
-     - at least 1.2 GHz
-     - 1.6 GHz
-   * - mc_timing, -40 and 105 C
-     - at most 0.5
-     - 0.327
-
-
-4.10.7 Jitter and the loop
+4.10.6 Jitter and the loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 obuf's own device noise is a line of the jitter estimate (section 4.3). obuf
@@ -1711,10 +1920,8 @@ fails as installed.
 4.11.4 Results
 ~~~~~~~~~~~~~~
 
-The figures below come from the run of commit 0d23a00 (``signoff sim
-signoff/towrel.toml flow``, 2 cores), on the routed and extracted layout.
-``bash .ci/run`` on a clean clone of commit 702d7f2 gave the same slack,
-violations, size and power, in 329 s of wall time.
+The figures below come from the flow bench in ``bash .ci/run`` on a clean
+clone of commit 8582775 (2 cores), on the routed and extracted layout.
 The table gives the worst slack at each corner with the path that sets it.
 
 .. list-table::
@@ -1775,15 +1982,15 @@ The table gives the size, the power and the run time.
    * - power in the flow's own report, FB at 219 MHz
      - 1.66 mW at slow, 2.47 mW at fast
    * - flow run (make), wall and CPU
-     - 292 s and 459 s
+     - 379 s and 506 s
    * - whole bench, wall
-     - 296 s
+     - 383 s
 
 
-The power budget of the design's architecture (section 4) gives towrel_ctrl
-0.5 mW. The vectorless estimate of 1.35 mW is over that line, mostly in the
-clock tree and the flops' internal power at 50 MHz. With it and obuf's 5 mW
-budget, the total at typical stays under the specification's 15 mW.
+The power budget of section 1.4.2 gives towrel_ctrl 0.5 mW. The
+vectorless estimate of 1.35 mW is over that line, mostly in the clock tree
+and the flops' internal power at 50 MHz. With it, the macro and the logic
+together stay under the specification's 15 mW at typical (section 6).
 
 The first run failed setup at the slow corner by 4.54 ns, because the FB
 count was decoded in half a REF period
@@ -1809,7 +2016,9 @@ left a row unmet.
 The table gives each row's figure at the two crossings from ``make
 crossings`` on a clean clone of commit 8a1f5af, which finished every run
 with every row met in 22 minutes (schematic, with the extracted bddr in the
-ckgen, bddr, divider and prescaler benches). The retimer's margin at a
+ckgen, bddr, divider and prescaler benches). obuf and the buffer bench
+joined the target after that run, and no run of the buffer bench at the
+crossings is recorded. The retimer's margin at a
 crossing is the divider bench's retime_margin, which times the retimed TC
 against ckgen's edges from the ring and against the stand-in clocks at
 every S. The retime bench's retime_sample_margin takes fixed delays from
@@ -1979,7 +2188,7 @@ the block benches and the flow measure at tt.
      - Source
    * - macro in lock at 975 MHz, obuf included (row power)
      - 11.81
-     - loop bench in ``bash .ci/run`` on a clean clone of commit 702d7f2 (schematic, bddr extracted)
+     - loop bench in ``bash .ci/run`` on a clean clone of commit 8582775 (schematic, bddr extracted)
    * - of which obuf into 1 pF and its route at 1000 MHz
      - 4.98
      - buffer bench at tt, same run (schematic, bddr extracted)
@@ -1995,12 +2204,11 @@ the block benches and the flow measure at tt.
 
 Without obuf the loop drew 6.78 mW in ``bash .ci/run`` on a clean clone of
 commit c941dce, so obuf's share in the loop is about 5.0 mW, its budget in
-the design's architecture. Its 1 pF and route at 1.8 V and 975 MHz alone
-take 3.32 mW. The ring and regulator take about 4.2 mW of the rest
+section 1.4.2. Its 1 pF and route at 1.8 V and 975 MHz alone take 3.32 mW.
+The ring and regulator take about 4.2 mW of the rest
 (doc/failures/ldo-ring-current-doubled.md). towrel_ctrl's estimate is over
-the 0.5 mW that the architecture first gave it, mostly in its clock tree
-and the flops' internal power, and the total stays under the
-specification's 15 mW.
+its 0.5 mW in section 1.4.2, mostly in its clock tree and the flops'
+internal power, and the total stays under the specification's 15 mW.
 
 7. Plots
 ========
@@ -2019,8 +2227,8 @@ response from the same start (loop bench).
 .. image:: phase_noise.png
 
 Output phase noise at tt by source, N = 20, estimated (model bench), obuf's
-unshaped line included. This plot and the lock transients are from
-``bash .ci/run`` on a clean clone of commit 702d7f2.
+unshaped line included. The three plots are those that ``make plots``
+draws from ``bash .ci/run`` on a clean clone of commit 8582775.
 The layout of bddr is in section 4.7 (doc/bddr_layout.png, drawn by
 ``make layout-plot``).
 
@@ -2028,15 +2236,20 @@ The layout of bddr is in section 4.7 (doc/bddr_layout.png, drawn by
 ====================
 
 - The ring's KVCO at the codes nearest 800 and 1000 MHz spans 1.20 to
-  2.90 GHz/V over the corners and temperature ends (ring bench in ``bash
-  .ci/run`` on a clean clone of commit e5d28cc), below the plan's 1.6 to
-  3.0 GHz/V at its low end (1.20 GHz/V at fast, 105 C and 800 MHz). The
-  band bank places 800 and 1000 MHz within 76 mV of VPRESET (75.3 mV at
-  slow, 105 C and 1000 MHz, row lock_offset_1000), and the model's
-  bandwidth and phase margin hold at both temperature ends (section 3).
+  2.90 GHz/V over the corners and temperature ends, below the design range
+  of 1.6 to 3.0 GHz/V (section 1.4.5) at its low end (1.20 GHz/V at fast,
+  105 C and 800 MHz). The band bank places 800 MHz between -30.8 mV (fast,
+  -40 C) and +0.3 mV (tt, 105 C) of VPRESET, and 1000 MHz between -3.4 mV
+  (fast, 105 C) and +75.3 mV (slow, 105 C), rows lock_offset_800 and
+  lock_offset_1000. Both are from the ring bench in ``bash .ci/run`` on a
+  clean clone of commit 8582775 (schematic). The model's bandwidth and
+  phase margin hold at both temperature ends (section 3).
 - The model's static phase offset comes from the pump deck with FB from
-  the retimer; the transistor loop still settles 10 to 20 ps below it at
-  fast and slow (loop bench), which sets most of model_agreement there.
+  the retimer. In the loop bench of ``bash .ci/run`` on a clean clone of
+  commit 8582775 (schematic, bddr extracted) the transistor loop's mean
+  error in lock, FB's edge less REF's, was -26.1, -22.4 and -34.7 ps at
+  tt, slow and fast, against the model's static offsets of +6.4, +10.8 and
+  +20.6 ps.
   The REF side of the PFD is driven by a kit inverter pair in the benches,
   not by the chip's reference input, which is outside this macro.
 - The divider's counters hold their state through an operating point, so
@@ -2061,8 +2274,8 @@ The layout of bddr is in section 4.7 (doc/bddr_layout.png, drawn by
 9. Design review
 ================
 
-The plan was reviewed before design work, and each later step that changed
-the architecture was reviewed again. Each finding below gives its failing
+The architecture and budgets of section 1.4 were reviewed before design
+work, and each later step that changed them was reviewed again. Each finding below gives its failing
 case, its severity, the fix and the test or run that covers it.
 
 .. include:: design_review.rst
