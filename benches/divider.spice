@@ -48,7 +48,8 @@ Cw_ckb ckb 0 20f
 Cw_pck pck 0 5f
 Cw_fb  fb  0 15f
 
-.options method=trap
+* KLU takes about a sixth less CPU than the default solver on this deck
+.options method=trap klu
 .save v(ck) v(ckb) v(fb) v(xret.q1)
 
 .control

@@ -92,7 +92,8 @@ XLOAD     ck ckb pck fb vdd 0 top_loads
 * the point where all six nodes rise together.
 .ic v(ckp)=0 v(ckn)=0.7
 
-.options method=trap
+* KLU takes about a sixth less CPU than the default solver on this deck
+.options method=trap klu
 .save v(ckp) v(ck) v(ckb) v(fb) v(xret.q1)
 
 .control

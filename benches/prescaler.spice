@@ -78,7 +78,8 @@ XLOAD     ck ckb pck fb vdd 0 top_loads
 
 * minbreak keeps the coincident edges of the two phase sources from
 * collapsing the time step
-.options method=trap minbreak=1e-15
+* KLU takes about a sixth less CPU than the default solver on this deck
+.options method=trap minbreak=1e-15 klu
 
 .control
 set num_threads=1

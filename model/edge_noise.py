@@ -111,7 +111,7 @@ def periodic_weights(offsets, period):
 
 def transient_deck(block, stop, name, extra=()):
     return "\n".join([f"{block.name} {name}", *block.circuit, *extra, "",
-                      ".options method=trap", BATCH,
+                      ".options method=trap klu", BATCH,
                       f"tran {block.step:.6g} {stop:.6g} 0 {block.step:.6g}",
                       f"wrdata {name}.txt {' '.join(block.saved)}",
                       QUIT, ""])
@@ -374,6 +374,16 @@ def edge_noise(block, frequency, folder):
     s_t_white = np.full_like(frequency, 2 * white_variance / block.rate + slow_white)
     return EdgeNoise(block.name, block.rate, offsets, sensitivity, s_t_white + flicker, s_t_white,
                      math.sqrt(white_variance), ratio, leak, floor)
+
+
+def at_rate(result, rate):
+    """A block's timing noise with its events at another rate. The white
+    noise of independent events folds as 2 sigma^2 over the rate; flicker
+    and the slow nodes' steady part do not depend on it."""
+    white_events = 2 * result.sigma_white ** 2
+    steady = result.s_t_white - white_events / result.rate
+    s_t_white = white_events / rate + steady
+    return result._replace(rate=rate, s_t=result.s_t - result.s_t_white + s_t_white, s_t_white=s_t_white)
 
 
 def phase_noise(result, carrier_hz):

@@ -64,9 +64,42 @@ def scenario_results(calls):
         return [future.result() for future in futures]
 
 
-def model_figures(corner, params):
+def band_margins(corner, params, searched):
+    """Bandwidth and phase margin at the searched bands over N, at the
+    corner's temperature and at both temperature ends."""
     figures = {}
     oscillator = Plant(params, RATIOS[0], params.temps[0], params.vpreset, 0).oscillator
+    low, high = min(params.temps), max(params.temps)
+    for label, temp in (("", corner.temp), ("_m40", low), ("_p105", high)):
+        bandwidths, margins = [], []
+        for ratio in RATIOS:
+            result = searched[(ratio, temp)]
+            kvco = oscillator.evaluate(result.code, result.vctrl, temp)[1]
+            loop = linear_loop(params, kvco, ratio)
+            bandwidths.append(pll.bandwidth(loop))
+            margins.append(pll.phase_margin(loop))
+        figures[f"bw_min{label}_mhz"] = min(bandwidths) / 1e6
+        figures[f"bw_max{label}_mhz"] = max(bandwidths) / 1e6
+        figures[f"pm_min{label}_deg"] = min(margins)
+    return figures
+
+
+def margin_bench(corner):
+    """The model bench's bandwidth and phase margin alone, on the same
+    plant: its rows at both temperature ends of tt need neither the
+    scenarios nor the noise runs."""
+    books = Books()
+    params, _ = model_plant(corner, books)
+    low, high = min(params.temps), max(params.temps)
+    searches = sorted({(ratio, temp) for ratio in RATIOS for temp in (corner.temp, low, high)})
+    results = scenario_results([partial(scenarios.searched, params, ratio, temp) for ratio, temp in searches])
+    figures = band_margins(corner, params, dict(zip(searches, results)))
+    figures.update(books.figures())
+    return figures
+
+
+def model_figures(corner, params):
+    figures = {}
     low, high = min(params.temps), max(params.temps)
 
     # every scenario at once
@@ -95,19 +128,7 @@ def model_figures(corner, params):
             figures[f"end_of_bank_{tag}"] = float(result.end_of_bank)
             figures[f"cal_fail_{tag}"] = float(result.cal_fail)
 
-    # bandwidth and phase margin at the searched bands, corner temperature
-    # for the rows and both temperature ends for the datasheet
-    for label, temp in (("", corner.temp), ("_m40", low), ("_p105", high)):
-        bandwidths, margins = [], []
-        for ratio in RATIOS:
-            result = searched[(ratio, temp)]
-            kvco = oscillator.evaluate(result.code, result.vctrl, temp)[1]
-            loop = linear_loop(params, kvco, ratio)
-            bandwidths.append(pll.bandwidth(loop))
-            margins.append(pll.phase_margin(loop))
-        figures[f"bw_min{label}_mhz"] = min(bandwidths) / 1e6
-        figures[f"bw_max{label}_mhz"] = max(bandwidths) / 1e6
-        figures[f"pm_min{label}_deg"] = min(margins)
+    figures.update(band_margins(corner, params, searched))
 
     # temperature ramps both ways at both ends of N
     figures["ramp_margin_mv"] = min(result.margin for result in ramp_results) * 1e3
@@ -134,7 +155,7 @@ JITTER_GRID = np.logspace(np.log10(JITTER_BAND[0]), np.log10(JITTER_BAND[1]), 12
 JITTER_RATIOS = (16.0, 20.0)
 
 
-def jitter_by_source(corner, params, ratio, pfd):
+def jitter_by_source(corner, params, ratio, shared):
     """Output phase noise of each source through its loop transfer, at the
     searched code and lock point of N; every spectrum is an estimate from
     .noise and simulated sensitivities.
@@ -146,8 +167,15 @@ def jitter_by_source(corner, params, ratio, pfd):
     counters' timing reaches FB only through the retimer, which takes FB
     from a ring edge with TC settled before it (retime_margin). obuf is
     outside the loop, so its edge noise reaches CLKOUT unshaped. The
-    reference's own noise is outside the estimate. pfd is a future of the
-    PFD's timing noise, which is the same at every N.
+    reference's own noise is outside the estimate.
+
+    shared holds futures of the PFD's, the retimer's and obuf's timing
+    noise, each taken once for every N. The PFD's events do not depend on
+    N. The retimer and obuf are clocked through kit drivers whose edges do
+    not change with the period, and a kick leaves the next event untouched
+    (their leak is below 0.1 percent), so their timing noise per event is
+    taken at the shortest ring period (N = 20) and obuf's white part is
+    folded at each N's own event rate.
     """
     search = scenarios.searched(params, ratio, corner.temp)
     oscillator = Plant(params, ratio, corner.temp, params.vpreset, search.code).oscillator
@@ -158,16 +186,14 @@ def jitter_by_source(corner, params, ratio, pfd):
     carrier = ratio / T_REF
     code = noise.code_of(search.code)
 
-    ring, (pump, fraction), ckgen, retimer, obuf = together(
+    ring, (pump, fraction), ckgen = together(
         partial(noise.ring_noise, corner, search.vctrl, code, grid, folder),
         partial(noise.pump_noise, corner, search.vctrl, grid, folder),
         partial(edge_noise.edge_noise, edge_noise.ckgen_block(corner, search.vctrl, code, 1 / carrier), grid,
-                folder / "ckgen"),
-        partial(edge_noise.edge_noise, edge_noise.retime_block(corner, 1 / carrier, 1 / T_REF), grid,
-                folder / "retime"),
-        partial(edge_noise.edge_noise, edge_noise.obuf_block(corner, 1 / carrier), grid, folder / "obuf"))
+                folder / "ckgen"))
     regulator = noise.regulator_noise(corner, search.vctrl, search.vctrl / ring.supply_current, grid, folder)
-    pfd = pfd.result()
+    pfd, retimer = shared["pfd"].result(), shared["retime"].result()
+    obuf = edge_noise.at_rate(shared["obuf"].result(), carrier)
     # The pump's noise reaches the filter only while it conducts. Taking
     # the fraction once, as for noise fast against the reference, overstates
     # its slow part by one over the fraction, which is kept as a margin.
@@ -185,17 +211,22 @@ def jitter_by_source(corner, params, ratio, pfd):
     table = np.column_stack([grid, ring.s_phi] + list(spectra.values()))
     np.savetxt(folder / "phase_noise.txt", table,
                header="offset_hz ring_free_running " + " ".join(spectra) + "   (rad^2/Hz, single-sided)")
-    edges = {f"{block.name}_sigma_fs": block.sigma_white * 1e15 for block in (ckgen, retimer, obuf)}
+    edges = {"ckgen_sigma_fs": ckgen.sigma_white * 1e15}
     return jitter, edges
 
 
 def jitter_figures(corner, params):
     figures, worst = {}, None
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        block = edge_noise.pfd_block(corner, params.vpreset, 1 / T_REF)
-        pfd = pool.submit(edge_noise.edge_noise, block, JITTER_GRID, corner.folder / "noise_pfd")
-        found = together(*(partial(jitter_by_source, corner, params, ratio, pfd) for ratio in JITTER_RATIOS))
-        figures["edge_pfd_sigma_fs"] = pfd.result().sigma_white * 1e15
+    ring_period = T_REF / max(JITTER_RATIOS)
+    blocks_once = {"pfd": edge_noise.pfd_block(corner, params.vpreset, 1 / T_REF),
+                   "retime": edge_noise.retime_block(corner, ring_period, 1 / T_REF),
+                   "obuf": edge_noise.obuf_block(corner, ring_period)}
+    with ThreadPoolExecutor(max_workers=len(blocks_once)) as pool:
+        shared = {name: pool.submit(edge_noise.edge_noise, block, JITTER_GRID, corner.folder / f"noise_{name}")
+                  for name, block in blocks_once.items()}
+        found = together(*(partial(jitter_by_source, corner, params, ratio, shared) for ratio in JITTER_RATIOS))
+        for name, future in shared.items():
+            figures[f"edge_{name}_sigma_fs"] = future.result().sigma_white * 1e15
     for ratio, (lines, edges) in zip(JITTER_RATIOS, found):
         total = float(np.sqrt(sum(value ** 2 for value in lines.values())))
         for name, value in lines.items():
@@ -359,11 +390,12 @@ def loop_bench(corner):
 
 def main():
     parser = argparse.ArgumentParser(description="model and transistor loop benches")
-    parser.add_argument("mode", choices=("model", "loop"))
+    parser.add_argument("mode", choices=("model", "margin", "loop"))
     args = parser.parse_args()
     corner = signoff_corner(f"loop_bench {args.mode}")
+    benches = {"model": model_bench, "margin": margin_bench, "loop": loop_bench}
     try:
-        figures = model_bench(corner) if args.mode == "model" else loop_bench(corner)
+        figures = benches[args.mode](corner)
     except (RuntimeError, MeasurementError, ValueError) as error:
         sys.exit(f"loop_bench {args.mode}: {error}")
     for name, value in figures.items():

@@ -363,7 +363,7 @@ def transient_deck(corner, vreg, code, stop, step, name, extra=()):
                       *ring_circuit(corner, vreg, code),
                       *extra,
                       "",
-                      ".options method=trap",
+                      ".options method=trap klu",
                       BATCH,
                       f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
                       f"wrdata {name}.txt {saved}",

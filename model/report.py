@@ -233,6 +233,20 @@ def drawn_section(spec):
     return table(["Check or figure", "Result"], lines)
 
 
+def plants_commit():
+    """The commit that the committed test plants name, or what they lack."""
+    commits = set()
+    for corner in ("tt", "slow", "fast"):
+        path = ROOT / "tests" / "cases" / f"plant_{corner}.json"
+        record = json.loads(path.read_text())["notes"].get("made_from") if path.exists() else None
+        if not record:
+            sys.exit(f"report: {path.name} names no commit; make cases writes it")
+        commits.add(record["commit"][:7])
+    if len(commits) != 1:
+        sys.exit(f"report: the test plants name more than one commit ({', '.join(sorted(commits))})")
+    return f"commit {commits.pop()}"
+
+
 def main():
     if len(sys.argv) not in (3, 4):
         sys.exit("usage: report.py SPEC_FOLDER OUTPUT [RUN_DESCRIPTION]")
@@ -246,10 +260,10 @@ def main():
             "Each cell gives the figure furthest toward its limit at the corner, with where it was taken when",
             "the row runs at both temperature ends or over mismatch samples. Rows of the model bench come from",
             "the phase-domain model on block runs at that corner, and those of the logic and ramp benches from",
-            "the RTL around the plants committed in tests/cases (written from the model bench of an earlier",
-            "run, not of this one). The flow's rows are static timing of towrel_ctrl's routed layout with its",
-            "extracted parasitics. All other figures are simulations of the schematics, with the extracted",
-            "netlist of each drawn block (bddr) wherever a bench holds it.",
+            "towrel_ctrl's RTL around the plants committed in tests/cases, which make cases wrote from the",
+            f"plant bench at {plants_commit()}, not from this run's model. The flow's rows are static timing of",
+            "towrel_ctrl's routed layout with its extracted parasitics. All other figures are simulations of the",
+            "schematics, with the extracted netlist of each drawn block (bddr) wherever a bench holds it.",
             "", *rows_section(spec),
             "Drawn prescaler", "~~~~~~~~~~~~~~~", "",
             "The sign-off run of signoff/prescaler.toml beside it: DRC, LVS and extraction of bddr's layout,",

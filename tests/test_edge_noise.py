@@ -121,3 +121,14 @@ def test_white_timing_noise_folds_into_half_the_event_rate():
     s_phi = edge_noise.phase_noise(result, 1e9)
     integrated = s_phi[0] * 25e6
     assert math.sqrt(integrated) / (2 * math.pi * 1e9) == pytest.approx(1e-12)
+
+
+def test_at_rate_folds_the_white_part_at_the_new_rate_and_keeps_the_rest():
+    sigma, rate, steady, flicker = 100e-15, 1e9, 1e-34, np.array([5e-33, 1e-34])
+    white = 2 * sigma ** 2 / rate + steady
+    result = edge_noise.EdgeNoise("obuf", rate, np.zeros(3), {}, white + flicker, np.full(2, white), sigma,
+                                  2.0, 0.0, 0.0)
+    slower = edge_noise.at_rate(result, 0.8e9)
+    assert slower.rate == 0.8e9
+    assert slower.s_t_white == pytest.approx(np.full(2, 2 * sigma ** 2 / 0.8e9 + steady))
+    assert slower.s_t - slower.s_t_white == pytest.approx(flicker)
