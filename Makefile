@@ -107,12 +107,10 @@ plots: $(VENV)/ready
 
 # the logic's and ramps' test plants from the plant bench of this tree at
 # each corner, each naming the commit and the digests of the files it read
-CASE_CORNERS := tt slow fast
+# (one signoff sim for all three, as each empties its run folder first)
 cases: $(VENV)/ready $(GDS)
-	for corner in $(CASE_CORNERS); do \
-	  $(SIGNOFF) sim signoff/cases.toml plant --corner $$corner || exit 1; \
-	done
-	python3 model/cases.py build/signoff tests/cases
+	$(SIGNOFF) sim signoff/cases.toml plant --corner tt,slow,fast
+	python3 model/cases.py build/signoff/cases.sim.plant tests/cases
 
 # the datasheet's results tables from the last signoff run
 report: $(VENV)/ready
