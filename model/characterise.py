@@ -162,9 +162,9 @@ def deck_reads(deck, corner, found):
         if relative is None:
             continue            # the kit's models, outside the project
         text = path.read_text(errors="replace")
-        if relative.startswith("build/"):
-            if path.name.startswith("header_") or path == Path(corner.header):
-                found.add(CORNER_TABLE)
+        if relative.startswith("build/") and (path.name.startswith("header_") or path == Path(corner.header)):
+            found.add(CORNER_TABLE)
+        elif relative.startswith("build/"):
             cells = [CELL_HEADER.match(line) for line in text.splitlines()]
             for match in filter(None, cells):
                 name, extracted = match.groups()
