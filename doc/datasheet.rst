@@ -885,7 +885,17 @@ The plant bench (signoff/cases.toml, model/characterise.py) runs the
 model bench's characterisation alone and records every project file that
 it reads. ``make cases`` runs it at tt, slow and fast outside CI and writes
 each corner's plant to tests/cases/plant_CORNER.json, the input of the
-plant's tests and of the logic and ramp benches.
+plant's tests and of the logic and ramp benches. Each plant names the
+commit that it was made from and carries the SHA-256 digest of every file
+that its characterisation read, and tests/test_cases.py fails, naming the
+files, once one of them differs from its digest.
+
+The margin bench (``python3 model/loop_bench.py margin``, bench margin)
+builds the same plant at tt and gives the bandwidth and phase margin alone,
+at the corner's temperature and at both ends, for the rows phase_margin_cold
+and phase_margin_hot. It leaves out the model bench's scenarios and noise
+runs, so that the zero-resistor fault, which fails phase_margin_hot, reruns
+a bench of some 6 CPU minutes.
 
 4.2 The whole transistor loop
 -----------------------------
@@ -921,6 +931,59 @@ step. A step of 0.73 ns, as used before, left the loop settling along the
 zero's slow tail (R C1 = 0.45 to 0.8 us) for the whole run; with the step
 near the static offset the loop is within a few tens of picoseconds of it
 after 0.5 us.
+
+The loop bench also times the rising edges of CK and of CLKOUT (obuf into
+the PHY tree's 1 pF) over the same last 20 reference cycles, some 390
+periods, and gives the largest change from one period to the next and the
+rms of the periods about their mean, the rows ck_c2c, ck_period_rms,
+clkout_c2c and clkout_period_rms. The run is noiseless, so these are the
+periods' deterministic pattern (bddr's load on ckgen, which changes with
+the prescaler's state, and the pump's correction once a reference cycle),
+and random jitter is the estimate of section 4.3. CK's figures hold at the
+lock run's 20 ps step, within 0.03 ps rms of a 5 ps step in an open-loop
+deck of the ring, ckgen and the shared loads. CLKOUT's do not: at 20 ps
+obuf's set and reset pulses are resolved by one or two points, and its
+periods scatter some 1.4 ps rms more than at 5 ps, where they exceed CK's
+by 0.16 ps rms (doc/failures/clkout-period-step.md). The two CLKOUT rows
+are therefore listed in signoff/pending with the loop's figures. The
+following table gives the figures beside the transistor loop's mean error
+in lock (FB's edge less REF's over the last 20 reference cycles) and the
+model's static phase offset, from the loop bench in ``bash .ci/run`` on a
+clean clone of commit FINALRUN (schematic, bddr extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean error in lock (ps)
+     - Model's static offset (ps)
+     - CK, largest change (ps)
+     - CK, rms (ps)
+     - CLKOUT, largest change (ps)
+     - CLKOUT, rms (ps)
+   * - tt
+     - FINAL
+     - FINAL
+     - FINAL
+     - FINAL
+     - FINAL
+     - FINAL
+   * - slow
+     - FINAL
+     - FINAL
+     - FINAL
+     - FINAL
+     - FINAL
+     - FINAL
+   * - fast
+     - FINAL
+     - FINAL
+     - FINAL
+     - FINAL
+     - FINAL
+     - FINAL
+
+The limits are 5 ps for the largest change and 2 ps for the rms.
 
 4.3 Jitter
 ----------
@@ -965,12 +1028,21 @@ charge on FB (44 against 3578 s/C at N = 20, model bench at tt in
 ``bash .ci/run`` on a clean clone of commit c941dce).
 
 obuf's quantity is CLKOUT's rise after CK's, with CK and CKB through kit
-drivers at the carrier's period, EN high and the PHY tree's 1 pF and route
+drivers at the ring's period, EN high and the PHY tree's 1 pF and route
 on CLKOUT. Its set path and driver are kicked, and the reset path, which
 times CLKOUT's fall, is not. obuf is outside the loop, so its line is its
 edge noise at CLKOUT with no loop transfer, one event a carrier period, and
 its white part folds below half the carrier. The reference's own noise is
 outside the estimate.
+
+The PFD's, the retimer's and obuf's timing noise is taken once and serves
+both N. The PFD's events do not depend on N. The retimer and obuf are
+clocked through kit drivers whose edges do not change with the period,
+and a kick on either leaves the next event untouched (below 0.1 percent
+of its own shift), so their noise per event is taken at the shorter ring
+period, that of N = 20, and obuf's white part is folded at each N's own
+carrier. ckgen is clocked by the ring at each N's own code and VCTRL, and
+is kicked at both.
 
 4.4 Block benches for the loop's rows
 -------------------------------------

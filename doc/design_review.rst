@@ -510,8 +510,10 @@ plants, the crossings run and the output clock's period.
        no plant is written while one of those files differs from its
        committed copy. tests/test_cases.py::test_plant_is_made_from_this_design
        fails, naming each changed file, once the tree no longer matches a
-       plant's digests. The plants were made at commit
-       FIGURE-FROM-FINAL-RUN. In ``bash .ci/run`` on a clean clone of
+       plant's digests. The plants were made at commit eadd4bd. In a
+       scratch clone of ab9859d with the zero resistor of circuits/lf.spice
+       shortened from l=9 to l=8, the test failed for all three plants and
+       named circuits/lf.spice (changed). In ``bash .ci/run`` on a clean clone of
        commit FIGURE-FROM-FINAL-RUN the logic bench ran
        FIGURE-FROM-FINAL-RUN cases with FIGURE-FROM-FINAL-RUN failed
        checks, and rtl_ramp_window read FIGURE-FROM-FINAL-RUN mV against
@@ -545,7 +547,11 @@ plants, the crossings run and the output clock's period.
        (loop.ck_c2c_ps, loop.ck_period_rms_ps, loop.clkout_c2c_ps and
        loop.clkout_period_rms_ps). The run is noiseless, so these figures
        bound the periods' deterministic pattern, and random jitter stays
-       the jitter row's estimate. In ``bash .ci/run`` on a clean clone of
+       the jitter row's estimate. At the lock run's 20 ps step CLKOUT's
+       periods are set by how obuf's short pulses fall on the time points
+       (doc/failures/clkout-period-step.md, with three attempts), so its
+       two rows are listed in signoff/pending, and the divider's clocks are
+       not buffered apart from obuf's. In ``bash .ci/run`` on a clean clone of
        commit FIGURE-FROM-FINAL-RUN (schematic, bddr extracted), CK's
        largest change was FIGURE-FROM-FINAL-RUN, FIGURE-FROM-FINAL-RUN and
        FIGURE-FROM-FINAL-RUN ps at tt, slow and fast, with a period rms of

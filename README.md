@@ -176,6 +176,9 @@ make test      # pytest beside signoff run on signoff/towrel.toml and signoff/pr
 
 Both make the virtual environment in .venv first, and bddr's GDS in
 build/layout/ (`make layout`), since every bench simulates its extraction.
+`make loop` runs for about ten minutes and shows each stage's line as the
+bench writes it (the tuning, the pump and filter, the two probe runs and
+the lock run), then the figures and the rows.
 `make layout-plot` redraws doc/bddr_layout.png from it. `make model CORNER=slow`
 runs the model bench at one corner, `make logic` the logic bench, `make ramp` the ramp bench, `make flow` the flow bench, `make bench BENCH=ring CORNER=slow` one
 block bench, `make crossings` the block benches at the crossings of the
