@@ -97,41 +97,43 @@ def test_buffer_run_without_its_rows_fails(tmp_path, monkeypatch):
     assert "duty_pct" in str(stop.value)
 
 
-def sample_run(root, bench, run, title):
+def sample_run(root, bench, run, title, seed=3):
     """A corner of one bench's mismatch sample, laid out as signoff lays it out."""
     from model.spice import Corner
     folder = root / "towrel" / "spec" / bench / run
     folder.mkdir(parents=True)
     header = folder / "header.spice"
-    header.write_text(f"* {title}\n.param MC_MM_SWITCH=1\n.option seed=3\n.temp 105\n")
+    header.write_text(f"* {title}\n.param MC_MM_SWITCH=1\n.option seed={seed}\n.temp 105\n")
     netlist = folder / "cells.spice"
     netlist.write_text(f"* The cells of bench {bench}\n.subckt ckgen CKP CKN CK CKB VDD VSS\n.ends\n")
     return Corner(name="slow", vdd=1.71, temp=105, header=str(header), netlist=str(netlist), folder=folder)
 
 
-def test_the_same_sample_runs_once_for_both_benches(tmp_path, monkeypatch):
-    runs = []
+@pytest.fixture
+def runs(monkeypatch):
+    """The folders that ngspice is run in, with a figure for each run."""
+    folders = []
     monkeypatch.setattr(prescaler_bench, "run_ngspice",
-                        lambda deck, folder, name: runs.append(folder) or (60.0, "pm_ps = 9.5\n"))
+                        lambda deck, folder, name: folders.append(folder) or (60.0, "pm_ps = 9.5\n"))
+    return folders
+
+
+def shared(corner):
+    deck = prescaler_bench.run_deck(prescaler_bench.RING_DECK, corner.header, corner.netlist)
+    return prescaler_bench.shared_run(deck, corner, "prescaler_ring")
+
+
+def test_the_same_sample_runs_once_for_both_benches(tmp_path, runs):
     prescaler = sample_run(tmp_path, "prescaler", "slow_temp_105_sample_3", "slow temp=105 sample 3")
     buffer = sample_run(tmp_path, "buffer", "slow_sample_3", "slow sample 3")
-    decks = [prescaler_bench.run_deck(prescaler_bench.RING_DECK, corner.header, corner.netlist)
-             for corner in (prescaler, buffer)]
-    assert prescaler_bench.shared_run(decks[0], prescaler, "prescaler_ring") == (60.0, "pm_ps = 9.5\n")
-    assert prescaler_bench.shared_run(decks[1], buffer, "prescaler_ring") == (0.0, "pm_ps = 9.5\n")
+    assert shared(prescaler) == (60.0, "pm_ps = 9.5\n")
+    assert shared(buffer) == (0.0, "pm_ps = 9.5\n")
     assert runs == [prescaler.folder]
 
 
-def test_another_seed_runs_again(tmp_path, monkeypatch):
-    runs = []
-    monkeypatch.setattr(prescaler_bench, "run_ngspice",
-                        lambda deck, folder, name: runs.append(folder) or (60.0, "pm_ps = 9.5\n"))
+def test_another_seed_runs_again(tmp_path, runs):
     first = sample_run(tmp_path, "prescaler", "slow_temp_105_sample_3", "slow temp=105 sample 3")
-    second = sample_run(tmp_path, "buffer", "slow_sample_4", "slow sample 4")
-    second_header = second.header
-    with open(second_header, "w") as handle:
-        handle.write("* slow sample 4\n.param MC_MM_SWITCH=1\n.option seed=4\n.temp 105\n")
-    for corner in (first, second):
-        deck = prescaler_bench.run_deck(prescaler_bench.RING_DECK, corner.header, corner.netlist)
-        prescaler_bench.shared_run(deck, corner, "prescaler_ring")
+    second = sample_run(tmp_path, "buffer", "slow_sample_4", "slow sample 4", seed=4)
+    shared(first)
+    shared(second)
     assert runs == [first.folder, second.folder]
