@@ -20,7 +20,7 @@ from pathlib import Path  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import blocks, edge_noise, measure, noise, pll, scenarios, transistor_loop  # noqa: E402
+from model import blocks, edge_noise, measure, noise, pll, scenarios, spice, transistor_loop  # noqa: E402
 from model.measure import MeasurementError  # noqa: E402
 from model.characterise import RATIOS, Books, characterise, model_plant  # noqa: E402
 from model.plant import T_REF, Controls, Plant  # noqa: E402
@@ -246,8 +246,15 @@ def area_figures(corner):
             "area_mos_um2": areas["mos"], "area_res_um2": areas["res"]}
 
 
+# The model bench's noise runs at tt are the longest chain of runs in CI, and
+# on a machine that the other benches fill they would go one at a time.
+NOISE_RESERVE = 4
+
+
 def model_bench(corner):
     books = Books()
+    if corner.name == "tt":
+        spice.reserve(NOISE_RESERVE)
     params, measured = model_plant(corner, books)
     (corner.folder / "plant.json").write_text(json.dumps(params.to_dict()))
     # the noise runs go on beside the model's own scenarios

@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CORES = os.cpu_count() or 1
 JOBS = int(os.environ.get("TOWREL_JOBS", str(CORES)))
 _running = 0
+_reserved = [1]                  # runs that start whatever the machine's load
 _turn = threading.Condition()
 _ngspice_cpu = [0.0]
 # every deck that this process ran, for the plant's record of what it read
@@ -70,15 +71,23 @@ def idle_cores():
     return CORES - (runnable - 1)
 
 
+def reserve(runs):
+    """Let this bench keep up to runs ngspice runs going whatever the
+    machine's load, for a bench whose chain of runs is the longest in CI."""
+    with _turn:
+        _reserved[0] = max(1, min(runs, JOBS))
+
+
 @contextmanager
 def _slot():
-    """A bench's first run always starts; a second one starts beside it only
-    while the machine has an idle core, so that the benches that signoff
-    runs side by side never share a core because of it. Which runs overlap
-    changes the CPU time only, never a result."""
+    """A bench's reserved runs (one, unless reserve says more) always
+    start; another starts beside them only while the machine has an idle
+    core, so that the benches that signoff runs side by side never share a
+    core because of it. Which runs overlap changes the CPU time only, never
+    a result."""
     global _running
     with _turn:
-        while _running and (_running >= JOBS or idle_cores() < 1):
+        while _running >= _reserved[0] and (_running >= JOBS or idle_cores() < 1):
             _turn.wait(timeout=2.0)
         _running += 1
     try:

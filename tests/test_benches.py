@@ -278,3 +278,15 @@ def test_window_clock_is_the_inverted_ref_from_the_start(first_ref):
     for time in np.arange(0.05e-9, 60e-9, 0.5e-9):
         ref_high = (time - first_ref) % 20e-9 < 10e-9
         assert pulse_level(spec, time) == (not ref_high), f"{spec} at {time * 1e9:.2f} ns"
+
+
+def test_reserved_runs_start_on_a_full_machine(monkeypatch):
+    monkeypatch.setattr(spice, "idle_cores", lambda: 0)
+    monkeypatch.setattr(spice, "_reserved", [1])
+    monkeypatch.setattr(spice, "JOBS", 8)
+    spice.reserve(3)
+    with spice._slot(), spice._slot(), spice._slot():
+        assert spice._running == 3
+    assert spice._running == 0
+    spice.reserve(20)
+    assert spice._reserved == [8]
