@@ -510,8 +510,9 @@ plants, the crossings run and the output clock's period.
        no plant is written while one of those files differs from its
        committed copy. tests/test_cases.py::test_plant_is_made_from_this_design
        fails, naming each changed file, once the tree no longer matches a
-       plant's digests. The plants were made at commit eadd4bd. In a
-       scratch clone of ab9859d with the zero resistor of circuits/lf.spice
+       plant's digests. The plants were made at commit 1b21470. In a
+       scratch clone of ab9859d, whose plants came from eadd4bd, with the
+       zero resistor of circuits/lf.spice
        shortened from l=9 to l=8, the test failed for all three plants and
        named circuits/lf.spice (changed). In ``bash .ci/run`` on a clean clone of
        commit FIGURE-FROM-FINAL-RUN the logic bench ran
