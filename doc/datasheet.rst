@@ -949,7 +949,7 @@ are therefore listed in signoff/pending with the loop's figures. The
 following table gives the figures beside the transistor loop's mean error
 in lock (FB's edge less REF's over the last 20 reference cycles) and the
 model's static phase offset, from the loop bench in ``bash .ci/run`` on a
-clean clone of commit FINALRUN (schematic, bddr extracted).
+clean clone of commit 7ff5a4c (schematic, bddr extracted).
 
 .. list-table::
    :header-rows: 1
@@ -962,26 +962,26 @@ clean clone of commit FINALRUN (schematic, bddr extracted).
      - CLKOUT, largest change (ps)
      - CLKOUT, rms (ps)
    * - tt
-     - FINAL
-     - FINAL
-     - FINAL
-     - FINAL
-     - FINAL
-     - FINAL
+     - -26.15
+     - +6.40
+     - 2.73
+     - 0.83
+     - 10.78
+     - 2.66
    * - slow
-     - FINAL
-     - FINAL
-     - FINAL
-     - FINAL
-     - FINAL
-     - FINAL
+     - -22.41
+     - +10.82
+     - 3.17
+     - 0.77
+     - 5.81
+     - 1.56
    * - fast
-     - FINAL
-     - FINAL
-     - FINAL
-     - FINAL
-     - FINAL
-     - FINAL
+     - -34.68
+     - +20.58
+     - 4.74
+     - 0.86
+     - 8.07
+     - 1.03
 
 The limits are 5 ps for the largest change and 2 ps for the rms.
 

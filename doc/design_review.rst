@@ -515,10 +515,10 @@ plants, the crossings run and the output clock's period.
        zero resistor of circuits/lf.spice
        shortened from l=9 to l=8, the test failed for all three plants and
        named circuits/lf.spice (changed). In ``bash .ci/run`` on a clean clone of
-       commit FIGURE-FROM-FINAL-RUN the logic bench ran
-       FIGURE-FROM-FINAL-RUN cases with FIGURE-FROM-FINAL-RUN failed
-       checks, and rtl_ramp_window read FIGURE-FROM-FINAL-RUN mV against
-       the model bench's ramp_window of FIGURE-FROM-FINAL-RUN mV at the
+       commit 7ff5a4c the logic bench ran
+       20 cases with 0 failed
+       checks, and rtl_ramp_window read 211.1 mV against
+       the model bench's ramp_window of 211.2 mV at the
        fast corner (RTL around the committed plants, and model).
      - tests/test_cases.py::test_plant_is_made_from_this_design in
        ``make test``, and the rows of the logic and ramp benches on plants
@@ -553,15 +553,15 @@ plants, the crossings run and the output clock's period.
        (doc/failures/clkout-period-step.md, with three attempts), so its
        two rows are listed in signoff/pending, and the divider's clocks are
        not buffered apart from obuf's. In ``bash .ci/run`` on a clean clone of
-       commit FIGURE-FROM-FINAL-RUN (schematic, bddr extracted), CK's
-       largest change was FIGURE-FROM-FINAL-RUN, FIGURE-FROM-FINAL-RUN and
-       FIGURE-FROM-FINAL-RUN ps at tt, slow and fast, with a period rms of
-       FIGURE-FROM-FINAL-RUN, FIGURE-FROM-FINAL-RUN and
-       FIGURE-FROM-FINAL-RUN ps. CLKOUT's largest change was
-       FIGURE-FROM-FINAL-RUN, FIGURE-FROM-FINAL-RUN and
-       FIGURE-FROM-FINAL-RUN ps, with a period rms of
-       FIGURE-FROM-FINAL-RUN, FIGURE-FROM-FINAL-RUN and
-       FIGURE-FROM-FINAL-RUN ps.
+       commit 7ff5a4c (schematic, bddr extracted), CK's
+       largest change was 2.73, 3.17 and
+       4.74 ps at tt, slow and fast, with a period rms of
+       0.83, 0.77 and
+       0.86 ps. CLKOUT's largest change was
+       10.78, 5.81 and
+       8.07 ps, with a period rms of
+       2.66, 1.56 and
+       1.03 ps.
      - Rows ck_c2c and clkout_c2c (at most 5 ps) and ck_period_rms and
        clkout_period_rms (at most 2 ps) of the loop bench at tt, slow and
        fast.

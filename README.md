@@ -80,19 +80,19 @@ doc/datasheet.rst the methods, the crossings and the plots.
 | hold_slack | at least 0 ns | 0.0857 | - | - | flow bench, routed logic, extracted |
 | route_violations | at most 0 | 0 | - | - | flow bench, routed logic, extracted |
 | area (stretch) | reported | 2.101e+05 | 2.101e+05 | 2.101e+05 | model bench, model |
-| rtl_ramp_window | at least 0 mV | 225.9 | - | - | ramp bench, RTL around committed plants |
+| rtl_ramp_window | at least 0 mV | 211.1 | - | - | ramp bench, RTL around committed plants |
 | rtl_ramp_hops | at most 0 | 0 | - | - | ramp bench, RTL around committed plants |
 | rtl_ramp_slips | at most 0 | 0 | - | - | ramp bench, RTL around committed plants |
 | rtl_drift_match | at most 0 | 0 | - | - | ramp bench, RTL around committed plants |
-| rtl_drift_hops | at least 1 | 8 | - | - | ramp bench, RTL around committed plants |
+| rtl_drift_hops | at least 1 | 9 | - | - | ramp bench, RTL around committed plants |
 | rtl_drift_slips | at most 0 | 0 | - | - | ramp bench, RTL around committed plants |
 | rtl_holdoff_match | at most 0 | 0 | - | - | ramp bench, RTL around committed plants |
 | rtl_holdoff_gap | at least 512 cycles | 560 | - | - | ramp bench, RTL around committed plants |
 | rtl_holdoff_held | at least 1 | 3 | - | - | ramp bench, RTL around committed plants |
 | divider_count | at most 0 | 0 (temp=-40; 2 runs) | 0 (temp=-40; 2 runs) | 0 (temp=-40; 2 runs) | divider bench, schematic, bddr extracted |
-| retime_margin | at least 100 ps | 207.3 (temp=-40; 2 runs) | 150.5 (temp=-40; 2 runs) | 168.9 (temp=-40; 2 runs) | divider bench, schematic, bddr extracted |
-| phase_margin_cold | at least 50 deg | 60.33 | - | - | model bench, model |
-| phase_margin_hot | at least 50 deg | 60.68 | - | - | model bench, model |
+| retime_margin | at least 100 ps | 207.2 (temp=-40; 2 runs) | 150.8 (temp=-40; 2 runs) | 168.9 (temp=-40; 2 runs) | divider bench, schematic, bddr extracted |
+| phase_margin_cold | at least 50 deg | 60.33 | - | - | margin bench, model |
+| phase_margin_hot | at least 50 deg | 60.68 | - | - | margin bench, model |
 | lock_offset_800 | -100 to 100 mV | 0.2528 (temp=105; 2 runs) | -2.759 (temp=105; 2 runs) | -30.84 (temp=-40; 2 runs) | ring bench, schematic |
 | lock_offset_1000 | -100 to 100 mV | 2.068 (temp=105; 2 runs) | 75.26 (temp=105; 2 runs) | -3.352 (temp=105; 2 runs) | ring bench, schematic |
 | band_settle | at most 10 ns | 0.4772 | 4.275 | 1.395 | ring bench, schematic |
@@ -106,7 +106,7 @@ doc/datasheet.rst the methods, the crossings and the plots.
 | ck_skew | at most 8 ps | - | 5.908 (temp=-40 sample 7; 20 runs) | - | ckgen bench, schematic, bddr extracted |
 | ck_cross_skew | at most 8 ps | - | 4.476 (temp=-40 sample 2; 20 runs) | - | ckgen bench, schematic, bddr extracted |
 | ck_low_end | at least 1 | 1 (temp=-40; 2 runs) | 1 (temp=-40; 2 runs) | 1 (temp=-40; 2 runs) | ckgen bench, schematic, bddr extracted |
-| ck_high_end | at least 1 | 1 (temp=-40; 2 runs) | - | 1 (temp=-40; 2 runs) | ckgen bench, schematic, bddr extracted |
+| ck_high_end | at least 1 | 1 (temp=-40; 2 runs) | 1 (temp=-40; 2 runs) | 1 (temp=-40; 2 runs) | ckgen bench, schematic, bddr extracted |
 | ck_power | at most 2 mW | 1.841 | - | - | ckgen bench, schematic, bddr extracted |
 | mc_timing | at most 0.5 | 0.2091 (temp=-40; 2 runs) | 0.3272 (temp=-40; 2 runs) | 0.1532 (temp=-40; 2 runs) | prescaler bench, schematic, bddr extracted |
 | ring_ck_skew | at most 8 ps | - | 7.179 (temp=-40 sample 4; 20 runs) | - | prescaler bench, schematic, bddr extracted |
@@ -124,6 +124,10 @@ doc/datasheet.rst the methods, the crossings and the plots.
 | bias_ladder | at most 0.5 % | 0.0599 (temp=105; 2 runs) | 0.06599 (temp=105; 2 runs) | 0.06196 (temp=105; 2 runs) | bias bench, schematic |
 | bias_startup | at most 13 us | 9.553 (temp=-40; 2 runs) | 9.883 (temp=-40; 2 runs) | 9.493 (temp=-40; 2 runs) | bias bench, schematic |
 | bias_enable | at most 3 us | 0.3395 (temp=-40; 2 runs) | 0.5642 (temp=-40; 2 runs) | 0.2195 (temp=-40; 2 runs) | bias bench, schematic |
+| ck_c2c | at most 5 ps | 2.727 | 3.173 | 4.736 | loop bench, schematic, bddr extracted |
+| ck_period_rms | at most 2 ps | 0.8295 | 0.7704 | 0.8561 | loop bench, schematic, bddr extracted |
+| clkout_c2c | at most 5 ps | 10.78, missed | 5.812, missed | 8.071, missed | loop bench, schematic, bddr extracted |
+| clkout_period_rms | at most 2 ps | 2.657, missed | 1.559 | 1.033 | loop bench, schematic, bddr extracted |
 
 In that run both configurations ended SIGNOFF PASS, with every row of the
 specification met. Every open item of the project's own (the ring's KVCO
