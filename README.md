@@ -43,11 +43,10 @@ figure is a simulation with the kit's models in which bddr is its extracted
 layout and every other block its schematic with junction areas and
 estimated wire loads; "bddr extracted" marks the benches that hold bddr.
 The figures are those of a run of `bash .ci/run` on a clean clone of
-commit 8582775 on 2026-12-23, which ended SIGNOFF PASS for both
-configurations, with the plants written from the model bench of commit
-3a329af. doc/results.rst
-holds the same table with the model's and the loop's own figures, and
-doc/datasheet.rst the methods, the crossings and the plots.
+commit 7ff5a4c on 2026-12-23, in 1575 s, with the plants that `make cases`
+wrote at commit 1b21470. doc/results.rst holds the same table with the
+model's and the loop's own figures, and doc/datasheet.rst the methods, the
+crossings and the plots.
 
 | Row | Limit | tt | slow | fast | Bench, from |
 |---|---|---|---|---|---|
@@ -129,11 +128,15 @@ doc/datasheet.rst the methods, the crossings and the plots.
 | clkout_c2c | at most 5 ps | 10.78, missed | 5.812, missed | 8.071, missed | loop bench, schematic, bddr extracted |
 | clkout_period_rms | at most 2 ps | 2.657, missed | 1.559 | 1.033 | loop bench, schematic, bddr extracted |
 
-In that run both configurations ended SIGNOFF PASS, with every row of the
-specification met. Every open item of the project's own (the ring's KVCO
-against the budget of section 1.4 of doc/datasheet.rst, and the findings on
-the later steps of the design) is listed in signoff/pending, which
-`signoff run` prints. The faults of the
+In that run the drawn prescaler's configuration ended SIGNOFF PASS and
+towrel's SIGNOFF OPEN, with every row of the specification met and two rows
+of the project's own open: CLKOUT's cycle-to-cycle period change and period
+rms in lock, whose figures at the lock run's 20 ps step are set by how
+obuf's short pulses fall on the time points
+(doc/failures/clkout-period-step.md). Only SIGNOFF PASS is signed off. Every
+open item (those two rows, the ring's KVCO against the budget of section
+1.4 of doc/datasheet.rst, and the findings on the later steps of the
+design) is listed in signoff/pending, which `signoff run` prints. The faults of the
 design review and the runs that cover them are in doc/design_review.rst,
 and each design failure met on the way is in doc/failures/.
 
@@ -194,22 +197,27 @@ tests/cases/ from it, each naming the commit and the digest of every file
 that it read, so the tree must be committed first. `bash .ci/run` does
 what CI does: it installs what it uses and runs `make test`.
 
-The loop bench took 12.7, 11.1 and 15.7 minutes of CPU at tt, slow and
-fast in the run of the results table (bash .ci/run on a clean clone of
-8582775, 2239 s in all), against 8.7, 7.8 and 10.3 before obuf and the PHY
-tree's 1 pF joined the loop (run of c941dce, 1668 s). The model bench took
-36.8, 3.9 and 4.8 minutes, of which 31.2 at tt went to the jitter
-estimate's noise runs. signoff starts the loop's runs after those of the
-vco, model, spur, prescaler and ripple benches, in the order of the specification's
-rows, so the loop sets the length of CI's spec checks
-(doc/failures/ci-loop-dispatch.md). In that run the prescaler bench's
-twenty mismatch samples, clocked by the ring at slow at -40 and 105 C, took
-1.17 to 1.67 minutes of CPU each and the whole bench 32.7 minutes, the
-buffer bench 16.7 minutes over its three corners and ten samples, and the
-divider bench 2.4 to 4.0 minutes a run. The flow bench took 383 s of wall
-time on 2 cores. towrel's spec checks took 1858 s and its faults 358 s,
-the zero-resistor fault rerunning the model bench at tt with its noise
-runs, with the prescaler's configuration beside it at a lower priority
+CI takes about 26 minutes on 8 cores: 1575 s for the run of the results
+table (bash .ci/run on a clean clone of 7ff5a4c), against 2239 s for the
+run of 8582775 before the changes below. towrel's spec checks took 1455 s
+(1858 s before) and its faults 101 s (358 s). The CPU minutes of each
+large bench, before and after, were these:
+
+| Bench | 8582775 | 7ff5a4c | Change |
+|---|---|---|---|
+| loop, tt / slow / fast | 12.7 / 11.1 / 15.7 | 9.5 / 8.6 / 12.1 | none in the bench; the figures differ with the machine's load |
+| model, tt / slow / fast | 36.8 / 3.9 / 4.8 | 28.7 / 3.7 / 4.7 | the retimer's and obuf's edge noise taken once for both N, KLU in the noise transients |
+| margin, tt | - | 3.7 | new, the plant and loop margins alone for phase_margin_cold and phase_margin_hot |
+| prescaler, 26 runs | 32.7 | 27.7 | KLU in both decks |
+| buffer, 13 runs | 16.7 | 3.6 | its ten samples at slow are the prescaler's samples at 105 C and read their logs |
+| divider, 6 runs | 18.1 | 11.1 | KLU in both decks |
+
+The model bench's noise runs at tt are CI's longest chain of runs, so they
+keep four ngspice runs going however full the machine is, and the bench
+ended 630 s into the spec checks (1750 s in the run of ec69997 without it).
+The zero-resistor fault reruns the margin bench rather than the model bench
+with its noise runs. The flow bench took 298 s of wall time on 2 cores.
+The prescaler's configuration runs beside towrel's at a lower priority
 (doc/failures/ci-prescaler-priority.md). `make crossings` took 22 minutes
 on 8 cores on a clean clone of 8a1f5af, before obuf and the buffer bench
 joined it.
@@ -220,7 +228,7 @@ joined it.
 |---|---|
 | circuits/ | one subcircuit a block, and circuits/towrel.spice, the top level |
 | benches/ | one ngspice deck a block; benches/divider.spice and benches/divider_ring.spice for the whole divider, and benches/prescaler.spice and benches/prescaler_ring.spice for bddr with ckgen and the counters, each pair clocked from stand-in phases and from the ring |
-| model/ | the phase-domain model (plant, control sequence, loop equations, noise), its block runs, and the command benches model, loop, vco, spur, ripple, prescaler and divider |
+| model/ | the phase-domain model (plant, control sequence, loop equations, noise), its block runs, and the command benches model, margin, loop, vco, spur, ripple, prescaler, divider and plant |
 | rtl/ | towrel_ctrl in SystemVerilog, one module a file |
 | flow/ | towrel_ctrl's configuration and constraints for the stock OpenROAD flow, and run_flow.py, which runs the flow and reads its reports |
 | tb/ | the logic bench (the reset test in Icarus and the cocotb cases around the plants committed in tests/cases) and the ramp bench (the temperature ramps with the RTL around the same plants) |
