@@ -613,9 +613,9 @@ plant's rate. Each case saves its checks, and the bench prints the failed
 checks and the cases that ran. Every figure below is from the logic bench
 run on the RTL and the committed plants.
 
-In the logic bench of ``bash .ci/run`` on a clean clone of commit 8582775,
-whose plants were still those written from the model bench of the CI run
-of commit 3a329af and carry no digest, the reset test found no unknown
+The plants of tests/cases were written by ``make cases`` from the plant
+bench at commit 1b21470. In the logic bench of ``bash .ci/run`` on a clean
+clone of commit 7ff5a4c, on those plants, the reset test found no unknown
 output bit, and all 20 cases passed every check (failures = 0, cases = 20,
 rows logic_bench, logic_cases and reset_test). The table gives what each
 case showed in that run.
@@ -629,31 +629,32 @@ case showed in that run.
      - What it showed
    * - search_lock_tt_16, _tt_20
      - power-up, search and lock at N = 16 and 20 on the tt plant at 27 C
-     - codes 35 and 18, each the code whose count at VPRESET is nearest;
-       lock at -0.5 and +1.8 mV from VPRESET, declared at 108 and 91 us;
-       1000 more cycles in lock with no slip and no code change
+     - codes 32 and 14, each the code whose count at VPRESET is nearest;
+       lock at +1.8 and -1.3 mV from VPRESET, declared at 107.8 and
+       100.1 us; 1000 more cycles in lock with no slip and no code change
    * - search_lock_slow_16, _slow_20
      - the same on the slow plant at 105 C
-     - codes 9 and 0 (the bank's fast end), lock at +2.0 and +42.9 mV,
-       declared at 84 and 75 us
+     - codes 6 and 0 (the bank's fast end), lock at +2.5 and +72.5 mV,
+       declared at 91.8 and 75.8 us
    * - search_lock_fast_16, _fast_20
      - the same on the fast plant at -40 C
-     - codes 63 (the slow end) and 51, lock at -47.9 and -1.2 mV, declared
-       at 100 and 108 us
+     - codes 63 (the slow end) and 47, lock at -31.9 and -2.1 mV, declared
+       at 100.1 and 108.4 us
    * - cannot_succeed
      - slow plant at 105 C, N = 20, the ring at 0.45 of its tuning
      - the search ends on code 0 with the end-of-bank bit and cal_fail, the
        loop closes on it, and in 0.5 ms (five relock times) no lock and no
-       restart follow
+       restart follow; VCTRL is at 1.710 V at the end
    * - outside_window
      - tt plant with the window's upper edge 50 mV below VPRESET, so the
        loop settles outside the window
      - lock is never declared, one restart is made, and cal_fail is set at
-       415 us; no further restart in 0.5 ms, the loop stays closed
+       381.6 us; no further restart in 0.5 ms, and the loop stays closed on
+       code 16
    * - end_of_bank_locks
      - slow plant at 105 C, N = 20, the ring at 0.93 of its tuning
-     - code 0 counts 218.9 of 256 at VPRESET; the end-of-bank bit is set,
-       cal_fail is not, and the loop locks 83.4 mV above VPRESET
+     - code 0 counts 207.7 of 256 at VPRESET; the end-of-bank bit is set,
+       cal_fail is not, and the loop locks 116.0 mV above VPRESET
    * - relock_lowered
      - tt plant at N = 19.5 with VWH 50 mV below VPRESET, so the loop never
        locks; RELOCK written to 4 (1024 cycles) 3000 cycles after closing
@@ -661,37 +662,38 @@ case showed in that run.
        waited for the 16-bit count to wrap
    * - slow_band
      - tt plant at N = 20 with band switches settling in 0.5 us
-     - the same code (18) and lock time as with the ring's settling
+     - the same code (14) as with the ring's settling, with lock declared
+       at 99.5 us against 100.1 us, one 32-cycle window earlier
    * - aligned_fb
      - tt plant at N = 16, each FB edge seen by the logic moved at random
        by up to 30 ps about the plant's
-     - lock declared 0.91 windows after FB settles within 50 ps of REF
+     - lock declared 1.25 windows after FB settles within 50 ps of REF
    * - ref_stop_return
      - tt plant at N = 19.5, REF absent for 20 us in lock
-     - pfd_en falls 7.8 FB periods after the last REF edge; locked is clear
-       and lol set throughout; no code change; relock 2.6 us after REF
-       returns, on the same code and with no restart
+     - pfd_en falls 7.76 FB periods after the last REF edge; locked is
+       clear and lol set throughout; no code change; relock 2.6 us after
+       REF returns, on the same code (16) and with no restart
    * - ref_lost_5ms
      - slow plant at 105 C, N = 19.5, 10 nA onto VCTRL and a divider that
        drops every other cycle above 1.2 GHz; REF lost for 5 ms in lock
-     - the ring reaches 1.38 GHz, so FB looks slow on REF's return and the
-       pump holds VCTRL at 1.58 V; one restart by preset and search, lock
-       177 us after REF returns
+     - the ring reaches 1.36 GHz, so FB looks slow on REF's return, and
+       VCTRL rises to 1.622 V; one restart by preset and search, lock on
+       code 0 (+58.0 mV) 178.0 us after REF returns
    * - drift_up, drift_down
      - tt plant at N = 19.5 in lock, the ring's tuning drifted over 100 us
-       (to 0.58 and 2.88 of itself) so that VCTRL settles 0.4 of a band
-       beyond VWH or VWL
+       (to 0.595 and 2.869 of itself) so that VCTRL settles 0.4 of a band
+       (24.0 and 25.1 mV) beyond VWH or VWL
      - one hop each way of four single quarter steps 32 cycles apart, each
-       on one REF rising edge with each code bit toggling once; no slip, lock
-       held, VCTRL back inside the window
+       on one REF rising edge with each code bit toggling once; no slip,
+       lock held, VCTRL back inside the window (1.350 and 0.725 V)
    * - write_n_locked
      - tt plant locked at N = 19.5, then a write of N = 16
-     - locked clears, one preset and search, lock at N = 16 on code 35,
-       -0.5 mV from VPRESET
+     - locked clears, one preset and search, lock at N = 16 on code 32,
+       +1.8 mV from VPRESET
    * - write_n_searching
      - tt plant at N = 19.5, a write of N = 20 at 60 us, in the search
      - the search is dropped, the code is 32 through the whole preset wait,
-       and the new search locks at N = 20 on code 18 at 151 us
+       and the new search locks at N = 20 on code 14 at 151.7 us
    * - rejected_writes_locked
      - tt plant locked at N = 19.5, then every value outside the legal
        writes of CTRL, DIVIDER, PUMP, LOCK, DRIFT, HOLDOFF and RELOCK (781
@@ -711,13 +713,14 @@ case showed in that run.
      - ERROR set by every write and cleared by its read; every register
        read back its value and STATUS read state 2 (search) after every
        group; the codes, cycle by cycle, and the lock at cycle 5417 on code
-       19 (the nearest, -4.7 mV from VPRESET) match the search without
+       16 (the nearest, +0.6 mV from VPRESET) match the search without
        writes
 
 The bench's fault (tests/faults/hop_quarter_units_late.patch) registers the
 quarter units from the present code, one cycle behind the coarse units. In
-drift_up the borrow then moves the code by -4 and +3 on two edges, and two
-checks fail.
+the fault run of the same CI run the borrow moves the code by -4 and +3 on
+two successive edges in drift_up, and by +4 and -3 in drift_down, so each
+case fails two checks (failures = 4).
 
 2.4 Ramp bench
 --------------
