@@ -746,7 +746,7 @@ temperature, taken at 30 temperatures along the ramp. The loop follows a
 1 ms ramp to within microvolts, and the static margin of each chosen plant
 equalled the margin of its ramp to 0.1 mV.
 
-The nominal ramps keep VCTRL at least 226 mV inside the window, where
+The nominal ramps keep VCTRL at least 211 mV inside the window, where
 drift tracking idles. Two more ramps therefore run on plants whose drift
 takes VCTRL to a window edge halfway through the ramp, heating at N = 16
 toward VWH and cooling at N = 20 toward VWL. Each is the plant of the
@@ -762,14 +762,15 @@ more than one cycle from the model's step plus two cycles. The two cycles
 are the RTL's two-flop synchronizer on WHI and WLO, because the model's
 sequencer acts on the comparators in the cycle of their decision.
 
-The drift ramps hop at least 1,495 cycles apart, long after the 512 cycles
-of hold-off that follow a hop's last step, so two hold-off ramps make VCTRL
-pass the edge again within the hold-off. Each takes the plant and direction
+In the drift ramps at least 1,235 cycles pass from the last quarter step
+of one hop to the first of the next, long after the 512 cycles of hold-off
+that follow a hop's last step, so two hold-off ramps make VCTRL pass the
+edge again within the hold-off. Each takes the plant and direction
 of the drift ramp with the same N, crosses the temperature range in 6,000
 reference cycles (120 us) and then holds the end temperature for 2,000
 more. Its drift factor is found by bisection so that the start code's lock
 point reaches the edge at 80 percent of the ramp. The drift per cycle is
-then four to five times that of the drift ramps, and every hop after the
+then four to six times that of the drift ramps, and every hop after the
 first waits for the hold-off. A hop counts as held back when VCTRL was
 beyond the edge that the hop corrects in each of the 16 cycles (DRIFT)
 before the hold-off after the previous hop ran out, since without the
@@ -783,21 +784,16 @@ hold-off one cycle longer or shorter in one of the two would move the
 second, third and fourth hops by one, two and three cycles, and the last
 two beyond the one-cycle tolerance.
 
-In the run of ``signoff sim signoff/towrel.toml ramp`` on commit 9653114
-(RTL around the committed plants), the eight ramps gave the results of the
-following table. Rows rtl_ramp_window, rtl_ramp_hops and rtl_ramp_slips
-read 225.9 mV, 0 and 0, rows rtl_drift_match, rtl_drift_hops and
-rtl_drift_slips read 0, 8 and 0, and rows rtl_holdoff_match,
-rtl_holdoff_gap and rtl_holdoff_held read 0, 560 cycles and 3, all met.
-The bench took 7.9 CPU minutes in that run on a shared machine, against
-7.3 in a run of commit 8fa0d3b, before the hold-off ramps, on the same
-machine. The two hold-off ramps alone took 0.7 CPU minutes of RTL
-simulation and model sequencer. ``bash .ci/run`` on a clean clone of
-commit 8582775, on the same plants, gave every figure of the table again,
-and the bench took 4.2 CPU minutes there. Those plants were written from
-the model bench of commit 3a329af, so the RTL's window margin of 225.9 mV
-is theirs. The model bench of the same run of 8582775, on the present
-design, gave ramp_window 211.2 mV at the fast corner (section 3).
+In ``bash .ci/run`` on a clean clone of commit 7ff5a4c, with the RTL around
+the plants that ``make cases`` wrote from the plant bench at commit
+1b21470, the eight ramps gave the results of the following table. Rows
+rtl_ramp_window, rtl_ramp_hops and rtl_ramp_slips read 211.1 mV, 0 and 0,
+rows rtl_drift_match, rtl_drift_hops and rtl_drift_slips read 0, 9 and 0,
+and rows rtl_holdoff_match, rtl_holdoff_gap and rtl_holdoff_held read 0,
+560 cycles and 3, all met. The bench took 3.34 CPU minutes in that run.
+The RTL's least margin is that of spec_n20_up on the fast plant, and the
+model bench of the same run gave ramp_window 211.2 mV at the fast corner
+(section 3).
 
 .. list-table::
    :header-rows: 1
@@ -807,48 +803,48 @@ design, gave ramp_window 211.2 mV at the fast corner (section 3).
      - Plant and search
      - What it showed
    * - spec_n16_up
-     - tt plant (static margins of tt, slow and fast 270.1, 305.6 and
-       301.6 mV), -40 to 105 C, code 39
-     - VCTRL 1.054 to 1.116 V, margin 270.1 mV, no hop, no slip
+     - tt plant (static margins of tt, slow and fast 261.2, 299.8 and
+       270.9 mV), -40 to 105 C, code 36
+     - VCTRL 1.052 to 1.125 V, margin 261.2 mV, no hop, no slip
    * - spec_n16_down
-     - fast plant (289.0, 311.4 and 275.6 mV), 105 to -40 C, code 56
-     - VCTRL 1.032 to 1.108 V, margin 275.6 mV, no hop, no slip
+     - fast plant (280.3, 304.7 and 263.4 mV), 105 to -40 C, code 51
+     - VCTRL 1.020 to 1.105 V, margin 263.4 mV, no hop, no slip
    * - spec_n20_up
-     - fast plant (255.5, 273.1 and 225.9 mV), -40 to 105 C, code 51
-     - VCTRL 1.105 to 1.230 V, margin 225.9 mV, no hop, no slip
+     - fast plant (245.2, 243.5 and 211.1 mV), -40 to 105 C, code 47
+     - VCTRL 1.104 to 1.244 V, margin 211.1 mV, no hop, no slip
    * - spec_n20_down
-     - fast plant (279.2, 273.1 and 260.7 mV), 105 to -40 C, code 33
-     - VCTRL 1.017 to 1.103 V, margin 260.7 mV, no hop, no slip
+     - slow plant (265.8, 243.5 and 248.0 mV), 105 to -40 C, code 0
+     - VCTRL 1.025 to 1.074 V, margin 243.5 mV, no hop, no slip
    * - drift_n16_up
-     - tt plant with the ring at 105 C times exp(-0.931), toward VWH
-       (1.386 V), code 39
-     - ten hops toward faster codes from cycle 25,051 of the ramp, 2,084 to
-       2,175 cycles apart, the last one of three steps onto code 0, after
-       which VCTRL leaves the window (up to 1.49 V); every step two cycles
-       after the model's; lock held, no slip
+     - tt plant with the ring at 105 C times exp(-0.897), toward VWH
+       (1.386 V), code 36
+     - nine hops toward faster codes from cycle 25,051 of the ramp, with
+       gaps of 1,967 to 2,028 cycles, the last one onto code 0, after which
+       VCTRL leaves the window (up to 1.538 V); every step two cycles after
+       the model's; lock held, no slip
    * - drift_n20_down
-     - fast plant with the ring at -40 C times exp(+1.492), toward VWL
-       (0.757 V), code 33
-     - eight hops toward slower codes from cycle 25,051, 1,495 to 1,579
-       cycles apart, the last one of two steps onto code 63, after which
-       VCTRL leaves the window (down to 0.643 V); every step two cycles
-       after the model's; lock held, no slip
+     - slow plant with the ring at -40 C times exp(+2.780), toward VWL
+       (0.685 V), code 0
+     - sixteen hops toward slower codes from cycle 25,051, with gaps of
+       1,235 to 1,516 cycles, the last one of three steps onto code 63,
+       after which VCTRL leaves the window (down to 0.670 V); every step
+       two cycles after the model's; lock held, no slip
    * - holdoff_n16_up
-     - tt plant with the ring at 105 C times exp(-0.494), toward VWH
-       (1.386 V), 6,000-cycle ramp and 2,000 cycles at 105 C, code 39
-     - four hops toward faster codes from cycle 4,851, onto code 23, the
+     - tt plant with the ring at 105 C times exp(-0.468), toward VWH
+       (1.386 V), 6,000-cycle ramp and 2,000 cycles at 105 C, code 36
+     - four hops toward faster codes from cycle 4,851, onto code 20, the
        last three held back by the hold-off and 560 cycles after the hop
-       before; VCTRL above VWH from cycle 4,801 to 6,825, by up to 49 mV,
-       and 1.346 V at the end; every step two cycles after the model's;
-       lock held, no slip
+       before; VCTRL above VWH at times between cycles 4,801 and 6,826, by
+       up to 54 mV, and 1.347 V at the end; every step two cycles after the
+       model's; lock held, no slip
    * - holdoff_n20_down
-     - fast plant with the ring at -40 C times exp(+0.974), toward VWL
-       (0.757 V), 6,000-cycle ramp and 2,000 cycles at -40 C, code 33
-     - four hops toward slower codes from cycle 4,851, onto code 49, the
+     - slow plant with the ring at -40 C times exp(+1.994), toward VWL
+       (0.685 V), 6,000-cycle ramp and 2,000 cycles at -40 C, code 0
+     - four hops toward slower codes from cycle 4,851, onto code 16, the
        last three held back by the hold-off and 560 cycles after the hop
-       before; VCTRL below VWL from cycle 4,801 to 6,889, by up to 25 mV,
-       and 0.759 V at the end; every step two cycles after the model's;
-       lock held, no slip
+       before; VCTRL below VWL at times between cycles 4,801 and 6,885, by
+       up to 18 mV, and 0.689 V at the end; every step two cycles after the
+       model's; lock held, no slip
 
 3. Results
 ==========
