@@ -894,7 +894,8 @@ builds the same plant at tt and gives the bandwidth and phase margin alone,
 at the corner's temperature and at both ends, for the rows phase_margin_cold
 and phase_margin_hot. It leaves out the model bench's scenarios and noise
 runs, so that the zero-resistor fault, which fails phase_margin_hot, reruns
-a bench of some 6 CPU minutes.
+a bench of 3.6 CPU minutes (its fault run in ``bash .ci/run`` on a clean
+clone of commit 7ff5a4c).
 
 4.2 The whole transistor loop
 -----------------------------
@@ -1095,7 +1096,7 @@ takes ten mismatch samples at each corner. The input pairs have the least
 overdrive with ss devices at -40 C, which neither the slow nor the fast
 corner gives, so row vwin_offset_cold takes ten more with the slow corner's
 devices and supply at -40 C. The table gives the largest offset of the ten
-samples in ``bash .ci/run`` on a clean clone of commit 8582775 (schematic).
+samples in ``bash .ci/run`` on a clean clone of commit 7ff5a4c (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -1159,7 +1160,7 @@ waits for the filter to reach VPRESET.
 
 The table gives each row's figure at each corner, the worst of -40 and
 105 C (both ends for pfd_reset), from ``bash .ci/run`` on a clean clone of
-commit 8582775 (schematic, with bddr extracted in the bddr bench).
+commit 7ff5a4c (schematic, with bddr extracted in the bddr bench).
 
 .. list-table::
    :header-rows: 1
@@ -1248,7 +1249,7 @@ clocks at a margin of 108.5 ps. The retimer now has wider latches and a
 PCK flop that drives them directly (doc/failures/retime-latch-aperture.md).
 
 The following table gives the divider bench's figures in ``bash .ci/run``
-on a clean clone of commit 8582775 at each corner and temperature end
+on a clean clone of commit 7ff5a4c at each corner and temperature end
 (schematic, bddr extracted).
 
 .. list-table::
@@ -1272,9 +1273,9 @@ on a clean clone of commit 8582775 at each corner and temperature end
      - 0
    * - retime_margin (ps)
      - at least 100
-     - 207.3
+     - 207.2
      - 217.7
-     - 150.5
+     - 150.8
      - 169.4
      - 168.9
      - 179.0
@@ -1282,25 +1283,25 @@ on a clean clone of commit 8582775 at each corner and temperature end
      -
      - 230.8
      - 236.3
-     - 150.5
+     - 150.8
      - 169.4
      - 183.4
      - 192.2
    * - ring's clocks, margin at S = 2, 9, 10 (ps)
      -
-     - 208, 207, 209
+     - 208, 207, 210
      - 218, 218, 218
      - 273, 209, 189
      - 276, 220, 197
-     - 169, 169, 170
+     - 169, 169, 169
      - 180, 179, 180
    * - ring's clocks, largest interval error (ps)
      - at most 5
-     - 2.3
+     - 1.1
      - 0.3
      - 1.2
      - 0.9
-     - 2.3
+     - 1.2
      - 0.3
    * - codes at S = 2, 9, 10
      -
@@ -1343,7 +1344,7 @@ netlist (capacitance only).
 signoff/prescaler.toml signs the layout off as an analog block, with the
 specification's row prescaler_speed_drawn on the extracted netlist at every
 corner and both temperature ends. Its results in ``bash .ci/run`` on a
-clean clone of commit 8582775 are given in the following table. The
+clean clone of commit 7ff5a4c are given in the following table. The
 clean-clone CI run of commit e906520 gave the same.
 
 .. list-table::
@@ -1365,7 +1366,7 @@ clean-clone CI run of commit e906520 gave the same.
    * - prescaler_speed_drawn, least over corners and temperature ends
      - 1.6 GHz (at least 1.2)
 
-The extracted netlist of the run of 8582775 puts the following capacitance
+The extracted netlist of the run of 7ff5a4c puts the following capacitance
 on each net, to ground and to other nets. The halves match within 0.1 fF,
 against the schematic's estimates of 3 fF on A, B, CK, CKB and MC, 2 fF on
 PCKB and PCK, and 1 fF on each register's X and Y.
@@ -1400,7 +1401,7 @@ period modulation with the ring's clocks from ``signoff sim
 signoff/towrel.toml prescaler --corner slow --samples 10`` on commit
 2444e0e. The modulation was then sampled at slow and 105 C alone. The last
 row of each figure is the present design in ``bash .ci/run`` on a clean
-clone of commit 8582775, after the ckgen and ring mends of sections 4.8 and
+clone of commit 7ff5a4c, after the ckgen and ring mends of sections 4.8 and
 4.9, with the modulation over ten samples at each temperature end. Each
 cell gives the figure furthest toward its limit over both temperature ends
 or the mismatch samples.
@@ -1421,7 +1422,7 @@ or the mismatch samples.
      - 2.0
      - 1.6
      - 2.4
-   * - top speed (GHz), extracted, 8582775
+   * - top speed (GHz), extracted, 7ff5a4c
      - 2.0
      - 1.6
      - 2.4
@@ -1433,7 +1434,7 @@ or the mismatch samples.
      -
      - 1.42 to 15.43
      -
-   * - period modulation with mismatch (ps), extracted, 8582775
+   * - period modulation with mismatch (ps), extracted, 7ff5a4c
      -
      - 1.23 to 11.83
      -
@@ -1445,7 +1446,7 @@ or the mismatch samples.
      - 0.2144
      - 0.3251
      - 0.1591
-   * - mc_timing, extracted, 8582775
+   * - mc_timing, extracted, 7ff5a4c
      - 0.2091
      - 0.3272
      - 0.1532
@@ -1457,7 +1458,7 @@ or the mismatch samples.
      - 29.22
      - 30.51
      - 42.66
-   * - loop lock error (ps), extracted bddr, 8582775
+   * - loop lock error (ps), extracted bddr, 7ff5a4c
      - 30.77
      - 25.59
      - 41.26
@@ -1486,7 +1487,7 @@ input devices load CKP and CKN with about 16 fF at tt. Mismatch in the
 input devices and the mirrors moves the rising and the falling crossing in
 opposite directions, so it appears as CK to CKB skew
 (doc/failures/ckgen-ring-skew.md). The table gives the figures of the
-ckgen bench in ``bash .ci/run`` on a clean clone of commit 8582775, with
+ckgen bench in ``bash .ci/run`` on a clean clone of commit 7ff5a4c, with
 ten mismatch samples at slow at each temperature end (schematic, bddr
 extracted), and the figures of ``signoff sim signoff/towrel.toml ckgen``
 on commit f32b180 with the earlier ckgen at slow and 105 C, before the
@@ -1494,9 +1495,8 @@ ring's mend of section 4.9 and before obuf replaced its stand-in. Power,
 delay and input load at slow and fast are taken at each corner's own
 temperature (105 and -40 C). The testbench's stand-in phases took the
 wider ring's devices with twice their node load along with the ring's
-mend. ck_high_end is judged at tt and fast only, because the ring's band 0
-at VWH runs at about half of 3.5 GHz at the slow corner, but the same
-runs at slow print it too.
+mend. ck_high_end is judged at every corner, although the ring's band 0
+at VWH runs at only about half of 3.5 GHz at the slow corner.
 
 .. list-table::
    :header-rows: 1
@@ -1540,7 +1540,7 @@ runs at slow print it too.
    * - ck_high_end at -40 and 105 C
      - CK toggles at 3.5 GHz
      - yes
-     - yes (printed, not judged)
+     - yes
      - yes
      - missed at -40 C
    * - ck_power (mW)
@@ -1588,11 +1588,11 @@ ckgen from the ring at the codes that towrel_ctrl's search finds for 800
 and 1000 MHz, with VREG trimmed onto each, and take ten fixed-seed samples
 at slow at -40 C and ten at 105 C. The table gives the range over the ten
 samples at each end, the larger of the two codes in each, from ``bash
-.ci/run`` on a clean clone of commit 8582775 (schematic, bddr extracted),
+.ci/run`` on a clean clone of commit 7ff5a4c (schematic, bddr extracted),
 with the same figures before the ring's mend from ``signoff sim
 signoff/towrel.toml prescaler --corner slow --at temp=-40`` on commit
-d447417. Each sample took 1.17 to 1.67 minutes of CPU in the run of
-8582775.
+d447417. Each sample took 0.91 to 1.31 minutes of CPU in the run of
+7ff5a4c.
 
 .. list-table::
    :header-rows: 1
@@ -1737,7 +1737,7 @@ period, the rise and fall are the slowest 20 to 80 percent edges, and the
 power is obuf's own supply current over the same cycles.
 
 The figures below are from the buffer bench in ``bash .ci/run`` on a
-clean clone of commit 8582775, at tt, slow and fast and in ten mismatch
+clean clone of commit 7ff5a4c, at tt, slow and fast and in ten mismatch
 samples at slow (schematic, bddr extracted).
 
 .. list-table::
@@ -1757,7 +1757,7 @@ samples at slow (schematic, bddr extracted).
      - 1001.0
    * - rise, 20 to 80 percent, 800 / 1000 MHz (ps)
      - 91.2 / 91.0
-     - 106.9 / 106.8
+     - 106.9 / 106.7
      - 76.2 / 75.8
    * - fall, 20 to 80 percent, 800 / 1000 MHz (ps)
      - 92.0 / 91.9
@@ -1848,7 +1848,9 @@ percent.
 
 The duty cycle therefore stays within 49.64 and 50.65 percent against the
 stretch row's 48 to 52, and the transition time within 120.7 ps against 150.
-One buffer run took 1.1 to 2.1 CPU minutes in that run.
+The runs at tt, slow and fast took 1.06 to 1.48 CPU minutes in that run.
+The mismatch samples read the logs of the prescaler bench's runs at slow
+and 105 C (section 4.9), which use the same deck, header and cells.
 
 4.10.5 Load on CK and CKB
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1856,7 +1858,7 @@ One buffer run took 1.1 to 2.1 CPU minutes in that run.
 obuf replaces the stand-in of its first stage in the top level's loads
 (benches/loads.spice), so the ckgen, bddr, prescaler and divider decks all
 carry it. Its input stages are the stand-in's inverter, so the load on each
-clock is nearly unchanged. Every figure of the run of commit 8582775 in
+clock is nearly unchanged. Every figure of the run of commit 7ff5a4c in
 sections 4.6 to 4.9 is taken with obuf in place.
 
 4.10.6 Jitter and the loop
@@ -1992,7 +1994,7 @@ fails as installed.
 ~~~~~~~~~~~~~~
 
 The figures below come from the flow bench in ``bash .ci/run`` on a clean
-clone of commit 8582775 (2 cores), on the routed and extracted layout.
+clone of commit 7ff5a4c (2 cores), on the routed and extracted layout.
 The table gives the worst slack at each corner with the path that sets it.
 
 .. list-table::
@@ -2053,9 +2055,7 @@ The table gives the size, the power and the run time.
    * - power in the flow's own report, FB at 219 MHz
      - 1.66 mW at slow, 2.47 mW at fast
    * - flow run (make), wall and CPU
-     - 379 s and 506 s
-   * - whole bench, wall
-     - 383 s
+     - 294 s and 396 s
 
 
 The power budget of section 1.4.2 gives towrel_ctrl 0.5 mW. The
@@ -2259,7 +2259,7 @@ the block benches and the flow measure at tt.
      - Source
    * - macro in lock at 975 MHz, obuf included (row power)
      - 11.81
-     - loop bench in ``bash .ci/run`` on a clean clone of commit 8582775 (schematic, bddr extracted)
+     - loop bench in ``bash .ci/run`` on a clean clone of commit 7ff5a4c (schematic, bddr extracted)
    * - of which obuf into 1 pF and its route at 1000 MHz
      - 4.98
      - buffer bench at tt, same run (schematic, bddr extracted)
@@ -2299,7 +2299,7 @@ response from the same start (loop bench).
 
 Output phase noise at tt by source, N = 20, estimated (model bench), obuf's
 unshaped line included. The three plots are those that ``make plots``
-draws from ``bash .ci/run`` on a clean clone of commit 8582775.
+draws from ``bash .ci/run`` on a clean clone of commit 7ff5a4c.
 The layout of bddr is in section 4.7 (doc/bddr_layout.png, drawn by
 ``make layout-plot``).
 
@@ -2313,11 +2313,11 @@ The layout of bddr is in section 4.7 (doc/bddr_layout.png, drawn by
   -40 C) and +0.3 mV (tt, 105 C) of VPRESET, and 1000 MHz between -3.4 mV
   (fast, 105 C) and +75.3 mV (slow, 105 C), rows lock_offset_800 and
   lock_offset_1000. Both are from the ring bench in ``bash .ci/run`` on a
-  clean clone of commit 8582775 (schematic). The model's bandwidth and
+  clean clone of commit 7ff5a4c (schematic). The model's bandwidth and
   phase margin hold at both temperature ends (section 3).
 - The model's static phase offset comes from the pump deck with FB from
   the retimer. In the loop bench of ``bash .ci/run`` on a clean clone of
-  commit 8582775 (schematic, bddr extracted) the transistor loop's mean
+  commit 7ff5a4c (schematic, bddr extracted) the transistor loop's mean
   error in lock, FB's edge less REF's, was -26.1, -22.4 and -34.7 ps at
   tt, slow and fast, against the model's static offsets of +6.4, +10.8 and
   +20.6 ps.
