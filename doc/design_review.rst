@@ -88,7 +88,7 @@ covers it.
        alike. ckgen makes CK and CKB on matched paths.
      - The buffer bench's duty_cycle row at slow over ten mismatch samples
        (49.64 to 50.65 percent in ``bash .ci/run`` on a clean clone of
-       commit 8582775, schematic, bddr extracted), and the prescaler
+       commit 7ff5a4c, schematic, bddr extracted), and the prescaler
        bench's period modulation with obuf in the ring deck's loads. The
        ckgen bench prints the CK to CKB skew.
    * - 8
@@ -151,8 +151,8 @@ entered here in the project's own words, with the run that shows each.
        stand-in clocks (benches/divider.spice) and on the ring's
        (benches/divider_ring.spice), judged by the project's rows
        divider_count and retime_margin. In ``bash .ci/run`` on a clean
-       clone of commit 8582775 (schematic, bddr extracted) no interval was
-       wrong and the least margin was 150.5 ps, at slow and -40 C.
+       clone of commit 7ff5a4c (schematic, bddr extracted) no interval was
+       wrong and the least margin was 150.8 ps, at slow and -40 C.
 
 9.3 Findings of the review of the first loop
 --------------------------------------------
@@ -318,7 +318,7 @@ plants, the crossings run and the output clock's period.
        Sample 4's CK to CKB skew missed ring_ck_skew until ckgen was
        mended under finding 20. With that mend, the ring mend of finding
        26 and obuf in the loads, ``bash .ci/run`` on a clean clone of commit
-       8582775 gave at most 11.83 ps of modulation, 7.18 ps of CK to CKB
+       7ff5a4c gave at most 11.83 ps of modulation, 7.18 ps of CK to CKB
        skew and 3.45 ps of ring crossing skew over ten samples at each
        temperature end (schematic, bddr extracted).
      - Rows period_modulation, ring_ck_skew (at most 8 ps) and
@@ -344,9 +344,9 @@ plants, the crossings run and the output clock's period.
        divider --corner slow`` on commit b3179f7 on the stand-in clocks,
        where retime_margin was 108.5 ps. The retimer was mended
        (doc/failures/retime-latch-aperture.md). After, in ``bash .ci/run``
-       on a clean clone of commit 8582775 (schematic, bddr extracted),
+       on a clean clone of commit 7ff5a4c (schematic, bddr extracted),
        divider_count was 0 at every corner and both temperature ends, and
-       retime_margin was at least 150.5 ps (slow, -40 C, stand-in clocks)
+       retime_margin was at least 150.8 ps (slow, -40 C, stand-in clocks)
        and at least 168.9 ps on the ring's clocks (fast, -40 C). At the
        crossings (``signoff sim signoff/crossings.toml divider`` at
        cold_slow and -40 C and at hot_fast and 105 C, on commit 920b896)
@@ -373,7 +373,7 @@ plants, the crossings run and the output clock's period.
        interpolating, latch and predriver inverters 1.5 times wider
        (doc/failures/ckgen-ring-skew.md). With that ckgen, the ring of
        finding 26 and obuf in the loads, ``bash .ci/run`` on a clean clone
-       of commit 8582775 gave ck_power 1.84 mW at tt, ck_skew 0.05 to
+       of commit 7ff5a4c gave ck_power 1.84 mW at tt, ck_skew 0.05 to
        5.91 ps over ten samples at each temperature end at slow, and
        ring_ck_skew 0.14 to 7.18 ps with ckgen clocked by the ring.
        Every figure is from the schematic with bddr extracted. ckgen's
@@ -381,7 +381,7 @@ plants, the crossings run and the output clock's period.
        1.4.2), because the real load alone took the block past 1.5 mW and
        the skew needs the faster comparators. The specification binds only
        the total of 15 mW, of which the loop bench measured 11.81 mW at tt
-       in the run of 8582775, obuf and its 1 pF included.
+       in the run of 7ff5a4c, obuf and its 1 pF included.
      - Rows ck_skew and ck_cross_skew (ten samples at slow), ck_low_end
        and ck_high_end (both temperature ends) and ck_power (at most
        2.0 mW at tt) of the ckgen bench, and ring_ck_skew of the prescaler
@@ -398,7 +398,9 @@ plants, the crossings run and the output clock's period.
        reference's. In ``bash .ci/run`` on a clean clone of commit c941dce
        (model bench at tt, schematic) they gave 0.045, 0.045 and 0.20 ps at
        N = 20 (162, 112 and 503 fs rms an event), and the estimate went
-       from 4.892 ps (run of e5d28cc) to 4.897 ps. bddr's and the counters'
+       from 4.892 ps (run of e5d28cc) to 4.897 ps. The clean-clone CI run
+       of 7ff5a4c, which takes the retimer's noise once at the ring period
+       of N = 20 for both N, gave the same figures at N = 20. bddr's and the counters'
        timing reaches FB only through the retimer's latch: a charge on
        its Q1 moves FB at most 1.3 percent as far as the same charge on
        FB. The reference's noise
@@ -588,7 +590,7 @@ stands in signoff/pending under its number until its step is.
    * - 31
      - At slow and 105 C band 0 needs VREG 75.3 mV above VPRESET for
        1000 MHz since the ring mend of finding 26 (lock_offset_1000 in
-       ``bash .ci/run`` on a clean clone of commit 8582775, schematic), so
+       ``bash .ci/run`` on a clean clone of commit 7ff5a4c, schematic), so
        half the gain or an extraction factor below about 0.7 loses
        1000 MHz.
      - signoff/pending (review-31).
