@@ -613,9 +613,9 @@ plant's rate. Each case saves its checks, and the bench prints the failed
 checks and the cases that ran. Every figure below is from the logic bench
 run on the RTL and the committed plants.
 
-In the logic bench of ``bash .ci/run`` on a clean clone of commit 8582775,
-whose plants were still those written from the model bench of the CI run
-of commit 3a329af and carry no digest, the reset test found no unknown
+The plants of tests/cases were written by ``make cases`` from the plant
+bench at commit 1b21470. In the logic bench of ``bash .ci/run`` on a clean
+clone of commit 7ff5a4c, on those plants, the reset test found no unknown
 output bit, and all 20 cases passed every check (failures = 0, cases = 20,
 rows logic_bench, logic_cases and reset_test). The table gives what each
 case showed in that run.
@@ -629,31 +629,32 @@ case showed in that run.
      - What it showed
    * - search_lock_tt_16, _tt_20
      - power-up, search and lock at N = 16 and 20 on the tt plant at 27 C
-     - codes 35 and 18, each the code whose count at VPRESET is nearest;
-       lock at -0.5 and +1.8 mV from VPRESET, declared at 108 and 91 us;
-       1000 more cycles in lock with no slip and no code change
+     - codes 32 and 14, each the code whose count at VPRESET is nearest;
+       lock at +1.8 and -1.3 mV from VPRESET, declared at 107.8 and
+       100.1 us; 1000 more cycles in lock with no slip and no code change
    * - search_lock_slow_16, _slow_20
      - the same on the slow plant at 105 C
-     - codes 9 and 0 (the bank's fast end), lock at +2.0 and +42.9 mV,
-       declared at 84 and 75 us
+     - codes 6 and 0 (the bank's fast end), lock at +2.5 and +72.5 mV,
+       declared at 91.8 and 75.8 us
    * - search_lock_fast_16, _fast_20
      - the same on the fast plant at -40 C
-     - codes 63 (the slow end) and 51, lock at -47.9 and -1.2 mV, declared
-       at 100 and 108 us
+     - codes 63 (the slow end) and 47, lock at -31.9 and -2.1 mV, declared
+       at 100.1 and 108.4 us
    * - cannot_succeed
      - slow plant at 105 C, N = 20, the ring at 0.45 of its tuning
      - the search ends on code 0 with the end-of-bank bit and cal_fail, the
        loop closes on it, and in 0.5 ms (five relock times) no lock and no
-       restart follow
+       restart follow; VCTRL is at 1.710 V at the end
    * - outside_window
      - tt plant with the window's upper edge 50 mV below VPRESET, so the
        loop settles outside the window
      - lock is never declared, one restart is made, and cal_fail is set at
-       415 us; no further restart in 0.5 ms, the loop stays closed
+       381.6 us; no further restart in 0.5 ms, and the loop stays closed on
+       code 16
    * - end_of_bank_locks
      - slow plant at 105 C, N = 20, the ring at 0.93 of its tuning
-     - code 0 counts 218.9 of 256 at VPRESET; the end-of-bank bit is set,
-       cal_fail is not, and the loop locks 83.4 mV above VPRESET
+     - code 0 counts 207.7 of 256 at VPRESET; the end-of-bank bit is set,
+       cal_fail is not, and the loop locks 116.0 mV above VPRESET
    * - relock_lowered
      - tt plant at N = 19.5 with VWH 50 mV below VPRESET, so the loop never
        locks; RELOCK written to 4 (1024 cycles) 3000 cycles after closing
@@ -661,37 +662,38 @@ case showed in that run.
        waited for the 16-bit count to wrap
    * - slow_band
      - tt plant at N = 20 with band switches settling in 0.5 us
-     - the same code (18) and lock time as with the ring's settling
+     - the same code (14) as with the ring's settling, with lock declared
+       at 99.5 us against 100.1 us, one 32-cycle window earlier
    * - aligned_fb
      - tt plant at N = 16, each FB edge seen by the logic moved at random
        by up to 30 ps about the plant's
-     - lock declared 0.91 windows after FB settles within 50 ps of REF
+     - lock declared 1.25 windows after FB settles within 50 ps of REF
    * - ref_stop_return
      - tt plant at N = 19.5, REF absent for 20 us in lock
-     - pfd_en falls 7.8 FB periods after the last REF edge; locked is clear
-       and lol set throughout; no code change; relock 2.6 us after REF
-       returns, on the same code and with no restart
+     - pfd_en falls 7.76 FB periods after the last REF edge; locked is
+       clear and lol set throughout; no code change; relock 2.6 us after
+       REF returns, on the same code (16) and with no restart
    * - ref_lost_5ms
      - slow plant at 105 C, N = 19.5, 10 nA onto VCTRL and a divider that
        drops every other cycle above 1.2 GHz; REF lost for 5 ms in lock
-     - the ring reaches 1.38 GHz, so FB looks slow on REF's return and the
-       pump holds VCTRL at 1.58 V; one restart by preset and search, lock
-       177 us after REF returns
+     - the ring reaches 1.36 GHz, so FB looks slow on REF's return, and
+       VCTRL rises to 1.622 V; one restart by preset and search, lock on
+       code 0 (+58.0 mV) 178.0 us after REF returns
    * - drift_up, drift_down
      - tt plant at N = 19.5 in lock, the ring's tuning drifted over 100 us
-       (to 0.58 and 2.88 of itself) so that VCTRL settles 0.4 of a band
-       beyond VWH or VWL
+       (to 0.595 and 2.869 of itself) so that VCTRL settles 0.4 of a band
+       (24.0 and 25.1 mV) beyond VWH or VWL
      - one hop each way of four single quarter steps 32 cycles apart, each
-       on one REF rising edge with each code bit toggling once; no slip, lock
-       held, VCTRL back inside the window
+       on one REF rising edge with each code bit toggling once; no slip,
+       lock held, VCTRL back inside the window (1.350 and 0.725 V)
    * - write_n_locked
      - tt plant locked at N = 19.5, then a write of N = 16
-     - locked clears, one preset and search, lock at N = 16 on code 35,
-       -0.5 mV from VPRESET
+     - locked clears, one preset and search, lock at N = 16 on code 32,
+       +1.8 mV from VPRESET
    * - write_n_searching
      - tt plant at N = 19.5, a write of N = 20 at 60 us, in the search
      - the search is dropped, the code is 32 through the whole preset wait,
-       and the new search locks at N = 20 on code 18 at 151 us
+       and the new search locks at N = 20 on code 14 at 151.7 us
    * - rejected_writes_locked
      - tt plant locked at N = 19.5, then every value outside the legal
        writes of CTRL, DIVIDER, PUMP, LOCK, DRIFT, HOLDOFF and RELOCK (781
@@ -711,13 +713,14 @@ case showed in that run.
      - ERROR set by every write and cleared by its read; every register
        read back its value and STATUS read state 2 (search) after every
        group; the codes, cycle by cycle, and the lock at cycle 5417 on code
-       19 (the nearest, -4.7 mV from VPRESET) match the search without
+       16 (the nearest, +0.6 mV from VPRESET) match the search without
        writes
 
 The bench's fault (tests/faults/hop_quarter_units_late.patch) registers the
 quarter units from the present code, one cycle behind the coarse units. In
-drift_up the borrow then moves the code by -4 and +3 on two edges, and two
-checks fail.
+the fault run of the same CI run the borrow moves the code by -4 and +3 on
+two successive edges in drift_up, and by +4 and -3 in drift_down, so each
+case fails two checks (failures = 4).
 
 2.4 Ramp bench
 --------------
@@ -743,7 +746,7 @@ temperature, taken at 30 temperatures along the ramp. The loop follows a
 1 ms ramp to within microvolts, and the static margin of each chosen plant
 equalled the margin of its ramp to 0.1 mV.
 
-The nominal ramps keep VCTRL at least 226 mV inside the window, where
+The nominal ramps keep VCTRL at least 211 mV inside the window, where
 drift tracking idles. Two more ramps therefore run on plants whose drift
 takes VCTRL to a window edge halfway through the ramp, heating at N = 16
 toward VWH and cooling at N = 20 toward VWL. Each is the plant of the
@@ -759,14 +762,15 @@ more than one cycle from the model's step plus two cycles. The two cycles
 are the RTL's two-flop synchronizer on WHI and WLO, because the model's
 sequencer acts on the comparators in the cycle of their decision.
 
-The drift ramps hop at least 1,495 cycles apart, long after the 512 cycles
-of hold-off that follow a hop's last step, so two hold-off ramps make VCTRL
-pass the edge again within the hold-off. Each takes the plant and direction
+In the drift ramps at least 1,235 cycles pass from the last quarter step
+of one hop to the first of the next, long after the 512 cycles of hold-off
+that follow a hop's last step, so two hold-off ramps make VCTRL pass the
+edge again within the hold-off. Each takes the plant and direction
 of the drift ramp with the same N, crosses the temperature range in 6,000
 reference cycles (120 us) and then holds the end temperature for 2,000
 more. Its drift factor is found by bisection so that the start code's lock
 point reaches the edge at 80 percent of the ramp. The drift per cycle is
-then four to five times that of the drift ramps, and every hop after the
+then four to six times that of the drift ramps, and every hop after the
 first waits for the hold-off. A hop counts as held back when VCTRL was
 beyond the edge that the hop corrects in each of the 16 cycles (DRIFT)
 before the hold-off after the previous hop ran out, since without the
@@ -780,21 +784,16 @@ hold-off one cycle longer or shorter in one of the two would move the
 second, third and fourth hops by one, two and three cycles, and the last
 two beyond the one-cycle tolerance.
 
-In the run of ``signoff sim signoff/towrel.toml ramp`` on commit 9653114
-(RTL around the committed plants), the eight ramps gave the results of the
-following table. Rows rtl_ramp_window, rtl_ramp_hops and rtl_ramp_slips
-read 225.9 mV, 0 and 0, rows rtl_drift_match, rtl_drift_hops and
-rtl_drift_slips read 0, 8 and 0, and rows rtl_holdoff_match,
-rtl_holdoff_gap and rtl_holdoff_held read 0, 560 cycles and 3, all met.
-The bench took 7.9 CPU minutes in that run on a shared machine, against
-7.3 in a run of commit 8fa0d3b, before the hold-off ramps, on the same
-machine. The two hold-off ramps alone took 0.7 CPU minutes of RTL
-simulation and model sequencer. ``bash .ci/run`` on a clean clone of
-commit 8582775, on the same plants, gave every figure of the table again,
-and the bench took 4.2 CPU minutes there. Those plants were written from
-the model bench of commit 3a329af, so the RTL's window margin of 225.9 mV
-is theirs. The model bench of the same run of 8582775, on the present
-design, gave ramp_window 211.2 mV at the fast corner (section 3).
+In ``bash .ci/run`` on a clean clone of commit 7ff5a4c, with the RTL around
+the plants that ``make cases`` wrote from the plant bench at commit
+1b21470, the eight ramps gave the results of the following table. Rows
+rtl_ramp_window, rtl_ramp_hops and rtl_ramp_slips read 211.1 mV, 0 and 0,
+rows rtl_drift_match, rtl_drift_hops and rtl_drift_slips read 0, 9 and 0,
+and rows rtl_holdoff_match, rtl_holdoff_gap and rtl_holdoff_held read 0,
+560 cycles and 3, all met. The bench took 3.34 CPU minutes in that run.
+The RTL's least margin is that of spec_n20_up on the fast plant, and the
+model bench of the same run gave ramp_window 211.2 mV at the fast corner
+(section 3).
 
 .. list-table::
    :header-rows: 1
@@ -804,48 +803,48 @@ design, gave ramp_window 211.2 mV at the fast corner (section 3).
      - Plant and search
      - What it showed
    * - spec_n16_up
-     - tt plant (static margins of tt, slow and fast 270.1, 305.6 and
-       301.6 mV), -40 to 105 C, code 39
-     - VCTRL 1.054 to 1.116 V, margin 270.1 mV, no hop, no slip
+     - tt plant (static margins of tt, slow and fast 261.2, 299.8 and
+       270.9 mV), -40 to 105 C, code 36
+     - VCTRL 1.052 to 1.125 V, margin 261.2 mV, no hop, no slip
    * - spec_n16_down
-     - fast plant (289.0, 311.4 and 275.6 mV), 105 to -40 C, code 56
-     - VCTRL 1.032 to 1.108 V, margin 275.6 mV, no hop, no slip
+     - fast plant (280.3, 304.7 and 263.4 mV), 105 to -40 C, code 51
+     - VCTRL 1.020 to 1.105 V, margin 263.4 mV, no hop, no slip
    * - spec_n20_up
-     - fast plant (255.5, 273.1 and 225.9 mV), -40 to 105 C, code 51
-     - VCTRL 1.105 to 1.230 V, margin 225.9 mV, no hop, no slip
+     - fast plant (245.2, 243.5 and 211.1 mV), -40 to 105 C, code 47
+     - VCTRL 1.104 to 1.244 V, margin 211.1 mV, no hop, no slip
    * - spec_n20_down
-     - fast plant (279.2, 273.1 and 260.7 mV), 105 to -40 C, code 33
-     - VCTRL 1.017 to 1.103 V, margin 260.7 mV, no hop, no slip
+     - slow plant (265.8, 243.5 and 248.0 mV), 105 to -40 C, code 0
+     - VCTRL 1.025 to 1.074 V, margin 243.5 mV, no hop, no slip
    * - drift_n16_up
-     - tt plant with the ring at 105 C times exp(-0.931), toward VWH
-       (1.386 V), code 39
-     - ten hops toward faster codes from cycle 25,051 of the ramp, 2,084 to
-       2,175 cycles apart, the last one of three steps onto code 0, after
-       which VCTRL leaves the window (up to 1.49 V); every step two cycles
-       after the model's; lock held, no slip
+     - tt plant with the ring at 105 C times exp(-0.897), toward VWH
+       (1.386 V), code 36
+     - nine hops toward faster codes from cycle 25,051 of the ramp, with
+       gaps of 1,967 to 2,028 cycles, the last one onto code 0, after which
+       VCTRL leaves the window (up to 1.538 V); every step two cycles after
+       the model's; lock held, no slip
    * - drift_n20_down
-     - fast plant with the ring at -40 C times exp(+1.492), toward VWL
-       (0.757 V), code 33
-     - eight hops toward slower codes from cycle 25,051, 1,495 to 1,579
-       cycles apart, the last one of two steps onto code 63, after which
-       VCTRL leaves the window (down to 0.643 V); every step two cycles
-       after the model's; lock held, no slip
+     - slow plant with the ring at -40 C times exp(+2.780), toward VWL
+       (0.685 V), code 0
+     - sixteen hops toward slower codes from cycle 25,051, with gaps of
+       1,235 to 1,516 cycles, the last one of three steps onto code 63,
+       after which VCTRL leaves the window (down to 0.670 V); every step
+       two cycles after the model's; lock held, no slip
    * - holdoff_n16_up
-     - tt plant with the ring at 105 C times exp(-0.494), toward VWH
-       (1.386 V), 6,000-cycle ramp and 2,000 cycles at 105 C, code 39
-     - four hops toward faster codes from cycle 4,851, onto code 23, the
+     - tt plant with the ring at 105 C times exp(-0.468), toward VWH
+       (1.386 V), 6,000-cycle ramp and 2,000 cycles at 105 C, code 36
+     - four hops toward faster codes from cycle 4,851, onto code 20, the
        last three held back by the hold-off and 560 cycles after the hop
-       before; VCTRL above VWH from cycle 4,801 to 6,825, by up to 49 mV,
-       and 1.346 V at the end; every step two cycles after the model's;
-       lock held, no slip
+       before; VCTRL above VWH at times between cycles 4,801 and 6,826, by
+       up to 54 mV, and 1.347 V at the end; every step two cycles after the
+       model's; lock held, no slip
    * - holdoff_n20_down
-     - fast plant with the ring at -40 C times exp(+0.974), toward VWL
-       (0.757 V), 6,000-cycle ramp and 2,000 cycles at -40 C, code 33
-     - four hops toward slower codes from cycle 4,851, onto code 49, the
+     - slow plant with the ring at -40 C times exp(+1.994), toward VWL
+       (0.685 V), 6,000-cycle ramp and 2,000 cycles at -40 C, code 0
+     - four hops toward slower codes from cycle 4,851, onto code 16, the
        last three held back by the hold-off and 560 cycles after the hop
-       before; VCTRL below VWL from cycle 4,801 to 6,889, by up to 25 mV,
-       and 0.759 V at the end; every step two cycles after the model's;
-       lock held, no slip
+       before; VCTRL below VWL at times between cycles 4,801 and 6,885, by
+       up to 18 mV, and 0.689 V at the end; every step two cycles after the
+       model's; lock held, no slip
 
 3. Results
 ==========
@@ -895,7 +894,8 @@ builds the same plant at tt and gives the bandwidth and phase margin alone,
 at the corner's temperature and at both ends, for the rows phase_margin_cold
 and phase_margin_hot. It leaves out the model bench's scenarios and noise
 runs, so that the zero-resistor fault, which fails phase_margin_hot, reruns
-a bench of some 6 CPU minutes.
+a bench of 3.6 CPU minutes (its fault run in ``bash .ci/run`` on a clean
+clone of commit 7ff5a4c).
 
 4.2 The whole transistor loop
 -----------------------------
@@ -1096,7 +1096,7 @@ takes ten mismatch samples at each corner. The input pairs have the least
 overdrive with ss devices at -40 C, which neither the slow nor the fast
 corner gives, so row vwin_offset_cold takes ten more with the slow corner's
 devices and supply at -40 C. The table gives the largest offset of the ten
-samples in ``bash .ci/run`` on a clean clone of commit 8582775 (schematic).
+samples in ``bash .ci/run`` on a clean clone of commit 7ff5a4c (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -1160,7 +1160,7 @@ waits for the filter to reach VPRESET.
 
 The table gives each row's figure at each corner, the worst of -40 and
 105 C (both ends for pfd_reset), from ``bash .ci/run`` on a clean clone of
-commit 8582775 (schematic, with bddr extracted in the bddr bench).
+commit 7ff5a4c (schematic, with bddr extracted in the bddr bench).
 
 .. list-table::
    :header-rows: 1
@@ -1249,7 +1249,7 @@ clocks at a margin of 108.5 ps. The retimer now has wider latches and a
 PCK flop that drives them directly (doc/failures/retime-latch-aperture.md).
 
 The following table gives the divider bench's figures in ``bash .ci/run``
-on a clean clone of commit 8582775 at each corner and temperature end
+on a clean clone of commit 7ff5a4c at each corner and temperature end
 (schematic, bddr extracted).
 
 .. list-table::
@@ -1273,9 +1273,9 @@ on a clean clone of commit 8582775 at each corner and temperature end
      - 0
    * - retime_margin (ps)
      - at least 100
-     - 207.3
+     - 207.2
      - 217.7
-     - 150.5
+     - 150.8
      - 169.4
      - 168.9
      - 179.0
@@ -1283,25 +1283,25 @@ on a clean clone of commit 8582775 at each corner and temperature end
      -
      - 230.8
      - 236.3
-     - 150.5
+     - 150.8
      - 169.4
      - 183.4
      - 192.2
    * - ring's clocks, margin at S = 2, 9, 10 (ps)
      -
-     - 208, 207, 209
+     - 208, 207, 210
      - 218, 218, 218
      - 273, 209, 189
      - 276, 220, 197
-     - 169, 169, 170
+     - 169, 169, 169
      - 180, 179, 180
    * - ring's clocks, largest interval error (ps)
      - at most 5
-     - 2.3
+     - 1.1
      - 0.3
      - 1.2
      - 0.9
-     - 2.3
+     - 1.2
      - 0.3
    * - codes at S = 2, 9, 10
      -
@@ -1344,7 +1344,7 @@ netlist (capacitance only).
 signoff/prescaler.toml signs the layout off as an analog block, with the
 specification's row prescaler_speed_drawn on the extracted netlist at every
 corner and both temperature ends. Its results in ``bash .ci/run`` on a
-clean clone of commit 8582775 are given in the following table. The
+clean clone of commit 7ff5a4c are given in the following table. The
 clean-clone CI run of commit e906520 gave the same.
 
 .. list-table::
@@ -1366,7 +1366,7 @@ clean-clone CI run of commit e906520 gave the same.
    * - prescaler_speed_drawn, least over corners and temperature ends
      - 1.6 GHz (at least 1.2)
 
-The extracted netlist of the run of 8582775 puts the following capacitance
+The extracted netlist of the run of 7ff5a4c puts the following capacitance
 on each net, to ground and to other nets. The halves match within 0.1 fF,
 against the schematic's estimates of 3 fF on A, B, CK, CKB and MC, 2 fF on
 PCKB and PCK, and 1 fF on each register's X and Y.
@@ -1401,7 +1401,7 @@ period modulation with the ring's clocks from ``signoff sim
 signoff/towrel.toml prescaler --corner slow --samples 10`` on commit
 2444e0e. The modulation was then sampled at slow and 105 C alone. The last
 row of each figure is the present design in ``bash .ci/run`` on a clean
-clone of commit 8582775, after the ckgen and ring mends of sections 4.8 and
+clone of commit 7ff5a4c, after the ckgen and ring mends of sections 4.8 and
 4.9, with the modulation over ten samples at each temperature end. Each
 cell gives the figure furthest toward its limit over both temperature ends
 or the mismatch samples.
@@ -1422,7 +1422,7 @@ or the mismatch samples.
      - 2.0
      - 1.6
      - 2.4
-   * - top speed (GHz), extracted, 8582775
+   * - top speed (GHz), extracted, 7ff5a4c
      - 2.0
      - 1.6
      - 2.4
@@ -1434,7 +1434,7 @@ or the mismatch samples.
      -
      - 1.42 to 15.43
      -
-   * - period modulation with mismatch (ps), extracted, 8582775
+   * - period modulation with mismatch (ps), extracted, 7ff5a4c
      -
      - 1.23 to 11.83
      -
@@ -1446,7 +1446,7 @@ or the mismatch samples.
      - 0.2144
      - 0.3251
      - 0.1591
-   * - mc_timing, extracted, 8582775
+   * - mc_timing, extracted, 7ff5a4c
      - 0.2091
      - 0.3272
      - 0.1532
@@ -1458,7 +1458,7 @@ or the mismatch samples.
      - 29.22
      - 30.51
      - 42.66
-   * - loop lock error (ps), extracted bddr, 8582775
+   * - loop lock error (ps), extracted bddr, 7ff5a4c
      - 30.77
      - 25.59
      - 41.26
@@ -1487,7 +1487,7 @@ input devices load CKP and CKN with about 16 fF at tt. Mismatch in the
 input devices and the mirrors moves the rising and the falling crossing in
 opposite directions, so it appears as CK to CKB skew
 (doc/failures/ckgen-ring-skew.md). The table gives the figures of the
-ckgen bench in ``bash .ci/run`` on a clean clone of commit 8582775, with
+ckgen bench in ``bash .ci/run`` on a clean clone of commit 7ff5a4c, with
 ten mismatch samples at slow at each temperature end (schematic, bddr
 extracted), and the figures of ``signoff sim signoff/towrel.toml ckgen``
 on commit f32b180 with the earlier ckgen at slow and 105 C, before the
@@ -1495,9 +1495,8 @@ ring's mend of section 4.9 and before obuf replaced its stand-in. Power,
 delay and input load at slow and fast are taken at each corner's own
 temperature (105 and -40 C). The testbench's stand-in phases took the
 wider ring's devices with twice their node load along with the ring's
-mend. ck_high_end is judged at tt and fast only, because the ring's band 0
-at VWH runs at about half of 3.5 GHz at the slow corner, but the same
-runs at slow print it too.
+mend. ck_high_end is judged at every corner, although the ring's band 0
+at VWH runs at only about half of 3.5 GHz at the slow corner.
 
 .. list-table::
    :header-rows: 1
@@ -1541,7 +1540,7 @@ runs at slow print it too.
    * - ck_high_end at -40 and 105 C
      - CK toggles at 3.5 GHz
      - yes
-     - yes (printed, not judged)
+     - yes
      - yes
      - missed at -40 C
    * - ck_power (mW)
@@ -1589,11 +1588,11 @@ ckgen from the ring at the codes that towrel_ctrl's search finds for 800
 and 1000 MHz, with VREG trimmed onto each, and take ten fixed-seed samples
 at slow at -40 C and ten at 105 C. The table gives the range over the ten
 samples at each end, the larger of the two codes in each, from ``bash
-.ci/run`` on a clean clone of commit 8582775 (schematic, bddr extracted),
+.ci/run`` on a clean clone of commit 7ff5a4c (schematic, bddr extracted),
 with the same figures before the ring's mend from ``signoff sim
 signoff/towrel.toml prescaler --corner slow --at temp=-40`` on commit
-d447417. Each sample took 1.17 to 1.67 minutes of CPU in the run of
-8582775.
+d447417. Each sample took 0.91 to 1.31 minutes of CPU in the run of
+7ff5a4c.
 
 .. list-table::
    :header-rows: 1
@@ -1738,7 +1737,7 @@ period, the rise and fall are the slowest 20 to 80 percent edges, and the
 power is obuf's own supply current over the same cycles.
 
 The figures below are from the buffer bench in ``bash .ci/run`` on a
-clean clone of commit 8582775, at tt, slow and fast and in ten mismatch
+clean clone of commit 7ff5a4c, at tt, slow and fast and in ten mismatch
 samples at slow (schematic, bddr extracted).
 
 .. list-table::
@@ -1758,7 +1757,7 @@ samples at slow (schematic, bddr extracted).
      - 1001.0
    * - rise, 20 to 80 percent, 800 / 1000 MHz (ps)
      - 91.2 / 91.0
-     - 106.9 / 106.8
+     - 106.9 / 106.7
      - 76.2 / 75.8
    * - fall, 20 to 80 percent, 800 / 1000 MHz (ps)
      - 92.0 / 91.9
@@ -1849,7 +1848,9 @@ percent.
 
 The duty cycle therefore stays within 49.64 and 50.65 percent against the
 stretch row's 48 to 52, and the transition time within 120.7 ps against 150.
-One buffer run took 1.1 to 2.1 CPU minutes in that run.
+The runs at tt, slow and fast took 1.06 to 1.48 CPU minutes in that run.
+The mismatch samples read the logs of the prescaler bench's runs at slow
+and 105 C (section 4.9), which use the same deck, header and cells.
 
 4.10.5 Load on CK and CKB
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1857,7 +1858,7 @@ One buffer run took 1.1 to 2.1 CPU minutes in that run.
 obuf replaces the stand-in of its first stage in the top level's loads
 (benches/loads.spice), so the ckgen, bddr, prescaler and divider decks all
 carry it. Its input stages are the stand-in's inverter, so the load on each
-clock is nearly unchanged. Every figure of the run of commit 8582775 in
+clock is nearly unchanged. Every figure of the run of commit 7ff5a4c in
 sections 4.6 to 4.9 is taken with obuf in place.
 
 4.10.6 Jitter and the loop
@@ -1993,7 +1994,7 @@ fails as installed.
 ~~~~~~~~~~~~~~
 
 The figures below come from the flow bench in ``bash .ci/run`` on a clean
-clone of commit 8582775 (2 cores), on the routed and extracted layout.
+clone of commit 7ff5a4c (2 cores), on the routed and extracted layout.
 The table gives the worst slack at each corner with the path that sets it.
 
 .. list-table::
@@ -2054,9 +2055,7 @@ The table gives the size, the power and the run time.
    * - power in the flow's own report, FB at 219 MHz
      - 1.66 mW at slow, 2.47 mW at fast
    * - flow run (make), wall and CPU
-     - 379 s and 506 s
-   * - whole bench, wall
-     - 383 s
+     - 294 s and 396 s
 
 
 The power budget of section 1.4.2 gives towrel_ctrl 0.5 mW. The
@@ -2260,7 +2259,7 @@ the block benches and the flow measure at tt.
      - Source
    * - macro in lock at 975 MHz, obuf included (row power)
      - 11.81
-     - loop bench in ``bash .ci/run`` on a clean clone of commit 8582775 (schematic, bddr extracted)
+     - loop bench in ``bash .ci/run`` on a clean clone of commit 7ff5a4c (schematic, bddr extracted)
    * - of which obuf into 1 pF and its route at 1000 MHz
      - 4.98
      - buffer bench at tt, same run (schematic, bddr extracted)
@@ -2300,7 +2299,7 @@ response from the same start (loop bench).
 
 Output phase noise at tt by source, N = 20, estimated (model bench), obuf's
 unshaped line included. The three plots are those that ``make plots``
-draws from ``bash .ci/run`` on a clean clone of commit 8582775.
+draws from ``bash .ci/run`` on a clean clone of commit 7ff5a4c.
 The layout of bddr is in section 4.7 (doc/bddr_layout.png, drawn by
 ``make layout-plot``).
 
@@ -2314,11 +2313,11 @@ The layout of bddr is in section 4.7 (doc/bddr_layout.png, drawn by
   -40 C) and +0.3 mV (tt, 105 C) of VPRESET, and 1000 MHz between -3.4 mV
   (fast, 105 C) and +75.3 mV (slow, 105 C), rows lock_offset_800 and
   lock_offset_1000. Both are from the ring bench in ``bash .ci/run`` on a
-  clean clone of commit 8582775 (schematic). The model's bandwidth and
+  clean clone of commit 7ff5a4c (schematic). The model's bandwidth and
   phase margin hold at both temperature ends (section 3).
 - The model's static phase offset comes from the pump deck with FB from
   the retimer. In the loop bench of ``bash .ci/run`` on a clean clone of
-  commit 8582775 (schematic, bddr extracted) the transistor loop's mean
+  commit 7ff5a4c (schematic, bddr extracted) the transistor loop's mean
   error in lock, FB's edge less REF's, was -26.1, -22.4 and -34.7 ps at
   tt, slow and fast, against the model's static offsets of +6.4, +10.8 and
   +20.6 ps.
