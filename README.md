@@ -201,7 +201,8 @@ CI takes about 26 minutes on 8 cores: 1575 s for the run of the results
 table (bash .ci/run on a clean clone of 7ff5a4c), against 2239 s for the
 run of 8582775 before the changes below. towrel's spec checks took 1455 s
 (1858 s before) and its faults 101 s (358 s). The CPU minutes of each
-large bench, before and after, were these:
+large bench, before and after, were these; ngspice's CPU time also grows
+with the machine's load, which was higher in the earlier run.
 
 | Bench | 8582775 | 7ff5a4c | Change |
 |---|---|---|---|
@@ -216,8 +217,9 @@ The model bench's noise runs at tt are CI's longest chain of runs, so they
 keep four ngspice runs going however full the machine is, and the bench
 ended 630 s into the spec checks (1750 s in the run of ec69997 without it).
 The zero-resistor fault reruns the margin bench rather than the model bench
-with its noise runs. The flow bench took 298 s of wall time on 2 cores.
-The prescaler's configuration runs beside towrel's at a lower priority
+with its noise runs. The flow bench took about 300 s of wall time on 2
+cores, read from its run folder's file times. The prescaler's
+configuration runs beside towrel's at a lower priority
 (doc/failures/ci-prescaler-priority.md). `make crossings` took 22 minutes
 on 8 cores on a clean clone of 8a1f5af, before obuf and the buffer bench
 joined it.
