@@ -320,19 +320,20 @@ def loop_figures(waveforms, vdd, window, enable):
         "lock_error_ps": abs(measure.worst(tail)) * 1e12,
         "phase_offset_ps": float(np.mean(tail)) * 1e12,
         "power_mw": power * 1e3,
-        **period_figures(waveforms, vdd, last[0], last[-1]),
+        **period_figures(data, vdd, last[0], last[-1]),
     }, compared, errors
 
 
-def period_figures(waveforms, vdd, start, stop):
+def period_figures(data, vdd, start, stop):
     """CK's and CLKOUT's periods between two REF edges in lock: the largest
     change from one period to the next and the rms about their mean. The
     run is noiseless, so these are the periods' deterministic pattern (the
     prescaler's state-dependent load, the pump's correction each reference
     cycle), not random jitter."""
-    data = measure.read_wrdata(waveforms, ["time", "v(ck)", "v(clkout)"])
     figures = {}
     for name, column in (("ck", "v(ck)"), ("clkout", "v(clkout)")):
+        if column not in data:
+            raise MeasurementError(f"the loop run saved no {column}")
         rising = measure.edges(data["time"], data[column], vdd / 2, "rise")
         inside = rising[(rising >= start) & (rising <= stop)]
         periods = measure.periods(inside)
