@@ -19,7 +19,6 @@ import os
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
-import hashlib  # noqa: E402
 import json  # noqa: E402
 import re  # noqa: E402
 import resource  # noqa: E402
@@ -31,6 +30,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import blocks, measure, spice  # noqa: E402
+from model.cases import digest_of  # noqa: E402
 from model.measure import MeasurementError  # noqa: E402
 from model.plant import T_REF, PlantParameters, tables_from_tuning  # noqa: E402
 from model.spice import ROOT, children_cpu, ngspice_cpu, signoff_corner, together  # noqa: E402
@@ -133,10 +133,6 @@ def model_plant(corner, books):
 
 # ---------------------------------------------------------------- what was read
 
-def digest(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
-
-
 def _project_path(path):
     """path relative to the project's root, or None outside it."""
     try:
@@ -209,7 +205,7 @@ def project_reads(corner, opened):
             found.add(relative)
     for deck in list(spice.DECKS):
         deck_reads(deck, corner, found)
-    return {name: digest(ROOT / name) for name in sorted(found)}
+    return {name: digest_of((ROOT / name).read_bytes()) for name in sorted(found)}
 
 
 def watch_opens():
