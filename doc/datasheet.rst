@@ -614,8 +614,10 @@ checks and the cases that ran. Every figure below is from the logic bench
 run on the RTL and the committed plants.
 
 The plants of tests/cases were written by ``make cases`` from the plant
-bench at commit 1b21470. In the logic bench of ``bash .ci/run`` on a clean
-clone of commit 7ff5a4c, on those plants, the reset test found no unknown
+bench at commit 1b21470, and again at fbc32d8 with the same values after a
+change to the plant bench's code. In the logic bench of ``bash .ci/run`` on
+a clean clone of commit 7ff5a4c, on the plants of 1b21470, the reset test
+found no unknown
 output bit, and all 20 cases passed every check (failures = 0, cases = 20,
 rows logic_bench, logic_cases and reset_test). The table gives what each
 case showed in that run.

@@ -512,7 +512,9 @@ plants, the crossings run and the output clock's period.
        no plant is written while one of those files differs from its
        committed copy. tests/test_cases.py::test_plant_is_made_from_this_design
        fails, naming each changed file, once the tree no longer matches a
-       plant's digests. The plants were made at commit 1b21470. In a
+       plant's digests. The plants were made at commit 1b21470, and made
+       again with the same values at fbc32d8 after a change to the plant
+       bench's code, which the test had flagged. In a
        scratch clone of ab9859d, whose plants came from eadd4bd, with the
        zero resistor of circuits/lf.spice
        shortened from l=9 to l=8, the test failed for all three plants and

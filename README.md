@@ -44,7 +44,8 @@ layout and every other block its schematic with junction areas and
 estimated wire loads; "bddr extracted" marks the benches that hold bddr.
 The figures are those of a run of `bash .ci/run` on a clean clone of
 commit 7ff5a4c on 2026-12-23, in 1575 s, with the plants that `make cases`
-wrote at commit 1b21470. doc/results.rst holds the same table with the
+wrote at commit 1b21470 (made again with the same values at fbc32d8).
+doc/results.rst holds the same table with the
 model's and the loop's own figures, and doc/datasheet.rst the methods, the
 crossings and the plots.
 
