@@ -285,17 +285,20 @@ retimer, the PFD and obuf move with VDD and may add 10 ps.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Window and bank are dimensioned as one, so that no temperature ramp after
-a search calls for a hop. A search that finds the target inside the bank
-ends with VCTRL a few millivolts from VPRESET. At an end of the bank,
-VCTRL settles away from VPRESET by the frequency still missing divided by
-KVCO, and this offset uses up part of the window. At every corner and both
-temperature ends the bank and window must therefore meet two rules:
+a search calls for a hop. A search that starts with VCTRL at VPRESET and
+finds the target inside the bank ends with VCTRL a few millivolts from
+VPRESET. At an end of the bank, VCTRL settles away from VPRESET by the
+frequency still missing divided by KVCO, and this offset uses up part of
+the window. At every corner and both temperature ends the bank and window
+must therefore meet two rules:
 
 - the codes nearest 800 and 1000 MHz lock within 100 mV of VPRESET (rows
   lock_offset_800 and lock_offset_1000);
 - after that offset, the ring's drift at fixed VCTRL from -40 to 105 C
   and 15 mV of comparator offset, at least 50 mV must remain to each edge
   of the window.
+
+The rules assume that the search starts with VCTRL at VPRESET.
 
 Half the window is narrowest at the slow corner and 1.71 V, 316 mV. ckgen
 must switch over the whole window, down to VWL at the slow
@@ -433,7 +436,8 @@ every quarter unit together, on one REF edge.
      - Constant
    * - preset
      - en rises, VCTRL is held at VPRESET, the PFD is off and the band code
-       is 32 (mid-range)
+       is 32 (mid-range). After power-up at -40 C, VCTRL can still lie above
+       VPRESET when the wait ends (section 8).
      - 1500 reference cycles (30 us)
    * - band search
      - binary over the 16 coarse bands from code 32, then quarter steps toward
@@ -1146,7 +1150,9 @@ and TC every 11 PCK periods, with fixed delays from its clocks to PCK and
 TC. The bias bench ramps the supply over 10 us
 with EN high, reads the sinks and the ladder taps from 35 to 40 us, holds
 EN low from 40 to 60 us, and times the sinks' settling after the ramp and
-after EN rises again.
+after EN rises again. These times are the bias's alone. In the macro after
+power-up, the filter has been charged to VDD while EN was low, and the sinks
+start only once the ladder has pulled it down.
 
 Where section 1.4 sets no number, the limits are the project's own. The
 reset pulse must stay within a factor of two of the 300 ps in section
@@ -1157,8 +1163,7 @@ thresholds. The ladder limit of 0.5 percent of VDD (9 mV at 1.8 V) keeps
 the window edges near the fractions of VDD at which the pump, regulator and
 ckgen benches are judged. The sinks must settle within 3 us of the end of
 the supply's ramp (bias_startup, counted from the start of the ramp) or of
-EN's rise (bias_enable), a tenth of the 30 us that the start-up sequence
-waits for the filter to reach VPRESET.
+EN's rise (bias_enable), a tenth of the 30 us preset wait.
 
 The table gives each row's figure at each corner, the worst of -40 and
 105 C (both ends for pfd_reset), from ``bash .ci/run`` on a clean clone of
@@ -2343,6 +2348,14 @@ The layout of bddr is in section 4.7 (doc/bddr_layout.png, drawn by
   below 0.5 MHz, which the model's filter, taken from lf alone, leaves
   out, and they make WHI and WLO lag VCTRL by about 0.5 us, which the
   model's sequencer and plant treat as instant.
+- After power-up the preset gate charges the filter to VDD while EN is
+  low. At -40 C the gate conducts weakly near VPRESET, so VCTRL is still
+  above VPRESET when the 30 us preset wait ends, most at the slow corner.
+  The search then ends on a slower code and the loop locks further above
+  VPRESET, beyond the 100 mV of rows lock_offset_800 and lock_offset_1000
+  at the slow corner and -40 C. No row of the specification fails, but
+  less of the window is left for the temperature ramp than section 2.4
+  gives.
 
 9. Design review
 ================
